@@ -1,0 +1,9 @@
+* katydid: power-rail ESD clamp top level
+
+.subckt katydid VDD VSS
+XDET VDD GATE VSS katydid_detector
+XTRIG VDD GATE DRIVE BASE VSS katydid_trigger
+XOUT DRIVE BASE VSS katydid_outdiode
+XARRAY VDDC BASE VSSC katydid_array
+XMETAL VDD VDDC VSSC VSS katydid_metal
+.ends katydid

@@ -1,0 +1,95 @@
+"""Figures of each bench, from the raw files that its deck writes into the run folder.
+
+The windows below follow the stimuli of the decks in benches/.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+from . import figures, raw
+
+# discharge pulse: 2 ns rise, 100 ns flat, held at 1.32 V afterwards
+PULSE_END = 102e-9
+RAIL_FROM = 10e-9
+RECOVERY_FROM = PULSE_END + 1e-6
+RECOVERY_TO = PULSE_END + 2e-6
+SNAPSHOT = 90e-9
+
+# power-up: 10 ns step, then a 0.1 ms ramp in a second run
+STEP_FROM = 1e-6
+STEP_TO = 10e-6
+RAMP_TO = 0.2e-3
+
+# leakage: 0.1 ms ramp, then the last 50 us of the hold are averaged
+LEAKAGE_WINDOW = 50e-6
+
+
+def _plot(folder, name):
+    return raw.read(os.path.join(folder, name))[-1]
+
+
+def threshold(folder):
+    plot = _plot(folder, "threshold.raw")
+    return {"vdd_1ma_v": figures.threshold(plot.scale, plot["v(vdd)"], plot["iclamp"], 1e-3)}
+
+
+def leakage(folder):
+    plot = _plot(folder, "leakage.raw")
+    time = plot["time"]
+    end = time[-1]
+    return {"supply_na": 1e9 * figures.window_mean(time, plot["isupply"], end - LEAKAGE_WINDOW, end)}
+
+
+def discharge(folder):
+    plot = _plot(folder, "discharge.raw")
+    time = plot["time"]
+    return {
+        "rail_max_v": figures.window_max(time, plot["v(vdd)"], RAIL_FROM, PULSE_END),
+        "recovery_ic_ua": 1e6 * figures.window_max(time, plot["iclamp"], RECOVERY_FROM, RECOVERY_TO),
+        "tj_rise_k": figures.window_max(time, plot["tjrise"], 0, RECOVERY_TO),
+        "gate_v": figures.value_at(time, plot["v(xdut.gate)"], SNAPSHOT),
+        "drive_v": figures.value_at(time, plot["v(xdut.drive)"], SNAPSHOT),
+    }
+
+
+def powerup(folder):
+    step = _plot(folder, "powerup_step.raw")
+    ramp = _plot(folder, "powerup_ramp.raw")
+    return {
+        "step_ic_ua": 1e6 * figures.window_max(step["time"], step["iclamp"], STEP_FROM, STEP_TO),
+        "ramp_ic_ua": 1e6 * figures.window_max(ramp["time"], ramp["iclamp"], 0, RAMP_TO),
+    }
+
+
+def stability(folder):
+    voltage_run = _plot(folder, "stability_v.raw")
+    current_run = _plot(folder, "stability_i.raw")
+    frequency = voltage_run["frequency"].real
+    if len(frequency) != len(current_run["frequency"]):
+        raise figures.MeasureError("the two injection runs have different sweeps")
+    loop_gain = figures.tian_loop_gain(voltage_run["v(fwd)"], voltage_run["v(back)"],
+                                       current_run["ifwd"], current_run["iback"])
+    # the peak is printed first, so a loop with no unity crossing still shows how far off it is
+    print(f"loop_gain_peak_db = {20 * np.log10(np.abs(loop_gain).max()):.6g}")
+    return {"phase_margin_deg": figures.phase_margin(frequency, loop_gain)}
+
+
+BENCHES = {"threshold": threshold, "leakage": leakage, "discharge": discharge,
+           "powerup": powerup, "stability": stability}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: post.py {{{'|'.join(BENCHES)}}} [RUN_FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        values = BENCHES[argv[1]](folder)
+    except (OSError, raw.RawError, figures.MeasureError) as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -1,0 +1,118 @@
+"""Figures of the clamp benches, measured from simulated curves."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _curve(x, y):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape or x.ndim != 1 or len(x) < 2:
+        raise MeasureError("a curve needs two equal vectors of two points or more")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("a curve holds a value that is not finite")
+    return x, y
+
+
+def threshold(sweep, supply, current, level=1e-3):
+    """Supply at which the current first reaches level as the sweep rises.
+
+    The sweep may be stored in either order. We walk it upwards, because the clamp
+    snaps back: past its trigger point the rail falls while the current grows, so the
+    supply alone does not order the curve. Between the two points that bracket the
+    level we interpolate the logarithm of the current, which is close to exponential there.
+    """
+    sweep, supply = _curve(sweep, supply)
+    _, current = _curve(sweep, current)
+    order = np.argsort(sweep, kind="stable")
+    supply, current = supply[order], current[order]
+    if current[0] >= level:
+        raise MeasureError(f"current is already {current[0]:.3g} A at the sweep's start")
+    above = np.nonzero(current >= level)[0]
+    if len(above) == 0:
+        raise MeasureError(f"current never reaches {level:g} A (largest {current.max():.3g} A)")
+    upper = above[0]
+    lower = upper - 1
+    low, high = current[lower], current[upper]
+    if low > 0:
+        share = (np.log(level) - np.log(low)) / (np.log(high) - np.log(low))
+    else:
+        share = (level - low) / (high - low)
+    return supply[lower] + share * (supply[upper] - supply[lower])
+
+
+def window_mean(time, value, start, stop):
+    """Time average of a transient between start and stop."""
+    time, value = _window(time, value, start, stop)
+    return np.trapezoid(value, time) / (time[-1] - time[0])
+
+
+def window_max(time, value, start, stop):
+    time, value = _window(time, value, start, stop)
+    return value.max()
+
+
+def value_at(time, value, moment):
+    time, value = _curve(time, value)
+    if moment < time[0] or moment > time[-1]:
+        raise MeasureError(f"{moment:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    return float(np.interp(moment, time, value))
+
+
+def _window(time, value, start, stop):
+    time, value = _curve(time, value)
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time does not increase")
+    if stop <= start:
+        raise MeasureError("a window must end after it starts")
+    if start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"window {start:g} to {stop:g} s passes the run ({time[0]:g} to {time[-1]:g} s)")
+    inside = (time > start) & (time < stop)
+    edges = np.interp([start, stop], time, value)
+    return (np.concatenate(([start], time[inside], [stop])),
+            np.concatenate(([edges[0]], value[inside], [edges[1]])))
+
+
+def tian_loop_gain(forward_v, back_v, forward_i, back_i):
+    """True loop gain from the two runs of Tian's method.
+
+    A series source sits between the forward side (the loop's input) and the back side
+    (the loop's output), and a shunt current source feeds the back side's node. The
+    voltage run gives both node voltages with the series source on. The current run
+    gives the currents that flow from the break into each side with the shunt source on.
+    Negative feedback gives a positive real loop gain at low frequency.
+    """
+    forward_v, back_v, forward_i, back_i = (np.asarray(part, dtype=complex)
+                                            for part in (forward_v, back_v, forward_i, back_i))
+    voltage_gain = -back_v / forward_v
+    current_gain = back_i / forward_i
+    return (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
+
+
+def phase_margin(frequency, loop_gain):
+    """Phase margin in degrees at the first unity-gain crossing of the loop gain."""
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if frequency.shape != loop_gain.shape or len(frequency) < 2:
+        raise MeasureError("loop gain and frequency differ in length")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency does not increase")
+    if not np.all(np.isfinite(loop_gain)):
+        raise MeasureError("loop gain holds a value that is not finite")
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"loop gain is {magnitude[0]:.3g} at {frequency[0]:g} Hz, below unity from the start")
+    below = np.nonzero(magnitude <= 1)[0]
+    if len(below) == 0:
+        raise MeasureError("loop gain never falls to unity in the sweep")
+    upper = below[0]
+    lower = upper - 1
+
+    phase = np.unwrap(np.angle(loop_gain))
+    phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
+    share = np.log(magnitude[lower]) / (np.log(magnitude[lower]) - np.log(magnitude[upper]))
+    crossing = phase[lower] + share * (phase[upper] - phase[lower])
+    return float(180 + np.degrees(crossing))

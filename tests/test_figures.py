@@ -1,0 +1,181 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "python"))
+sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
+
+import make_cases  # noqa: E402
+from katydid import benches, figures, raw  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def cases(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cases")
+    make_cases.write_all(str(folder))
+    return folder
+
+
+# threshold
+
+def test_threshold_of_exponential_diode(cases):
+    values = benches.threshold(str(cases / "threshold_rising"))
+    assert values["vdd_1ma_v"] == pytest.approx(make_cases.THRESHOLD_V, abs=1e-4)
+
+
+def test_threshold_same_in_both_sweep_orders(cases):
+    rising = benches.threshold(str(cases / "threshold_rising"))["vdd_1ma_v"]
+    falling = benches.threshold(str(cases / "threshold_falling"))["vdd_1ma_v"]
+    binary = benches.threshold(str(cases / "threshold_binary"))["vdd_1ma_v"]
+    assert rising == pytest.approx(falling, abs=1e-9)
+    assert rising == pytest.approx(binary, abs=1e-9)
+
+
+def test_threshold_sees_a_factor_of_two():
+    supply = np.linspace(0, 3, 301)
+    current = 1e-3 * 10 ** ((supply - 2.0) / 0.09)
+    doubled = figures.threshold(supply, supply, 2 * current)
+    # twice the current reaches 1 mA one 0.09 * log10(2) earlier
+    assert doubled == pytest.approx(2.0 - 0.09 * np.log10(2), abs=1e-4)
+    assert abs(doubled - 2.0) > 0.02
+
+
+def test_threshold_follows_the_sweep_through_snapback():
+    # the rail rises to 2.55 V, then snaps back to 2.3 V as the current grows
+    sweep = np.array([0.0, 1.0, 2.0, 2.5, 2.6, 3.0, 4.0])
+    supply = np.array([0.0, 1.0, 2.0, 2.5, 2.55, 2.3, 2.35])
+    current = np.array([0.0, 1e-9, 1e-7, 1e-4, 8e-4, 0.3, 0.5])
+    expected = 2.55 + (np.log(1e-3) - np.log(8e-4)) / (np.log(0.3) - np.log(8e-4)) * (2.3 - 2.55)
+    assert figures.threshold(sweep, supply, current) == pytest.approx(expected, abs=1e-12)
+    assert figures.threshold(sweep[::-1], supply[::-1], current[::-1]) == pytest.approx(expected, abs=1e-12)
+    assert figures.threshold(sweep, supply, current) > 2.5
+
+
+def test_threshold_never_reached_fails():
+    supply = np.linspace(0, 3, 31)
+    with pytest.raises(figures.MeasureError):
+        figures.threshold(supply, supply, 1e-6 * np.ones_like(supply))
+
+
+def test_threshold_reached_at_start_fails():
+    supply = np.linspace(0, 3, 31)
+    with pytest.raises(figures.MeasureError):
+        figures.threshold(supply, supply, 1e-2 * np.ones_like(supply))
+
+
+@pytest.mark.parametrize("case", ["threshold_truncated", "threshold_binary_truncated", "threshold_garbled"])
+def test_broken_raw_file_fails(cases, case):
+    with pytest.raises(raw.RawError):
+        benches.threshold(str(cases / case))
+
+
+def test_missing_raw_file_fails_in_the_command_line(tmp_path, capsys):
+    assert benches.main(["post.py", "threshold", str(tmp_path)]) == 1
+    assert "threshold" in capsys.readouterr().err
+
+
+def test_missing_vector_fails(cases):
+    plot = raw.read(str(cases / "threshold_rising" / "threshold.raw"))[0]
+    with pytest.raises(raw.RawError):
+        plot["v(gate)"]
+
+
+# leakage
+
+def test_leakage_of_settled_hold(cases):
+    values = benches.leakage(str(cases / "leakage_hold"))
+    assert values["supply_na"] == pytest.approx(make_cases.LEAKAGE_NA, rel=1e-3)
+
+
+def test_leakage_keeps_its_sign():
+    time = np.linspace(0, 1e-3, 101)
+    assert figures.window_mean(time, -5e-9 * np.ones_like(time), 0.5e-3, 1e-3) == pytest.approx(-5e-9)
+
+
+def test_leakage_window_past_the_run_fails():
+    time = np.linspace(0, 40e-6, 41)
+    with pytest.raises(figures.MeasureError):
+        figures.window_mean(time, np.ones_like(time), -10e-6, 40e-6)
+
+
+# windows
+
+def test_window_max_finds_the_worst_in_either_place():
+    time = np.linspace(0, 10, 11)
+    early = np.array([0, 5, 1, 1, 1, 1, 1, 1, 1, 2, 0], dtype=float)
+    assert figures.window_max(time, early, 0.5, 9.5) == 5
+    assert figures.window_max(time, early[::-1], 0.5, 9.5) == 5
+
+
+def test_window_excludes_points_outside():
+    time = np.linspace(0, 10, 11)
+    value = np.array([9, 0, 0, 0, 0, 0, 0, 0, 0, 0, 9], dtype=float)
+    assert figures.window_max(time, value, 2, 8) == 0
+
+
+def test_window_past_run_end_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(figures.MeasureError):
+        figures.window_max(time, np.zeros_like(time), 0.1e-6, 2e-6)
+
+
+def test_value_at_outside_run_fails():
+    with pytest.raises(figures.MeasureError):
+        figures.value_at([0, 1], [0, 1], 2)
+
+
+# loop gain
+
+def _bilateral_runs(frequency, gain, input_impedance, output_impedance):
+    """Tian's two runs on a loop whose back side is a Thevenin source gain * v(fwd) behind
+    output_impedance and whose forward side loads the break with input_impedance."""
+    # voltage run: v(fwd) = v(back) + 1 and (gain v(fwd) - v(back)) / Zo = v(fwd) / Zi
+    forward_v = (1 / output_impedance) / (1 / output_impedance + 1 / input_impedance - gain / output_impedance)
+    back_v = forward_v - 1
+    # current run: 1 A into the back node, series source shorted, so v(fwd) = v(back) = v
+    node = 1 / (1 / input_impedance + (1 - gain) / output_impedance)
+    forward_i = node / input_impedance
+    back_i = 1 - forward_i
+    ones = np.ones_like(frequency)
+    return forward_v * ones, back_v * ones, forward_i * ones, back_i * ones
+
+
+def test_tian_recovers_a_loaded_loop():
+    frequency = np.logspace(3, 9, 61)
+    s = 2j * np.pi * frequency
+    gain = -1000 / ((1 + s / 2e4) * (1 + s / 5e6))
+    input_impedance = 2e3 / (1 + s * 2e3 * 1e-12)
+    output_impedance = 500.0
+    expected = -gain * input_impedance / (input_impedance + output_impedance)
+    runs = _bilateral_runs(frequency, gain, input_impedance, output_impedance)
+    assert np.allclose(figures.tian_loop_gain(*runs), expected, rtol=1e-9)
+
+
+def test_phase_margin_of_two_pole_loop():
+    frequency = np.logspace(2, 10, 4001)
+    s = 2j * np.pi * frequency
+    loop = 1000 / ((1 + s / 1e4) * (1 + s / 1e6))
+    # the crossing is where |T| = 1; its phase is found directly here
+    magnitude = np.abs(loop)
+    crossing = np.argmin(np.abs(magnitude - 1))
+    expected = 180 + np.degrees(np.angle(loop[crossing]))
+    margin = figures.phase_margin(frequency, loop)
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert 15 < margin < 60
+
+
+def test_phase_margin_sees_a_third_pole():
+    frequency = np.logspace(2, 10, 4001)
+    s = 2j * np.pi * frequency
+    two = 1000 / ((1 + s / 1e4) * (1 + s / 1e6))
+    three = two / (1 + s / 3e6)
+    assert figures.phase_margin(frequency, three) < figures.phase_margin(frequency, two) - 10
+
+
+def test_phase_margin_without_crossing_fails():
+    frequency = np.logspace(2, 10, 81)
+    with pytest.raises(figures.MeasureError):
+        figures.phase_margin(frequency, 1e-3 * np.ones_like(frequency, dtype=complex))
