@@ -1,0 +1,19 @@
+# Design failures
+
+Each entry is a failure met while building the clamp, with its cause and the fix. Figures are from the schematic unless an entry says otherwise.
+
+## 125 C leakage over 100 nA with the planned sizes
+
+With R_det at 1.85 MOhm and MP at 4/1 um the supply leakage at 1.32 V and 125 C was 106 nA at the fast corner and 110 nA with wcs resistors (operating points in ngspice 45, 2026-12-24). The string carried about 80 nA and MP about 14 nA. A larger R_det alone does not help, because the larger standby drop across it raises MP's gate drive and MP's leakage grows faster than the string's falls. We narrowed MP to 1/1 um, which is still enough for Q1's few microamperes, and raised R_det to 2.8 MOhm. The narrower driver raised the 27 C slow-corner threshold to 2.65 V, so Rb1 went from 300 kOhm to 1 MOhm to take load off MP. The result is 83 nA at the fast corner and 2.550 V at 27 C and the slow corner (sign-off run of 2026-12-24).
+
+## Threshold taken on the snapback branch
+
+The first threshold measurement sorted the DC sweep by the rail voltage and took the lowest rail at which the clamp current passed 1 mA. The clamp snaps back: at the slow corner and 27 C the rail rises to 2.55 V at about 4 mA, then falls to 2.27 V at 0.33 A as the array goes into avalanche. Sorting put the high-current branch first and gave 2.25 V. The measurement now walks the sweep source upwards and takes the first crossing, which gives 2.550 V. A test with a snapback curve in both orders guards it.
+
+## Hold diode of the discharge bench
+
+The discharge bench holds the rail at the supply after the pulse through a near-ideal diode. With n = 0.01 the diode's temperature law overflowed at 125 C and the operating point failed with NaN, and at -40 C the step to the hold supply stopped with 'timestep too small' at B2. The diode now has n = 0.02 and is = 1 nA, about 9 mV at the 26 mA that the 50 Ohm source draws afterwards, and it is held at 27 C with its instance temperature.
+
+## Stability row without a figure (attempt 1)
+
+The stability bench breaks the loop at BASE and measures the loop gain by Tian's method with the clamp held at 0.5 A by the 50 Ohm source. At that operating point the array conducts in avalanche near 2.3 V. MP's gate drive is then only about 0.5 V while MN, with its gate near 1.8 V, holds BASE at about 0.27 V, below Q1's emitter. The loop gain peaks at -80 dB at the typical corner, -86 dB at the slow corner and -22 dB at the fast corner, so there is no unity crossing and the phase margin does not exist. The discharge transients settle within 20 ns with no ringing. The row stays in the pending list. A driver strong enough to keep the loop in control at 0.5 A would have to regulate the rail below the array's avalanche holding voltage, which the threshold rows do not allow.
