@@ -3,15 +3,15 @@
 
 Run from the project's root:  python3 python/katydid/sizing.py [--workdir DIR]
 
-The script writes small ngspice decks into a work folder (a fresh temporary folder unless
-one is given), runs them, reads their raw files and builds four tables: the diode-connected
-npn13G2 junction, gm/ID of the low-voltage MOS devices, the rhigh sense resistor and the
-collector leakage of the array devices. From them it computes the sizes with the threshold law
+The script writes small ngspice decks into a work folder (a new temporary folder unless one
+is given), runs them and reads their raw files into four tables: the diode-connected npn13G2
+junction, gm/ID of the low-voltage MOS devices, the rhigh sense resistor, and the collector
+leakage of the array devices. From them it sizes the detector with the threshold law
 
-    V_T = n * V_BE(I_T, T) + V_SG,   I_T = V_SG / R_det
+    V_T = n * V_BE(I_T, T) + |V_TP|,   I_T = |V_TP| / R_det
 
-and prints them beside the sizes that the netlists use. Any failed run, unread line or empty
-table stops the script with a non-zero exit status; no size is printed from a partial table.
+and the leakage budget, and prints the sizes beside those of the netlists. A failed run, an
+unread value or an empty table stops the script with a non-zero exit status.
 """
 
 import argparse
@@ -33,19 +33,21 @@ from katydid import raw  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 NETLIST = os.path.join(ROOT, "netlist")
 
+# tables
 HBT_CORNERS = ("typ", "bcs", "wcs")
 MOS_CORNERS = ("tt", "ff", "ss")
 RES_CORNERS = ("typ", "bcs", "wcs")
 JUNCTION_TEMPS = (-40, 27, 125)
 MOS_TEMPS = (27, 125)
 RES_TEMPS = (-40, 27, 125)
+JUNCTION_SWEEP = (0.3, 0.9, 0.005)
 MOS_LENGTHS_UM = (0.13, 0.3, 1.0, 2.0)
 MOS_TABLE_W_UM = 1.0
-MOS_VDS = (1.0, 1.32)
+MOS_VDS = (1.0, 1.32)                 # the gm/ID table, and the leakage supply
 GATE_SWEEP = (0.0, 2.5, 0.01)
-JUNCTION_SWEEP = (0.3, 0.9, 0.005)
+RHIGH_BIAS = (1.5, 1.0)               # the sense resistor sits above its substrate, as in the detector
 
-# the two threshold corners and the leakage condition of the specification
+# targets: the two threshold corners and the leakage condition
 FAST = {"mos": "ff", "hbt": "bcs", "res": "bcs", "temp": 125}
 SLOW = {"mos": "ss", "hbt": "wcs", "res": "wcs", "temp": 27}
 V_T_MIN = 1.45
@@ -53,19 +55,21 @@ V_T_MAX = 2.6
 LEAK_VDD = 1.32
 LEAK_TEMP = 125
 LEAK_TOTAL = 100e-9
-LEAK_MP_ALLOWED = 15e-9       # share of the leakage budget given to the driver
+STRING_SHARE = 60e-9                  # the budget's split: string, driver, and the array's simulated rest
+DRIVER_SHARE = 15e-9
 # driver and keeper
-TRIGGER_CURRENT = 10e-6       # the driver's current into the output diode at the 1 mA point
+ONSET_CURRENT = 100e-9                # |V_TP|: the V_SG at which the driver carries 100 nA * W / L
+TRIGGER_CURRENT = 10e-6               # the driver's current at TRIGGER_VSG, every corner
 TRIGGER_VSG = 0.8
 KEEPER_VGS = 2.3
 KEEPER_MAX = 2e-6
-ONSET_CURRENT = 100e-9        # |V_TP| is the V_SG that carries 100 nA * W / L
-# layout grid of the computed sizes
+# drawing grid of the computed sizes
 W_MIN_UM = 0.15
 W_STEP_UM = 0.05
-L_STEP_UM = 1.0
+KEEPER_L_STEP_UM = 1.0
 RHIGH_W_UM = 0.5
-RHIGH_STEP_UM = 1.0
+MAX_JUNCTIONS = 6
+MAX_RHIGH_UM = 20000
 RUN_TIMEOUT_S = 600
 MAX_RUNS = 3
 
@@ -91,7 +95,7 @@ def kit_paths():
 
 
 def run_deck(workdir, name, body, control, temps):
-    """Run one deck in its own folder; return the folder. Checks the log for errors and temperatures."""
+    """Run one deck in its own folder and return the folder; the log must be clean and show every temperature."""
     models, spiceinit = kit_paths()
     folder = os.path.join(workdir, name)
     os.makedirs(folder, exist_ok=True)
@@ -100,16 +104,16 @@ def run_deck(workdir, name, body, control, temps):
             + "\n.option num_threads=1\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
     with open(os.path.join(folder, "deck.sp"), "w") as stream:
         stream.write(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2")
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True,
-                              text=True, timeout=RUN_TIMEOUT_S)
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=dict(os.environ, PDK="ihp-sg13g2"),
+                              capture_output=True, text=True, timeout=RUN_TIMEOUT_S)
     except subprocess.TimeoutExpired:
         raise SizingError(f"{name}: ngspice ran past {RUN_TIMEOUT_S} s") from None
     log = done.stdout + done.stderr
     with open(os.path.join(folder, "ngspice.log"), "w") as stream:
         stream.write(log)
-    bad = [line for line in log.splitlines() if re.search(r"error|fatal|abort|singular|not found", line, re.I)]
+    bad = [line.strip() for line in log.splitlines()
+           if re.search(r"error|fatal|abort|singular|not found|no such|warning", line, re.I)]
     if done.returncode != 0 or bad:
         raise SizingError(f"{name}: ngspice exit {done.returncode}: {'; '.join(bad[:3]) or 'see ngspice.log'}")
     seen = sorted({round(float(value)) for value in re.findall(r"analysis at TEMP = (\S+)", log)})
@@ -124,24 +128,27 @@ def read_plot(folder, name):
 
 # tables
 
-def check_table(name, x, y, positive=True):
-    """A table column pair must be filled, finite, with x strictly rising (and y > 0 when asked)."""
-    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+def check_table(name, x, y):
+    """A table's two columns must be filled and finite, with x rising and y (a current) positive."""
+    try:
+        x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    except (TypeError, ValueError):
+        raise SizingError(f"{name}: table holds a value that is not a number") from None
     if x.ndim != 1 or x.shape != y.shape or len(x) < 3:
         raise SizingError(f"{name}: table is empty or its columns differ in length")
     if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
         raise SizingError(f"{name}: table holds a value that is not finite")
     if np.any(np.diff(x) <= 0):
         raise SizingError(f"{name}: table's abscissa does not rise")
-    if positive and np.any(y <= 0):
+    if np.any(y <= 0):
         raise SizingError(f"{name}: table holds a current that is not positive")
     return x, y
 
 
 def junction_deck(corner, array_nx):
-    body = [f".lib MODELS/cornerHBT.lib hbt_{corner}", "VJ a 0 0.6", "VMJ a j 0", "XQJ j j 0 0 npn13G2 Nx=1"]
-    # array devices: collector at the leakage supply, base, emitter and substrate grounded
-    body.append(f"VC c 0 {LEAK_VDD}")
+    body = [f".lib MODELS/cornerHBT.lib hbt_{corner}", "VJ a 0 0.6", "VMJ a j 0", "XQJ j j 0 0 npn13G2 Nx=1",
+            f"VC c 0 {LEAK_VDD}"]
+    # one array device of each Nx: collector at the leakage supply, base, emitter and substrate at 0
     for nx in array_nx:
         body += [f"VMA{nx} c c{nx} 0", f"XQA{nx} c{nx} 0 0 0 npn13G2 Nx={nx}"]
     control = []
@@ -152,24 +159,32 @@ def junction_deck(corner, array_nx):
 
 
 def junction_table(folder, array_nx):
-    """{(corner, temp): (V, I)} of one diode-connected npn13G2, and the array collector leakage per Nx."""
+    """{temp: (V, I)} of one diode-connected npn13G2, and {Nx: collector leakage at LEAK_TEMP}."""
     curves = {}
     for temp in JUNCTION_TEMPS:
         plot = read_plot(folder, f"j{temp}.raw")
         curves[temp] = check_table(f"junction {temp} C", plot.scale, plot["i(vmj)"])
+        if np.any(np.diff(curves[temp][1]) <= 0):
+            raise SizingError(f"junction {temp} C: current does not rise with voltage")
     plot = read_plot(folder, "array.raw")
     leak = {nx: float(plot[f"i(vma{nx})"][0]) for nx in array_nx}
+    if not all(value > 0 for value in leak.values()):
+        raise SizingError(f"array collector leakage is not positive: {leak}")
     return curves, leak
 
 
 def mos_deck(corner):
-    body = [f".lib MODELS/cornerMOSlv.lib mos_{corner}", "VGN gn 0 0", "EGP gp 0 gn 0 -1", "VDN dn 0 1", "VDP dp 0 -1"]
     w = MOS_TABLE_W_UM
+    geometry = f"w={w}u ng=1 as={w * 0.34:.4g}p ad={w * 0.34:.4g}p ps={2 * (w + 0.34):.4g}u pd={2 * (w + 0.34):.4g}u"
+    body = [f".lib MODELS/cornerMOSlv.lib mos_{corner}", "VGN gn 0 0", "EGP gp 0 gn 0 -1", "VDN dn 0 1", "VDP dp 0 -1"]
     for index, length in enumerate(MOS_LENGTHS_UM):
-        geometry = f"w={w}u l={length}u ng=1 as={w * 0.34:.4g}p ad={w * 0.34:.4g}p ps={2 * (w + 0.34):.4g}u pd={2 * (w + 0.34):.4g}u"
-        body += [f"VMP{index} dp dp{index} 0", f"XMP{index} dp{index} gp 0 0 sg13_lv_pmos {geometry}",
-                 f"VMN{index} dn dn{index} 0", f"XMN{index} dn{index} gn 0 0 sg13_lv_nmos {geometry}"]
-    vectors = " ".join(f"i(VMP{index}) i(VMN{index})" for index in range(len(MOS_LENGTHS_UM)))
+        body += [f"VMP{index} dp{index} dp 0", f"XMP{index} dp{index} gp 0 0 sg13_lv_pmos l={length}u {geometry}",
+                 f"VMN{index} dn dn{index} 0", f"XMN{index} dn{index} gn 0 0 sg13_lv_nmos l={length}u {geometry}"]
+    # gate tunnelling of a keeper-wide nMOS with drain, source and bulk at 0
+    keeper = f"w={W_MIN_UM}u l={MOS_LENGTHS_UM[-1]}u ng=1 as={W_MIN_UM * 0.34:.4g}p ad={W_MIN_UM * 0.34:.4g}p" \
+             f" ps={2 * (W_MIN_UM + 0.34):.4g}u pd={2 * (W_MIN_UM + 0.34):.4g}u"
+    body += ["VMG gn gg 0", f"XMG 0 gg 0 0 sg13_lv_nmos {keeper}"]
+    vectors = " ".join(f"i(VMP{index}) i(VMN{index})" for index in range(len(MOS_LENGTHS_UM))) + " i(VMG)"
     control = []
     for temp in MOS_TEMPS:
         control.append(f"option temp={temp}")
@@ -180,25 +195,28 @@ def mos_deck(corner):
 
 
 def mos_table(folder):
-    """{(kind, L_um, temp, vds): (VGS, ID/W in A/um, gm/ID in 1/V)}, magnitudes for both kinds."""
+    """{(kind, L_um, temp, |VDS|): (|VGS|, |ID|/W in A/um, gm/ID in 1/V)} for kind "p" and "n", and
+    {("gate", temp): (VGS, gate current per um of length of a W_MIN_UM wide nMOS)}."""
     table = {}
     for temp in MOS_TEMPS:
         for vds in MOS_VDS:
             plot = read_plot(folder, f"m{temp}_{round(vds * 100)}.raw")
             for index, length in enumerate(MOS_LENGTHS_UM):
-                for kind, sign in (("p", -1), ("n", 1)):
-                    vgs, current = check_table(f"{kind}MOS L={length} um {temp} C", plot.scale,
-                                               sign * plot[f"i(vm{kind}{index})"] / MOS_TABLE_W_UM)
-                    gm_id = np.gradient(np.log(current), vgs)
-                    table[kind, length, temp, vds] = (vgs, current, gm_id)
+                for kind in "pn":
+                    vgs, per_um = check_table(f"{kind}MOS L={length} um {temp} C {vds} V", plot.scale,
+                                              plot[f"i(vm{kind}{index})"] / MOS_TABLE_W_UM)
+                    table[kind, length, temp, vds] = (vgs, per_um, np.gradient(np.log(per_um), vgs))
+            # A per um of length at W_MIN_UM; zero at V_GS = 0, so only the positive part is checked
+            gate = plot["i(vmg)"] / MOS_LENGTHS_UM[-1]
+            check_table(f"nMOS gate {temp} C", plot.scale[1:], gate[1:])
+            table["gate", temp] = (plot.scale, gate)
     return table
 
 
 def res_deck(corner, length_um):
-    # the detector's resistor sits a little above its substrate; bias it the same way
-    body = [f".lib MODELS/cornerRES.lib res_{corner}", "VA a 0 1.5", "VB b 0 1.0"]
+    body = [f".lib MODELS/cornerRES.lib res_{corner}", f"VA a 0 {RHIGH_BIAS[0]}", f"VB b 0 {RHIGH_BIAS[1]}"]
     for index, length in enumerate((length_um, length_um / 2)):
-        body += [f"VMR{index} a a{index} 0", f"XR{index} a{index} b 0 rhigh w={RHIGH_W_UM}u l={length}u"]
+        body += [f"VMR{index} a a{index} 0", f"XR{index} a{index} b 0 rhigh w={RHIGH_W_UM}u l={length:g}u"]
     control = []
     for temp in RES_TEMPS:
         control += [f"option temp={temp}", "op", f"write r{temp}.raw i(VMR0) i(VMR1)"]
@@ -206,22 +224,22 @@ def res_deck(corner, length_um):
 
 
 def res_table(folder, length_um):
-    """{temp: (ohm per um of length, end ohm)} from the drawn length and its half."""
+    """{temp: (ohm per um of length, ohm of both ends)}, from the drawn length and its half."""
     table = {}
     for temp in RES_TEMPS:
         plot = read_plot(folder, f"r{temp}.raw")
-        full, half = (0.5 / float(plot[f"i(vmr{index})"][0]) for index in (0, 1))
+        full, half = ((RHIGH_BIAS[0] - RHIGH_BIAS[1]) / float(plot[f"i(vmr{index})"][0]) for index in (0, 1))
         per_um = (full - half) / (length_um / 2)
-        if not (per_um > 0 and math.isfinite(per_um)):
+        if not (math.isfinite(per_um) and per_um > 0 and half > 0):
             raise SizingError(f"rhigh {temp} C: resistance does not grow with length")
         table[temp] = (per_um, full - per_um * length_um)
     return table
 
 
-# the threshold law and the leakage of the string
+# the threshold law and the string's leakage
 
 def vbe_at(curve, current):
-    """Junction voltage at a current, interpolated in log current; outside the table is an error."""
+    """Junction voltage at a current, interpolated in log current; a current outside the table is an error."""
     volts, amps = check_table("junction", *curve)
     if np.any(np.diff(amps) <= 0):
         raise SizingError("junction table's current does not rise with voltage")
@@ -230,112 +248,134 @@ def vbe_at(curve, current):
     return float(np.interp(np.log(current), np.log(amps), volts))
 
 
-def threshold_law(n, curve, r_det, v_sg):
-    """Supply at which the string carries V_SG / R_det: V_T = n V_BE(V_SG / R_det) + V_SG."""
-    return n * vbe_at(curve, v_sg / r_det) + v_sg
+def threshold_law(n, curve, r_det, v_tp):
+    """V_T = n V_BE(I_T) + |V_TP| with I_T = |V_TP| / R_det."""
+    return n * vbe_at(curve, v_tp / r_det) + v_tp
 
 
 def string_current(n, curve, r_det, vdd):
     """Current of R_det and n junctions in series across vdd."""
     amps = check_table("junction", *curve)[1]
-    excess = lambda log_i: n * vbe_at(curve, math.exp(log_i)) + math.exp(log_i) * r_det - vdd  # noqa: E731
+
+    def excess(log_i):
+        return n * vbe_at(curve, math.exp(log_i)) + math.exp(log_i) * r_det - vdd
     low, high = math.log(amps[0]), math.log(amps[-1])
     if excess(low) > 0 or excess(high) < 0:
-        raise SizingError(f"string of {n} across {vdd} V leaves the junction table's range")
-    return math.exp(brentq(excess, low, high, xtol=1e-9))
+        raise SizingError(f"a string of {n} and {r_det:.3g} ohm across {vdd} V leaves the junction table")
+    return math.exp(brentq(excess, low, high, xtol=1e-10))
 
 
-def at_vgs(entry, vgs, column=1):
-    volts, values = entry[0], entry[column]
+def current_at(entry, vgs):
+    """A/um at a gate voltage, interpolated in log current."""
+    volts, per_um = entry[0], entry[1]
     if not volts[0] <= vgs <= volts[-1]:
-        raise SizingError(f"V_GS {vgs} V lies outside the gate sweep")
-    return float(np.exp(np.interp(vgs, volts, np.log(values)))) if column == 1 else float(np.interp(vgs, volts, values))
+        raise SizingError(f"V_GS = {vgs:.3g} V lies outside the gate sweep")
+    return float(np.exp(np.interp(vgs, volts, np.log(per_um))))
 
 
 def vgs_for(entry, per_um):
-    """V_GS at which the table carries per_um amperes per um of width."""
+    """Gate voltage at which the table carries per_um amperes per um of width."""
     volts, current = entry[0], entry[1]
-    if not current[0] < per_um < current[-1]:
-        raise SizingError(f"{per_um:.3g} A/um lies outside the gate sweep")
+    if np.any(np.diff(current) <= 0) or not current[0] < per_um < current[-1]:
+        raise SizingError(f"{per_um:.3g} A/um is not reached once within the gate sweep")
     return float(np.interp(np.log(per_um), np.log(current), volts))
 
 
 # sizing
 
-def pick_driver(mos):
-    """Smallest-area pMOS from the table's lengths that gives TRIGGER_CURRENT at TRIGGER_VSG in every
-    corner and stays under its leakage share at 125 C, V_GS = 0, every corner."""
+def rhigh_ohms(resistor, corner, temp, length_um):
+    per_um, ends = resistor[corner][temp]
+    return per_um * length_um + ends
+
+
+def worst_string(n, junction, resistor, length_um):
+    """Largest string current at LEAK_VDD and LEAK_TEMP over the hbt and res corners: (A, hbt, res)."""
+    return max((string_current(n, junction[h][LEAK_TEMP], rhigh_ohms(resistor, r, LEAK_TEMP, length_um), LEAK_VDD), h, r)
+               for h in HBT_CORNERS for r in RES_CORNERS)
+
+
+def predicted_v_t(n, junction, resistor, length_um, v_tp, case):
+    return threshold_law(n, junction[case["hbt"]][case["temp"]], rhigh_ohms(resistor, case["res"], case["temp"], length_um),
+                         v_tp[case["mos"], case["temp"]])
+
+
+def pick_string(junction, resistor, v_tp):
+    """Fewest junctions whose fast-corner V_T stays at V_T_MIN or above, with the shortest R_det (1 um steps)
+    whose 125 C string current is within STRING_SHARE at every corner. Returns (n, length_um)."""
+    for n in range(1, MAX_JUNCTIONS + 1):
+        short, long_ = 1, MAX_RHIGH_UM
+        if worst_string(n, junction, resistor, long_)[0] > STRING_SHARE:
+            continue
+        while long_ - short > 1:
+            middle = (short + long_) // 2
+            if worst_string(n, junction, resistor, middle)[0] > STRING_SHARE:
+                short = middle
+            else:
+                long_ = middle
+        if predicted_v_t(n, junction, resistor, long_, v_tp, FAST) >= V_T_MIN:
+            return n, long_
+    raise SizingError(f"no string of 1 to {MAX_JUNCTIONS} junctions meets V_T >= {V_T_MIN} V and the leakage share")
+
+
+def driver_leakage(n, junction, resistor, length_um, mos, mp):
+    """Worst string + driver current at LEAK_VDD, LEAK_TEMP; the driver's V_SG is the string's drop on R_det.
+    Returns (string A, driver A, corner text)."""
+    worst = None
+    for h in HBT_CORNERS:
+        for r in RES_CORNERS:
+            r_det = rhigh_ohms(resistor, r, LEAK_TEMP, length_um)
+            i_string = string_current(n, junction[h][LEAK_TEMP], r_det, LEAK_VDD)
+            for m in MOS_CORNERS:
+                i_mp = mp[0] * current_at(mos[m]["p", mp[1], LEAK_TEMP, MOS_VDS[1]], i_string * r_det)
+                if worst is None or i_string + i_mp > sum(worst[:2]):
+                    worst = (i_string, i_mp, f"hbt {h}, res {r}, mos {m}")
+    return worst
+
+
+def onset_voltages(mos, length_um, current_per_um):
+    return {(c, t): vgs_for(mos[c]["p", length_um, t, MOS_VDS[0]], current_per_um) for c in MOS_CORNERS for t in MOS_TEMPS}
+
+
+def pick_driver(junction, resistor, mos):
+    """Smallest-area pMOS of a table length that carries TRIGGER_CURRENT at TRIGGER_VSG in every corner and
+    leaks at most DRIVER_SHARE at the string's drop; the string is sized with its |V_TP|."""
     choices = []
     for length in MOS_LENGTHS_UM:
-        on = min(at_vgs(mos[c]["p", length, t, MOS_VDS[0]], TRIGGER_VSG) for c in MOS_CORNERS for t in MOS_TEMPS)
+        on = min(current_at(mos[c]["p", length, t, MOS_VDS[0]], TRIGGER_VSG) for c in MOS_CORNERS for t in MOS_TEMPS)
         width = max(W_MIN_UM, W_STEP_UM * math.ceil(TRIGGER_CURRENT / on / W_STEP_UM - 1e-9))
-        off = max(mos[c]["p", length, LEAK_TEMP, MOS_VDS[1]][1][0] for c in MOS_CORNERS) * width
-        if off <= LEAK_MP_ALLOWED:
-            choices.append((width * length, width, length, on * width, off))
+        v_tp = onset_voltages(mos, length, ONSET_CURRENT / length)
+        n, r_length = pick_string(junction, resistor, v_tp)
+        if driver_leakage(n, junction, resistor, r_length, mos, (width, length))[1] <= DRIVER_SHARE:
+            choices.append((width * length, round(width, 3), length, n, r_length))
     if not choices:
         raise SizingError("no table length gives the driver's on current within its leakage share")
     return min(choices)[1:]
 
 
 def pick_keeper(mos):
-    """Narrowest nMOS, long enough to stay under KEEPER_MAX at KEEPER_VGS in every corner.
+    """Narrowest nMOS long enough to stay under KEEPER_MAX at KEEPER_VGS, |VDS| = 1.32 V, every corner.
 
-    Current falls as W / (L + L_c) with length; L_c comes from the two longest table lengths.
+    Current falls as W / (L + L_c) with length; k and L_c come from the two longest table lengths.
     """
     short, long_ = MOS_LENGTHS_UM[-2:]
-    worst, l_c = None, None
+    fits = []
     for c in MOS_CORNERS:
         for t in MOS_TEMPS:
-            i_short, i_long = (at_vgs(mos[c]["n", length, t, MOS_VDS[1]], KEEPER_VGS) for length in (short, long_))
-            k = (long_ - short) / (1 / i_long - 1 / i_short)      # A per um of W times um of length
-            if worst is None or k > worst:
-                worst, l_c = k, k / i_long - long_
-    width = W_MIN_UM
-    length = L_STEP_UM * math.ceil((worst * width / KEEPER_MAX - l_c) / L_STEP_UM)
-    return width, length, worst * width / (length + l_c)
+            i_short, i_long = (current_at(mos[c]["n", length, t, MOS_VDS[1]], KEEPER_VGS) for length in (short, long_))
+            k = (long_ - short) / (1 / i_long - 1 / i_short)
+            fits.append((k, k / i_long - long_))
+    length = max(KEEPER_L_STEP_UM * math.ceil((k * W_MIN_UM / KEEPER_MAX - l_c) / KEEPER_L_STEP_UM) for k, l_c in fits)
+    return W_MIN_UM, length, fits
 
 
-def pick_string(junction, resistor, v_sg, array_leak, driver_leak):
-    """Fewest junctions and a drawn R_det that meet both thresholds and the leakage budget.
-
-    For each n, R_det is the typical 27 C value at which the fast and slow threshold margins are
-    equal, raised if the 125 C string current would exceed its share of the budget.
-    """
-    scale = {(c, t): (resistor[c][t][0] * 1 + resistor[c][t][1] / 1e3) for c in RES_CORNERS for t in RES_TEMPS}
-    del scale
-    per_um0, end0 = resistor["typ"][27]
-
-    def ohms(corner, temp, r_typ):
-        length = (r_typ - end0) / per_um0
-        return resistor[corner][temp][0] * length + resistor[corner][temp][1]
-
-    def v_t(n, r_typ, case):
-        return threshold_law(n, junction[case["hbt"]][case["temp"]], ohms(case["res"], case["temp"], r_typ),
-                             v_sg[case["mos"], case["temp"]])
-
-    string_share = LEAK_TOTAL - array_leak - driver_leak
-    for n in range(1, 7):
-        def leak(r_typ):
-            return max(string_current(n, junction[c][LEAK_TEMP], ohms(r, LEAK_TEMP, r_typ), LEAK_VDD)
-                       for c in HBT_CORNERS for r in RES_CORNERS)
-        try:
-            balance = lambda log_r: (v_t(n, math.exp(log_r), FAST) - V_T_MIN) - (V_T_MAX - v_t(n, math.exp(log_r), SLOW))  # noqa: E731
-            r_typ = math.exp(brentq(balance, math.log(1e5), math.log(1e8), xtol=1e-6))
-            if leak(r_typ) > string_share:
-                r_typ = math.exp(brentq(lambda log_r: leak(math.exp(log_r)) - string_share,
-                                        math.log(r_typ), math.log(1e8), xtol=1e-6))
-        except (SizingError, ValueError):
-            continue
-        if v_t(n, r_typ, FAST) >= V_T_MIN and v_t(n, r_typ, SLOW) <= V_T_MAX:
-            length = RHIGH_STEP_UM * round((r_typ - end0) / per_um0 / RHIGH_STEP_UM)
-            return n, length, ohms, v_t, leak
-    raise SizingError("no string of 1 to 6 junctions meets both thresholds and the leakage budget")
+def keeper_current(fits, width, length):
+    return max(k * width / (length + l_c) for k, l_c in fits)
 
 
 # the netlists' sizes
 
 def spice_number(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.strip().lower())
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", text.strip().lower())
     if not match:
         raise SizingError(f"{text!r} is not a SPICE number")
     scale = {None: 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
@@ -349,34 +389,39 @@ def instances(path):
         text = re.sub(r"\n\+", " ", stream.read())
     found = []
     for line in text.splitlines():
-        words = line.split("*")[0].split()
+        words = line.split(";")[0].split()
         if words and words[0][0].upper() == "X":
             plain = [word for word in words[1:] if "=" not in word]
             params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-            found.append((words[0], [node.upper() for node in plain[:-1]], plain[-1], params))
+            found.append((words[0].upper(), [node.upper() for node in plain[:-1]], plain[-1].lower(), params))
     return found
+
+
+def series_junctions(diodes, start="GATE", end="VSS"):
+    """Fewest diodes (anode, cathode) in series from start to end."""
+    reach, steps = {start}, 0
+    while end not in reach:
+        steps += 1
+        reach = {cathode for anode, cathode in diodes if anode in reach}
+        if not reach or steps > len(diodes):
+            raise SizingError(f"the detector's junctions do not lead from {start} to {end}")
+    return steps
 
 
 def netlist_sizes():
     detector = instances(os.path.join(NETLIST, "katydid_detector.spice"))
-    trigger = {name.upper(): (model, params) for name, _, model, params in
-               instances(os.path.join(NETLIST, "katydid_trigger.spice"))}
+    trigger = {name: params for name, _, _, params in instances(os.path.join(NETLIST, "katydid_trigger.spice"))}
     resistors = [params for _, _, model, params in detector if model == "rhigh"]
-    # junctions in series from GATE to VSS: shortest walk over diode-connected npn13G2
-    diodes = [(nodes[0], nodes[2]) for _, nodes, model, _ in detector if model == "npn13G2" and nodes[0] == nodes[1]]
-    reach, steps = {"GATE"}, 0
-    while "VSS" not in reach:
-        steps += 1
-        reach = {cathode for anode, cathode in diodes if anode in reach}
-        if not reach or steps > len(diodes):
-            raise SizingError("the detector's junctions do not lead from GATE to VSS")
+    diodes = [(nodes[0], nodes[2]) for _, nodes, model, _ in detector if model == "npn13g2" and nodes[0] == nodes[1]]
     array = [params for _, nodes, model, params in instances(os.path.join(NETLIST, "katydid_array.spice"))
-             if model == "npn13G2" and nodes[0] == "VDDC"]
+             if model == "npn13g2" and nodes[0] == "VDDC"]
     if len(resistors) != 1 or "XMP" not in trigger or "XMN" not in trigger or not array:
         raise SizingError("the netlists lack R_det, MP, MN or the array devices")
-    size = lambda params: (spice_number(params["w"]) * 1e6, spice_number(params["l"]) * 1e6)  # noqa: E731
-    return {"n": steps, "r_det": size(resistors[0]), "mp": size(trigger["XMP"][1]),
-            "mn": size(trigger["XMN"][1]), "array_nx": [int(params.get("nx", 1)) for params in array]}
+
+    def size(params):
+        return round(spice_number(params["w"]) * 1e6, 6), round(spice_number(params["l"]) * 1e6, 6)
+    return {"n": series_junctions(diodes), "r_det": size(resistors[0]), "mp": size(trigger["XMP"]),
+            "mn": size(trigger["XMN"]), "array_nx": [int(spice_number(params.get("nx", "1"))) for params in array]}
 
 
 # the whole run
@@ -395,8 +440,8 @@ def simulate(workdir, drawn):
         folders = {key: future.result() for key, future in futures.items()}
     junction, array_leak, mos, resistor = {}, {}, {}, {}
     for corner in HBT_CORNERS:
-        junction[corner], leak_per_nx = junction_table(folders["junction", corner], array_nx)
-        array_leak[corner] = sum(leak_per_nx[nx] for nx in drawn["array_nx"])
+        junction[corner], per_nx = junction_table(folders["junction", corner], array_nx)
+        array_leak[corner] = sum(per_nx[nx] for nx in drawn["array_nx"])
     for corner in MOS_CORNERS:
         mos[corner] = mos_table(folders["mos", corner])
     for corner in RES_CORNERS:
@@ -404,65 +449,53 @@ def simulate(workdir, drawn):
     return junction, array_leak, mos, resistor
 
 
-def size(workdir):
+def report(workdir):
     drawn = netlist_sizes()
+    if drawn["mp"][1] not in MOS_LENGTHS_UM:
+        raise SizingError(f"the netlist's MP length {drawn['mp'][1]} um is not a table length")
     junction, array_leak, mos, resistor = simulate(workdir, drawn)
+    mp_w, mp_l, n, r_length = pick_driver(junction, resistor, mos)
+    mn_w, mn_l, fits = pick_keeper(mos)
+    designs = {"computed": (n, r_length, (mp_w, mp_l), (mn_w, mn_l)),
+               "netlist": (drawn["n"], drawn["r_det"][1], drawn["mp"], drawn["mn"])}
 
-    mp_w, mp_l, mp_on, mp_off = pick_driver(mos)
-    mn_w, mn_l, mn_on = pick_keeper(mos)
-    # |V_TP| of the driver by constant current, and the V_SG at which it carries the trigger current
-    onset, trigger = {}, {}
-    for c in MOS_CORNERS:
-        for t in MOS_TEMPS:
-            entry = mos[c]["p", mp_l, t, MOS_VDS[0]]
-            onset[c, t] = vgs_for(entry, ONSET_CURRENT / mp_l)
-            trigger[c, t] = vgs_for(entry, TRIGGER_CURRENT / mp_w)
-    array_worst = max(array_leak.values())
-    n, length, ohms, v_t, leak = pick_string(junction, resistor, onset, array_worst, LEAK_MP_ALLOWED)
-    r_typ = ohms("typ", 27, resistor["typ"][27][0] * length + resistor["typ"][27][1])
-    r_drawn = resistor["typ"][27][0] * drawn["r_det"][1] + resistor["typ"][27][1]
     print(f"work folder: {workdir}")
-    print(f"{'size':<28}{'computed':>26}{'netlist':>26}")
-    print(f"{'junctions n':<28}{n:>26d}{drawn['n']:>26d}")
-    print(f"{'R_det, typ 27 C':<28}{r_typ / 1e6:>22.3f} MOhm{r_drawn / 1e6:>22.3f} MOhm")
-    print(f"{'R_det rhigh W/L (um)':<28}{f'{RHIGH_W_UM:g}/{length:g}':>26}{'{:g}/{:g}'.format(*drawn['r_det']):>26}")
-    print(f"{'MP W/L (um)':<28}{f'{mp_w:g}/{mp_l:g}':>26}{'{:g}/{:g}'.format(*drawn['mp']):>26}")
-    print(f"{'MN W/L (um)':<28}{f'{mn_w:g}/{mn_l:g}':>26}{'{:g}/{:g}'.format(*drawn['mn']):>26}")
+    print("tables: V_BE at 100 nA (V), hbt typ/bcs/wcs:  " + ";  ".join(
+        f"{t} C " + "/".join(f"{vbe_at(junction[h][t], 100e-9):.3f}" for h in HBT_CORNERS) for t in JUNCTION_TEMPS))
+    print("        rhigh kohm/um, res typ/bcs/wcs:  " + ";  ".join(
+        f"{t} C " + "/".join(f"{resistor[r][t][0] / 1e3:.3f}" for r in RES_CORNERS) for t in RES_TEMPS))
+    print("        pMOS |V_TP| (V) at 100 nA * W/L, L = 1 um, tt/ff/ss:  " + ";  ".join(
+        f"{t} C " + "/".join(f"{onset_voltages(mos, 1.0, ONSET_CURRENT)[c, t]:.3f}" for c in MOS_CORNERS)
+        for t in MOS_TEMPS))
     print()
-    for label, r_case, case in (("computed", r_typ, None), ("netlist", r_drawn, None)):
-        del case
-        fast_r, slow_r = ohms(FAST["res"], FAST["temp"], r_case), ohms(SLOW["res"], SLOW["temp"], r_case)
-        n_case = n if label == "computed" else drawn["n"]
-        for name, corner, r_corner in (("fast 125 C", FAST, fast_r), ("slow 27 C", SLOW, slow_r)):
-            key = corner["mos"], corner["temp"]
-            curve = junction[corner["hbt"]][corner["temp"]]
-            low = threshold_law(n_case, curve, r_corner, onset[key])
-            high = threshold_law(n_case, curve, r_corner, trigger[key])
-            print(f"V_T {label:<9}{name:<11} with |V_TP| {onset[key]:.3f} V: {low:.3f} V;"
-                  f" with V_SG {trigger[key]:.3f} V at {TRIGGER_CURRENT * 1e6:g} uA: {high:.3f} V"
-                  f"  (limit {'>=' if corner is FAST else '<='} {V_T_MIN if corner is FAST else V_T_MAX} V)")
+    print(f"{'':<30}{'computed':>18}{'netlist':>18}")
+    rows = [("junctions n", *(f"{d[0]}" for d in designs.values())),
+            ("R_det rhigh W/L (um)", *(f"{RHIGH_W_UM:g}/{d[1]:g}" for d in designs.values())),
+            ("R_det typ 27 C (MOhm)", *(f"{rhigh_ohms(resistor, 'typ', 27, d[1]) / 1e6:.3f}" for d in designs.values())),
+            ("MP W/L (um)", *(f"{d[2][0]:g}/{d[2][1]:g}" for d in designs.values())),
+            ("MN W/L (um)", *(f"{d[3][0]:g}/{d[3][1]:g}" for d in designs.values()))]
+    for name, case in (("fast 125 C", FAST), ("slow 27 C", SLOW)):
+        limit = f">= {V_T_MIN}" if case is FAST else f"<= {V_T_MAX}"
+        for label, current in (("|V_TP|", ONSET_CURRENT), (f"V_SG at {TRIGGER_CURRENT * 1e6:g} uA", TRIGGER_CURRENT)):
+            values = []
+            for d in designs.values():
+                v_sg = onset_voltages(mos, d[2][1], current / (d[2][1] if current == ONSET_CURRENT else d[2][0]))
+                values.append(f"{predicted_v_t(d[0], junction, resistor, d[1], v_sg, case):.3f}")
+            rows.append((f"V_T {name}, {label} ({limit})", *values))
+    rows.append((f"MP uA at V_SG = {TRIGGER_VSG} V, worst", *(f"{d[2][0] * min(current_at(mos[c]['p', d[2][1], t, MOS_VDS[0]], TRIGGER_VSG) for c in MOS_CORNERS for t in MOS_TEMPS) * 1e6:.2f}" for d in designs.values())))
+    rows.append((f"MP gm/ID (1/V) at {TRIGGER_VSG} V, tt 27 C", *(f"{float(np.interp(TRIGGER_VSG, *mos['tt']['p', d[2][1], 27, MOS_VDS[0]][::2])):.2f}" for d in designs.values())))
+    rows.append((f"MN uA at V_GS = {KEEPER_VGS} V, worst", *(f"{keeper_current(fits, *d[3]) * 1e6:.2f}" for d in designs.values())))
+    for row in rows:
+        print(f"{row[0]:<44}{row[1]:>12}{row[2]:>12}")
     print()
-    print(f"MP: {mp_on * 1e6:.2f} uA at V_SG = {TRIGGER_VSG} V worst corner; off {mp_off * 1e9:.2f} nA at V_GS = 0,"
-          f" {LEAK_VDD} V, {LEAK_TEMP} C worst corner; gm/ID {at_vgs(mos['tt']['p', mp_l, 27, 1.0], TRIGGER_VSG, 2):.1f} /V"
-          f" at {TRIGGER_VSG} V, tt 27 C")
-    print(f"MN: {mn_on * 1e6:.2f} uA at V_GS = {KEEPER_VGS} V, V_DS = {MOS_VDS[1]} V worst corner")
-    print()
-    print(f"leakage at {LEAK_VDD} V, {LEAK_TEMP} C (nA): string, MP at V_SG = string drop, array collector, sum")
-    for label, n_case, r_case, mp in (("computed", n, r_typ, (mp_w, mp_l)), ("netlist", drawn["n"], r_drawn, drawn["mp"])):
-        if mp[1] not in MOS_LENGTHS_UM:
-            raise SizingError(f"the netlist's MP length {mp[1]} um is not a table length")
-        worst = None
-        for h in HBT_CORNERS:
-            for r in RES_CORNERS:
-                for m in MOS_CORNERS:
-                    r_corner = ohms(r, LEAK_TEMP, r_case)
-                    i_string = string_current(n_case, junction[h][LEAK_TEMP], r_corner, LEAK_VDD)
-                    i_mp = mp[0] * at_vgs(mos[m]["p", mp[1], LEAK_TEMP, MOS_VDS[1]], i_string * r_corner)
-                    split = (i_string, i_mp, array_leak[h], i_string + i_mp + array_leak[h])
-                    if worst is None or split[-1] > worst[0][-1]:
-                        worst = (split, f"hbt {h}, res {r}, mos {m}")
-        print(f"  {label:<9}" + "  ".join(f"{value * 1e9:7.2f}" for value in worst[0])
-              + f"   worst corner: {worst[1]} (budget {LEAK_TOTAL * 1e9:g})")
+    print(f"leakage at {LEAK_VDD} V, {LEAK_TEMP} C, worst corner (nA): string + MP at V_SG = the string's drop"
+          f" + array collectors = sum (budget {LEAK_TOTAL * 1e9:g})")
+    for label, d in designs.items():
+        i_string, i_mp, corner = driver_leakage(d[0], junction, resistor, d[1], mos, d[2])
+        i_array = max(array_leak.values())
+        print(f"  {label:<9} {i_string * 1e9:6.2f} + {i_mp * 1e9:5.2f} + {i_array * 1e9:5.2f} ="
+              f" {(i_string + i_mp + i_array) * 1e9:6.2f}   ({corner})")
+        print(f"  {'':<9} MP at V_GS = 0: {d[2][0] * max(mos[c]['p', d[2][1], LEAK_TEMP, MOS_VDS[1]][1][0] for c in MOS_CORNERS) * 1e9:.2f} nA")
 
 
 def main(argv=None):
@@ -475,7 +508,7 @@ def main(argv=None):
         return 2
     os.makedirs(workdir, exist_ok=True)
     try:
-        size(workdir)
+        report(workdir)
     except (SizingError, raw.RawError, OSError, ValueError, KeyError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1

@@ -27,7 +27,7 @@ The node voltages below come from an operating point and from the discharge tran
 | BASE | 6 mV | 1.61 V |
 | B2 | 1.3 uV | 0.96 V |
 
-GATE sits just below VDD in standby, so MP is off and MN holds BASE low. A discharge lifts VDD within 2 ns. GATE is held back by the gate capacitance of MN and MP and recharges through R_det in about 100 ns, so MP turns on hard at once and the array conducts within the pulse's rise. After the pulse the rail falls to 1.32 V, GATE follows, and the bleeds turn the Darlington off within a few hundred nanoseconds.
+GATE sits just below VDD in standby, so MP is off and MN holds BASE low. A discharge lifts VDD within 2 ns. GATE is held back by the gate capacitance of MN and MP and recharges through R_det in about 100 ns, so MP turns on hard at once and the array conducts within the pulse's rise. After the pulse the rail falls to 1.32 V, GATE follows, and the bleeds turn the Darlington off within a few hundred nanoseconds. A 10 ns power-up step does the opposite for a moment: GATE lags the rail, and the clamp conducts at most 61 uA near the end of the step at the fast corner (9 uA at typical), then falls below 0.2 nA well before 1 us.
 
 ![Clamp collector current against VDD](threshold.png)
 

@@ -17,3 +17,7 @@ The discharge bench holds the rail at the supply after the pulse through a near-
 ## Stability row without a figure (attempt 1)
 
 The stability bench breaks the loop at BASE and measures the loop gain by Tian's method with the clamp held at 0.5 A by the 50 Ohm source. At that operating point the array conducts in avalanche near 2.3 V. MP's gate drive is then only about 0.5 V while MN, with its gate near 1.8 V, holds BASE at about 0.27 V, below Q1's emitter. The loop gain peaks at -80 dB at the typical corner, -86 dB at the slow corner and -22 dB at the fast corner, so there is no unity crossing and the phase margin does not exist. The discharge transients settle within 20 ns with no ringing. The row stays in the pending list. A driver strong enough to keep the loop in control at 0.5 A would have to regulate the rail below the array's avalanche holding voltage, which the threshold rows do not allow.
+
+## Stability row without a figure (attempt 2)
+
+We tried to put the trigger back in control at 0.5 A by taking load off BASE, so that MP's small current at 0.5 V of gate drive could lift BASE above Q1's emitter. With MN at 0.15/80 um and Rb1 at 3 MOhm the loop gain still peaked at -81 dB (typical), -89 dB (slow) and -6 dB (fast). With MN at 0.15/80 um and MP at 2/1 um it peaked at -71, -79 and -9 dB. Both variants broke the 125 C leakage (122 and 147 nA at the fast corner) and the 27 C leakage at the fast corner (28 nA), because a weak keeper lets MP's leakage lift BASE until the Darlington conducts. The keeper has to be strong in standby, when its gate sits at VDD, and it is stronger still at 0.5 A, when its gate follows the string to about 1.8 V, so a keeper gated from GATE always holds BASE down at the 0.5 A operating point. Both variants were dropped (scratch copies, signoff sim at each corner, 2026-12-24).
