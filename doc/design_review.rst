@@ -35,7 +35,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - 5
      - rhigh falls to about 0.6 of typical at bcs and 125 C, so a 1 MOhm R_det brings the 125 C leakage to 96 to 98 nA.
      - moderate
-     - R_det of 2.8 MOhm typical and MP of 1/1 um, 83 nA at the fast corner.
+     - R_det of 3.0 MOhm typical (940 um) and MP of 1/1 um, 83 nA at the fast corner. The keeper's gate current, about 20 nA, was missing from the budget and is now in it.
      - leakage rows at every corner
    * - 6
      - With a 1.2 us run the recovery window (1 to 2 us after the pulse) passes the run's end, and an ngspice measure would stop silently at the last point.

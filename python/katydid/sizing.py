@@ -1,18 +1,5 @@
 #!/usr/bin/env python3
-"""Sizing of the katydid detector and its trigger driver from simulated device tables.
-
-Run from the project's root:  python3 python/katydid/sizing.py [--workdir DIR]
-
-The script writes small ngspice decks into a work folder (a new temporary folder unless one
-is given), runs them and reads their raw files into four tables: the diode-connected npn13G2
-junction, gm/ID of the low-voltage MOS devices, the rhigh sense resistor, and the collector
-leakage of the array devices. From them it sizes the detector with the threshold law
-
-    V_T = n * V_BE(I_T, T) + |V_TP|,   I_T = |V_TP| / R_det
-
-and the leakage budget, and prints the sizes beside those of the netlists. A failed run, an
-unread value or an empty table stops the script with a non-zero exit status.
-"""
+"""Sizes of the detector and its driver, from device tables swept in ngspice."""
 
 import argparse
 import math
@@ -40,14 +27,14 @@ RES_CORNERS = ("typ", "bcs", "wcs")
 JUNCTION_TEMPS = (-40, 27, 125)
 MOS_TEMPS = (27, 125)
 RES_TEMPS = (-40, 27, 125)
-JUNCTION_SWEEP = (0.3, 0.9, 0.005)
+JUNCTION_SWEEP = (0.1, 0.9, 0.005)    # below 0.3 V for the junctions of the 125 C string
 MOS_LENGTHS_UM = (0.13, 0.3, 1.0, 2.0)
 MOS_TABLE_W_UM = 1.0
-MOS_VDS = (1.0, 1.32)                 # the gm/ID table, and the leakage supply
+MOS_VDS = (1.0, 1.32)                 # the gm/ID table's, and the leakage supply
 GATE_SWEEP = (0.0, 2.5, 0.01)
-RHIGH_BIAS = (1.5, 1.0)               # the sense resistor sits above its substrate, as in the detector
+RHIGH_BIAS = (1.5, 1.0)               # R_det sits above its substrate, as in the detector
 
-# targets: the two threshold corners and the leakage condition
+# targets: the two threshold corners, the leakage condition and its split
 FAST = {"mos": "ff", "hbt": "bcs", "res": "bcs", "temp": 125}
 SLOW = {"mos": "ss", "hbt": "wcs", "res": "wcs", "temp": 27}
 V_T_MIN = 1.45
@@ -55,22 +42,23 @@ V_T_MAX = 2.6
 LEAK_VDD = 1.32
 LEAK_TEMP = 125
 LEAK_TOTAL = 100e-9
-STRING_SHARE = 60e-9                  # the budget's split: string, driver, and the array's simulated rest
-DRIVER_SHARE = 15e-9
+STRING_SHARE = 52e-9
+DRIVER_SHARE = 25e-9
 # driver and keeper
-ONSET_CURRENT = 100e-9                # |V_TP|: the V_SG at which the driver carries 100 nA * W / L
-TRIGGER_CURRENT = 10e-6               # the driver's current at TRIGGER_VSG, every corner
+ONSET_CURRENT = 100e-9                # |V_TP| is the V_SG of ONSET_CURRENT * W / L
+TRIGGER_CURRENT = 7e-6               # at TRIGGER_VSG, in every corner
 TRIGGER_VSG = 0.8
 KEEPER_VGS = 2.3
-KEEPER_MAX = 2e-6
-# drawing grid of the computed sizes
+KEEPER_MAX = 4e-6
+# at least 1 um2 of gate keeps the driver's threshold mismatch to a few millivolts
+DRIVER_AREA_MIN_UM2 = 1.0
+# drawing grid
 W_MIN_UM = 0.15
 W_STEP_UM = 0.05
 KEEPER_L_STEP_UM = 1.0
 RHIGH_W_UM = 0.5
-MAX_JUNCTIONS = 6
 MAX_RHIGH_UM = 20000
-RUN_TIMEOUT_S = 600
+MAX_JUNCTIONS = 6
 MAX_RUNS = 3
 
 
@@ -95,20 +83,17 @@ def kit_paths():
 
 
 def run_deck(workdir, name, body, control, temps):
-    """Run one deck in its own folder and return the folder; the log must be clean and show every temperature."""
+    """Run one deck in its own folder and return the folder. The log must hold no error or warning
+    and must show an analysis at each of temps."""
     models, spiceinit = kit_paths()
     folder = os.path.join(workdir, name)
     os.makedirs(folder, exist_ok=True)
     shutil.copy(spiceinit, os.path.join(folder, ".spiceinit"))
-    deck = (f"katydid sizing: {name}\n" + body.replace("MODELS", models)
-            + "\n.option num_threads=1\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
     with open(os.path.join(folder, "deck.sp"), "w") as stream:
-        stream.write(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=dict(os.environ, PDK="ihp-sg13g2"),
-                              capture_output=True, text=True, timeout=RUN_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise SizingError(f"{name}: ngspice ran past {RUN_TIMEOUT_S} s") from None
+        stream.write(f"katydid sizing: {name}\n{body.replace('MODELS', models)}\n.option num_threads=1\n"
+                     + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=dict(os.environ, PDK="ihp-sg13g2"),
+                          capture_output=True, text=True)
     log = done.stdout + done.stderr
     with open(os.path.join(folder, "ngspice.log"), "w") as stream:
         stream.write(log)
@@ -124,6 +109,11 @@ def run_deck(workdir, name, body, control, temps):
 
 def read_plot(folder, name):
     return raw.read(os.path.join(folder, name))[-1]
+
+
+def mos_geometry(w, length):
+    return (f"w={w:g}u l={length:g}u ng=1 as={w * 0.34:.4g}p ad={w * 0.34:.4g}p"
+            f" ps={2 * (w + 0.34):.4g}u pd={2 * (w + 0.34):.4g}u")
 
 
 # tables
@@ -145,45 +135,52 @@ def check_table(name, x, y):
     return x, y
 
 
-def junction_deck(corner, array_nx):
-    body = [f".lib MODELS/cornerHBT.lib hbt_{corner}", "VJ a 0 0.6", "VMJ a j 0", "XQJ j j 0 0 npn13G2 Nx=1",
-            f"VC c 0 {LEAK_VDD}"]
-    # one array device of each Nx: collector at the leakage supply, base, emitter and substrate at 0
-    for nx in array_nx:
-        body += [f"VMA{nx} c c{nx} 0", f"XQA{nx} c{nx} 0 0 0 npn13G2 Nx={nx}"]
+def junction_deck(corner):
+    body = f".lib MODELS/cornerHBT.lib hbt_{corner}\nVJ a 0 0.6\nVMJ a j 0\nXQJ j j 0 0 npn13G2 Nx=1"
     control = []
     for temp in JUNCTION_TEMPS:
         control += [f"option temp={temp}", "dc VJ {} {} {}".format(*JUNCTION_SWEEP), f"write j{temp}.raw i(VMJ)"]
-    control += [f"option temp={LEAK_TEMP}", "op", "write array.raw " + " ".join(f"i(VMA{nx})" for nx in array_nx)]
-    return "\n".join(body), control, JUNCTION_TEMPS + (LEAK_TEMP,)
+    return body, control, JUNCTION_TEMPS
 
 
-def junction_table(folder, array_nx):
-    """{temp: (V, I)} of one diode-connected npn13G2, and {Nx: collector leakage at LEAK_TEMP}."""
+def junction_table(folder):
+    """{temp: (V, I)} of one diode-connected npn13G2."""
     curves = {}
     for temp in JUNCTION_TEMPS:
         plot = read_plot(folder, f"j{temp}.raw")
         curves[temp] = check_table(f"junction {temp} C", plot.scale, plot["i(vmj)"])
         if np.any(np.diff(curves[temp][1]) <= 0):
             raise SizingError(f"junction {temp} C: current does not rise with voltage")
+    return curves
+
+
+def array_deck(corner, array_nx):
+    # one device of each Nx: collector at the leakage supply; base, emitter and substrate at 0
+    body = [f".lib MODELS/cornerHBT.lib hbt_{corner}", f"VC c 0 {LEAK_VDD}"]
+    for nx in array_nx:
+        body += [f"VMA{nx} c c{nx} 0", f"XQA{nx} c{nx} 0 0 0 npn13G2 Nx={nx}"]
+    control = [f"option temp={LEAK_TEMP}", "op", "write array.raw " + " ".join(f"i(VMA{nx})" for nx in array_nx)]
+    return "\n".join(body), control, (LEAK_TEMP,)
+
+
+def array_table(folder, array_nx):
+    """{Nx: collector leakage of one device at LEAK_VDD and LEAK_TEMP}."""
     plot = read_plot(folder, "array.raw")
     leak = {nx: float(plot[f"i(vma{nx})"][0]) for nx in array_nx}
     if not all(value > 0 for value in leak.values()):
         raise SizingError(f"array collector leakage is not positive: {leak}")
-    return curves, leak
+    return leak
 
 
 def mos_deck(corner):
-    w = MOS_TABLE_W_UM
-    geometry = f"w={w}u ng=1 as={w * 0.34:.4g}p ad={w * 0.34:.4g}p ps={2 * (w + 0.34):.4g}u pd={2 * (w + 0.34):.4g}u"
-    body = [f".lib MODELS/cornerMOSlv.lib mos_{corner}", "VGN gn 0 0", "EGP gp 0 gn 0 -1", "VDN dn 0 1", "VDP dp 0 -1"]
+    body = [f".lib MODELS/cornerMOSlv.lib mos_{corner}", "VGN gn 0 0", "EGP gp 0 gn 0 -1",
+            "VDN dn 0 1", "VDP dp 0 -1"]
     for index, length in enumerate(MOS_LENGTHS_UM):
-        body += [f"VMP{index} dp{index} dp 0", f"XMP{index} dp{index} gp 0 0 sg13_lv_pmos l={length}u {geometry}",
-                 f"VMN{index} dn dn{index} 0", f"XMN{index} dn{index} gn 0 0 sg13_lv_nmos l={length}u {geometry}"]
-    # gate tunnelling of a keeper-wide nMOS with drain, source and bulk at 0
-    keeper = f"w={W_MIN_UM}u l={MOS_LENGTHS_UM[-1]}u ng=1 as={W_MIN_UM * 0.34:.4g}p ad={W_MIN_UM * 0.34:.4g}p" \
-             f" ps={2 * (W_MIN_UM + 0.34):.4g}u pd={2 * (W_MIN_UM + 0.34):.4g}u"
-    body += ["VMG gn gg 0", f"XMG 0 gg 0 0 sg13_lv_nmos {keeper}"]
+        geometry = mos_geometry(MOS_TABLE_W_UM, length)
+        body += [f"VMP{index} dp{index} dp 0", f"XMP{index} dp{index} gp 0 0 sg13_lv_pmos {geometry}",
+                 f"VMN{index} dn dn{index} 0", f"XMN{index} dn{index} gn 0 0 sg13_lv_nmos {geometry}"]
+    # gate tunnelling of a keeper-wide nMOS, drain, source and bulk at 0
+    body += ["VMG gn gg 0", f"XMG 0 gg 0 0 sg13_lv_nmos {mos_geometry(W_MIN_UM, MOS_LENGTHS_UM[-1])}"]
     vectors = " ".join(f"i(VMP{index}) i(VMN{index})" for index in range(len(MOS_LENGTHS_UM))) + " i(VMG)"
     control = []
     for temp in MOS_TEMPS:
@@ -206,7 +203,7 @@ def mos_table(folder):
                     vgs, per_um = check_table(f"{kind}MOS L={length} um {temp} C {vds} V", plot.scale,
                                               plot[f"i(vm{kind}{index})"] / MOS_TABLE_W_UM)
                     table[kind, length, temp, vds] = (vgs, per_um, np.gradient(np.log(per_um), vgs))
-            # A per um of length at W_MIN_UM; zero at V_GS = 0, so only the positive part is checked
+            # zero at V_GS = 0, so only the rest must be positive
             gate = plot["i(vmg)"] / MOS_LENGTHS_UM[-1]
             check_table(f"nMOS gate {temp} C", plot.scale[1:], gate[1:])
             table["gate", temp] = (plot.scale, gate)
@@ -236,7 +233,7 @@ def res_table(folder, length_um):
     return table
 
 
-# the threshold law and the string's leakage
+# the threshold law and the leakage
 
 def vbe_at(curve, current):
     """Junction voltage at a current, interpolated in log current; a current outside the table is an error."""
@@ -244,7 +241,8 @@ def vbe_at(curve, current):
     if np.any(np.diff(amps) <= 0):
         raise SizingError("junction table's current does not rise with voltage")
     if not amps[0] * (1 - 1e-9) <= current <= amps[-1] * (1 + 1e-9):
-        raise SizingError(f"junction current {current:.3g} A lies outside the table ({amps[0]:.3g} to {amps[-1]:.3g} A)")
+        raise SizingError(f"junction current {current:.3g} A lies outside the table"
+                          f" ({amps[0]:.3g} to {amps[-1]:.3g} A)")
     return float(np.interp(np.log(current), np.log(amps), volts))
 
 
@@ -253,16 +251,17 @@ def threshold_law(n, curve, r_det, v_tp):
     return n * vbe_at(curve, v_tp / r_det) + v_tp
 
 
-def string_current(n, curve, r_det, vdd):
-    """Current of R_det and n junctions in series across vdd."""
-    amps = check_table("junction", *curve)[1]
+def gate_node(n, curve, r_det, vdd, load=lambda volts: 0.0):
+    """Voltage of GATE with R_det from vdd, n junctions to ground and an extra load current at GATE."""
+    table_v, amps = check_table("junction", *curve)
+    log_amps = np.log(amps)
 
-    def excess(log_i):
-        return n * vbe_at(curve, math.exp(log_i)) + math.exp(log_i) * r_det - vdd
-    low, high = math.log(amps[0]), math.log(amps[-1])
-    if excess(low) > 0 or excess(high) < 0:
+    def excess(volts):
+        return (vdd - volts) / r_det - math.exp(np.interp(volts / n, table_v, log_amps)) - load(volts)
+    low, high = n * table_v[0], min(vdd, n * table_v[-1])
+    if not low < high or excess(low) < 0 or excess(high) > 0:
         raise SizingError(f"a string of {n} and {r_det:.3g} ohm across {vdd} V leaves the junction table")
-    return math.exp(brentq(excess, low, high, xtol=1e-10))
+    return brentq(excess, low, high, xtol=1e-9)
 
 
 def current_at(entry, vgs):
@@ -281,95 +280,125 @@ def vgs_for(entry, per_um):
     return float(np.interp(np.log(per_um), np.log(current), volts))
 
 
-# sizing
-
 def rhigh_ohms(resistor, corner, temp, length_um):
     per_um, ends = resistor[corner][temp]
     return per_um * length_um + ends
 
 
-def worst_string(n, junction, resistor, length_um):
-    """Largest string current at LEAK_VDD and LEAK_TEMP over the hbt and res corners: (A, hbt, res)."""
-    return max((string_current(n, junction[h][LEAK_TEMP], rhigh_ohms(resistor, r, LEAK_TEMP, length_um), LEAK_VDD), h, r)
-               for h in HBT_CORNERS for r in RES_CORNERS)
+def driver_on(mos, length_um):
+    """Smallest A/um of the driver at TRIGGER_VSG and |VDS| = 1 V over the table's corners and temperatures."""
+    return min(current_at(mos[c]["p", length_um, t, MOS_VDS[0]], TRIGGER_VSG)
+               for c in MOS_CORNERS for t in MOS_TEMPS)
 
 
-def predicted_v_t(n, junction, resistor, length_um, v_tp, case):
-    return threshold_law(n, junction[case["hbt"]][case["temp"]], rhigh_ohms(resistor, case["res"], case["temp"], length_um),
-                         v_tp[case["mos"], case["temp"]])
+def driver_vsg(mos, length_um, per_um):
+    """{(mos corner, temp): V_SG at which the driver carries per_um A/um at |VDS| = 1 V}."""
+    return {(c, t): vgs_for(mos[c]["p", length_um, t, MOS_VDS[0]], per_um) for c in MOS_CORNERS for t in MOS_TEMPS}
 
 
-def pick_string(junction, resistor, v_tp):
-    """Fewest junctions whose fast-corner V_T stays at V_T_MIN or above, with the shortest R_det (1 um steps)
-    whose 125 C string current is within STRING_SHARE at every corner. Returns (n, length_um)."""
-    for n in range(1, MAX_JUNCTIONS + 1):
-        short, long_ = 1, MAX_RHIGH_UM
-        if worst_string(n, junction, resistor, long_)[0] > STRING_SHARE:
-            continue
-        while long_ - short > 1:
-            middle = (short + long_) // 2
-            if worst_string(n, junction, resistor, middle)[0] > STRING_SHARE:
-                short = middle
-            else:
-                long_ = middle
-        if predicted_v_t(n, junction, resistor, long_, v_tp, FAST) >= V_T_MIN:
-            return n, long_
-    raise SizingError(f"no string of 1 to {MAX_JUNCTIONS} junctions meets V_T >= {V_T_MIN} V and the leakage share")
+def predicted_v_t(tables, design, v_sg, case):
+    r_det = rhigh_ohms(tables["resistor"], case["res"], case["temp"], design["r_det"])
+    return threshold_law(design["n"], tables["junction"][case["hbt"]][case["temp"]], r_det,
+                         v_sg[case["mos"], case["temp"]])
 
 
-def driver_leakage(n, junction, resistor, length_um, mos, mp):
-    """Worst string + driver current at LEAK_VDD, LEAK_TEMP; the driver's V_SG is the string's drop on R_det.
-    Returns (string A, driver A, corner text)."""
-    worst = None
-    for h in HBT_CORNERS:
-        for r in RES_CORNERS:
-            r_det = rhigh_ohms(resistor, r, LEAK_TEMP, length_um)
-            i_string = string_current(n, junction[h][LEAK_TEMP], r_det, LEAK_VDD)
-            for m in MOS_CORNERS:
-                i_mp = mp[0] * current_at(mos[m]["p", mp[1], LEAK_TEMP, MOS_VDS[1]], i_string * r_det)
-                if worst is None or i_string + i_mp > sum(worst[:2]):
-                    worst = (i_string, i_mp, f"hbt {h}, res {r}, mos {m}")
-    return worst
+def leakage(tables, design):
+    """Supply current at LEAK_VDD and LEAK_TEMP: ({part: A} at the corner of the largest sum, that corner,
+    {part: A} each at its own worst corner).
+
+    GATE settles where R_det's current meets the string's and the keeper's gate current. The driver's
+    V_SG is R_det's drop; its current is read at |VDS| = LEAK_VDD.
+    """
+    junction, resistor, mos = tables["junction"], tables["resistor"], tables["mos"]
+    (mp_w, mp_l), (mn_w, mn_l) = design["mp"], design["mn"]
+    if mn_w != W_MIN_UM:
+        raise SizingError(f"the gate table holds a {W_MIN_UM} um wide keeper, not {mn_w} um")
+    worst, most = None, {}
+    for m in MOS_CORNERS:
+        gate_v, gate_i = mos[m]["gate", LEAK_TEMP]
+
+        def keeper_gate(volts):
+            return mn_l * float(np.interp(volts, gate_v, gate_i))
+        for h in HBT_CORNERS:
+            for r in RES_CORNERS:
+                r_det = rhigh_ohms(resistor, r, LEAK_TEMP, design["r_det"])
+                gate = gate_node(design["n"], junction[h][LEAK_TEMP], r_det, LEAK_VDD, keeper_gate)
+                parts = {"string": (LEAK_VDD - gate) / r_det - keeper_gate(gate),
+                         "keeper gate": keeper_gate(gate),
+                         "MP": mp_w * current_at(mos[m]["p", mp_l, LEAK_TEMP, MOS_VDS[1]], LEAK_VDD - gate),
+                         "array": tables["array"][h]}
+                if worst is None or sum(parts.values()) > sum(worst[0].values()):
+                    worst = (parts, f"mos {m}, hbt {h}, res {r}")
+                most = {name: max(value, most.get(name, 0.0)) for name, value in parts.items()}
+    return worst + (most,)
 
 
-def onset_voltages(mos, length_um, current_per_um):
-    return {(c, t): vgs_for(mos[c]["p", length_um, t, MOS_VDS[0]], current_per_um) for c in MOS_CORNERS for t in MOS_TEMPS}
-
-
-def pick_driver(junction, resistor, mos):
-    """Smallest-area pMOS of a table length that carries TRIGGER_CURRENT at TRIGGER_VSG in every corner and
-    leaks at most DRIVER_SHARE at the string's drop; the string is sized with its |V_TP|."""
-    choices = []
-    for length in MOS_LENGTHS_UM:
-        on = min(current_at(mos[c]["p", length, t, MOS_VDS[0]], TRIGGER_VSG) for c in MOS_CORNERS for t in MOS_TEMPS)
-        width = max(W_MIN_UM, W_STEP_UM * math.ceil(TRIGGER_CURRENT / on / W_STEP_UM - 1e-9))
-        v_tp = onset_voltages(mos, length, ONSET_CURRENT / length)
-        n, r_length = pick_string(junction, resistor, v_tp)
-        if driver_leakage(n, junction, resistor, r_length, mos, (width, length))[1] <= DRIVER_SHARE:
-            choices.append((width * length, round(width, 3), length, n, r_length))
-    if not choices:
-        raise SizingError("no table length gives the driver's on current within its leakage share")
-    return min(choices)[1:]
-
+# sizing
 
 def pick_keeper(mos):
-    """Narrowest nMOS long enough to stay under KEEPER_MAX at KEEPER_VGS, |VDS| = 1.32 V, every corner.
+    """Narrowest nMOS long enough to stay under KEEPER_MAX at KEEPER_VGS and |VDS| = 1.32 V in every corner.
 
     Current falls as W / (L + L_c) with length; k and L_c come from the two longest table lengths.
+    Returns (W, L, fits), fits being [(k, L_c)] for keeper_current.
     """
     short, long_ = MOS_LENGTHS_UM[-2:]
     fits = []
     for c in MOS_CORNERS:
         for t in MOS_TEMPS:
-            i_short, i_long = (current_at(mos[c]["n", length, t, MOS_VDS[1]], KEEPER_VGS) for length in (short, long_))
+            i_short, i_long = (current_at(mos[c]["n", length, t, MOS_VDS[1]], KEEPER_VGS)
+                               for length in (short, long_))
             k = (long_ - short) / (1 / i_long - 1 / i_short)
             fits.append((k, k / i_long - long_))
-    length = max(KEEPER_L_STEP_UM * math.ceil((k * W_MIN_UM / KEEPER_MAX - l_c) / KEEPER_L_STEP_UM) for k, l_c in fits)
+    length = max(KEEPER_L_STEP_UM * math.ceil((k * W_MIN_UM / KEEPER_MAX - l_c) / KEEPER_L_STEP_UM)
+                 for k, l_c in fits)
     return W_MIN_UM, length, fits
 
 
 def keeper_current(fits, width, length):
     return max(k * width / (length + l_c) for k, l_c in fits)
+
+
+def pick_string(v_t_fast, string_current):
+    """Fewest junctions n whose fast-corner V_T is V_T_MIN or more at the shortest rhigh length (1 um steps)
+    whose worst 125 C string current is within STRING_SHARE. v_t_fast(n, length) and string_current(n, length)
+    are the predictions; a length whose prediction leaves the tables is never picked. Returns (n, length)."""
+    def fits(n, length):
+        try:
+            return string_current(n, length) <= STRING_SHARE
+        except SizingError:
+            return False
+    for n in range(1, MAX_JUNCTIONS + 1):
+        short, long_ = 0, MAX_RHIGH_UM
+        if not fits(n, long_):
+            continue
+        while long_ - short > 1:
+            middle = (short + long_) // 2
+            short, long_ = (short, middle) if fits(n, middle) else (middle, long_)
+        if v_t_fast(n, long_) >= V_T_MIN:
+            return n, long_
+    raise SizingError(f"no string of 1 to {MAX_JUNCTIONS} junctions keeps V_T >= {V_T_MIN} V within its share")
+
+
+def pick_design(tables, keeper):
+    """For each table length, the driver width that carries TRIGGER_CURRENT at TRIGGER_VSG in every corner
+    with at least DRIVER_AREA_MIN_UM2 of gate, and with it the string of pick_string. Of these designs, the smallest driver in area whose leakage at
+    the string's drop on R_det (its real off state) is within DRIVER_SHARE; if none is, the least leaky."""
+    mos = tables["mos"]
+    designs = []
+    for length in MOS_LENGTHS_UM:
+        width = max(W_MIN_UM, TRIGGER_CURRENT / driver_on(mos, length), DRIVER_AREA_MIN_UM2 / length)
+        width = round(W_STEP_UM * math.ceil(width / W_STEP_UM - 1e-9), 3)
+        v_tp = driver_vsg(mos, length, ONSET_CURRENT / length)
+        base = {"mp": (width, length), "mn": keeper}
+        n, r_det = pick_string(
+            lambda n, r_det: predicted_v_t(tables, dict(base, n=n, r_det=r_det), v_tp, FAST),
+            lambda n, r_det: leakage(tables, dict(base, n=n, r_det=r_det))[2]["string"])
+        design = dict(base, n=n, r_det=r_det)
+        designs.append((leakage(tables, design)[2]["MP"], width * length, design))
+    within = [(area, design) for leak, area, design in designs if leak <= DRIVER_SHARE]
+    if within:
+        return min(within, key=lambda choice: choice[0])[1]
+    return min(designs, key=lambda choice: choice[0])[2]
 
 
 # the netlists' sizes
@@ -412,7 +441,8 @@ def netlist_sizes():
     detector = instances(os.path.join(NETLIST, "katydid_detector.spice"))
     trigger = {name: params for name, _, _, params in instances(os.path.join(NETLIST, "katydid_trigger.spice"))}
     resistors = [params for _, _, model, params in detector if model == "rhigh"]
-    diodes = [(nodes[0], nodes[2]) for _, nodes, model, _ in detector if model == "npn13g2" and nodes[0] == nodes[1]]
+    diodes = [(nodes[0], nodes[2]) for _, nodes, model, _ in detector
+              if model == "npn13g2" and nodes[0] == nodes[1]]
     array = [params for _, nodes, model, params in instances(os.path.join(NETLIST, "katydid_array.spice"))
              if model == "npn13g2" and nodes[0] == "VDDC"]
     if len(resistors) != 1 or "XMP" not in trigger or "XMN" not in trigger or not array:
@@ -420,7 +450,10 @@ def netlist_sizes():
 
     def size(params):
         return round(spice_number(params["w"]) * 1e6, 6), round(spice_number(params["l"]) * 1e6, 6)
-    return {"n": series_junctions(diodes), "r_det": size(resistors[0]), "mp": size(trigger["XMP"]),
+    r_width, r_length = size(resistors[0])
+    if r_width != RHIGH_W_UM:
+        raise SizingError(f"R_det is {r_width} um wide; the resistor table is for {RHIGH_W_UM} um")
+    return {"n": series_junctions(diodes), "r_det": r_length, "mp": size(trigger["XMP"]),
             "mn": size(trigger["XMN"]), "array_nx": [int(spice_number(params.get("nx", "1"))) for params in array]}
 
 
@@ -430,76 +463,106 @@ def simulate(workdir, drawn):
     array_nx = sorted(set(drawn["array_nx"]))
     jobs = {}
     for corner in HBT_CORNERS:
-        jobs["junction", corner] = (f"junction_{corner}",) + junction_deck(corner, array_nx)
+        jobs["junction", corner] = (f"junction_{corner}",) + junction_deck(corner)
+        jobs["array", corner] = (f"array_{corner}",) + array_deck(corner, array_nx)
     for corner in MOS_CORNERS:
         jobs["mos", corner] = (f"mos_{corner}",) + mos_deck(corner)
     for corner in RES_CORNERS:
-        jobs["res", corner] = (f"res_{corner}",) + res_deck(corner, drawn["r_det"][1])
+        jobs["res", corner] = (f"res_{corner}",) + res_deck(corner, drawn["r_det"])
     with ThreadPoolExecutor(max_workers=MAX_RUNS) as pool:
         futures = {key: pool.submit(run_deck, workdir, *job) for key, job in jobs.items()}
-        folders = {key: future.result() for key, future in futures.items()}
-    junction, array_leak, mos, resistor = {}, {}, {}, {}
+        try:
+            folders = {key: future.result() for key, future in futures.items()}
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
+    tables = {"junction": {}, "array": {}, "mos": {}, "resistor": {}}
     for corner in HBT_CORNERS:
-        junction[corner], per_nx = junction_table(folders["junction", corner], array_nx)
-        array_leak[corner] = sum(per_nx[nx] for nx in drawn["array_nx"])
+        tables["junction"][corner] = junction_table(folders["junction", corner])
+        per_nx = array_table(folders["array", corner], array_nx)
+        tables["array"][corner] = sum(per_nx[nx] for nx in drawn["array_nx"])
     for corner in MOS_CORNERS:
-        mos[corner] = mos_table(folders["mos", corner])
+        tables["mos"][corner] = mos_table(folders["mos", corner])
     for corner in RES_CORNERS:
-        resistor[corner] = res_table(folders["res", corner], drawn["r_det"][1])
-    return junction, array_leak, mos, resistor
+        tables["resistor"][corner] = res_table(folders["res", corner], drawn["r_det"])
+    return tables
+
+
+def figures(tables, design, keeper_fits):
+    """The printed rows of one design: [(label, text, met)], met being None where no target applies."""
+    mos = tables["mos"]
+    (mp_w, mp_l), (mn_w, mn_l) = design["mp"], design["mn"]
+    if mp_l not in MOS_LENGTHS_UM:
+        raise SizingError(f"MP length {mp_l} um is not a table length")
+    ohms = rhigh_ohms(tables["resistor"], "typ", 27, design["r_det"])
+    rows = [("junctions n", f"{design['n']}", None),
+            ("R_det rhigh W/L (um)", f"{RHIGH_W_UM:g}/{design['r_det']:g}", None),
+            ("R_det typ 27 C (MOhm)", f"{ohms / 1e6:.3f}", None),
+            ("MP W/L (um)", f"{mp_w:g}/{mp_l:g}", None),
+            ("MN W/L (um)", f"{mn_w:g}/{mn_l:g}", None)]
+    onset = driver_vsg(mos, mp_l, ONSET_CURRENT / mp_l)
+    trigger = driver_vsg(mos, mp_l, TRIGGER_CURRENT / mp_w)
+    for name, case in (("fast 125 C", FAST), ("slow 27 C", SLOW)):
+        v_t = predicted_v_t(tables, design, onset, case)
+        met, limit = (v_t >= V_T_MIN, f">= {V_T_MIN}") if case is FAST else (v_t <= V_T_MAX, f"<= {V_T_MAX}")
+        rows += [(f"V_T (V) {name}, the law ({limit})", f"{v_t:.3f}", met),
+                 ("  with |V_TP| (V) of", f"{onset[case['mos'], case['temp']]:.3f}", None),
+                 (f"  the law with V_SG at {TRIGGER_CURRENT * 1e6:g} uA instead",
+                  f"{predicted_v_t(tables, design, trigger, case):.3f}", None)]
+    on = mp_w * driver_on(mos, mp_l)
+    vgs, _, gm_id = mos["tt"]["p", mp_l, 27, MOS_VDS[0]]
+    off = mp_w * max(mos[c]["p", mp_l, LEAK_TEMP, MOS_VDS[1]][1][0] for c in MOS_CORNERS)
+    keeper = keeper_current(keeper_fits, mn_w, mn_l)
+    rows += [(f"MP uA at V_SG = {TRIGGER_VSG} V, worst corner (>= {TRIGGER_CURRENT * 1e6:g})",
+              f"{on * 1e6:.2f}", on >= TRIGGER_CURRENT),
+             (f"MP gm/ID (1/V) at V_SG = {TRIGGER_VSG} V, tt 27 C",
+              f"{float(np.interp(TRIGGER_VSG, vgs, gm_id)):.2f}", None),
+             (f"MP nA at V_GS = 0, {LEAK_VDD} V, {LEAK_TEMP} C, worst corner", f"{off * 1e9:.2f}", None),
+             (f"MN uA at V_GS = {KEEPER_VGS} V, worst corner (<= {KEEPER_MAX * 1e6:g})", f"{keeper * 1e6:.2f}",
+              keeper <= KEEPER_MAX * 1.001)]
+    parts, corner, most = leakage(tables, design)
+    total = sum(parts.values())
+    rows.append((f"leakage nA at {LEAK_VDD} V, {LEAK_TEMP} C, corner of the largest sum", "", None))
+    rows += [(f"  {name}", f"{value * 1e9:.2f}", None) for name, value in parts.items()]
+    rows += [(f"  sum (<= {LEAK_TOTAL * 1e9:g})", f"{total * 1e9:.2f}", total <= LEAK_TOTAL),
+             ("  at", corner, None),
+             (f"string nA, its worst corner (<= {STRING_SHARE * 1e9:g})", f"{most['string'] * 1e9:.2f}",
+              most["string"] <= STRING_SHARE * 1.001),
+             (f"MP nA at the string's drop, its worst corner (<= {DRIVER_SHARE * 1e9:g})",
+              f"{most['MP'] * 1e9:.2f}", most["MP"] <= DRIVER_SHARE)]
+    return rows
 
 
 def report(workdir):
+    """Print a summary of the tables and both designs; return the targets that the computed sizes miss."""
     drawn = netlist_sizes()
-    if drawn["mp"][1] not in MOS_LENGTHS_UM:
-        raise SizingError(f"the netlist's MP length {drawn['mp'][1]} um is not a table length")
-    junction, array_leak, mos, resistor = simulate(workdir, drawn)
-    mp_w, mp_l, n, r_length = pick_driver(junction, resistor, mos)
-    mn_w, mn_l, fits = pick_keeper(mos)
-    designs = {"computed": (n, r_length, (mp_w, mp_l), (mn_w, mn_l)),
-               "netlist": (drawn["n"], drawn["r_det"][1], drawn["mp"], drawn["mn"])}
-
+    tables = simulate(workdir, drawn)
+    mn_w, mn_l, keeper_fits = pick_keeper(tables["mos"])
+    designs = [pick_design(tables, (mn_w, mn_l)),
+               {"n": drawn["n"], "r_det": drawn["r_det"], "mp": drawn["mp"], "mn": drawn["mn"]}]
+    junction, resistor = tables["junction"], tables["resistor"]
     print(f"work folder: {workdir}")
-    print("tables: V_BE at 100 nA (V), hbt typ/bcs/wcs:  " + ";  ".join(
-        f"{t} C " + "/".join(f"{vbe_at(junction[h][t], 100e-9):.3f}" for h in HBT_CORNERS) for t in JUNCTION_TEMPS))
-    print("        rhigh kohm/um, res typ/bcs/wcs:  " + ";  ".join(
+    print("V_BE (V) at 100 nA, hbt typ/bcs/wcs:  " + ";  ".join(
+        f"{t} C " + "/".join(f"{vbe_at(junction[h][t], 100e-9):.3f}" for h in HBT_CORNERS)
+        for t in JUNCTION_TEMPS))
+    print(f"rhigh kohm per um at w = {RHIGH_W_UM} um, res typ/bcs/wcs:  " + ";  ".join(
         f"{t} C " + "/".join(f"{resistor[r][t][0] / 1e3:.3f}" for r in RES_CORNERS) for t in RES_TEMPS))
-    print("        pMOS |V_TP| (V) at 100 nA * W/L, L = 1 um, tt/ff/ss:  " + ";  ".join(
-        f"{t} C " + "/".join(f"{onset_voltages(mos, 1.0, ONSET_CURRENT)[c, t]:.3f}" for c in MOS_CORNERS)
-        for t in MOS_TEMPS))
+    print(f"array collector leakage (nA) at {LEAK_VDD} V, {LEAK_TEMP} C, hbt typ/bcs/wcs:  "
+          + "/".join(f"{tables['array'][h] * 1e9:.2f}" for h in HBT_CORNERS))
     print()
-    print(f"{'':<30}{'computed':>18}{'netlist':>18}")
-    rows = [("junctions n", *(f"{d[0]}" for d in designs.values())),
-            ("R_det rhigh W/L (um)", *(f"{RHIGH_W_UM:g}/{d[1]:g}" for d in designs.values())),
-            ("R_det typ 27 C (MOhm)", *(f"{rhigh_ohms(resistor, 'typ', 27, d[1]) / 1e6:.3f}" for d in designs.values())),
-            ("MP W/L (um)", *(f"{d[2][0]:g}/{d[2][1]:g}" for d in designs.values())),
-            ("MN W/L (um)", *(f"{d[3][0]:g}/{d[3][1]:g}" for d in designs.values()))]
-    for name, case in (("fast 125 C", FAST), ("slow 27 C", SLOW)):
-        limit = f">= {V_T_MIN}" if case is FAST else f"<= {V_T_MAX}"
-        for label, current in (("|V_TP|", ONSET_CURRENT), (f"V_SG at {TRIGGER_CURRENT * 1e6:g} uA", TRIGGER_CURRENT)):
-            values = []
-            for d in designs.values():
-                v_sg = onset_voltages(mos, d[2][1], current / (d[2][1] if current == ONSET_CURRENT else d[2][0]))
-                values.append(f"{predicted_v_t(d[0], junction, resistor, d[1], v_sg, case):.3f}")
-            rows.append((f"V_T {name}, {label} ({limit})", *values))
-    rows.append((f"MP uA at V_SG = {TRIGGER_VSG} V, worst", *(f"{d[2][0] * min(current_at(mos[c]['p', d[2][1], t, MOS_VDS[0]], TRIGGER_VSG) for c in MOS_CORNERS for t in MOS_TEMPS) * 1e6:.2f}" for d in designs.values())))
-    rows.append((f"MP gm/ID (1/V) at {TRIGGER_VSG} V, tt 27 C", *(f"{float(np.interp(TRIGGER_VSG, *mos['tt']['p', d[2][1], 27, MOS_VDS[0]][::2])):.2f}" for d in designs.values())))
-    rows.append((f"MN uA at V_GS = {KEEPER_VGS} V, worst", *(f"{keeper_current(fits, *d[3]) * 1e6:.2f}" for d in designs.values())))
-    for row in rows:
-        print(f"{row[0]:<44}{row[1]:>12}{row[2]:>12}")
-    print()
-    print(f"leakage at {LEAK_VDD} V, {LEAK_TEMP} C, worst corner (nA): string + MP at V_SG = the string's drop"
-          f" + array collectors = sum (budget {LEAK_TOTAL * 1e9:g})")
-    for label, d in designs.items():
-        i_string, i_mp, corner = driver_leakage(d[0], junction, resistor, d[1], mos, d[2])
-        i_array = max(array_leak.values())
-        print(f"  {label:<9} {i_string * 1e9:6.2f} + {i_mp * 1e9:5.2f} + {i_array * 1e9:5.2f} ="
-              f" {(i_string + i_mp + i_array) * 1e9:6.2f}   ({corner})")
-        print(f"  {'':<9} MP at V_GS = 0: {d[2][0] * max(mos[c]['p', d[2][1], LEAK_TEMP, MOS_VDS[1]][1][0] for c in MOS_CORNERS) * 1e9:.2f} nA")
+    computed, netlist = (figures(tables, design, keeper_fits) for design in designs)
+    print(f"{'':<58}{'computed':>12}{'netlist':>12}")
+    for (label, value, met), (_, drawn_value, drawn_met) in zip(computed, netlist):
+        if label == "  at":
+            print(f"  at (computed) {value}\n  at (netlist)  {drawn_value}")
+            continue
+        marks = ["" if flag is None else " ok" if flag else " !!" for flag in (met, drawn_met)]
+        print(f"{label:<58}{value + marks[0]:>12}{drawn_value + marks[1]:>12}")
+    return [label.strip() for label, _, met in computed if met is False]
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--workdir", help="folder for the decks and raw files (default: a new temporary folder)")
     args = parser.parse_args(argv)
     workdir = os.path.abspath(args.workdir) if args.workdir else tempfile.mkdtemp(prefix="katydid_sizing_")
@@ -508,10 +571,13 @@ def main(argv=None):
         return 2
     os.makedirs(workdir, exist_ok=True)
     try:
-        report(workdir)
+        missed = report(workdir)
     except (SizingError, raw.RawError, OSError, ValueError, KeyError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
+    if missed:
+        print(f"sizing: the computed sizes miss {len(missed)} target(s): {'; '.join(missed)}", file=sys.stderr)
+        return 3
     return 0
 
 

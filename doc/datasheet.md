@@ -51,7 +51,7 @@ The threshold law is V_T = n·V_BE(I_T, T) + |V_TP| with I_T = |V_TP|/R_det. It 
 | Peak clamp current during a 0.1 ms ramp | every corner | 0.16 nA | at most 1 uA |
 | Largest self-heating of an array device | 0.5 A, 27 C | 88 K (slow) | at most 100 K |
 
-Supply leakage at 1.32 V and 125 C misses the 20 nA stretch goal. Most of it is the string's own junction current, about 68 nA at the fast corner, with about 10 nA from the array's collector-substrate junctions and about 6 nA from MP (operating point at 1.32 V and 125 C, scratch run of 2026-12-24).
+Supply leakage at 1.32 V and 125 C misses the 20 nA stretch goal. At the fast corner about 44 nA of it is the string's own junction current, 20 nA tunnels through the keeper's thin gate, 11 nA is MP's subthreshold current and 10 nA leaks from the array's collectors to the substrate (split predicted by `make sizing` from its device tables, 83.7 nA in all, against 83.2 nA simulated).
 
 At 1 A each array emitter carries about 5 mA, above the 3 mA range of the kit's model card, so the 1 A figure is an extrapolation of the model.
 

@@ -4,7 +4,7 @@ Each entry is a failure met while building the clamp, with its cause and the fix
 
 ## 125 C leakage over 100 nA with the planned sizes
 
-With R_det at 1.85 MOhm and MP at 4/1 um the supply leakage at 1.32 V and 125 C was 106 nA at the fast corner and 110 nA with wcs resistors (operating points in ngspice 45, 2026-12-24). The string carried about 80 nA and MP about 14 nA. A larger R_det alone does not help, because the larger standby drop across it raises MP's gate drive and MP's leakage grows faster than the string's falls. We narrowed MP to 1/1 um, which is still enough for Q1's few microamperes, and raised R_det to 2.8 MOhm. The narrower driver raised the 27 C slow-corner threshold to 2.65 V, so Rb1 went from 300 kOhm to 1 MOhm to take load off MP. The result is 83 nA at the fast corner and 2.550 V at 27 C and the slow corner (sign-off run of 2026-12-24).
+With R_det drawn 626 um long (planned as 1.85 MOhm) and MP at 4/1 um the supply leakage at 1.32 V and 125 C was 106 nA at the fast corner and 110 nA with wcs resistors (operating points in ngspice 45, 2026-12-24). The string carried about 80 nA and MP about 14 nA. A larger R_det alone does not help, because the larger standby drop across it raises MP's gate drive and MP's leakage grows faster than the string's falls. We narrowed MP to 1/1 um, which is still enough for Q1's few microamperes, and lengthened R_det to 940 um (3.0 MOhm typical). The narrower driver raised the 27 C slow-corner threshold to 2.65 V, so Rb1 went from 300 kOhm to 1 MOhm to take load off MP. The result is 83 nA at the fast corner and 2.550 V at 27 C and the slow corner (sign-off run of 2026-12-24).
 
 ## Threshold taken on the snapback branch
 
@@ -21,3 +21,7 @@ The stability bench breaks the loop at BASE and measures the loop gain by Tian's
 ## Stability row without a figure (attempt 2)
 
 We tried to put the trigger back in control at 0.5 A by taking load off BASE, so that MP's small current at 0.5 V of gate drive could lift BASE above Q1's emitter. With MN at 0.15/80 um and Rb1 at 3 MOhm the loop gain still peaked at -81 dB (typical), -89 dB (slow) and -6 dB (fast). With MN at 0.15/80 um and MP at 2/1 um it peaked at -71, -79 and -9 dB. Both variants broke the 125 C leakage (122 and 147 nA at the fast corner) and the 27 C leakage at the fast corner (28 nA), because a weak keeper lets MP's leakage lift BASE until the Darlington conducts. The keeper has to be strong in standby, when its gate sits at VDD, and it is stronger still at 0.5 A, when its gate follows the string to about 1.8 V, so a keeper gated from GATE always holds BASE down at the 0.5 A operating point. Both variants were dropped (scratch copies, signoff sim at each corner, 2026-12-24).
+
+## Keeper gate current missing from the leakage budget
+
+The planned budget at 1.32 V and 125 C gave the keeper, the output diode and the bleeds 1 nA. The sizing tables show that the thin-oxide gate of MN (0.15/20 um, 3 um2) leaks about 20 nA at the fast corner, because its gate sits at GATE, 1.2 V above its channel. The netlist still meets 100 nA (83.2 nA in the sign-off run, 83.7 nA predicted by `make sizing`), but the split is now 44 nA in the string, 20 nA in MN's gate, 11 nA in MP and 10 nA in the array. A shorter keeper would leak less through its gate but would take more current from BASE at the threshold, so MN stays at 20 um and the budget now carries its gate current.
