@@ -26,7 +26,8 @@ foreach device $devices
   save $device
 end
 
-dc VSUP 0 3 0.005
+* 1 mV steps: with 5 mV steps the solver jumps to the holding branch before the trigger has turned on
+dc VSUP 0 3 0.001
 
 let iclamp = 0
 foreach device $devices

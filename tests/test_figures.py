@@ -44,14 +44,28 @@ def test_threshold_sees_a_factor_of_two():
 
 
 def test_threshold_follows_the_sweep_through_snapback():
-    # the rail rises to 2.55 V, then snaps back to 2.3 V as the current grows
+    # the rail rises to 2.55 V at 0.8 mA, then snaps back to 2.3 V at 0.3 A
     sweep = np.array([0.0, 1.0, 2.0, 2.5, 2.6, 3.0, 4.0])
     supply = np.array([0.0, 1.0, 2.0, 2.5, 2.55, 2.3, 2.35])
     current = np.array([0.0, 1e-9, 1e-7, 1e-4, 8e-4, 0.3, 0.5])
-    expected = 2.55 + (np.log(1e-3) - np.log(8e-4)) / (np.log(0.3) - np.log(8e-4)) * (2.3 - 2.55)
-    assert figures.threshold(sweep, supply, current) == pytest.approx(expected, abs=1e-12)
-    assert figures.threshold(sweep[::-1], supply[::-1], current[::-1]) == pytest.approx(expected, abs=1e-12)
-    assert figures.threshold(sweep, supply, current) > 2.5
+    assert figures.threshold(sweep, supply, current) == 2.55
+    assert figures.threshold(sweep[::-1], supply[::-1], current[::-1]) == 2.55
+
+
+def test_threshold_snap_from_far_below_the_level():
+    # a jump from 1 uA straight to the holding branch must not be read as a point on a curve
+    sweep = np.array([0.0, 2.40, 2.42, 2.44])
+    supply = np.array([0.0, 2.40, 2.42, 2.20])
+    current = np.array([0.0, 1e-7, 1e-6, 0.3])
+    assert figures.threshold(sweep, supply, current) == 2.42
+
+
+def test_threshold_interpolates_a_rising_curve_before_the_snap():
+    sweep = np.array([0.0, 1.9, 2.0, 2.1, 2.2])
+    supply = np.array([0.0, 1.9, 2.0, 2.05, 1.9])
+    current = np.array([0.0, 1e-5, 1e-4, 1e-2, 0.2])
+    # 1 mA is half way between 0.1 and 10 mA in log current
+    assert figures.threshold(sweep, supply, current) == pytest.approx(2.025, abs=1e-9)
 
 
 def test_threshold_never_reached_fails():

@@ -23,7 +23,9 @@ def threshold(sweep, supply, current, level=1e-3):
     The sweep may be stored in either order. We walk it upwards, because the clamp
     snaps back: past its trigger point the rail falls while the current grows, so the
     supply alone does not order the curve. Between the two points that bracket the
-    level we interpolate the logarithm of the current, which is close to exponential there.
+    level we interpolate the logarithm of the current, which is close to exponential
+    there. Where the supply falls between those two points the clamp snapped within
+    one step, and the supply just before the snap is the answer.
     """
     sweep, supply = _curve(sweep, supply)
     _, current = _curve(sweep, current)
@@ -37,6 +39,8 @@ def threshold(sweep, supply, current, level=1e-3):
     upper = above[0]
     lower = upper - 1
     low, high = current[lower], current[upper]
+    if supply[upper] < supply[lower]:
+        return float(supply[lower])
     if low > 0:
         share = (np.log(level) - np.log(low)) / (np.log(high) - np.log(low))
     else:

@@ -10,6 +10,8 @@ With R_det drawn 626 um long (planned as 1.85 MOhm) and MP at 4/1 um the supply 
 
 The first threshold measurement sorted the DC sweep by the rail voltage and took the lowest rail at which the clamp current passed 1 mA. The clamp snaps back: at the slow corner and 27 C the rail rises to 2.55 V at about 4 mA, then falls to 2.27 V at 0.33 A as the array goes into avalanche. Sorting put the high-current branch first and gave 2.25 V. The measurement now walks the sweep source upwards and takes the first crossing, which gives 2.550 V. A test with a snapback curve in both orders guards it.
 
+A second fault of the same kind showed at the typical corner and 27 C. With 5 mV steps the sweep jumped at 2.42 V from under 1 uA straight to the holding branch at 0.3 A, and interpolating across that jump gave 2.25 V. With 2 mV and 1 mV steps the same netlist follows the trigger's own branch from 80 uA at 2.426 V to 1 mA at 2.50 V before it snaps, so the coarse sweep had left the branch early. The deck now sweeps in 1 mV steps, and where the rail falls between the two points that bracket 1 mA the measurement returns the rail just before the snap instead of interpolating.
+
 ## Hold diode of the discharge bench
 
 The discharge bench holds the rail at the supply after the pulse through a near-ideal diode. With n = 0.01 the diode's temperature law overflowed at 125 C and the operating point failed with NaN, and at -40 C the step to the hold supply stopped with 'timestep too small' at B2. The diode now has n = 0.02 and is = 1 nA, about 9 mV at the 26 mA that the 50 Ohm source draws afterwards, and it is held at 27 C with its instance temperature.
@@ -25,3 +27,7 @@ We tried to put the trigger back in control at 0.5 A by taking load off BASE, so
 ## Keeper gate current missing from the leakage budget
 
 The planned budget at 1.32 V and 125 C gave the keeper, the output diode and the bleeds 1 nA. The sizing tables show that the thin-oxide gate of MN (0.15/20 um, 3 um2) leaks about 20 nA at the fast corner, because its gate sits at GATE, 1.2 V above its channel. The netlist still meets 100 nA (83.2 nA in the sign-off run, 83.7 nA predicted by `make sizing`), but the split is now 44 nA in the string, 20 nA in MN's gate, 11 nA in MP and 10 nA in the array. A shorter keeper would leak less through its gate but would take more current from BASE at the threshold, so MN stays at 20 um and the budget now carries its gate current.
+
+## Stability row without a figure (attempt 3)
+
+To measure the loop in the state that the clamp really has during the 100 ns pulse, when GATE still lags the rail and Q1 is on, we injected twelve small tones from 33 MHz to 3.3 GHz at BASE during the discharge transient, once as a series voltage and once as a shunt current, each with both signs, and took Tian's loop gain from the tones between 40 and 100 ns (scratch bench, typical corner, 27 C, 2026-12-24). The loop gain peaked at -43 dB near 50 MHz and fell from there, so the loop has no unity crossing during the pulse either. As a check of the method, the AC bench at a 50 Ohm source of 2.49 V, where the trigger alone carries 0.2 mA, gives -16 dB, close to the hand estimate of Q1 with its 3 kOhm emitter bleed driving the 50 Ohm source. With three attempts recorded, the row is kept open with the reason that the trigger loop never reaches unity gain at the bench load, so its phase margin is undefined.
