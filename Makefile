@@ -9,30 +9,38 @@ CORNER ?= typical
 
 all: bench
 
-# every bench at one corner, then the tables that signoff leaves
-bench:
-	@set -e; for bench in $(BENCHES); do \
-	  signoff sim signoff/katydid.toml $$bench --corner $(CORNER) > build/$$bench.$(CORNER).log 2>&1 || \
-	    { cat build/$$bench.$(CORNER).log; exit 1; }; \
-	done
-	@for bench in $(BENCHES); do \
-	  echo; echo "## $$bench ($(CORNER) corner, schematic)"; \
-	  cat build/signoff/katydid.sim.$$bench/spec/table.md; \
-	done
+# Python packages, once a checkout
+build/requirements.stamp: requirements.txt | build
+	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
-bench: | build
+# every bench at one corner, then the tables that signoff leaves; a bench whose sim fails
+# (a row not measured, or a run that crashed) is named at the end and fails the target
+bench: build/requirements.stamp
+	@failed=""; for bench in $(BENCHES); do \
+	  signoff sim signoff/katydid.toml $$bench --corner $(CORNER) > build/$$bench.$(CORNER).log 2>&1 || \
+	    failed="$$failed $$bench"; \
+	done; \
+	for bench in $(BENCHES); do \
+	  echo; echo "## $$bench ($(CORNER) corner, schematic)"; \
+	  cat build/signoff/katydid.sim.$$bench/spec/table.md || exit 1; \
+	done; \
+	if [ -n "$$failed" ]; then \
+	  echo; echo "signoff sim failed for:$$failed (logs in build/BENCH.$(CORNER).log)"; exit 1; \
+	fi
+
 build:
 	mkdir -p build
 
 test: pytest signoff
 
-pytest:
+pytest: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: build/requirements.stamp
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-sizing:
+sizing: build/requirements.stamp
 	$(PYTHON) python/katydid/sizing.py
 
 clean:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and again later from the plan and the specification alone. Each case below was found by working an example through the plan. The last column names the bench, row or run that covers it, and says where that is not built yet.
+Before design work the plan was checked against the requirements alone, and later it was checked once more from the plan and the specification. Each case below was found by working a concrete example through the plan. The last column names the bench, row or run that covers it, and says where that is not built yet. Its figures come from the sign-off run of 2026-12-24 on the schematic unless it names another run.
 
 .. list-table::
    :header-rows: 1

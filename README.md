@@ -50,12 +50,12 @@ The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 wit
 
 | Command | What it does |
 |---|---|
-| `make` | runs every bench at the typical corner and prints their tables (`make CORNER=slow` for another corner) |
+| `make` | installs the Python packages, runs every bench at the typical corner and prints their tables (`make CORNER=slow` for another corner); it ends in an error while a row gives no figure, as the stability row does now |
 | `make test` | runs the pytest tests, then `signoff run` on each configuration in `signoff/` |
 | `make sizing` | sweeps the kit's devices and prints the sizes that the netlists use |
 | `python3 doc/plots.py` | redraws the datasheet plots from the last `signoff run` |
 
-CI runs `.ci/run`, which installs the Python packages and runs `make test`.
+CI runs `.ci/run`, which checks for the tools above and runs `make test`.
 
 ## Files
 

@@ -8,9 +8,9 @@ With R_det drawn 626 um long (planned as 1.85 MOhm) and MP at 4/1 um the supply 
 
 ## Threshold taken on the snapback branch
 
-The first threshold measurement sorted the DC sweep by the rail voltage and took the lowest rail at which the clamp current passed 1 mA. The clamp snaps back: at the slow corner and 27 C the rail rises to 2.55 V at about 4 mA, then falls to 2.27 V at 0.33 A as the array goes into avalanche. Sorting put the high-current branch first and gave 2.25 V. The measurement now walks the sweep source upwards and takes the first crossing, which gives 2.550 V. A test with a snapback curve in both orders guards it.
+The first threshold measurement sorted the DC sweep by the rail voltage and took the lowest rail at which the clamp current passed 1 mA. The clamp snaps back: at the slow corner and 27 C the rail rises to 2.55 V at about 4 mA, then falls to 2.27 V at 0.33 A as the array goes into avalanche. Sorting put the high-current branch first and gave 2.25 V (signoff sim of the threshold bench, 2026-12-24). The measurement now walks the sweep source upwards and takes the first crossing, which gives 2.550 V. A test with a snapback curve in both orders guards it.
 
-A second fault of the same kind showed at the typical corner and 27 C. With 5 mV steps the sweep jumped at 2.42 V from under 1 uA straight to the holding branch at 0.3 A, and interpolating across that jump gave 2.25 V. With 2 mV and 1 mV steps the same netlist follows the trigger's own branch from 80 uA at 2.426 V to 1 mA at 2.50 V before it snaps, so the coarse sweep had left the branch early. The deck now sweeps in 1 mV steps, and where the rail falls between the two points that bracket 1 mA the measurement returns the rail just before the snap instead of interpolating.
+A second fault of the same kind showed at the typical corner and 27 C. In signoff sim runs of 2026-12-24, with 5 mV steps the sweep jumped at 2.42 V from under 1 uA straight to the holding branch at 0.3 A, and interpolating across that jump gave 2.25 V. With 2 mV and 1 mV steps the same netlist follows the trigger's own branch from 80 uA at 2.426 V to 1 mA at 2.50 V before it snaps, so the coarse sweep had left the branch early. The deck now sweeps in 1 mV steps, and where the rail falls between the two points that bracket 1 mA the measurement returns the rail just before the snap instead of interpolating.
 
 ## Hold diode of the discharge bench
 
@@ -18,7 +18,7 @@ The discharge bench holds the rail at the supply after the pulse through a near-
 
 ## Stability row without a figure (attempt 1)
 
-The stability bench breaks the loop at BASE and measures the loop gain by Tian's method with the clamp held at 0.5 A by the 50 Ohm source. At that operating point the array conducts in avalanche near 2.3 V. MP's gate drive is then only about 0.5 V while MN, with its gate near 1.8 V, holds BASE at about 0.27 V, below Q1's emitter. The loop gain peaks at -80 dB at the typical corner, -86 dB at the slow corner and -22 dB at the fast corner, so there is no unity crossing and the phase margin does not exist. The discharge transients settle within 20 ns with no ringing. The row stays in the pending list. A driver strong enough to keep the loop in control at 0.5 A would have to regulate the rail below the array's avalanche holding voltage, which the threshold rows do not allow.
+The stability bench breaks the loop at BASE and measures the loop gain by Tian's method with the clamp held at 0.5 A by the 50 Ohm source. At that operating point the array conducts in avalanche near 2.3 V. MP's gate drive is then only about 0.5 V while MN, with its gate near 1.8 V, holds BASE at about 0.27 V, below Q1's emitter. The loop gain peaks at -80 dB at the typical corner, -86 dB at the slow corner and -22 dB at the fast corner (signoff sim of the stability bench, 2026-12-24), so there is no unity crossing and the phase margin does not exist. The discharge transients of the sign-off run settle within 20 ns with no ringing. The row stays in the pending list. A driver strong enough to keep the loop in control at 0.5 A would have to regulate the rail below the array's avalanche holding voltage, which the threshold rows do not allow.
 
 ## Stability row without a figure (attempt 2)
 
