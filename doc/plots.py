@@ -26,10 +26,10 @@ def threshold_plot():
     figure, axes = plt.subplots(figsize=(5.5, 3.6))
     for temperature, style in (("27", "-"), ("125", "--")):
         for corner, label in CORNERS:
-            path = os.path.join(RUNS, "threshold", f"{corner}_temp_{temperature}", "threshold.raw")
-            if not os.path.exists(path):
+            folder = os.path.join(RUNS, "threshold", f"{corner}_temp_{temperature}")
+            if not os.path.isdir(folder):
                 continue
-            plot = raw.read(path)[-1]
+            plot = raw.last_plot(folder, "threshold.raw")
             current = np.maximum(plot["iclamp"], 1e-12)
             axes.semilogy(plot["v(vdd)"], current, style, label=f"{label}, {temperature} C")
     axes.axhline(1e-3, color="grey", linewidth=0.8)
@@ -47,8 +47,8 @@ def threshold_plot():
 def discharge_plot():
     figure, (rail_axes, current_axes) = plt.subplots(2, 1, figsize=(5.5, 4.2), sharex=True)
     for corner, label in CORNERS:
-        path = os.path.join(RUNS, "discharge", f"{corner}_ipulse_0.5_temp_27_vdd_1.32", "discharge.raw")
-        plot = raw.read(path)[-1]
+        folder = os.path.join(RUNS, "discharge", f"{corner}_ipulse_0.5_temp_27_vdd_1.32")
+        plot = raw.last_plot(folder, "discharge.raw")
         time = plot["time"] * 1e9
         shown = time < 300
         rail_axes.plot(time[shown], plot["v(vdd)"][shown], label=label)

@@ -26,24 +26,20 @@ RAMP_TO = 0.2e-3
 LEAKAGE_WINDOW = 50e-6
 
 
-def _plot(folder, name):
-    return raw.read(os.path.join(folder, name))[-1]
-
-
 def threshold(folder):
-    plot = _plot(folder, "threshold.raw")
+    plot = raw.last_plot(folder, "threshold.raw")
     return {"vdd_1ma_v": figures.threshold(plot.scale, plot["v(vdd)"], plot["iclamp"], 1e-3)}
 
 
 def leakage(folder):
-    plot = _plot(folder, "leakage.raw")
+    plot = raw.last_plot(folder, "leakage.raw")
     time = plot["time"]
     end = time[-1]
     return {"supply_na": 1e9 * figures.window_mean(time, plot["isupply"], end - LEAKAGE_WINDOW, end)}
 
 
 def discharge(folder):
-    plot = _plot(folder, "discharge.raw")
+    plot = raw.last_plot(folder, "discharge.raw")
     time = plot["time"]
     return {
         "rail_max_v": figures.window_max(time, plot["v(vdd)"], RAIL_FROM, PULSE_END),
@@ -55,8 +51,8 @@ def discharge(folder):
 
 
 def powerup(folder):
-    step = _plot(folder, "powerup_step.raw")
-    ramp = _plot(folder, "powerup_ramp.raw")
+    step = raw.last_plot(folder, "powerup_step.raw")
+    ramp = raw.last_plot(folder, "powerup_ramp.raw")
     return {
         "step_ic_ua": 1e6 * figures.window_max(step["time"], step["iclamp"], STEP_FROM, STEP_TO),
         "ramp_ic_ua": 1e6 * figures.window_max(ramp["time"], ramp["iclamp"], 0, RAMP_TO),
@@ -64,8 +60,8 @@ def powerup(folder):
 
 
 def stability(folder):
-    voltage_run = _plot(folder, "stability_v.raw")
-    current_run = _plot(folder, "stability_i.raw")
+    voltage_run = raw.last_plot(folder, "stability_v.raw")
+    current_run = raw.last_plot(folder, "stability_i.raw")
     frequency = voltage_run["frequency"].real
     if len(frequency) != len(current_run["frequency"]):
         raise figures.MeasureError("the two injection runs have different sweeps")

@@ -1,5 +1,7 @@
 """Reader for ngspice raw files, binary or ASCII, one plot or several."""
 
+import os
+
 import numpy as np
 
 
@@ -94,6 +96,11 @@ def _read_plot(stream):
         raise RawError("raw plot holds a value that is not finite")
     return Plot(fields.get("title", ""), fields.get("plotname", ""), fields.get("flags", ""), names,
                 [values[:, index] for index in range(variables)])
+
+
+def last_plot(folder, name):
+    """The last plot of the raw file name in folder, as written by a deck's final analysis."""
+    return read(os.path.join(folder, name))[-1]
 
 
 def read(path):

@@ -107,10 +107,6 @@ def run_deck(workdir, name, body, control, temps):
     return folder
 
 
-def read_plot(folder, name):
-    return raw.read(os.path.join(folder, name))[-1]
-
-
 def mos_geometry(w, length):
     return (f"w={w:g}u l={length:g}u ng=1 as={w * 0.34:.4g}p ad={w * 0.34:.4g}p"
             f" ps={2 * (w + 0.34):.4g}u pd={2 * (w + 0.34):.4g}u")
@@ -147,7 +143,7 @@ def junction_table(folder):
     """{temp: (V, I)} of one diode-connected npn13G2."""
     curves = {}
     for temp in JUNCTION_TEMPS:
-        plot = read_plot(folder, f"j{temp}.raw")
+        plot = raw.last_plot(folder, f"j{temp}.raw")
         curves[temp] = check_table(f"junction {temp} C", plot.scale, plot["i(vmj)"])
         if np.any(np.diff(curves[temp][1]) <= 0):
             raise SizingError(f"junction {temp} C: current does not rise with voltage")
@@ -165,7 +161,7 @@ def array_deck(corner, array_nx):
 
 def array_table(folder, array_nx):
     """{Nx: collector leakage of one device at LEAK_VDD and LEAK_TEMP}."""
-    plot = read_plot(folder, "array.raw")
+    plot = raw.last_plot(folder, "array.raw")
     leak = {nx: float(plot[f"i(vma{nx})"][0]) for nx in array_nx}
     if not all(value > 0 for value in leak.values()):
         raise SizingError(f"array collector leakage is not positive: {leak}")
@@ -197,7 +193,7 @@ def mos_table(folder):
     table = {}
     for temp in MOS_TEMPS:
         for vds in MOS_VDS:
-            plot = read_plot(folder, f"m{temp}_{round(vds * 100)}.raw")
+            plot = raw.last_plot(folder, f"m{temp}_{round(vds * 100)}.raw")
             for index, length in enumerate(MOS_LENGTHS_UM):
                 for kind in "pn":
                     vgs, per_um = check_table(f"{kind}MOS L={length} um {temp} C {vds} V", plot.scale,
@@ -224,7 +220,7 @@ def res_table(folder, length_um):
     """{temp: (ohm per um of length, ohm of both ends)}, from the drawn length and its half."""
     table = {}
     for temp in RES_TEMPS:
-        plot = read_plot(folder, f"r{temp}.raw")
+        plot = raw.last_plot(folder, f"r{temp}.raw")
         full, half = ((RHIGH_BIAS[0] - RHIGH_BIAS[1]) / float(plot[f"i(vmr{index})"][0]) for index in (0, 1))
         per_um = (full - half) / (length_um / 2)
         if not (math.isfinite(per_um) and per_um > 0 and half > 0):
