@@ -1,5 +1,6 @@
 katydid discharge: {ipulse} A for 100 ns from 50 Ohm into an unpowered rail
 .include ../netlist/katydid_metal.spice
+.include ../netlist/katydid_array.spice
 .include ../netlist/katydid.spice
 
 .option num_threads=1
@@ -20,28 +21,28 @@ DHOLD HOLD VDD hold_diode temp=27
 XDUT VDD 0 katydid
 
 .control
-set devices = ( @q.xdut.xarray.xq1.qnpn13g2[ic] @q.xdut.xarray.xq2_1.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_2.qnpn13g2[ic] @q.xdut.xarray.xq2_3.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_4.qnpn13g2[ic] @q.xdut.xarray.xq2_5.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_6.qnpn13g2[ic] @q.xdut.xarray.xq2_7.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_8.qnpn13g2[ic] @q.xdut.xarray.xq2_9.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_10.qnpn13g2[ic] @q.xdut.xarray.xq2_11.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_12.qnpn13g2[ic] @q.xdut.xarray.xq2_13.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_14.qnpn13g2[ic] @q.xdut.xarray.xq2_15.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_16.qnpn13g2[ic] @q.xdut.xarray.xq2_17.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_18.qnpn13g2[ic] @q.xdut.xarray.xq2_19.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_20.qnpn13g2[ic] )
-set thermal = ( v(xdut.xarray.xq1.t) v(xdut.xarray.xq2_1.t) 
-+ v(xdut.xarray.xq2_2.t) v(xdut.xarray.xq2_3.t) 
-+ v(xdut.xarray.xq2_4.t) v(xdut.xarray.xq2_5.t) 
-+ v(xdut.xarray.xq2_6.t) v(xdut.xarray.xq2_7.t) 
-+ v(xdut.xarray.xq2_8.t) v(xdut.xarray.xq2_9.t) 
-+ v(xdut.xarray.xq2_10.t) v(xdut.xarray.xq2_11.t) 
-+ v(xdut.xarray.xq2_12.t) v(xdut.xarray.xq2_13.t) 
-+ v(xdut.xarray.xq2_14.t) v(xdut.xarray.xq2_15.t) 
-+ v(xdut.xarray.xq2_16.t) v(xdut.xarray.xq2_17.t) 
-+ v(xdut.xarray.xq2_18.t) v(xdut.xarray.xq2_19.t) 
-+ v(xdut.xarray.xq2_20.t) )
+set devices = ( @q.xdut.xarray.xdrive.xq1.qnpn13g2[ic] @q.xdut.xarray.xq2_1.xq.qnpn13g2[ic] 
++ @q.xdut.xarray.xq2_2.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_3.xq.qnpn13g2[ic] 
++ @q.xdut.xarray.xq2_4.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_5.xq.qnpn13g2[ic] 
++ @q.xdut.xarray.xq2_6.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_7.xq.qnpn13g2[ic] 
++ @q.xdut.xarray.xq2_8.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_9.xq.qnpn13g2[ic] 
++ @q.xdut.xarray.xq2_10.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_11.xq.qnpn13g2[ic] 
++ @q.xdut.xarray.xq2_12.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_13.xq.qnpn13g2[ic] 
++ @q.xdut.xarray.xq2_14.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_15.xq.qnpn13g2[ic] 
++ @q.xdut.xarray.xq2_16.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_17.xq.qnpn13g2[ic] 
++ @q.xdut.xarray.xq2_18.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_19.xq.qnpn13g2[ic] 
++ @q.xdut.xarray.xq2_20.xq.qnpn13g2[ic] )
+set thermal = ( v(xdut.xarray.xdrive.xq1.t) v(xdut.xarray.xq2_1.xq.t) 
++ v(xdut.xarray.xq2_2.xq.t) v(xdut.xarray.xq2_3.xq.t) 
++ v(xdut.xarray.xq2_4.xq.t) v(xdut.xarray.xq2_5.xq.t) 
++ v(xdut.xarray.xq2_6.xq.t) v(xdut.xarray.xq2_7.xq.t) 
++ v(xdut.xarray.xq2_8.xq.t) v(xdut.xarray.xq2_9.xq.t) 
++ v(xdut.xarray.xq2_10.xq.t) v(xdut.xarray.xq2_11.xq.t) 
++ v(xdut.xarray.xq2_12.xq.t) v(xdut.xarray.xq2_13.xq.t) 
++ v(xdut.xarray.xq2_14.xq.t) v(xdut.xarray.xq2_15.xq.t) 
++ v(xdut.xarray.xq2_16.xq.t) v(xdut.xarray.xq2_17.xq.t) 
++ v(xdut.xarray.xq2_18.xq.t) v(xdut.xarray.xq2_19.xq.t) 
++ v(xdut.xarray.xq2_20.xq.t) )
 save v(vdd) v(xdut.gate) v(xdut.drive)
 foreach device $devices
   save $device

@@ -1,5 +1,6 @@
 katydid leakage: 0.1 ms ramp to the supply, then hold
 .include ../netlist/katydid_metal.spice
+.include ../netlist/katydid_array.spice
 .include ../netlist/katydid.spice
 
 .option num_threads=1

@@ -1,5 +1,6 @@
 katydid power-up: 10 ns step, then a 0.1 ms ramp, from an unpowered rail
 .include ../netlist/katydid_metal.spice
+.include ../netlist/katydid_array.spice
 .include ../netlist/katydid.spice
 
 .option num_threads=1
@@ -13,17 +14,17 @@ CDEC VDD 0 100p
 XDUT VDD 0 katydid
 
 .control
-set devices = ( @q.xdut.xarray.xq1.qnpn13g2[ic] @q.xdut.xarray.xq2_1.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_2.qnpn13g2[ic] @q.xdut.xarray.xq2_3.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_4.qnpn13g2[ic] @q.xdut.xarray.xq2_5.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_6.qnpn13g2[ic] @q.xdut.xarray.xq2_7.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_8.qnpn13g2[ic] @q.xdut.xarray.xq2_9.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_10.qnpn13g2[ic] @q.xdut.xarray.xq2_11.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_12.qnpn13g2[ic] @q.xdut.xarray.xq2_13.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_14.qnpn13g2[ic] @q.xdut.xarray.xq2_15.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_16.qnpn13g2[ic] @q.xdut.xarray.xq2_17.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_18.qnpn13g2[ic] @q.xdut.xarray.xq2_19.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_20.qnpn13g2[ic] )
+set devices = ( @q.xdut.xarray.xdrive.xq1.qnpn13g2[ic] @q.xdut.xarray.xq2_1.xq.qnpn13g2[ic] 
++ @q.xdut.xarray.xq2_2.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_3.xq.qnpn13g2[ic] 
++ @q.xdut.xarray.xq2_4.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_5.xq.qnpn13g2[ic] 
++ @q.xdut.xarray.xq2_6.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_7.xq.qnpn13g2[ic] 
++ @q.xdut.xarray.xq2_8.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_9.xq.qnpn13g2[ic] 
++ @q.xdut.xarray.xq2_10.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_11.xq.qnpn13g2[ic] 
++ @q.xdut.xarray.xq2_12.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_13.xq.qnpn13g2[ic] 
++ @q.xdut.xarray.xq2_14.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_15.xq.qnpn13g2[ic] 
++ @q.xdut.xarray.xq2_16.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_17.xq.qnpn13g2[ic] 
++ @q.xdut.xarray.xq2_18.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_19.xq.qnpn13g2[ic] 
++ @q.xdut.xarray.xq2_20.xq.qnpn13g2[ic] )
 foreach device $devices
   save $device
 end

@@ -1,5 +1,6 @@
 katydid stability: loop gain at BASE with the clamp holding 0.5 A
 .include ../netlist/katydid_metal.spice
+.include ../netlist/katydid_array.spice
 
 .option num_threads=1
 
