@@ -1,11 +1,11 @@
 # katydid-guard: benches, tests and sign-off
 
-BENCHES := threshold leakage discharge powerup stability
+BENCHES := threshold leakage discharge powerup stability hold holding
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNER ?= typical
 
-.PHONY: all bench test pytest signoff sizing clean
+.PHONY: all bench test pytest signoff sizing layout rules clean
 
 all: bench
 
@@ -42,6 +42,14 @@ signoff: build/requirements.stamp
 
 sizing: build/requirements.stamp
 	$(PYTHON) python/katydid/sizing.py
+
+# drawn clamp array: GDS under build/gds, and the array and metal netlists typed out beside the script
+layout: | build
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -b -r layout/katydid_array.py
+
+# the latch-up tie distance and wide-metal spacing, measured on the assembled array
+rules: build/requirements.stamp layout
+	$(PYTHON) layout/rules.py build/gds/katydid_array.gds
 
 clean:
 	rm -rf build

@@ -21,47 +21,65 @@ DHOLD HOLD VDD hold_diode temp=27
 XDUT VDD 0 katydid
 
 .control
-set devices = ( @q.xdut.xarray.xdrive.xq1.qnpn13g2[ic] @q.xdut.xarray.xq2_1.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_2.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_3.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_4.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_5.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_6.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_7.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_8.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_9.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_10.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_11.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_12.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_13.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_14.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_15.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_16.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_17.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_18.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_19.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_20.xq.qnpn13g2[ic] )
-set thermal = ( v(xdut.xarray.xdrive.xq1.t) v(xdut.xarray.xq2_1.xq.t) 
-+ v(xdut.xarray.xq2_2.xq.t) v(xdut.xarray.xq2_3.xq.t) 
-+ v(xdut.xarray.xq2_4.xq.t) v(xdut.xarray.xq2_5.xq.t) 
-+ v(xdut.xarray.xq2_6.xq.t) v(xdut.xarray.xq2_7.xq.t) 
-+ v(xdut.xarray.xq2_8.xq.t) v(xdut.xarray.xq2_9.xq.t) 
-+ v(xdut.xarray.xq2_10.xq.t) v(xdut.xarray.xq2_11.xq.t) 
-+ v(xdut.xarray.xq2_12.xq.t) v(xdut.xarray.xq2_13.xq.t) 
-+ v(xdut.xarray.xq2_14.xq.t) v(xdut.xarray.xq2_15.xq.t) 
-+ v(xdut.xarray.xq2_16.xq.t) v(xdut.xarray.xq2_17.xq.t) 
-+ v(xdut.xarray.xq2_18.xq.t) v(xdut.xarray.xq2_19.xq.t) 
-+ v(xdut.xarray.xq2_20.xq.t) )
+set driver = q.xdut.xarray.xdrive.xq1.qnpn13g2
+set units = ( q.xdut.xarray.xq2_1.xq.qnpn13g2 q.xdut.xarray.xq2_2.xq.qnpn13g2 q.xdut.xarray.xq2_3.xq.qnpn13g2 
++ q.xdut.xarray.xq2_4.xq.qnpn13g2 q.xdut.xarray.xq2_5.xq.qnpn13g2 q.xdut.xarray.xq2_6.xq.qnpn13g2 
++ q.xdut.xarray.xq2_7.xq.qnpn13g2 q.xdut.xarray.xq2_8.xq.qnpn13g2 q.xdut.xarray.xq2_9.xq.qnpn13g2 
++ q.xdut.xarray.xq2_10.xq.qnpn13g2 q.xdut.xarray.xq2_11.xq.qnpn13g2 q.xdut.xarray.xq2_12.xq.qnpn13g2 
++ q.xdut.xarray.xq2_13.xq.qnpn13g2 q.xdut.xarray.xq2_14.xq.qnpn13g2 q.xdut.xarray.xq2_15.xq.qnpn13g2 
++ q.xdut.xarray.xq2_16.xq.qnpn13g2 q.xdut.xarray.xq2_17.xq.qnpn13g2 q.xdut.xarray.xq2_18.xq.qnpn13g2 
++ q.xdut.xarray.xq2_19.xq.qnpn13g2 q.xdut.xarray.xq2_20.xq.qnpn13g2 )
+set thermal = ( v(xdut.xarray.xdrive.xq1.t) v(xdut.xarray.xq2_1.xq.t) v(xdut.xarray.xq2_2.xq.t) 
++ v(xdut.xarray.xq2_3.xq.t) v(xdut.xarray.xq2_4.xq.t) v(xdut.xarray.xq2_5.xq.t) 
++ v(xdut.xarray.xq2_6.xq.t) v(xdut.xarray.xq2_7.xq.t) v(xdut.xarray.xq2_8.xq.t) 
++ v(xdut.xarray.xq2_9.xq.t) v(xdut.xarray.xq2_10.xq.t) v(xdut.xarray.xq2_11.xq.t) 
++ v(xdut.xarray.xq2_12.xq.t) v(xdut.xarray.xq2_13.xq.t) v(xdut.xarray.xq2_14.xq.t) 
++ v(xdut.xarray.xq2_15.xq.t) v(xdut.xarray.xq2_16.xq.t) v(xdut.xarray.xq2_17.xq.t) 
++ v(xdut.xarray.xq2_18.xq.t) v(xdut.xarray.xq2_19.xq.t) v(xdut.xarray.xq2_20.xq.t) )
 save v(vdd) v(xdut.gate) v(xdut.drive)
-foreach device $devices
-  save $device
+foreach device $driver $units
+  save @{$device}[ic] @{$device}[ib] @{$device}[vbe] @{$device}[vbc] @{$device}[p]
+end
+foreach device $units
+  save @{$device}[ie]
 end
 foreach node $thermal
   save $node
 end
 
-tran 0.1n 2.2u
+tran 0.1n 2.2u 0 0.2n
 
+* clamp current and self-heating
 let iclamp = 0
-foreach device $devices
-  let iclamp = iclamp + $device
+foreach device $driver $units
+  let iclamp = iclamp + @{$device}[ic]
 end
 let tjrise = 0
 foreach node $thermal
   let tjrise = tjrise + (($node - tjrise) * ($node gt tjrise))
 end
-write discharge.raw v(vdd) v(xdut.gate) v(xdut.drive) iclamp tjrise
+
+* device stress, the worst device at each time point
+* VBIC gives vbe and vbc at its inner nodes, behind rbx, rbi, rcx, rci and re, and no terminal voltage.
+* So the terminal VCE is taken from the static power, p = ic*vce + ib*vbe to within microvolts, while
+* the device carries over 100 uA, and from the inner vbe - vbc below that, where the series drops stay
+* under 7 mV. Charge currents make the power form read low on the 2 ns edge (6 mV at the peak in the
+* corner runs), so it is never taken below the inner voltage.
+let vcemax = 0
+foreach device $driver $units
+  let inner = @{$device}[vbe] - @{$device}[vbc]
+  let conducting = @{$device}[ic] gt 1e-4
+  let terminal = (@{$device}[p] - @{$device}[ib] * @{$device}[vbe]) / (@{$device}[ic] + 1 - conducting)
+  let vce = inner + conducting * ((terminal - inner) * (terminal gt inner))
+  let vcemax = vcemax + ((vce - vcemax) * (vce gt vcemax))
+end
+let iemax = 0
+foreach device $units
+  let emitter = abs(@{$device}[ie])
+  let iemax = iemax + ((emitter - iemax) * (emitter gt iemax))
+end
+
+write discharge.raw v(vdd) v(xdut.gate) v(xdut.drive) iclamp tjrise vcemax iemax
 .endc
 
 .end

@@ -1,40 +1,113 @@
-katydid stability: loop gain at BASE with the clamp holding 0.5 A
+katydid stability: loop gain at BASE and B2 over the operating points of a 50 Ohm source
 .include ../netlist/katydid_metal.spice
-.include ../netlist/katydid_array.spice
 
 .option num_threads=1
 
 * bench load
-* the discharge source at DC, 0.5 A into a 3.5 V rail
-VPULSE PULSE 0 {0.5*50+3.5}
-RPULSE PULSE VDD 50
+* the discharge bench's 50 Ohm source, held at DC levels from below the threshold to 0.5 A
+VSRC SRC 0 0
+RSRC SRC VDD 50
 CDEC VDD 0 100p
 
-* domain supply behind its diode, as in the discharge bench; off while the clamp holds the rail
-VHOLD HOLD 0 {vdd}
-DHOLD HOLD VDD hold_diode temp=27
-.model hold_diode D(is=1e-9 n=0.02)
-
-* macro, wired as katydid with the loop broken at BASE
+* macro, wired as katydid and katydid_array with two loop breaks
+* The array's bus metal is left out here, because a break inside the generated parent
+* would need a second copy of it; the rail and ground metal stay in.
 XDET VDD GATE 0 katydid_detector
 XTRIG VDD GATE DRIVE BACK 0 katydid_trigger
 XOUT DRIVE BACK 0 katydid_outdiode
-VINJ FWD BACK DC 0 AC 1
+VINJ FWD BACK DC 0 AC 0
 IINJ 0 BACK DC 0 AC 0
-XARRAY VDDC FWD VSSC katydid_array
+XDRIVE VDDC FWD B2BACK VSSC katydid_drive
+VINJB2 B2FWD B2BACK DC 0 AC 0
+IINJB2 0 B2BACK DC 0 AC 0
+XQ2_1 VDDC B2FWD VSSC katydid_unit
+XQ2_2 VDDC B2FWD VSSC katydid_unit
+XQ2_3 VDDC B2FWD VSSC katydid_unit
+XQ2_4 VDDC B2FWD VSSC katydid_unit
+XQ2_5 VDDC B2FWD VSSC katydid_unit
+XQ2_6 VDDC B2FWD VSSC katydid_unit
+XQ2_7 VDDC B2FWD VSSC katydid_unit
+XQ2_8 VDDC B2FWD VSSC katydid_unit
+XQ2_9 VDDC B2FWD VSSC katydid_unit
+XQ2_10 VDDC B2FWD VSSC katydid_unit
+XQ2_11 VDDC B2FWD VSSC katydid_unit
+XQ2_12 VDDC B2FWD VSSC katydid_unit
+XQ2_13 VDDC B2FWD VSSC katydid_unit
+XQ2_14 VDDC B2FWD VSSC katydid_unit
+XQ2_15 VDDC B2FWD VSSC katydid_unit
+XQ2_16 VDDC B2FWD VSSC katydid_unit
+XQ2_17 VDDC B2FWD VSSC katydid_unit
+XQ2_18 VDDC B2FWD VSSC katydid_unit
+XQ2_19 VDDC B2FWD VSSC katydid_unit
+XQ2_20 VDDC B2FWD VSSC katydid_unit
 XMETAL VDD VDDC VSSC 0 katydid_metal
 
 .control
-save v(fwd) v(back) i(vinj)
-ac dec 20 1k 10g
-write stability_v.raw v(fwd) v(back)
+save v(vdd) i(vsrc) v(fwd) v(back) i(vinj) v(b2fwd) v(b2back) i(vinjb2)
+set appendwrite
 
-alter @vinj[acmag] = 0
-alter @iinj[acmag] = 1
-ac dec 20 1k 10g
-let ifwd = -i(vinj)
-let iback = 1 + i(vinj)
-write stability_i.raw ifwd iback
+* start of the scan
+* 50 mV of source level below the point where the macro draws 0.1 mA
+dc VSRC 0.5 4 0.002
+let isrc = -i(vsrc)
+meas dc onset_v when isrc=1e-4 cross=1
+if onset_v < 0.6
+  echo "stability: the macro draws 0.1 mA at the sweep's start"
+  quit 1
+end
+let next = onset_v - 0.05
+set level = "$&next"
+let next = onset_v + 0.8
+set fine_to = "$&next"
+
+* trigger branch and snap in 25 mV steps, then the holding branch in 15 % steps to 28.5 V,
+* which drives 0.5 A into the rail; loop variables are strings because every analysis
+* starts a new plot and leaves the old vectors behind
+set points = 0
+set last = 0
+dowhile $last = 0
+  alter vsrc dc = $level
+  op
+  let isrc = -i(vsrc)
+  write stability.raw v(vdd) isrc
+
+  alter @vinj[acmag] = 1
+  ac dec 20 100k 10g
+  write stability.raw v(fwd) v(back)
+  alter @vinj[acmag] = 0
+  alter @iinj[acmag] = 1
+  ac dec 20 100k 10g
+  let ifwd = -i(vinj)
+  let iback = 1 + i(vinj)
+  write stability.raw ifwd iback
+  alter @iinj[acmag] = 0
+
+  alter @vinjb2[acmag] = 1
+  ac dec 20 100k 10g
+  write stability.raw v(b2fwd) v(b2back)
+  alter @vinjb2[acmag] = 0
+  alter @iinjb2[acmag] = 1
+  ac dec 20 100k 10g
+  let ifwd = -i(vinjb2)
+  let iback = 1 + i(vinjb2)
+  write stability.raw ifwd iback
+  alter @iinjb2[acmag] = 0
+
+  let count = $points + 1
+  set points = "$&count"
+  if $level >= 28.5
+    set last = 1
+  end
+  if $level < $fine_to
+    let next = $level + 0.025
+  else
+    let next = $level * 1.15
+  end
+  if next > 28.5
+    let next = 28.5
+  end
+  set level = "$&next"
+end
 .endc
 
 .end

@@ -3,14 +3,17 @@
 .subckt katydid_drive VDDC BASE B2 VSSC
 
 * pre-driver
-* Nx = 2 carries the array's 3 mA of base current at high injection
-XQ1 VDDC BASE B2 VSSC npn13G2 Nx=2
+* Nx = 4 carries Rb2's 3 mA and the array's base current at 0.5 A within the card's range
+XQ1 VDDC BASE B2 VSSC npn13G2 Nx=4
 
 * base bleeds
 * Rb1 of 1 MOhm holds BASE in standby and draws little from MP at the threshold,
-* which keeps the 27 C slow-corner threshold under 2.6 V (300 kOhm put it at 2.65 V)
-XRB1 BASE VSSC VSSC rhigh w=0.5u l=340u
-* Rb2 under 25 kOhm holds B2 against avalanche at 125 C, and near 3 kOhm keeps a 10 ns step from lifting B2
-XRB2 B2 VSSC VSSC rppd w=0.5u l=5.8u
+* which keeps the 27 C slow-corner threshold under 2.6 V (300 kOhm put it at 2.65 V).
+* It is drawn folded, so it carries the PCell's segment length and bends, which the kit's
+* model adds up to the same 340 um; LVS compares a bent resistor in this form
+XRB1 BASE VSSC VSSC rhigh w=0.5u l=9.345u b=33 ps=0.18u
+* Rb2 of about 330 Ohm sinks 2.7 mA at one VBE, so the array's avalanche current cannot hold it on
+* by itself until well past 0.1 A, and the trigger keeps control through the steep part of the snap
+XRB2 B2 VSSC VSSC rppd w=2u l=2.3u
 
 .ends katydid_drive

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from . import figures, raw
+from . import figures, loop, raw
 
 # discharge pulse: 2 ns rise, 100 ns flat, held at 1.32 V afterwards
 PULSE_END = 102e-9
@@ -41,13 +41,25 @@ def leakage(folder):
 def discharge(folder):
     plot = raw.last_plot(folder, "discharge.raw")
     time = plot["time"]
+    # device stress over the pulse alone, from its start at 0 to its end, so the turn-on overshoot counts
+    stress = (0, PULSE_END)
     return {
         "rail_max_v": figures.window_max(time, plot["v(vdd)"], RAIL_FROM, PULSE_END),
         "recovery_ic_ua": 1e6 * figures.window_max(time, plot["iclamp"], RECOVERY_FROM, RECOVERY_TO),
         "tj_rise_k": figures.window_max(time, plot["tjrise"], 0, RECOVERY_TO),
         "gate_v": figures.value_at(time, plot["v(xdut.gate)"], SNAPSHOT),
         "drive_v": figures.value_at(time, plot["v(xdut.drive)"], SNAPSHOT),
+        "vce_max_v": figures.window_max(time, plot["vcemax"], *stress),
+        "ie_max_ma": 1e3 * figures.window_max(time, plot["iemax"], *stress),
+        "mp_gox_max_v": figures.gate_oxide_max(time, plot["v(xdut.gate)"], plot["v(vdd)"],
+                                               plot["v(xdut.drive)"], *stress),
     }
+
+
+def holding(folder):
+    plot = raw.last_plot(folder, "holding.raw")
+    snap_v, snap_a, hold_min_v = figures.snapback(plot.scale, plot["v(vdd)"], plot["isupply"])
+    return {"hold_min_v": hold_min_v, "snap_v": snap_v, "snap_ma": 1e3 * snap_a}
 
 
 def powerup(folder):
@@ -60,20 +72,18 @@ def powerup(folder):
 
 
 def stability(folder):
-    voltage_run = raw.last_plot(folder, "stability_v.raw")
-    current_run = raw.last_plot(folder, "stability_i.raw")
-    frequency = voltage_run["frequency"].real
-    if len(frequency) != len(current_run["frequency"]):
-        raise figures.MeasureError("the two injection runs have different sweeps")
-    loop_gain = figures.tian_loop_gain(voltage_run["v(fwd)"], voltage_run["v(back)"],
-                                       current_run["ifwd"], current_run["iback"])
-    # the peak is printed first, so a loop with no unity crossing still shows how far off it is
-    print(f"loop_gain_peak_db = {20 * np.log10(np.abs(loop_gain).max()):.6g}")
-    return {"phase_margin_deg": figures.phase_margin(frequency, loop_gain)}
+    plots = raw.read(os.path.join(folder, "stability.raw"))
+    return loop.scan_figures(loop.read_scan(plots))
+
+
+def hold(folder):
+    plot = raw.last_plot(folder, "hold.raw")
+    return {"swing_v": loop.hold_swing(plot["time"], plot["v(vdd)"])}
 
 
 BENCHES = {"threshold": threshold, "leakage": leakage, "discharge": discharge,
-           "powerup": powerup, "stability": stability}
+           "powerup": powerup, "stability": stability, "hold": hold,
+           "holding": holding}
 
 
 def main(argv):

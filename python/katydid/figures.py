@@ -120,3 +120,46 @@ def phase_margin(frequency, loop_gain):
     share = np.log(magnitude[lower]) / (np.log(magnitude[lower]) - np.log(magnitude[upper]))
     crossing = phase[lower] + share * (phase[upper] - phase[lower])
     return float(180 + np.degrees(crossing))
+
+
+def gate_oxide_max(time, gate, source, drain, start, stop):
+    """Largest voltage across a MOS gate oxide between start and stop.
+
+    The oxide is taken against both ends of the channel, because a gate that lags a
+    fast rail stresses the source side while the drain follows the rail, and the
+    other way round when the drain is pulled away.
+    """
+    time, gate = _curve(time, gate)
+    _, source = _curve(time, source)
+    _, drain = _curve(time, drain)
+    across = np.maximum(np.abs(gate - source), np.abs(gate - drain))
+    return window_max(time, across, start, stop)
+
+
+def snapback(sweep, rail, current, noise=0.01):
+    """Snap point and holding minimum of a DC sweep through a source resistance.
+
+    Returns the rail and current at the snap and the lowest rail past it. We walk the
+    sweep upwards and take the snap as the first local maximum of the rail, which is the
+    highest point before the rail first falls by more than noise. Smaller dips are
+    solver noise on the trigger branch. The holding minimum is the lowest rail from the
+    snap to the sweep's end, and it must lie before the end, or the sweep stopped while
+    the rail was still falling.
+    """
+    sweep, rail = _curve(sweep, rail)
+    _, current = _curve(sweep, current)
+    order = np.argsort(sweep, kind="stable")
+    rail, current = rail[order], current[order]
+
+    peak = np.maximum.accumulate(rail)
+    fallen = np.nonzero(rail < peak - noise)[0]
+    if len(fallen) == 0:
+        raise MeasureError(f"the rail never falls by {noise:g} V, so the sweep shows no snap "
+                           f"(it ends at {rail[-1]:.4g} V)")
+    snap = int(np.argmax(rail[: fallen[0]]))
+
+    lowest = snap + int(np.argmin(rail[snap:]))
+    if lowest == len(rail) - 1:
+        raise MeasureError(f"the rail is still falling at the sweep's end ({rail[-1]:.4g} V), "
+                           "so the holding minimum lies beyond it")
+    return float(rail[snap]), float(current[snap]), float(rail[lowest])

@@ -78,5 +78,88 @@ def write_all(folder):
                 ["time", "current"], [time, current])
 
 
+# discharge stress: a turn-on overshoot inside the pulse and larger spikes after its end, which the
+# figures must leave out
+STRESS_VCE_V = 2.42
+STRESS_IE_A = 31e-3
+STRESS_GOX_V = 2.0
+
+# holding sweep through 50 Ohm: snap at 2.512 V and 7 mA, lowest 2.000 V at 0.12 A, 2.3 V at 0.5 A
+SNAP_V = 2.512
+SNAP_A = 7e-3
+HOLD_MIN_V = 2.0
+HOLD_RESISTANCE = 50.0
+
+
+def discharge_curves():
+    time = np.unique(np.concatenate((np.linspace(0, 20e-9, 201), np.linspace(20e-9, 2.2e-6, 2181))))
+
+    def bump(centre, width, height):
+        return height * np.exp(-(((time - centre) / width) ** 2))
+
+    rail = 2.3 * np.clip(time / 2e-9, 0, 1) * (time < 102e-9) + 1.32 * (time >= 104e-9)
+    gate = 0.3 + 0.6 * np.clip((time - 10e-9) / 90e-9, 0, 1)
+    gate = np.where(time < 2e-9, np.minimum(gate, rail), gate)
+    drive = np.where(time < 102e-9, rail - 0.02, rail)
+    iclamp = 0.5 * (rail > 2.0) + 2e-11
+    tjrise = 80 * (time > 5e-9) * (time < 102e-9)
+    vcemax = (2.2 * np.clip(time / 1e-9, 0, 1) * (time < 102e-9) + bump(1.4e-9, 0.1e-9, STRESS_VCE_V - 2.2)
+              + bump(150e-9, 1e-9, 3.0))
+    iemax = (25e-3 * (rail > 2.0) + bump(50e-9, 1e-9, STRESS_IE_A - 25e-3) + bump(500e-9, 1e-9, 40e-3))
+    # the drain falls below the gate after the pulse, which the window leaves out
+    drive = drive - 3.0 * np.exp(-(((time - 300e-9) / 5e-9) ** 2))
+    return time, [rail, gate, drive, iclamp, tjrise, vcemax, iemax]
+
+
+def holding_curves():
+    trigger_rail = np.linspace(0, SNAP_V, 1001)
+    trigger_current = SNAP_A * np.exp((trigger_rail - SNAP_V) / 0.025)
+    holding_current = np.unique(np.concatenate((np.linspace(SNAP_A, 0.12, 200), np.linspace(0.12, 0.5, 400))))[1:]
+    holding_rail = np.interp(holding_current, [SNAP_A, 12e-3, 0.12, 0.5], [SNAP_V, 2.40, HOLD_MIN_V, 2.3])
+    rail = np.concatenate((trigger_rail, holding_rail))
+    current = np.concatenate((trigger_current, holding_current))
+    return rail + HOLD_RESISTANCE * current, rail, current
+
+
+def write_stress(folder):
+    time, columns = discharge_curves()
+    names = ["time", "v(vdd)", "v(xdut.gate)", "v(xdut.drive)", "i(iclamp)", "tjrise", "vcemax", "i(iemax)"]
+    kinds = ["time", "voltage", "voltage", "voltage", "current", "voltage", "voltage", "current"]
+    write_ascii(f"{folder}/discharge_stress/discharge.raw", "Transient Analysis", names, kinds, [time] + columns)
+    write_ascii(f"{folder}/discharge_no_vce/discharge.raw", "Transient Analysis", names[:6] + names[7:],
+                kinds[:6] + kinds[7:], [time] + columns[:5] + columns[6:])
+    with open(f"{folder}/discharge_stress/discharge.raw") as stream:
+        text = stream.read()
+    lines = text.split("\n")
+    values = lines.index("Values:")
+    # the sixth value after the time of point 20 is vcemax
+    lines[values + 1 + 20 * 8 + 6] = "\t2.4#00000000000000e+00"
+    os.makedirs(f"{folder}/discharge_garbled", exist_ok=True)
+    with open(f"{folder}/discharge_garbled/discharge.raw", "w") as stream:
+        stream.write("\n".join(lines))
+
+    sweep, rail, current = holding_curves()
+    names = ["v-sweep", "v(vdd)", "i(isupply)"]
+    kinds = ["voltage", "voltage", "current"]
+    write_ascii(f"{folder}/holding_rising/holding.raw", "DC transfer characteristic", names, kinds,
+                [sweep, rail, current])
+    write_ascii(f"{folder}/holding_falling/holding.raw", "DC transfer characteristic", names, kinds,
+                [sweep[::-1], rail[::-1], current[::-1]])
+    write_binary(f"{folder}/holding_binary/holding.raw", "DC transfer characteristic", names, kinds,
+                 [sweep, rail, current])
+    with open(f"{folder}/holding_rising/holding.raw") as stream:
+        text = stream.read()
+    os.makedirs(f"{folder}/holding_truncated", exist_ok=True)
+    with open(f"{folder}/holding_truncated/holding.raw", "w") as stream:
+        stream.write(text[: len(text) // 2].rsplit("\n", 1)[0] + "\n")
+    lines = text.split("\n")
+    values = lines.index("Values:")
+    lines[values + 1 + 1200 * 3 + 1] = "\t2.0x0000000000000e+00"
+    os.makedirs(f"{folder}/holding_garbled", exist_ok=True)
+    with open(f"{folder}/holding_garbled/holding.raw", "w") as stream:
+        stream.write("\n".join(lines))
+
+
 if __name__ == "__main__":
     write_all(sys.argv[1])
+    write_stress(sys.argv[1])

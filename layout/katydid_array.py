@@ -1,0 +1,595 @@
+# Clamp array layout and its generated netlists; run by make layout from the project's root.
+
+import math
+import os
+import re
+import sys
+
+PDK = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
+KLAYOUT_PYTHON = os.path.join(PDK, "libs.tech", "klayout", "python")
+sys.path[:0] = [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api", "source", "python")]
+
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+# device sizes
+Q2_NX = 14
+Q1_NX = 4
+RE_W = 14.0
+RE_L = 0.8
+RB1_W = 0.5
+RB1_L = 340.0
+RB1_BENDS = 33
+RB1_SPACE = 0.18
+RB2_W = 2.0
+RB2_L = 2.3
+
+# floor plan
+UNITS_PER_COLUMN = 10
+BUS = 5.0
+BALLAST_STRIP = 2.9  # below each unit's npn13G2, for its emitter ballast
+BALLAST_LEFT = 3.0   # from the npn13G2's left edge, which leaves room for the ring's tie to E
+BASE_PAD = 0.8
+SPINE_GAP = 0.6
+SPINE_W = 1.2
+DRIVE_H = 16.6
+HEADER = 3.0
+RING = 0.5
+RING_GAP = 0.6
+# Metal2 to Metal5 keep EDGE from every row edge, which gives the 0.24 um wide-line space between
+# rows, and TopMetal1 islands keep TM1_EDGE for its 1.64 um space
+EDGE = 0.12
+TM1_EDGE = 0.82
+# column plates; the two TopMetal2 plates run 84 um side by side, so they stand more than 5 um
+# apart (TM2.bR)
+TM1_LEFT = 6.4
+TM1_INSET = 1.0
+TM2_INSET = 2.7
+
+GDS = "build/gds"
+GRID = 0.005
+ITF = os.path.join(PDK, "libs.tech", "parasitics", "itf", "sg13g2_typ.itf")
+
+# layers
+ACTIV, CONT, PSD = (1, 0), (6, 0), (14, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}
+METAL_NAMES = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUT_NAMES = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+PIN = {level: (number, 2) for level, (number, _) in METAL.items()}
+TEXT = {level: (number, 25) for level, (number, _) in METAL.items()}
+
+# cuts
+VIA_SIZE = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42, 6: 0.9}
+VIA_SPACE = {1: 0.22, 2: 0.22, 3: 0.22, 4: 0.22, 5: 0.42, 6: 1.06}
+ARRAY_SPACE = 0.29
+CONT_SIZE, CONT_SPACE = 0.16, 0.18
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+
+
+def box(x1, y1, x2, y2):
+    return pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+def rect(cell, layer, area):
+    cell.shapes(layout.layer(*layer)).insert(area)
+    return area
+
+
+def snap(value, down=False):
+    steps = value / GRID
+    return (math.floor(steps + 1e-6) if down else round(steps)) * GRID
+
+
+def grid(cell, layer, area, size, space):
+    """Fills area with a centred grid of square cuts and returns how many."""
+    pitch = size + space
+    columns = int((area.width() + space) / pitch + 1e-6)
+    rows = int((area.height() + space) / pitch + 1e-6)
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no room for a {size} um cut in {area}")
+    # arrays of more than three rows and columns need the wider via space
+    if columns > 3 and rows > 3 and space < ARRAY_SPACE and size < 0.3:
+        return grid(cell, layer, area, size, ARRAY_SPACE)
+    x0 = snap(area.left) + snap((area.width() - (columns * pitch - space)) / 2, down=True)
+    y0 = snap(area.bottom) + snap((area.height() - (rows * pitch - space)) / 2, down=True)
+    for column in range(columns):
+        for row in range(rows):
+            x, y = x0 + column * pitch, y0 + row * pitch
+            rect(cell, layer, pya.DBox(x, y, x + size, y + size))
+    return columns * rows
+
+
+def vias(cell, level, area, enclosure=0.05):
+    return grid(cell, VIA[level], area.enlarged(-enclosure, -enclosure), VIA_SIZE[level], VIA_SPACE[level])
+
+
+def port(cell, level, name, area):
+    rect(cell, PIN[level], area)
+    cell.shapes(layout.layer(*TEXT[level])).insert(pya.DText(name, area.center().x, area.center().y))
+
+
+def pcell(name, params):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError(f"the kit's {name} PCell did not build")
+    return cell
+
+
+def shapes_of(cell, layer):
+    region = pya.Region(cell.begin_shapes_rec(layout.layer(*layer)))
+    return [polygon.to_dtype(layout.dbu) for polygon in region.merged().each()]
+
+
+def npn_parts(cell, trans):
+    """Base and collector bars, emitter strip and substrate ring of an npn13G2 placed by trans."""
+    bars = [trans * shape.bbox() for shape in shapes_of(cell, PIN[1])]
+    turned = trans.angle % 2
+    bars.sort(key=lambda bar: bar.center().x if turned else bar.center().y)
+    ring = [shape for shape in shapes_of(cell, ACTIV) if shape.holes()][0]
+    return {"base": bars[0], "collector": bars[1], "emitter": trans * shapes_of(cell, METAL[2])[0].bbox(),
+            "outer": trans * ring.bbox(), "inner": trans * pya.DPolygon(list(ring.each_point_hole(0))).bbox(),
+            "via1": len(shapes_of(cell, VIA[1]))}
+
+
+def ring_ties(cell, outer, inner, open_side):
+    """Contacts and Metal1 on a substrate ring, but for open_side, which a Metal1 line crosses."""
+    sides = {
+        "bottom": box(outer.left, outer.bottom, outer.right, inner.bottom),
+        "top": box(outer.left, inner.top, outer.right, outer.top),
+        "left": box(outer.left, outer.bottom, inner.left, outer.top),
+        "right": box(inner.right, outer.bottom, outer.right, outer.top),
+    }
+    margin = (RING - CONT_SIZE) / 2
+    for name, side in sides.items():
+        if name == open_side:
+            continue
+        rect(cell, METAL[1], side)
+        if name in ("left", "right"):
+            side = box(side.left, inner.bottom + 0.2, side.right, inner.top - 0.2)
+        grid(cell, CONT, side.enlarged(-margin, -margin), CONT_SIZE, CONT_SPACE)
+
+
+def stack(cell, area, low, high):
+    counts = {}
+    for level in range(low, high + 1):
+        rect(cell, METAL[level], area)
+        if level < high:
+            counts[level] = vias(cell, level, area)
+    return counts
+
+
+def vddc_landing(cell, x0, height):
+    """Metal3 to Metal5, TopVia1, a TopMetal1 island, TopVia2 and a TopMetal2 pad beside a row."""
+    piece = box(x0 + 0.1, EDGE, x0 + BUS - 0.1, height - EDGE)
+    counts = stack(cell, piece, 3, 5)
+    island = box(x0 + 0.3, TM1_EDGE, x0 + BUS - 0.3, height - TM1_EDGE)
+    rect(cell, METAL[6], island)
+    counts[5] = grid(cell, VIA[5], island.enlarged(-0.42, -0.42) & piece.enlarged(-0.1, -0.1),
+                     VIA_SIZE[5], VIA_SPACE[5])
+    counts[6] = grid(cell, VIA[6], island.enlarged(-0.5, -0.5), VIA_SIZE[6], VIA_SPACE[6])
+    rect(cell, METAL[7], island)
+    return piece, island, counts
+
+
+def rb1_segment():
+    # the kit's model counts a bend as 2/kappa squares of the effective width plus the space
+    kappa, narrowing = 1.85, 0.04
+    bend = 2 / kappa * (RB1_W - narrowing) + RB1_SPACE
+    return snap((RB1_L - RB1_BENDS * bend) / (RB1_BENDS + 1))
+
+
+def draw_unit():
+    cell = layout.create_cell("katydid_unit")
+    npn = pcell("npn13G2", {"Nx": Q2_NX})
+    frame = npn.dbbox()
+    trans = pya.DTrans(BUS - frame.left, BALLAST_STRIP - frame.bottom)
+    cell.insert(pya.DCellInstArray(npn.cell_index(), trans))
+    parts = npn_parts(npn, trans)
+    emitter, collector, base = parts["emitter"], parts["collector"], parts["base"]
+    outer, inner = parts["outer"], parts["inner"]
+    height = frame.height() + BALLAST_STRIP
+    width = BUS + frame.width() + BASE_PAD
+    found = {"width": width, "height": height, "emitter_via1": parts["via1"]}
+
+    # emitter ballast under the device, its top end on the emitter (EI) and its bottom end on E
+    ballast = pcell("rppd", {"w": f"{RE_W}u", "l": f"{RE_L}u", "b": 0})
+    shape = ballast.dbbox()
+    place = pya.DTrans(snap(BUS + BALLAST_LEFT - shape.left), snap(0.4 - shape.bottom))
+    cell.insert(pya.DCellInstArray(ballast.cell_index(), place))
+    low, high = sorted((place * end.bbox() for end in shapes_of(ballast, PIN[1])), key=lambda end: end.bottom)
+    if (place * shape).top > outer.bottom - 0.3:
+        raise RuntimeError("the emitter ballast runs into the npn13G2's ring")
+
+    # emitter down to the ballast on Metal2, across the ring and the base bar
+    drop = box(max(high.left, emitter.left) + 0.2, high.bottom, min(high.right, emitter.right) - 0.2, emitter.top)
+    rect(cell, METAL[2], drop)
+    vias(cell, 1, box(drop.left, high.bottom, drop.right, high.top))
+
+    # ballast's bottom end up to TopMetal1, over the ballast
+    foot = rect(cell, METAL[1], box(low.left, EDGE, low.right, low.top))
+    found["emitter_via1"] = vias(cell, 1, foot)
+    rect(cell, METAL[2], foot)
+    found["emitter_via2"] = vias(cell, 2, foot)
+    pad = box(low.left, EDGE, low.right, high.bottom - 0.3)
+    counts = stack(cell, pad, 3, 5)
+    plate = rect(cell, METAL[6], box(TM1_LEFT, EDGE, low.right + 0.32, pad.top + 0.32))
+    top_vias = pad.enlarged(-0.1, -0.1) & plate.enlarged(-0.42, -0.42)
+    found.update(emitter_via3=counts[3], emitter_via4=counts[4],
+                 emitter_tv1=grid(cell, VIA[5], top_vias, VIA_SIZE[5], VIA_SPACE[5]),
+                 emitter_tap=top_vias.center())
+
+    # substrate ring, tied to E down its left side; the spine side stays open for the base stub
+    ring_ties(cell, outer, inner, "right")
+    rect(cell, METAL[1], box(outer.left, EDGE, inner.left, outer.bottom + 0.1))
+    rect(cell, METAL[1], box(outer.left, EDGE, low.left + 0.1, low.top))
+
+    # collector bar up to Metal3
+    found["collector_via1"] = vias(cell, 1, collector)
+    rect(cell, METAL[2], collector)
+    found["collector_via2"] = vias(cell, 2, collector)
+
+    # collector strap, Metal3 to Metal5 over the top half, out to the VDDC landing
+    strap = box(0.1, collector.bottom, collector.right, height - EDGE)
+    for level in (3, 4, 5):
+        rect(cell, METAL[level], strap)
+    over_device = box(BUS - 0.1 + ARRAY_SPACE + 0.05, strap.bottom, strap.right, strap.top)
+    cuts = {level: vias(cell, level, over_device) for level in (3, 4)}
+    piece, island, counts = vddc_landing(cell, 0.0, height)
+    found.update(collector_strap=box(collector.center().x, strap.bottom, piece.center().x, strap.top),
+                 collector_via3=cuts[3] + counts[3], collector_via4=cuts[4] + counts[4],
+                 collector_tv1=counts[5], collector_tv2=counts[6], collector_tap=island.center())
+
+    # base stub to the spine
+    middle = base.center().y
+    rect(cell, METAL[1], box(base.right - 0.05, base.bottom, width, base.top))
+    landing = rect(cell, METAL[1], box(width - 0.45, middle - 0.35, width, middle + 0.35))
+    found["base_via1"] = vias(cell, 1, landing)
+    rect(cell, METAL[2], landing)
+    found.update(base_stub=box(base.right, base.bottom, landing.center().x, base.top), base_tap=landing.center())
+
+    port(cell, 7, "C", island)
+    port(cell, 6, "E", plate)
+    port(cell, 2, "B", landing)
+    return cell, found
+
+
+def draw_drive(width, spine_x):
+    """Rb1 on the left, Q1 on the spine and Rb2 to its right, across the middle of the array."""
+    cell = layout.create_cell("katydid_drive")
+    height = DRIVE_H
+    found = {}
+
+    # Q1, turned so that its emitter strip lies on the spine
+    npn = pcell("npn13G2", {"Nx": Q1_NX})
+    turn = pya.DTrans(pya.DTrans.R270)
+    turned = turn * npn.dbbox()
+    trans = pya.DTrans(snap(spine_x - npn_parts(npn, turn)["emitter"].center().x),
+                       snap((height - turned.height()) / 2 - turned.bottom)) * turn
+    cell.insert(pya.DCellInstArray(npn.cell_index(), trans))
+    q1 = npn_parts(npn, trans)
+    emitter, collector, base = q1["emitter"], q1["collector"], q1["base"]
+    outer, inner = q1["outer"], q1["inner"]
+    ring_ties(cell, outer, inner, "left")
+
+    # Rb1, folded, with both ends at the bottom: VSSC on the left, BASE on the right
+    rb1 = pcell("rhigh", {"w": f"{RB1_W}u", "l": f"{rb1_segment():.3f}u", "b": RB1_BENDS, "ps": f"{RB1_SPACE}u"})
+    frame = rb1.dbbox()
+    place = pya.DTrans(0.3 - frame.left, 0.5 - frame.bottom)
+    cell.insert(pya.DCellInstArray(rb1.cell_index(), place))
+    rb1_ground, rb1_base = sorted((place * end.bbox() for end in shapes_of(rb1, PIN[1])), key=lambda end: end.left)
+    drawn = place * frame
+    if drawn.right > outer.left - 1.5 or drawn.top > height - 0.5:
+        raise RuntimeError(f"Rb1 ({drawn.width():.2f} x {drawn.height():.2f} um) does not fit beside Q1")
+
+    # Rb2, upright: VSSC at the bottom, B2 at the top, just clear of Q1's collector bar
+    rb2 = pcell("rppd", {"w": f"{RB2_W}u", "l": f"{RB2_L}u", "b": 0})
+    frame = rb2.dbbox()
+    low, high = sorted((end.bbox() for end in shapes_of(rb2, PIN[1])), key=lambda end: end.bottom)
+    jog_y = collector.top + 0.24 + 0.15
+    place = pya.DTrans(snap(outer.right + 0.8 - frame.left), snap(jog_y - high.center().y))
+    cell.insert(pya.DCellInstArray(rb2.cell_index(), place))
+    rb2_ground, rb2_b2 = place * low, place * high
+    if (place * frame).bottom < 0.3:
+        raise RuntimeError(f"Rb2 ({frame.height():.2f} um) runs out of the drive row")
+
+    # spine through Q1's emitter, and Rb2's top end over to it
+    rect(cell, METAL[2], box(spine_x - SPINE_W / 2, emitter.top - 0.1, spine_x + SPINE_W / 2, height))
+    rect(cell, METAL[2], box(spine_x - SPINE_W / 2, 0, spine_x + SPINE_W / 2, emitter.bottom + 0.1))
+    vias(cell, 1, rb2_b2)
+    rect(cell, METAL[2], box(spine_x, jog_y - 0.15, rb2_b2.right, jog_y + 0.15))
+    port(cell, 2, "B2", box(spine_x - SPINE_W / 2, height - 1.0, spine_x + SPINE_W / 2, height))
+
+    # BASE from Rb1's right end to Q1's base bar, and a Metal2 line out to the left edge
+    riser = box(outer.left - 1.2, rb1_base.bottom, outer.left - 0.9, height - 0.3)
+    rect(cell, METAL[1], box(rb1_base.left, rb1_base.bottom, riser.right, rb1_base.top))
+    rect(cell, METAL[1], riser)
+    rect(cell, METAL[1], box(riser.left, base.center().y - 0.15, base.right, base.center().y + 0.15))
+    landing = rect(cell, METAL[1], box(riser.left - 0.05, height - 1.0, riser.right + 0.05, height - 0.3))
+    found["base_via1"] = vias(cell, 1, landing)
+    found["base_line"] = rect(cell, METAL[2], box(0, landing.bottom, landing.right, landing.top))
+    port(cell, 2, "BASE", box(0, landing.bottom, 1.0, landing.top))
+
+    # VSSC strap on Metal3 along the bottom
+    strap = rect(cell, METAL[3], box(0.3, EDGE, rb2_ground.right + 0.3, 1.62))
+
+    # Rb1's left end down to the strap
+    landing = rect(cell, METAL[1], rb1_ground.enlarged(0.05, 0.1))
+    vias(cell, 1, landing)
+    rect(cell, METAL[2], landing)
+    vias(cell, 2, landing)
+
+    # Q1's substrate ring down to the strap
+    landing = box(outer.left + 0.3, outer.bottom, outer.left + 1.3, inner.bottom)
+    vias(cell, 1, landing)
+    rect(cell, METAL[2], landing)
+    vias(cell, 2, landing)
+    rect(cell, METAL[3], box(landing.left, strap.bottom, landing.right, landing.top))
+
+    # Rb2's low end down to the strap on Metal2, under Q1's collector strap
+    landing = rect(cell, METAL[1], box(rb2_ground.left - 0.05, rb2_ground.bottom, rb2_ground.right + 0.05,
+                                       rb2_ground.top))
+    vias(cell, 1, landing)
+    rect(cell, METAL[2], box(landing.left, strap.bottom, landing.right, landing.top))
+    vias(cell, 2, box(landing.left, strap.bottom, landing.right, strap.top))
+
+    # strap up to TopMetal1 under the left column's plate
+    riser = box(TM1_LEFT, EDGE, outer.left - 1.5, strap.top)
+    counts = stack(cell, riser, 3, 5)
+    plate = rect(cell, METAL[6], box(TM1_LEFT, EDGE - 0.07, riser.right, EDGE - 0.07 + 1.64))
+    counts[5] = grid(cell, VIA[5], plate.enlarged(-0.42, -0.42) & riser.enlarged(-0.1, -0.1),
+                     VIA_SIZE[5], VIA_SPACE[5])
+    port(cell, 6, "VSSC", plate)
+    found.update(ground_cuts=counts, ground_tap=plate.center())
+
+    # Q1's collector out to the right-hand VDDC landing
+    found["collector_via1"] = vias(cell, 1, collector)
+    rect(cell, METAL[2], collector)
+    found["collector_via2"] = vias(cell, 2, collector)
+    rect(cell, METAL[3], box(collector.left, collector.bottom, width - 0.1, collector.top))
+    piece, island, counts = vddc_landing(cell, width - BUS, height)
+    port(cell, 7, "VDDC", island)
+    found.update(collector_strap=box(collector.center().x, collector.bottom, piece.center().x, collector.top),
+                 collector_cuts=counts, collector_tap=island.center(), spine_tap=emitter.center())
+    return cell, found
+
+
+def draw_array(unit, unit_found, drive, drive_found):
+    cell = layout.create_cell("katydid_array")
+    unit_width, height = unit_found["width"], unit_found["height"]
+    width = 2 * unit_width + SPINE_GAP
+    spine_x = width / 2
+    half = UNITS_PER_COLUMN // 2
+
+    # units, the right column mirrored; the lower half is flipped so every base stub faces the drive
+    across = pya.DTrans(width, 0) * pya.DTrans(pya.DTrans.M90)
+    rows = {}
+    for row in range(1, UNITS_PER_COLUMN + 1):
+        if row <= half:
+            rows[row] = pya.DTrans(0, (UNITS_PER_COLUMN - row) * height + DRIVE_H)
+        else:
+            rows[row] = pya.DTrans(0, (UNITS_PER_COLUMN - row + 1) * height) * pya.DTrans(pya.DTrans.M0)
+        for trans in (rows[row], across * rows[row]):
+            cell.insert(pya.DCellInstArray(unit.cell_index(), trans))
+    drive_y = half * height
+    cell.insert(pya.DCellInstArray(drive.cell_index(), pya.DTrans(0, drive_y)))
+    top = UNITS_PER_COLUMN * height + DRIVE_H
+
+    # B2 spine
+    rect(cell, METAL[2], box(spine_x - SPINE_W / 2, EDGE, spine_x + SPINE_W / 2, drive_y))
+    rect(cell, METAL[2], box(spine_x - SPINE_W / 2, drive_y + DRIVE_H, spine_x + SPINE_W / 2, top - EDGE))
+
+    # VDDC plates on TopMetal2 with their header along the top, VSSC plates on TopMetal1 with
+    # their header along the bottom
+    vddc_plate = box(0.3, 0, unit_width - TM2_INSET, top)
+    vssc_plate = box(TM1_LEFT, 0, unit_width - TM1_INSET, top)
+    for plate, level in ((vddc_plate, 7), (vssc_plate, 6)):
+        rect(cell, METAL[level], plate)
+        rect(cell, METAL[level], box(width - plate.left, plate.bottom, width - plate.right, plate.top))
+    vddc_header = rect(cell, METAL[7], box(vddc_plate.left, top, width - vddc_plate.left, top + HEADER))
+    vssc_header = rect(cell, METAL[6], box(vssc_plate.left, -HEADER, width - vssc_plate.left, 0))
+
+    # substrate ring, up to the VSSC header along its bottom side
+    outer = box(-RING_GAP - RING, -RING_GAP - RING, width + RING_GAP + RING, top + RING_GAP + RING)
+    inner = outer.enlarged(-RING, -RING)
+    ring = pya.Region(outer.to_itype(layout.dbu)) - pya.Region(inner.to_itype(layout.dbu))
+    cell.shapes(layout.layer(*ACTIV)).insert(ring)
+    cell.shapes(layout.layer(*PSD)).insert(ring.sized(int(0.2 / layout.dbu)))
+    ring_ties(cell, outer, inner, None)
+    side = box(vssc_header.left + 0.5, outer.bottom, vssc_header.right - 0.5, inner.bottom)
+    for level in (1, 2, 3, 4):
+        vias(cell, level, side, 0.155)
+        rect(cell, METAL[level + 1], side)
+    landing = rect(cell, METAL[5], side.enlarged(0, 0.06))
+    grid(cell, VIA[5], landing.enlarged(-0.1, -0.1), VIA_SIZE[5], VIA_SPACE[5])
+
+    # BASE out across the ring
+    line = drive_found["base_line"]
+    base_pin = rect(cell, METAL[2], box(outer.left - 0.2, drive_y + line.bottom, 1.0, drive_y + line.top))
+
+    port(cell, 7, "VDDC", box(spine_x - 2, top, spine_x + 2, top + HEADER))
+    port(cell, 6, "VSSC", box(spine_x - 2, -HEADER, spine_x + 2, 0))
+    port(cell, 2, "BASE", box(base_pin.left, base_pin.bottom, base_pin.left + 1.0, base_pin.top))
+    return cell, {"top": top, "rows": rows, "drive_y": drive_y, "spine_x": spine_x, "vddc_plate": vddc_plate,
+                  "vssc_plate": vssc_plate, "vddc_header": vddc_header, "vssc_header": vssc_header,
+                  "base_pin": base_pin}
+
+
+def interconnect():
+    """Typical sheet resistance of each metal and resistance of each cut, from the kit's ITF."""
+    with open(ITF) as stream:
+        text = stream.read()
+    sheets = dict(re.findall(r"CONDUCTOR\s+(\w+)\s*\{[^}]*RPSQ=([0-9.eE+-]+)", text))
+    cuts = dict(re.findall(r"VIA\s+(\w+)\s*\{[^}]*RPV=([0-9.eE+-]+)", text))
+    missing = [name for name in METAL_NAMES if name not in sheets]
+    missing += [name for name in CUT_NAMES if name not in cuts]
+    if missing:
+        raise RuntimeError(f"{ITF} gives no resistance for {', '.join(missing)}")
+    return ({level: float(sheets[name]) for level, name in enumerate(METAL_NAMES, 1)},
+            {level: float(cuts[name]) for level, name in enumerate(CUT_NAMES, 1)})
+
+
+def check_schematics():
+    """The hand-written leaves must carry the sizes drawn here."""
+    expected = {
+        ("katydid_unit", "XQ"): {"nx": Q2_NX},
+        ("katydid_unit", "XRE"): {"w": RE_W, "l": RE_L},
+        ("katydid_drive", "XQ1"): {"nx": Q1_NX},
+        ("katydid_drive", "XRB1"): {"w": RB1_W, "l": rb1_segment(), "b": RB1_BENDS, "ps": RB1_SPACE},
+        ("katydid_drive", "XRB2"): {"w": RB2_W, "l": RB2_L},
+    }
+    for (name, device), sizes in expected.items():
+        with open(f"netlist/{name}.spice") as stream:
+            lines = [line.split() for line in stream if line.split()[:1] == [device]]
+        if len(lines) != 1:
+            raise RuntimeError(f"netlist/{name}.spice has no single {device}")
+        given = {key.lower(): float(value.rstrip("u")) for key, value in
+                 (word.split("=") for word in lines[0] if "=" in word)}
+        for key, value in sizes.items():
+            if abs(given.get(key, math.nan) - value) > 1e-6:
+                raise RuntimeError(f"{device} in netlist/{name}.spice has {key}={given.get(key)}, drawn {value}")
+
+
+def ohms(value):
+    return f"{value:.4g}"
+
+
+def write_netlists(unit_found, drive_found, array_found):
+    sheet, cut = interconnect()
+
+    # unit straps; Metal3 to Metal5 of the collector strap carry it in parallel
+    strap = unit_found["collector_strap"]
+    parallel = 1 / sum(1 / sheet[level] for level in (3, 4, 5))
+    collector = (parallel * strap.width() / strap.height()
+                 + sum(cut[level] / unit_found[f"collector_via{level}"] for level in (1, 2, 3, 4))
+                 + cut[5] / unit_found["collector_tv1"] + cut[6] / unit_found["collector_tv2"])
+    emitter = (sum(cut[level] / unit_found[f"emitter_via{level}"] for level in (1, 2, 3, 4))
+               + cut[5] / unit_found["emitter_tv1"])
+    stub = unit_found["base_stub"]
+    base = sheet[1] * stub.width() / stub.height() + cut[1] / unit_found["base_via1"]
+
+    # drive straps; the drive's VSSC strap along the bottom carries only the bleed currents
+    strap = drive_found["collector_strap"]
+    drive_collector = (sheet[3] * strap.width() / strap.height()
+                       + cut[1] / drive_found["collector_via1"] + cut[2] / drive_found["collector_via2"]
+                       + sum(cut[level] / count for level, count in drive_found["collector_cuts"].items()))
+    drive_ground = sum(cut[level] / count for level, count in drive_found["ground_cuts"].items())
+    line = drive_found["base_line"]
+    base_line = (sheet[2] * (line.right - array_found["base_pin"].left) / line.height()
+                 + cut[1] / drive_found["base_via1"])
+
+    rows, drive_y, top = array_found["rows"], array_found["drive_y"], array_found["top"]
+    count = UNITS_PER_COLUMN
+    units = [(row, row) for row in range(1, count + 1)] + [(row, count + row) for row in range(1, count + 1)]
+
+    def tap(row, point):
+        return (rows[row] * point).y
+
+    def chain(prefix, start, taps, per_um):
+        nodes = [start] + taps
+        return [f"R{prefix}_{end.rsplit('_', 1)[1]} {begin} {end} {ohms(per_um * abs(end_y - begin_y))}"
+                for (begin, begin_y), (end, end_y) in zip(nodes, nodes[1:])]
+
+    lines = [
+        "* katydid_array: generated by layout/katydid_array.py from the drawn array, and committed beside it",
+        "* Each drawn metal run is a resistor from its width, length and cuts; the extracted leaves carry",
+        "* capacitance only. Typical values from the kit's interconnect technology file (ITF):",
+        "* sheet resistance in Ohm/sq: " + ", ".join(f"{name} {sheet[level]:g}"
+                                                     for level, name in enumerate(METAL_NAMES, 1)),
+        "* cut resistance in Ohm: " + ", ".join(f"{name} {cut[level]:g}" for level, name in enumerate(CUT_NAMES, 1)),
+        "",
+        ".subckt katydid_array VDDC BASE VSSC",
+        "",
+        "XDRIVE VDDC_D BASE_D B2 VSSC_D katydid_drive",
+    ]
+    lines += [f"XQ2_{unit} VDDC_{unit} B2_{unit} VSSC_{unit} katydid_unit" for _, unit in units]
+
+    lines += ["", "* unit straps"]
+    for row, unit in units:
+        lines += [f"RC_{unit} VDDC_TAP_{unit} VDDC_{unit} {ohms(collector)}",
+                  f"RE_{unit} VSSC_{unit} VSSC_TAP_{unit} {ohms(emitter)}",
+                  f"RB_{unit} B2_ROW_{row} B2_{unit} {ohms(base)}"]
+
+    lines += ["", "* drive straps"]
+    lines += [f"RDC VDDC_TAP_D VDDC_D {ohms(drive_collector)}",
+              f"RDE VSSC_D VSSC_TAP_D {ohms(drive_ground)}",
+              f"RBASE BASE BASE_D {ohms(base_line)}"]
+
+    lines += ["", "* VDDC plates on TopMetal2, from the header down each column"]
+    per_um = sheet[7] / array_found["vddc_plate"].width()
+    for first in (0, count):
+        taps = [(f"VDDC_TAP_{first + row}", tap(row, unit_found["collector_tap"])) for row in range(1, count + 1)]
+        if first:
+            taps.append(("VDDC_TAP_D", drive_y + drive_found["collector_tap"].y))
+        lines += chain("VDDC", ("VDDC", top), sorted(taps, key=lambda item: -item[1]), per_um)
+
+    lines += ["", "* VSSC plates on TopMetal1, from the header up each column"]
+    per_um = sheet[6] / array_found["vssc_plate"].width()
+    for first in (0, count):
+        taps = [(f"VSSC_TAP_{first + row}", tap(row, unit_found["emitter_tap"])) for row in range(1, count + 1)]
+        if not first:
+            taps.append(("VSSC_TAP_D", drive_y + drive_found["ground_tap"].y))
+        lines += chain("VSSC", ("VSSC", 0.0), sorted(taps, key=lambda item: item[1]), per_um)
+
+    lines += ["", "* B2 spine on Metal2, from Q1 out to either end"]
+    centre = ("B2", drive_y + drive_found["spine_tap"].y)
+    for order in (range(count // 2, 0, -1), range(count // 2 + 1, count + 1)):
+        taps = [(f"B2_ROW_{row}", tap(row, unit_found["base_tap"])) for row in order]
+        lines += chain("SPINE", centre, taps, sheet[2] / SPINE_W)
+
+    lines += ["", ".ends katydid_array"]
+    with open("netlist/katydid_array.spice", "w") as stream:
+        stream.write("\n".join(lines) + "\n")
+
+    # the macro's pins land at the middles of the headers, and each header's halves run in
+    # parallel to the two column plates
+    spine_x = array_found["spine_x"]
+    rail = sheet[7] * (spine_x - array_found["vddc_plate"].center().x) / array_found["vddc_header"].height() / 2
+    ground = sheet[6] * (spine_x - array_found["vssc_plate"].center().x) / array_found["vssc_header"].height() / 2
+    lines = [
+        "* katydid_metal: generated by layout/katydid_array.py from the drawn array, and committed beside it",
+        "* From the macro's pins, at the middles of the array's headers, to the two column plates, with the",
+        f"* kit's typical sheet resistances of TopMetal2 ({sheet[7]:g} Ohm/sq) and TopMetal1"
+        f" ({sheet[6]:g} Ohm/sq).",
+        "",
+        ".subckt katydid_metal VDD VDDC VSSC VSS",
+        "",
+        "* TopMetal2 header",
+        f"RRAIL VDD VDDC {ohms(rail)}",
+        "",
+        "* TopMetal1 header",
+        f"RGND VSSC VSS {ohms(ground)}",
+        "",
+        ".ends katydid_metal",
+    ]
+    with open("netlist/katydid_metal.spice", "w") as stream:
+        stream.write("\n".join(lines) + "\n")
+    return {"RC": collector, "RE": emitter, "RB": base, "RDC": drive_collector, "RDE": drive_ground,
+            "RBASE": base_line, "RRAIL": rail, "RGND": ground}
+
+
+def write_cell(cell, name):
+    options = pya.SaveLayoutOptions()
+    options.select_cell(cell.cell_index())
+    layout.write(os.path.join(GDS, f"{name}.gds"), options)
+
+
+def main():
+    check_schematics()
+    os.makedirs(GDS, exist_ok=True)
+    unit, unit_found = draw_unit()
+    width = 2 * unit_found["width"] + SPINE_GAP
+    drive, drive_found = draw_drive(width, width / 2)
+    array, array_found = draw_array(unit, unit_found, drive, drive_found)
+    for cell in (unit, drive, array):
+        write_cell(cell, cell.name)
+        size = cell.dbbox()
+        print(f"{cell.name}: {size.width():.2f} x {size.height():.2f} um")
+    for name, value in write_netlists(unit_found, drive_found, array_found).items():
+        print(f"{name} = {value:.4g} Ohm")
+
+
+main()

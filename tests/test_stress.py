@@ -1,0 +1,147 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "python"))
+sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
+
+import make_cases  # noqa: E402
+from katydid import benches, figures, raw  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def cases(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("stress")
+    make_cases.write_stress(str(folder))
+    return folder
+
+
+# discharge stress
+
+def test_discharge_stress_of_known_curves(cases):
+    values = benches.discharge(str(cases / "discharge_stress"))
+    assert values["vce_max_v"] == pytest.approx(make_cases.STRESS_VCE_V, abs=1e-9)
+    assert values["ie_max_ma"] == pytest.approx(1e3 * make_cases.STRESS_IE_A, abs=1e-6)
+    assert values["mp_gox_max_v"] == pytest.approx(make_cases.STRESS_GOX_V, abs=1e-9)
+
+
+def test_discharge_keeps_its_earlier_figures(cases):
+    values = benches.discharge(str(cases / "discharge_stress"))
+    assert values["rail_max_v"] == pytest.approx(2.3)
+    assert values["tj_rise_k"] == pytest.approx(80)
+    assert values["drive_v"] == pytest.approx(2.28)
+
+
+def test_stress_window_is_the_pulse_from_its_start():
+    # the turn-on overshoot at 1.4 ns lies before the rail's window and must still count,
+    # while the spikes of 3 V, 40 mA and 2.6 V after the pulse must not
+    assert benches.RAIL_FROM > 1.4e-9
+    assert benches.PULSE_END < 150e-9
+
+
+def test_gate_oxide_worst_side_in_either_order():
+    time = np.linspace(0, 100e-9, 101)
+    gate = np.full_like(time, 0.5)
+    source = np.full_like(time, 2.3)
+    drain = np.full_like(time, 2.2)
+    drain[80] = -1.5
+    assert figures.gate_oxide_max(time, gate, source, drain, 0, 100e-9) == pytest.approx(2.0)
+    assert figures.gate_oxide_max(time, gate, drain, source, 0, 100e-9) == pytest.approx(2.0)
+    assert figures.gate_oxide_max(time, gate, source, source - 0.1, 0, 100e-9) == pytest.approx(1.8)
+    assert figures.gate_oxide_max(time, gate, source - 0.1, source, 0, 100e-9) == pytest.approx(1.8)
+
+
+def test_gate_oxide_counts_either_polarity():
+    time = np.linspace(0, 10e-9, 11)
+    low = np.zeros_like(time)
+    assert figures.gate_oxide_max(time, low + 2.0, low, low, 0, 10e-9) == pytest.approx(2.0)
+    assert figures.gate_oxide_max(time, low, low + 2.0, low + 2.0, 0, 10e-9) == pytest.approx(2.0)
+
+
+def test_gate_oxide_of_unequal_vectors_fails():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(figures.MeasureError):
+        figures.gate_oxide_max(time, np.zeros(11), np.zeros(11), np.zeros(10), 0, 10e-9)
+
+
+def test_discharge_without_stress_vector_fails(cases):
+    with pytest.raises(raw.RawError):
+        benches.discharge(str(cases / "discharge_no_vce"))
+
+
+def test_garbled_discharge_raw_fails(cases):
+    with pytest.raises(raw.RawError):
+        benches.discharge(str(cases / "discharge_garbled"))
+
+
+def test_missing_discharge_raw_fails_in_the_command_line(tmp_path, capsys):
+    assert benches.main(["post.py", "discharge", str(tmp_path)]) == 1
+    assert "discharge" in capsys.readouterr().err
+
+
+# holding branch
+
+@pytest.mark.parametrize("case", ["holding_rising", "holding_falling", "holding_binary"])
+def test_holding_of_known_curve(cases, case):
+    values = benches.holding(str(cases / case))
+    assert values["hold_min_v"] == pytest.approx(make_cases.HOLD_MIN_V, abs=1e-9)
+    assert values["snap_v"] == pytest.approx(make_cases.SNAP_V, abs=1e-9)
+    assert values["snap_ma"] == pytest.approx(1e3 * make_cases.SNAP_A, abs=1e-6)
+
+
+def test_holding_sees_a_factor_of_two():
+    sweep, rail, current = make_cases.holding_curves()
+    snap_v, snap_a, hold_v = figures.snapback(sweep, rail, 2 * current)
+    assert snap_a == pytest.approx(2 * make_cases.SNAP_A)
+    # the holding branch moved half way down to 1.0 V past the snap
+    past = current > make_cases.SNAP_A
+    deeper = np.where(past, rail - 0.5 * (rail - 1.0) * (current > 12e-3), rail)
+    assert figures.snapback(sweep, deeper, current)[2] == pytest.approx(1.5, abs=1e-9)
+
+
+def test_holding_minimum_below_a_higher_end():
+    # at the fast corner and 125 C the rail at 0.5 A ends above the snap, which must still be
+    # the first local maximum and not the sweep's highest point
+    current = np.array([0, 1e-6, 1e-3, 8e-3, 20e-3, 0.1, 0.3, 0.5])
+    rail = np.array([0, 1.5, 1.98, 2.01, 1.90, 1.82, 2.0, 2.14])
+    sweep = rail + 50 * current
+    assert figures.snapback(sweep, rail, current) == pytest.approx((2.01, 8e-3, 1.82))
+
+
+def test_holding_ignores_solver_noise_before_the_snap():
+    sweep, rail, current = make_cases.holding_curves()
+    noisy = rail.copy()
+    trigger = np.nonzero(current < make_cases.SNAP_A)[0]
+    noisy[trigger[-50]] += 0.005
+    noisy[trigger[-200]] -= 0.008
+    snap_v, snap_a, hold_v = figures.snapback(sweep, noisy, current)
+    assert snap_v == pytest.approx(make_cases.SNAP_V)
+    assert hold_v == pytest.approx(make_cases.HOLD_MIN_V)
+
+
+def test_holding_without_snap_fails():
+    current = np.linspace(0, 0.5, 101)
+    rail = 2.0 + 0.6 * current
+    with pytest.raises(figures.MeasureError, match="no snap"):
+        figures.snapback(rail + 50 * current, rail, current)
+
+
+def test_holding_still_falling_at_the_end_fails():
+    sweep, rail, current = make_cases.holding_curves()
+    short = current <= 0.1
+    with pytest.raises(figures.MeasureError, match="still falling"):
+        figures.snapback(sweep[short], rail[short], current[short])
+
+
+@pytest.mark.parametrize("case", ["holding_truncated", "holding_garbled"])
+def test_broken_holding_raw_fails(cases, case):
+    with pytest.raises(raw.RawError):
+        benches.holding(str(cases / case))
+
+
+def test_missing_holding_raw_fails_in_the_command_line(tmp_path, capsys):
+    assert benches.main(["post.py", "holding", str(tmp_path)]) == 1
+    assert "holding" in capsys.readouterr().err
