@@ -1,11 +1,10 @@
 # katydid-guard: benches, tests and sign-off
 
-BENCHES := threshold leakage discharge powerup stability hold holding
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
-CORNER ?= typical
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: all bench test pytest signoff sizing layout rules clean
+.PHONY: all bench test pytest signoff sizing layout array-plot rules clean
 
 all: bench
 
@@ -14,30 +13,21 @@ build/requirements.stamp: requirements.txt | build
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# every bench at one corner, then the tables that signoff leaves; a bench whose sim fails
-# (a row not measured, or a run that crashed) is named at the end and fails the target
-bench: build/requirements.stamp
-	@failed=""; for bench in $(BENCHES); do \
-	  signoff sim signoff/katydid.toml $$bench --corner $(CORNER) > build/$$bench.$(CORNER).log 2>&1 || \
-	    failed="$$failed $$bench"; \
-	done; \
-	for bench in $(BENCHES); do \
-	  echo; echo "## $$bench ($(CORNER) corner, schematic)"; \
-	  cat build/signoff/katydid.sim.$$bench/spec/table.md || exit 1; \
-	done; \
-	if [ -n "$$failed" ]; then \
-	  echo; echo "signoff sim failed for:$$failed (logs in build/BENCH.$(CORNER).log)"; exit 1; \
-	fi
+# every bench at every corner, then the table of rows; a missed row that signoff/pending does not
+# list, or a bench that gives no figure, fails the target
+bench: build/requirements.stamp layout
+	signoff run signoff/katydid.toml --only spec
+	@cat build/signoff/katydid/spec/table.md
 
 build:
 	mkdir -p build
 
-test: pytest signoff
+test: pytest rules signoff
 
 pytest: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
 
-signoff: build/requirements.stamp
+signoff: build/requirements.stamp layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 sizing: build/requirements.stamp
@@ -46,6 +36,10 @@ sizing: build/requirements.stamp
 # drawn clamp array: GDS under build/gds, and the array and metal netlists typed out beside the script
 layout: | build
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -b -r layout/katydid_array.py
+
+# picture of the drawn array for the datasheet
+array-plot: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_array.py
 
 # the latch-up tie distance and wide-metal spacing, measured on the assembled array
 rules: build/requirements.stamp layout

@@ -20,6 +20,12 @@ DHOLD HOLD VDD hold_diode temp=27
 
 XDUT VDD 0 katydid
 
+* time grid through the turn-on
+* The array snaps on within about 50 ps near 1.2 ns, and ngspice's own step control can step into
+* that edge and stop, so breakpoints every 10 ps hold the step down for the first 5 ns.
+VGRID GRID 0 PULSE(0 1 0 10p 10p 10p 40p 125)
+RGRID GRID 0 1k
+
 .control
 set driver = q.xdut.xarray.xdrive.xq1.qnpn13g2
 set units = ( q.xdut.xarray.xq2_1.xq.qnpn13g2 q.xdut.xarray.xq2_2.xq.qnpn13g2 q.xdut.xarray.xq2_3.xq.qnpn13g2 

@@ -9,6 +9,12 @@ VSRC SRC 0 0
 RSRC SRC VDD 50
 CDEC VDD 0 100p
 
+* domain supply behind its diode, as in the discharge bench; off over the whole scan, which starts
+* above the supply
+VHOLD HOLD 0 {vdd}
+DHOLD HOLD VDD hold_diode temp=27
+.model hold_diode D(is=1e-9 n=0.02)
+
 * macro, wired as katydid and katydid_array with two loop breaks
 * The array's bus metal is left out here, because a break inside the generated parent
 * would need a second copy of it; the rail and ground metal stay in.

@@ -15,8 +15,8 @@ Before design work the plan was checked against the requirements alone, and late
    * - 1
      - The thermal resistance of an Nx = 1 emitter (11,350 K/W) was taken as the Nx = 4 value. With 48 to 64 small emitters at 0.5 A each would run far past the card's current and heat by 220 to 370 K, and avalanche in the hot devices would then bias the array by itself.
      - serious
-     - Array of 20 npn13G2 with Nx = 10, 25 mA a device. A project row holds the largest thermal-node rise to 100 K at 27 C.
-     - discharge bench, figure ``tj_rise_k`` (88 K worst, slow corner) and the discharge rows
+     - Array of 20 npn13G2, 25 mA a device, now at Nx = 14 with emitter ballast (see the design failures). Project rows hold the largest thermal-node rise to 100 K at 27 C, nominal and over mismatch.
+     - discharge bench, figure ``tj_rise_k`` (65 K worst, slow corner; 88 K over 8 mismatch samples) and the discharge rows
    * - 2
      - A 4/1 um driver gives about 46 uA, not 200 uA, and widening it breaks the 125 C leakage. The plan's own operating point left MP with no drain voltage.
      - serious
@@ -25,17 +25,17 @@ Before design work the plan was checked against the requirements alone, and late
    * - 3
      - At 27 C and the slow corner a strong keeper and a low Rb1 put the 1 mA point at 2.85 to 3.05 V.
      - serious
-     - MN 0.15/20 um, Rb1 1 MOhm of rhigh.
-     - threshold bench at the slow corner and 27 C (2.550 V against 2.6 V)
+     - MN 0.15/20 um, Rb1 1 MOhm of rhigh, and since finding 14 the 330 Ohm B2 bleed.
+     - threshold bench at the slow corner and 27 C (2.473 V against 2.6 V)
    * - 4
      - The clamping loop with the 100 pF and 50 Ohm load has three poles within a decade and would ring.
      - serious
-     - The stability bench breaks the loop at BASE. In the first cut the array holds 0.5 A by avalanche, the loop gain never reaches unity and no phase margin exists. The discharge waveform settles within 20 ns with no ringing.
-     - stability bench (row open, see the pending list); discharge waveform in the datasheet
+     - The stability bench breaks the loop at BASE and at B2 and scans the operating point (findings 11, 12 and 16).
+     - stability row (63.9 degrees worst, fast corner); discharge waveform in the datasheet
    * - 5
      - rhigh falls to about 0.6 of typical at bcs and 125 C, so a 1 MOhm R_det brings the 125 C leakage to 96 to 98 nA.
      - moderate
-     - R_det of 3.0 MOhm typical (940 um) and MP of 1/1 um, 83 nA at the fast corner. The keeper's gate current, about 20 nA, was missing from the budget and is now in it.
+     - R_det of 3.0 MOhm typical (940 um) and MP of 1/1 um, 85.9 nA at the fast corner with the revised array. The keeper's gate current, about 20 nA, was missing from the budget and is now in it.
      - leakage rows at every corner
    * - 6
      - With a 1.2 us run the recovery window (1 to 2 us after the pulse) passes the run's end, and an ngspice measure would stop silently at the last point.
@@ -46,53 +46,105 @@ Before design work the plan was checked against the requirements alone, and late
      - MP's gate capacitance keeps it partly on for a few R_det·C_GATE after a power-up step or after the pulse, so the clamp conducts briefly.
      - moderate
      - Operation text corrected. The rows' windows start 1 us after the event.
-     - powerup and recovery rows (0.16 nA worst)
+     - powerup and recovery rows (0.22 nA worst)
    * - 8
      - The locked corners are not the threshold extremes: resistors move against the transistors.
      - moderate
-     - Crossings run outside CI (below). No row was missed there in the first cut.
-     - crossing runs of the threshold and leakage decks, recorded below
+     - Crossings run outside CI on the revised clamp (below). No row was missed there.
+     - crossing runs of the threshold, stability, discharge and leakage benches, recorded below
    * - 9
      - 48 to 64 Nx = 1 cells make a row 320 to 430 um long.
      - moderate
-     - Two columns of ten Nx = 10 devices.
-     - the drawn array's area, not drawn yet
+     - Two columns of ten units on either side of the B2 spine, now Nx = 14 with ballast.
+     - the drawn array, 76.3 x 119.2 um with its tie ring
    * - 10
      - The planned fault array_half_open could not be caught, and an open-base npn13G2 conducts at 1.32 V and 125 C.
      - moderate
-     - Fault replaced by rdet_in_kilohms. Rb2 of about 3 kOhm holds B2.
+     - Fault replaced by rdet_in_kilohms. Rb2 holds B2, now at 330 Ohm.
      - faults in the sign-off configuration (rdet_in_kilohms waits for the model); leakage_hot and powerup_step
    * - 11
-     - One lumped ground resistor gives every array device the same emitter metal. A 10 mV strap difference shifts about 11 mA between devices once self-heating cancels most of the ballast, so the near devices pass the 3 mA an emitter and 100 K while every row passes.
-     - moderate
-     - Each device's strap resistance, from the drawn widths, goes into the simulated array, and the largest emitter current and thermal rise are held over the mismatch samples, with ballast added if they miss.
-     - a scratch run (typical, 27 C, schematic, 2026-12-24) with emitter straps graded from 0 to 0.4 Ohm gave 28.6 mA and 91 K at the near device against 24.1 mA and 76 K at the far one, so the case holds at about half its estimated size; the drawn straps are not simulated yet and stand as ``array_strap_sharing`` in the pending list
+     - Between the 1 mA point and the snap the trigger loop had 11 to 20 dB of gain at BASE, flat to 10 MHz, and crossed unity past the rail's 32 MHz pole with margins down to -58 degrees. A held 2.70 V source made the clamp oscillate at 77 MHz. A gear run with 2 ns steps looked quiet.
+     - serious
+     - The stiffer B2 bleed (330 Ohm) and the 20 Ohm emitter ballast of each unit. Capacitance at BASE was tried and dropped because it delays the turn-on (design failures, attempts 1 and 2).
+     - stability bench, locked row ``stability`` (64 degrees worst, fast corner); held-source row ``hold_swing`` with trapezoidal integration and 10 ps steps
    * - 12
-     - Nothing in the plan puts the extracted array into the macro that the rows marked extracted measure, so those rows could pass on the schematic array.
+     - The stability bench held the clamp at 0.5 A, where the trigger is idle, so the row had no figure while the loop was unstable elsewhere.
      - moderate
-     - The drawn array gets a configuration of kind analog, and katydid includes its extracted netlist for the extracted rows, with the probes mapped to the extracted device names.
-     - not built yet; listed as ``extracted_array_in_macro`` in the pending list
+     - The bench scans the 50 Ohm source from below the onset through the trigger branch in 25 mV steps and on to 0.5 A in 15 % steps.
+     - stability bench, 50 to 53 points a corner
+   * - 13
+     - ``make`` ended in an error because the stability bench printed no figure.
+     - moderate
+     - Goes with finding 11. ``make`` runs every bench at one corner and prints its table.
+     - ``make`` on a clean clone
+   * - 14
+     - The threshold window was lopsided, 530 mV of margin hot and 50 mV cold, and the cold side had no mismatch run.
+     - moderate
+     - The larger Q1 and stiffer bleed take the first milliampere in Q1 itself, which lowers the overdrive that MP needs. The cold threshold fell to 2.473 V and the hot one to 1.891 V.
+     - ``threshold_cold``, and the project row ``threshold_cold_mismatch`` (20 samples, slow corner, 27 C)
+   * - 15
+     - Nothing stated the largest collector voltage, current and power per device that the pulse asks of the array.
+     - moderate
+     - The discharge bench prints ``vce_max_v``, ``ie_max_ma`` and ``mp_gox_max_v``.
+     - discharge bench figures; project rows ``sharing_ie`` and ``sharing_tj_rise``
+   * - 16
+     - Past the snap the curve falls steeply and the avalanche feedback is faster than the rail, so the clamp relaxed between its branches (0.94 V swing with a 3.5 V source). A margin at BASE cannot see it.
+     - serious
+     - The stiffer bleed moves the snap to about 120 mA, where the fold is shallow, and the emitter ballast outweighs what is left of it. The margin at B2 is printed too, but on the trigger branch it stays below 45 degrees (listed, see the design failures).
+     - project rows ``hold_swing`` (20 levels at 27 and 125 C, every corner) and ``b2_margin`` (pending)
+   * - 17
+     - One drawn array leaf puts all 20 emitters on one extracted node, so no simulated device sees its own strap.
+     - serious
+     - The array is drawn as 20 ``katydid_unit`` cells and one ``katydid_drive`` cell, and the layout script types out the parent with each strap and bus segment as a resistor from the drawn widths. The macro's rows run on the extracted leaves.
+     - ``signoff/katydid_array.toml`` (DRC, LVS, extraction of both leaves and the row ``array_collector``); ``sharing_ie`` and ``sharing_tj_rise`` over 8 mismatch samples with the drawn straps
+   * - 18
+     - The rail at 0.5 A sits on the holding branch, which no single function of the rail voltage gives together with the trigger branch.
+     - serious
+     - The model will have an internal base node fitted from a sweep through 50 Ohm.
+     - ``model_agreement``, not built yet (pending)
+   * - 19
+     - Neighbouring units were said to heat each other by 60 to 70 K.
+     - wrong for this pulse
+     - Heat spreads about 3 um in 100 ns, so a neighbour 9.9 um away adds well under 1 K. No change.
+     - none needed
+   * - 20
+     - The card states 1.6 V as the largest collector-emitter voltage and was fitted up to 2.0 V, while the clamp triggers near 2.4 V and holds at 2.0 to 2.9 V.
+     - moderate
+     - The discharge bench prints the largest VCE, and a project row holds the holding branch's lowest voltage at 125 C above 1.6 V.
+     - discharge bench figure ``vce_max_v``; project row ``holding_min``
 
 Crossing runs
 -------------
 
-The threshold and leakage decks were run once outside CI on the first-cut netlist with the resistor corner crossed against the transistors (scratch decks with the same netlist, ngspice 45, 2026-12-24, schematic).
+Each block's shortest bench was run once outside CI at the crossings of the locked corners, on the revised clamp with the array cells extracted (``signoff sim`` with three extra corners, 2026-12-24). The detector and trigger are judged on the threshold and stability benches, the output diode and array on the discharge bench, and the macro on the leakage bench. The corner's supply enters only through the hold after the pulse and the leakage rows, which set 1.32 V themselves, so fast and hot at 1.08 V repeats the fast corner's figures (1.891 V, 63.9 degrees, 2.66 V at 125 C).
 
 .. list-table::
    :header-rows: 1
 
-   * - MOS, HBT, resistor, temperature
-     - Leakage at 1.32 V
+   * - MOS, HBT, resistors and capacitors
+     - Leakage at 1.32 V, 125 C
      - 1 mA threshold
-   * - ff, bcs, bcs, 125 C (the fast corner)
-     - 83.2 nA
-     - 1.980 V
-   * - ff, bcs, wcs, 125 C
-     - 80.8 nA
-     - 1.906 V
-   * - ss, wcs, wcs, 27 C (the slow corner at 27 C)
-     -
-     - 2.550 V
-   * - ss, wcs, bcs, 27 C
-     -
-     - 2.534 V
+     - Margin at BASE
+     - Rail at 0.5 A
+   * - ff, bcs, bcs (the fast corner)
+     - 85.9 nA
+     - 1.891 V at 125 C
+     - 63.9 degrees, 125 C
+     - 2.66 V at 125 C, 2.87 V at 27 C
+   * - ff, bcs, wcs
+     - 83.5 nA
+     - 1.852 V at 125 C
+     - 61.5 degrees, 125 C
+     - 2.71 V at 125 C, 2.91 V at 27 C
+   * - ss, wcs, wcs (the slow corner)
+     - 44.8 nA
+     - 2.473 V at 27 C, 2.817 V at -40 C
+     - 86.6 degrees, -40 C
+     - 3.05 V at 27 C, 3.15 V at -40 C
+   * - ss, wcs, bcs
+     - 1.43 nA at 27 C
+     - 2.534 V at 27 C
+     - 90.4 degrees, -40 C
+     - 2.99 V at 27 C, 3.10 V at -40 C
+
+The cold threshold is worst at the crossing, 2.534 V against 2.6 V, because faster resistors raise the string current. It is met, so no row was added.

@@ -39,7 +39,7 @@ def threshold_plot():
     axes.set_ylim(1e-10, 1)
     axes.grid(True, which="major", alpha=0.3)
     axes.legend(fontsize=7)
-    axes.set_title("DC sweep, schematic", fontsize=9)
+    axes.set_title("DC sweep, array cells extracted", fontsize=9)
     figure.tight_layout()
     figure.savefig(os.path.join(ROOT, "doc", "threshold.png"), dpi=110)
 
@@ -58,7 +58,7 @@ def discharge_plot():
     current_axes.set_ylabel("clamp collector current (A)")
     current_axes.set_xlabel("time (ns)")
     rail_axes.legend(fontsize=7)
-    rail_axes.set_title("0.5 A, 100 ns from 50 Ohm, 27 C, schematic", fontsize=9)
+    rail_axes.set_title("0.5 A, 100 ns from 50 Ohm, 27 C, array cells extracted", fontsize=9)
     for axes in (rail_axes, current_axes):
         axes.grid(True, alpha=0.3)
     figure.tight_layout()

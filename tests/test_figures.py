@@ -1,15 +1,8 @@
-import os
-import sys
-
 import numpy as np
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "python"))
-sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
-
-import make_cases  # noqa: E402
-from katydid import benches, figures, raw  # noqa: E402
+import make_cases
+from katydid import benches, figures, raw
 
 
 @pytest.fixture(scope="module")
@@ -166,30 +159,3 @@ def test_tian_recovers_a_loaded_loop():
     expected = -gain * input_impedance / (input_impedance + output_impedance)
     runs = _bilateral_runs(frequency, gain, input_impedance, output_impedance)
     assert np.allclose(figures.tian_loop_gain(*runs), expected, rtol=1e-9)
-
-
-def test_phase_margin_of_two_pole_loop():
-    frequency = np.logspace(2, 10, 4001)
-    s = 2j * np.pi * frequency
-    loop = 1000 / ((1 + s / 1e4) * (1 + s / 1e6))
-    # the crossing is where |T| = 1; its phase is found directly here
-    magnitude = np.abs(loop)
-    crossing = np.argmin(np.abs(magnitude - 1))
-    expected = 180 + np.degrees(np.angle(loop[crossing]))
-    margin = figures.phase_margin(frequency, loop)
-    assert margin == pytest.approx(expected, abs=0.5)
-    assert 15 < margin < 60
-
-
-def test_phase_margin_sees_a_third_pole():
-    frequency = np.logspace(2, 10, 4001)
-    s = 2j * np.pi * frequency
-    two = 1000 / ((1 + s / 1e4) * (1 + s / 1e6))
-    three = two / (1 + s / 3e6)
-    assert figures.phase_margin(frequency, three) < figures.phase_margin(frequency, two) - 10
-
-
-def test_phase_margin_without_crossing_fails():
-    frequency = np.logspace(2, 10, 81)
-    with pytest.raises(figures.MeasureError):
-        figures.phase_margin(frequency, 1e-3 * np.ones_like(frequency, dtype=complex))

@@ -1,13 +1,7 @@
-import os
-import sys
-
 import numpy as np
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "python"))
-
-from katydid import figures, loop, raw  # noqa: E402
+from katydid import figures, loop, raw
 
 FREQUENCY = np.logspace(5, 10, 401)
 

@@ -4,13 +4,10 @@ import sys
 
 import pytest
 
+import make_layouts
+import rules
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "layout"))
-sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
-
-import make_layouts  # noqa: E402
-import rules  # noqa: E402
-
 SCRIPT = os.path.join(ROOT, "layout", "rules.py")
 EXPECTED = {name: counts for name, (_, counts) in make_layouts.all_cases().items()}
 UNREADABLE = ["missing_metal3", "missing_psd", "two_top_cells", "truncated", "not_a_layout", "no_such_file"]

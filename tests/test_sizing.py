@@ -1,14 +1,9 @@
 import math
-import os
-import sys
 
 import numpy as np
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "python"))
-
-from katydid import sizing  # noqa: E402
+from katydid import sizing
 
 # synthetic junction: I = IS exp(V / SLOPE), exact under interpolation in log current
 IS = 1e-12

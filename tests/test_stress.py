@@ -1,15 +1,8 @@
-import os
-import sys
-
 import numpy as np
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "python"))
-sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
-
-import make_cases  # noqa: E402
-from katydid import benches, figures, raw  # noqa: E402
+import make_cases
+from katydid import benches, figures, raw
 
 
 @pytest.fixture(scope="module")

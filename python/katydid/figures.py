@@ -96,32 +96,6 @@ def tian_loop_gain(forward_v, back_v, forward_i, back_i):
     return (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
 
 
-def phase_margin(frequency, loop_gain):
-    """Phase margin in degrees at the first unity-gain crossing of the loop gain."""
-    frequency = np.asarray(frequency, dtype=float)
-    loop_gain = np.asarray(loop_gain, dtype=complex)
-    if frequency.shape != loop_gain.shape or len(frequency) < 2:
-        raise MeasureError("loop gain and frequency differ in length")
-    if np.any(np.diff(frequency) <= 0):
-        raise MeasureError("frequency does not increase")
-    if not np.all(np.isfinite(loop_gain)):
-        raise MeasureError("loop gain holds a value that is not finite")
-    magnitude = np.abs(loop_gain)
-    if magnitude[0] <= 1:
-        raise MeasureError(f"loop gain is {magnitude[0]:.3g} at {frequency[0]:g} Hz, below unity from the start")
-    below = np.nonzero(magnitude <= 1)[0]
-    if len(below) == 0:
-        raise MeasureError("loop gain never falls to unity in the sweep")
-    upper = below[0]
-    lower = upper - 1
-
-    phase = np.unwrap(np.angle(loop_gain))
-    phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
-    share = np.log(magnitude[lower]) / (np.log(magnitude[lower]) - np.log(magnitude[upper]))
-    crossing = phase[lower] + share * (phase[upper] - phase[lower])
-    return float(180 + np.degrees(crossing))
-
-
 def gate_oxide_max(time, gate, source, drain, start, stop):
     """Largest voltage across a MOS gate oxide between start and stop.
 

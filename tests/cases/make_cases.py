@@ -44,22 +44,28 @@ def write_binary(path, plotname, names, kinds, columns):
         stream.write(np.column_stack(columns).astype("<f8").tobytes())
 
 
+def write_orders(folder, bench, names, kinds, columns):
+    """One sweep as rising, falling and binary raw files; returns the rising file's text."""
+    path = f"{folder}/{bench}_%s/{bench}.raw"
+    write_ascii(path % "rising", "DC transfer characteristic", names, kinds, columns)
+    write_ascii(path % "falling", "DC transfer characteristic", names, kinds, [column[::-1] for column in columns])
+    write_binary(path % "binary", "DC transfer characteristic", names, kinds, columns)
+    with open(path % "rising") as stream:
+        return stream.read()
+
+
+def write_text(path, text):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as stream:
+        stream.write(text)
+
+
 def write_all(folder):
-    sweep = ["v-sweep", "v(vdd)", "iclamp"]
-    kinds = ["voltage", "voltage", "current"]
-    write_ascii(f"{folder}/threshold_rising/threshold.raw", "DC transfer characteristic", sweep, kinds,
-                [SUPPLY, SUPPLY, CURRENT])
-    write_ascii(f"{folder}/threshold_falling/threshold.raw", "DC transfer characteristic", sweep, kinds,
-                [SUPPLY[::-1], SUPPLY[::-1], CURRENT[::-1]])
-    write_binary(f"{folder}/threshold_binary/threshold.raw", "DC transfer characteristic", sweep, kinds,
-                 [SUPPLY, SUPPLY, CURRENT])
+    text = write_orders(folder, "threshold", ["v-sweep", "v(vdd)", "iclamp"], ["voltage", "voltage", "current"],
+                        [SUPPLY, SUPPLY, CURRENT])
 
     # a raw file cut off in its data, as a crashed run leaves it
-    with open(f"{folder}/threshold_rising/threshold.raw") as stream:
-        text = stream.read()
-    os.makedirs(f"{folder}/threshold_truncated", exist_ok=True)
-    with open(f"{folder}/threshold_truncated/threshold.raw", "w") as stream:
-        stream.write(text[: len(text) * 2 // 3].rsplit("\n", 1)[0] + "\n")
+    write_text(f"{folder}/threshold_truncated/threshold.raw", text[: len(text) * 2 // 3].rsplit("\n", 1)[0] + "\n")
     with open(f"{folder}/threshold_binary/threshold.raw", "rb") as stream:
         data = stream.read()
     os.makedirs(f"{folder}/threshold_binary_truncated", exist_ok=True)
@@ -67,10 +73,8 @@ def write_all(folder):
         stream.write(data[:-100])
 
     # a value that is not a number
-    garbled = text.replace("\t2.000000000000000e+00\n", "\t2.0000#0000000000e+00\n", 1)
-    os.makedirs(f"{folder}/threshold_garbled", exist_ok=True)
-    with open(f"{folder}/threshold_garbled/threshold.raw", "w") as stream:
-        stream.write(garbled)
+    write_text(f"{folder}/threshold_garbled/threshold.raw",
+               text.replace("\t2.000000000000000e+00\n", "\t2.0000#0000000000e+00\n", 1))
 
     time = np.linspace(0, 0.3e-3, 601)
     current = LEAKAGE_NA * 1e-9 + 1e-6 * np.exp(-time / 5e-6) * (time > 0.1e-3)
@@ -139,25 +143,13 @@ def write_stress(folder):
         stream.write("\n".join(lines))
 
     sweep, rail, current = holding_curves()
-    names = ["v-sweep", "v(vdd)", "i(isupply)"]
-    kinds = ["voltage", "voltage", "current"]
-    write_ascii(f"{folder}/holding_rising/holding.raw", "DC transfer characteristic", names, kinds,
-                [sweep, rail, current])
-    write_ascii(f"{folder}/holding_falling/holding.raw", "DC transfer characteristic", names, kinds,
-                [sweep[::-1], rail[::-1], current[::-1]])
-    write_binary(f"{folder}/holding_binary/holding.raw", "DC transfer characteristic", names, kinds,
-                 [sweep, rail, current])
-    with open(f"{folder}/holding_rising/holding.raw") as stream:
-        text = stream.read()
-    os.makedirs(f"{folder}/holding_truncated", exist_ok=True)
-    with open(f"{folder}/holding_truncated/holding.raw", "w") as stream:
-        stream.write(text[: len(text) // 2].rsplit("\n", 1)[0] + "\n")
+    text = write_orders(folder, "holding", ["v-sweep", "v(vdd)", "i(isupply)"], ["voltage", "voltage", "current"],
+                        [sweep, rail, current])
+    write_text(f"{folder}/holding_truncated/holding.raw", text[: len(text) // 2].rsplit("\n", 1)[0] + "\n")
     lines = text.split("\n")
     values = lines.index("Values:")
     lines[values + 1 + 1200 * 3 + 1] = "\t2.0x0000000000000e+00"
-    os.makedirs(f"{folder}/holding_garbled", exist_ok=True)
-    with open(f"{folder}/holding_garbled/holding.raw", "w") as stream:
-        stream.write("\n".join(lines))
+    write_text(f"{folder}/holding_garbled/holding.raw", "\n".join(lines))
 
 
 if __name__ == "__main__":

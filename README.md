@@ -8,7 +8,7 @@ katydid-guard is a power-rail ESD clamp hard macro for the always-on 1.2 V domai
         R_det        MP pMOS driver                     ┌───────┴───────┐
           │              │ drain                        │ Q1 pre-driver │
  GATE ────┼──── gate ────┘ DRIVE ──►|── BASE ─────────► │ Q2 array x20  │
-          │                  D_out      │               │ Rb1  Rb2      │
+          │                  D_out      │               │ Rb1 Rb2 RE    │
    3 npn13G2 junctions           MN keeper, gate GATE   └───────┬───────┘
           │                             │                       │ VSSC
  VSS ─────┴─────────────────────────────┴────────────── Rgnd ───┘
@@ -21,37 +21,50 @@ katydid-guard is a power-rail ESD clamp hard macro for the always-on 1.2 V domai
 
 ## Results
 
-All figures below come from `signoff run signoff/katydid.toml` of 2026-12-24 (signoff 1.6c) on the schematic of all four leaves, with estimated wire capacitance and the estimated rail and ground metal. No layout is drawn yet, so no figure is from an extracted netlist, although the specification asks for extraction on the rows marked so.
+All figures below come from `signoff run signoff/katydid.toml` of 2026-12-24 (signoff 1.6c). The clamp array's two drawn leaves, `katydid_unit` and `katydid_drive`, run as extracted netlists, and the metal between them and the macro's pins is the resistance computed from the drawn widths by the layout script. The detector, the trigger and the output diode are simulated from their schematics with estimated wire capacitance, so signoff prints these rows as met on the schematic. Extraction gives capacitance only.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Leakage at 1.2 V, 27 C | at most 10 nA | 2.75 nA | typical |
-| Leakage at 1.32 V, 125 C | at most 100 nA | 83.2 nA | fast |
-| 1 mA threshold at 125 C | at least 1.45 V | 1.980 V | fast |
-| The same over 20 mismatch samples | at least 1.45 V | 1.970 V | fast |
-| 1 mA threshold at 27 C | at most 2.6 V | 2.550 V | slow |
-| Rail at 0.5 A, 10 ns to the pulse's end | at most 3.5 V | 2.48 V | slow, 27 C |
-| The same over 8 mismatch samples | at most 3.5 V | 2.34 V | typical, 27 C |
-| Rail at 0.5 A, -40 C (reported) | none | 2.46 V | slow |
-| Clamp current 1 us after the pulse, rail at 1.32 V | at most 1 uA | 0.16 nA | fast, 125 C |
-| Clamp current 1 us after a 10 ns power-up step | at most 1 uA | 0.16 nA | fast |
-| Peak clamp current during a 0.1 ms power-up ramp | at most 1 uA | 0.16 nA | fast |
-| Self-heating of an array device at 0.5 A, 27 C (project row) | at most 100 K | 88 K | slow |
-| Phase margin of the trigger loop at 0.5 A | at least 45 deg | none | see below |
+| Leakage at 1.32 V, 125 C | at most 100 nA | 85.9 nA | fast |
+| 1 mA threshold at 125 C | at least 1.45 V | 1.891 V | fast |
+| The same over 20 mismatch samples | at least 1.45 V | 1.881 V | fast |
+| 1 mA threshold at 27 C | at most 2.6 V | 2.473 V | slow |
+| The same over 20 mismatch samples (project row) | at most 2.6 V | 2.484 V | slow |
+| Rail at 0.5 A, 10 ns to the pulse's end | at most 3.5 V | 3.05 V | slow, 27 C |
+| The same over 8 mismatch samples | at most 3.5 V | 2.96 V | typical, 27 C |
+| Rail at 0.5 A, -40 C (reported) | none | 3.15 V | slow |
+| Clamp current 1 us after the pulse, rail at 1.32 V | at most 1 uA | 0.22 nA | fast, 125 C |
+| Clamp current 1 us after a 10 ns power-up step | at most 1 uA | 0.22 nA | fast |
+| Peak clamp current during a 0.1 ms power-up ramp | at most 1 uA | 0.22 nA | fast |
+| Phase margin at BASE over the scan from below the threshold to 0.5 A | at least 45 deg | 63.9 deg | fast |
+| Phase margin at B2 over the same scan (project row) | at least 45 deg | 36.7 deg, missed | typical |
+| Rail swing with a held 50 Ohm source, 20 levels, 27 and 125 C (project row) | at most 50 mV | 15.8 mV | typical, 27 C |
+| Lowest rail on the holding branch at 125 C (project row) | at least 1.6 V | 1.796 V | fast |
+| Self-heating of an array device at 0.5 A, 27 C (project row) | at most 100 K | 65 K | slow |
+| The same over 8 mismatch samples (project row) | at most 100 K | 88 K | typical |
+| Emitter current of an array device over 8 mismatch samples (project row) | at most 42 mA | 34.5 mA | typical |
 | Model against transistors at 0.5 A | at most 10 % | none | model not built |
-| Leakage at 1.32 V, 125 C (stretch) | at most 20 nA | 83.2 nA, missed | fast |
-| Rail at 1 A (stretch) | at most 4 V | 2.91 V | slow, 27 C |
+| Leakage at 1.32 V, 125 C (stretch) | at most 20 nA | 85.9 nA, missed | fast |
+| Rail at 1 A (stretch) | at most 4 V | 3.81 V | slow, 27 C |
 
-The stability row has no figure. At 0.5 A the array carries the current in avalanche near 2.3 V, below the level at which MP conducts, so the trigger loop's gain stays far below unity at every frequency and there is no crossing at which to take a phase margin. `signoff/pending` lists it with the other open items. The datasheet, `doc/datasheet.md`, explains the operation and shows the main curves.
+The drawn array alone (`signoff run signoff/katydid_array.toml`, same day) is clean in DRC, matches in LVS for both leaves, and holds its collector at 1.39 to 1.68 V with 0.5 A forced into it, against a project limit of 1.85 V. The layout script's own rule check (`make rules`) counts no LU.b and no wide-metal spacing violation on the assembled array.
+
+The margin at B2 stays below 45 degrees on the trigger branch near 13 mA. It is listed in `signoff/pending` with the three attempts that raised it and broke the turn-on. The held-source transients, which test that loop directly, are steady at every level and corner. The datasheet, `doc/datasheet.md`, explains the operation and shows the main curves, and `doc/failures.md` records every design failure met on the way.
+
+The last whole CI run (`.ci/run` on a clean clone, 2026-12-24) took WALLTIME on eight cores.
 
 ## Tools and commands
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest (`requirements.txt`), and `signoff`, the sign-off command installed on this kind of machine. `signoff` runs the benches at every corner, holds each figure to the specification, plants the faults listed in the configuration, and ends with one verdict line. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice 45, KLayout 0.30 with the kit's PCell library, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and the klayout module (`requirements.txt`), and `signoff`, the sign-off command installed on this kind of machine. `signoff` runs the benches at every corner, holds each figure to the specification, checks the drawn leaves, plants the faults listed in the configuration, and ends with one verdict line. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages, runs every bench at the typical corner and prints their tables (`make CORNER=slow` for another corner); it ends in an error while a row gives no figure, as the stability row does now |
-| `make test` | runs the pytest tests, then `signoff run` on each configuration in `signoff/` |
+| `make` | installs the Python packages, draws the array, runs every bench at every corner (about 5 minutes on eight cores) and prints the table of rows; it fails when a row misses that `signoff/pending` does not list |
+| `make test` | runs the pytest tests, the rule check on the drawn array, then `signoff run` on each configuration in `signoff/` |
+| `make layout` | draws the array into `build/gds/` and types out `netlist/katydid_array.spice` and `netlist/katydid_metal.spice` |
+| `make rules` | measures LU.b and the wide-metal spacing on the assembled array |
+| `make array-plot` | redraws `doc/array.png` |
 | `make sizing` | sweeps the kit's devices and prints the sizes that the netlists use |
 | `python3 doc/plots.py` | redraws the datasheet plots from the last `signoff run` |
 
@@ -61,9 +74,10 @@ CI runs `.ci/run`, which checks for the tools above and runs `make test`.
 
 | Folder | Contents |
 |---|---|
-| `netlist/` | one subcircuit a file: `katydid` (top level), `katydid_detector`, `katydid_trigger`, `katydid_outdiode`, `katydid_array`, and `katydid_metal` with the rail and ground metal |
-| `benches/` | ngspice decks: threshold, leakage, discharge, power-up and stability |
-| `python/katydid/` | raw-file reader, the bench figures, sizing |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | pytest tests, `cases/` with the synthetic inputs, `faults/` with the planted faults |
+| `netlist/` | one subcircuit a file: `katydid` (top level), `katydid_detector`, `katydid_trigger`, `katydid_outdiode`, the drawn leaves `katydid_unit` and `katydid_drive`, and the generated `katydid_array` and `katydid_metal` |
+| `layout/` | the script that draws the array and types out its netlists, its plot script, and the rule check |
+| `benches/` | ngspice decks: threshold, leakage, discharge, power-up, stability scan, held source, holding branch, and the array alone |
+| `python/katydid/` | raw-file reader, the bench figures, the loop-gain scan, sizing |
+| `signoff/` | the two configurations, the locked limits and the pending list |
+| `tests/` | pytest tests, `cases/` with the generators of synthetic inputs, `faults/` with the planted faults |
 | `doc/` | datasheet, design review, design failures, plots |

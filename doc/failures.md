@@ -31,3 +31,45 @@ The planned budget at 1.32 V and 125 C gave the keeper, the output diode and the
 ## Stability row without a figure (attempt 3)
 
 To measure the loop in the state that the clamp really has during the 100 ns pulse, when GATE still lags the rail and Q1 is on, we injected twelve small tones from 33 MHz to 3.3 GHz at BASE during the discharge transient, once as a series voltage and once as a shunt current, each with both signs, and took Tian's loop gain from the tones between 40 and 100 ns (scratch bench, typical corner, 27 C, 2026-12-24). The loop gain peaked at -43 dB near 50 MHz and fell from there, so the loop has no unity crossing during the pulse either. As a check of the method, the AC bench at a 50 Ohm source of 2.49 V, where the trigger alone carries 0.2 mA, gives -16 dB, close to the hand estimate of Q1 with its 3 kOhm emitter bleed driving the 50 Ohm source. With three attempts recorded, the row is kept open with the reason that the trigger loop never reaches unity gain at the bench load, so its phase margin is undefined.
+
+## Trigger loop and relaxation of the first cut
+
+The scanning stability bench and the held-source bench were run on the first-cut netlist (signoff sim of both benches on a scratch copy of the first-cut leaves, typical corner, 27 C, schematic, 2026-12-24). The smallest phase margin at BASE over the scan was -88 degrees, at 4.1 mA, just below the snap near 8.5 mA, and at B2 -38 degrees. Along the trigger branch the margin at BASE fell from 58 degrees at 0.77 mA through 7 degrees at 2.6 mA. Past the snap the clamp relaxed between its branches: with the 50 Ohm source ramped to 0.25 V above the onset (2.69 V) and held, the rail swung 0.55 V within 20 ns, and 1.2 V above the onset (3.64 V) it swung 0.73 V. At 4.94 V it was steady. With the first-cut leaves drawn and extracted the margins at BASE were -83, -72 and -76 degrees at the typical, slow and fast corners.
+
+The cause of the relaxation is the array's negative slope past the snap. Between 10 and 30 mA the curve falls at 10 to 35 Ohm, and once the avalanche feedback inside the devices is faster than the rail's 5 ns, a negative slope behind the 100 pF is unstable whenever the source resistance is larger than the slope.
+
+## Compensation at BASE slows the turn-on (attempts 1 and 2)
+
+Attempt 1 put a 2 pF MIM capacitor from BASE to VSS, with Rb2 at 330 Ohm and Q1 at Nx = 4. The margin at BASE rose to 96 degrees and every held source was steady at the typical corner, but the capacitor held BASE back for 4 ns during the pulse: the rail reached 13.6 V at 4.3 ns and the transient stopped with a time step too small (fast corner, scratch copy). Attempt 2 put the capacitor behind 3 kOhm and then 10 kOhm of rppd, so that BASE could still jump. The margin at BASE was 113 and 124 degrees, but the discharge transient stopped at 1.7 to 2.2 ns in the same way. We dropped compensation at BASE. Smaller capacitors, 0.3 and 0.8 pF, gave the same stop at 2.4 ns (scratch copies, typical corner, schematic).
+
+## Relaxation moved, not removed, by a stiffer B2 bleed (attempt 3)
+
+With Rb2 at 330 Ohm and Q1 at Nx = 4 and no capacitor, the bleed sinks 2.7 mA at one VBE, so the avalanche cannot hold the array on by itself until about 120 mA, and the trigger keeps control through the steep part of the fold. The margin at BASE was 71 degrees at the typical corner and 64 degrees at the fast corner, the cold threshold fell from 2.550 to 2.473 V, and every held source from 0.1 to 2.5 V above the onset was steady. At 5 V above the onset (about 100 mA) the rail still swung 0.27 V, because the snap had moved there (scratch copy, typical corner, 27 C, schematic). Bleeds of 115 and 64 Ohm with a larger Q1 pushed the snap past 0.5 A but left the loop at BASE barely above unity (0.3 dB at 115 Ohm, and no crossing at all at 64 Ohm), so the locked stability figure would not exist.
+
+## Emitter ballast steadies the fold (attempt 4)
+
+Each unit now has about 20 Ohm of rppd in its emitter, 1 Ohm for the whole array. Past the snap, which the stiffer bleed has moved to about 120 mA, the fold falls at only 1 to 1.6 Ohm. The ballast adds 1 Ohm of positive slope, which leaves the fold too shallow to relax against the 50 Ohm source, and it also shares the current between the units. With 20 Ohm every held source was steady at 27 and 125 C at the typical and slow corners, and the rail at 0.5 A rose by about 0.5 V to 2.99 V at the typical corner and 3.11 V at the slow corner (scratch copy with Nx = 10 units, schematic). The final netlist is steady at every level and corner (row hold_swing, 15.8 mV worst). With 10 Ohm the rail was 0.3 V lower but the largest emitter current rose to 38 mA, and with 40 Ohm the rail reached 3.53 V (scratch copies, typical corner, schematic).
+
+## Ballast and the kit's area mismatch heat the smallest unit
+
+The kit's npn13G2 mismatch scales each device's area by a draw of 10 % sigma, whatever its Nx. Without ballast a smaller device carries less current, but the ballast forces nearly equal currents, so a device drawn 20 % small runs at 1.25 times the thermal resistance. At Nx = 10 the largest thermal rise over the 8 mismatch samples went from 100 K without ballast to 124 K with 20 Ohm (slow corner, 27 C, schematic). We raised the units to Nx = 14, which lowers the thermal resistance to about 1070 K/W and the current to 1.8 mA an emitter. The largest rise over the samples is now 86 K (scratch copy, typical corner, schematic). The current-sharing row's limit follows the card's 3 mA an emitter, 42 mA at Nx = 14.
+
+## Return ratio at B2 and near the snap
+
+Tian's return ratio at B2 does not isolate the avalanche loop. That loop closes inside each device through its own base resistance, so at 30 mA on the first cut, where the rail relaxed, the loop gain at B2 was only -60 dB. With B2 opened, the rail also reaches Q1's collector through MP and BASE, and once that inner loop passes unity the opened circuit has a pole in the right half plane. The return ratio at B2 then changes sign through infinity, at 4 mA on the first cut and between 16 and 26 mA on the revised clamp at the slow corner. The same happened at BASE right at the snap (87 mA, slow corner) in attempt 4, while the units were still Nx = 10. A negative return ratio there is not feedback that the closed clamp has, and held sources at those levels are steady, so the bench counts such points and leaves them out of the margin instead of failing.
+
+## B2 margin below 45 degrees (listed)
+
+The margin at B2 over the scan is 37 degrees at the typical corner, 37 at the slow corner and 48 at the fast corner on the revised clamp, always on the trigger branch near 13 mA, where it crosses unity at 300 to 370 MHz (signoff sim of the stability bench, extracted unit and drive cells). Capacitance from BASE to VSS gave 34 degrees with 0.3 pF and 44 degrees with 0.8 pF at the typical corner (scratch copies of the final netlist, schematic), and 55 degrees with 2 pF in attempt 1, but each of them stopped the discharge transient at the array's turn-on, as in attempts 1 and 2. The held-source transients, which are the direct test of that loop, are steady at every level and corner. The row stays in the pending list with these figures.
+
+## Discharge transient stopped at the turn-on
+
+With Rb2 at 330 Ohm the array turns on about 1 ns later, while the rail rises at 5 V/ns, and several discharge runs stopped between 1.1 and 1.6 ns with a time step too small at a Q2 unit (mismatch samples, -40 C and 1 A). The deck let ngspice take steps of up to 44 ns, a fiftieth of the run. Limiting the step to 0.2 ns lets every run finish.
+
+## Drive cell short after Q1 grew
+
+Q1 at Nx = 4 is 12.3 um long and stands upright in the drive row, so its Metal3 collector strap grew downward over the Metal3 riser from Rb2 to the VSSC strap, and LVS found VDDC and VSSC shorted. Rb2's riser now runs on Metal2 under the collector strap, and the drive row is 16.6 um high so Q1 clears the VSSC strap.
+
+## Bent Rb1 read longer than drawn
+
+LVS compared the folded 1 MOhm rhigh as a straight resistor of 356.7 um against the schematic's 340 um. The schematic now gives Rb1 in the PCell's form, segment length with 33 bends, which the kit's model adds up to the same 340 um, and LVS matches.
