@@ -45,6 +45,8 @@ TM1_EDGE = 0.82
 TM1_LEFT = 6.4
 TM1_INSET = 1.0
 TM2_INSET = 2.7
+# a TopMetal2 plate wider than 30 um needs slits (Slt.c.TM2)
+TM2_WIDE = 29.5
 
 GDS = "build/gds"
 GRID = 0.005
@@ -384,7 +386,7 @@ def draw_array(unit, unit_found, drive, drive_found):
 
     # VDDC plates on TopMetal2 with their header along the top, VSSC plates on TopMetal1 with
     # their header along the bottom
-    vddc_plate = box(0.3, 0, unit_width - TM2_INSET, top)
+    vddc_plate = box(0.3, 0, min(unit_width - TM2_INSET, 0.3 + TM2_WIDE), top)
     vssc_plate = box(TM1_LEFT, 0, unit_width - TM1_INSET, top)
     for plate, level in ((vddc_plate, 7), (vssc_plate, 6)):
         rect(cell, METAL[level], plate)

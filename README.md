@@ -48,7 +48,7 @@ All figures below come from `signoff run signoff/katydid.toml` of 2026-12-24 (si
 | Leakage at 1.32 V, 125 C (stretch) | at most 20 nA | 85.9 nA, missed | fast |
 | Rail at 1 A (stretch) | at most 4 V | 3.81 V | slow, 27 C |
 
-The drawn array alone (`signoff run signoff/katydid_array.toml`, same day) is clean in DRC, matches in LVS for both leaves, and holds its collector at 1.39 to 1.68 V with 0.5 A forced into it, against a project limit of 1.85 V. The layout script's own rule check (`make rules`) counts no LU.b and no wide-metal spacing violation on the assembled array.
+The drawn array alone (`signoff run signoff/katydid_array.toml`, same day) is clean in DRC, matches in LVS for both leaves, and holds its collector at 1.39 to 1.68 V with 0.5 A forced into it, against a project limit of 1.85 V. The layout script's own rule check (`make rules`) counts no LU.b and no wide-metal spacing violation on the assembled array, and the kit's DRC deck run by hand on the assembled array (maximal rule set, density left out) reports no error.
 
 The margin at B2 stays below 45 degrees on the trigger branch near 13 mA. It is listed in `signoff/pending` with the three attempts that raised it and broke the turn-on. The held-source transients, which test that loop directly, are steady at every level and corner. The datasheet, `doc/datasheet.md`, explains the operation and shows the main curves, and `doc/failures.md` records every design failure met on the way.
 

@@ -72,7 +72,7 @@ At 1 A each array emitter carries about 3.6 mA, above the 3 mA range of the kit'
 
 ![The drawn clamp array](array.png)
 
-The array is two mirrored columns of ten units on either side of the Metal2 B2 spine, with the drive cell (Q1, Rb1 folded and Rb2) across the middle, in 76.3 x 119.2 um including its substrate-tie ring. Collectors rise to a TopMetal2 plate over each column and a header along the top, emitters through their ballast to a TopMetal1 plate and a header along the bottom. The layout script computes each strap and plate segment as a resistor from the drawn widths and the kit's typical sheet and via resistances (0.036 Ohm from VDD to the array and 0.048 Ohm from the array to VSS). The drawn cells pass the kit's DRC and match their schematics in LVS.
+The array is two mirrored columns of ten units on either side of the Metal2 B2 spine, with the drive cell (Q1, Rb1 folded and Rb2) across the middle, in 76.3 x 119.2 um including its substrate-tie ring. Collectors rise to a TopMetal2 plate over each column and a header along the top, emitters through their ballast to a TopMetal1 plate and a header along the bottom. The layout script computes each strap and plate segment as a resistor from the drawn widths and the kit's typical sheet and via resistances (0.036 Ohm from VDD to the array and 0.048 Ohm from the array to VSS). The drawn cells pass the kit's DRC and match their schematics in LVS, and the kit's DRC deck run on the assembled array (maximal rule set, one thread, 2026-12-24) reports no error. The deck's density rules were left out of that run, because they are judged on the whole chip. On the array alone (the deck's density run, same day) TopMetal1 covers 83 % and TopMetal2 76 % against a maximum of 70 %, and Activ, GatPoly and Metal1 to Metal5 lie below their minimum densities, so the integrator must count the array's plates and gaps in the chip's fill.
 
 ## Limits of this version
 
