@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked against the requirements alone, and later it was checked once more from the plan and the specification. Each case below was found by working a concrete example through the plan. The last column names the bench, row or run that covers it, and says where that is not built yet. Its figures come from the sign-off run of 2026-12-24 on the schematic unless it names another run.
+Before design work the plan was checked against the requirements alone, later once more from the plan and the specification, and then the landed first cut was read as a designer would and the revised plan checked again. Each case below was found by working a concrete example through the plan or the first cut. The last column names the bench, row or run that covers it, and says where that is not built yet. Its figures come from the sign-off run of 2026-12-24 with the array cells extracted and the other leaves schematic, unless it names another run.
 
 .. list-table::
    :header-rows: 1
@@ -108,10 +108,10 @@ Before design work the plan was checked against the requirements alone, and late
      - Heat spreads about 3 um in 100 ns, so a neighbour 9.9 um away adds well under 1 K. No change.
      - none needed
    * - 20
-     - The card states 1.6 V as the largest collector-emitter voltage and was fitted up to 2.0 V, while the clamp triggers near 2.4 V and holds at 2.0 to 2.9 V.
+     - The card states 1.6 V as the largest collector-emitter voltage and was fitted up to 2.0 V, while the first cut triggered at 2.44 to 2.51 V and held at 2.0 to 2.3 V.
      - moderate
-     - The discharge bench prints the largest VCE, and a project row holds the holding branch's lowest voltage at 125 C above 1.6 V.
-     - discharge bench figure ``vce_max_v``; project row ``holding_min``
+     - The discharge bench prints the largest VCE (3.47 V, slow corner, -40 C), the datasheet states the extrapolation, and a project row holds the holding branch's lowest voltage at 125 C above 1.6 V.
+     - discharge bench figure ``vce_max_v``; project row ``holding_min`` (1.796 V worst, fast corner)
 
 Crossing runs
 -------------

@@ -21,7 +21,7 @@ katydid-guard is a power-rail ESD clamp hard macro for the always-on 1.2 V domai
 
 ## Results
 
-All figures below come from `signoff run signoff/katydid.toml` of 2026-12-24 (signoff 1.6c). The clamp array's two drawn leaves, `katydid_unit` and `katydid_drive`, run as extracted netlists, and the metal between them and the macro's pins is the resistance computed from the drawn widths by the layout script. The detector, the trigger and the output diode are simulated from their schematics with estimated wire capacitance, so signoff prints these rows as met on the schematic. Extraction gives capacitance only.
+All figures below come from `signoff run signoff/katydid.toml` in the last whole CI run, `.ci/run` on a clean clone of 2026-12-24 (signoff 1.6c). The clamp array's two drawn leaves, `katydid_unit` and `katydid_drive`, run as extracted netlists, and the metal between them and the macro's pins is the resistance computed from the drawn widths by the layout script. The detector, the trigger and the output diode are simulated from their schematics with estimated wire capacitance, so signoff prints these rows as met on the schematic. Extraction gives capacitance only.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -38,21 +38,21 @@ All figures below come from `signoff run signoff/katydid.toml` of 2026-12-24 (si
 | Clamp current 1 us after a 10 ns power-up step | at most 1 uA | 0.22 nA | fast |
 | Peak clamp current during a 0.1 ms power-up ramp | at most 1 uA | 0.22 nA | fast |
 | Phase margin at BASE over the scan from below the threshold to 0.5 A | at least 45 deg | 63.9 deg | fast |
-| Phase margin at B2 over the same scan (project row) | at least 45 deg | 36.7 deg, missed | typical |
+| Phase margin at B2 over the same scan (project row) | at least 45 deg | 36.8 deg, missed | typical |
 | Rail swing with a held 50 Ohm source, 20 levels, 27 and 125 C (project row) | at most 50 mV | 15.8 mV | typical, 27 C |
 | Lowest rail on the holding branch at 125 C (project row) | at least 1.6 V | 1.796 V | fast |
 | Self-heating of an array device at 0.5 A, 27 C (project row) | at most 100 K | 65 K | slow |
 | The same over 8 mismatch samples (project row) | at most 100 K | 88 K | typical |
-| Emitter current of an array device over 8 mismatch samples (project row) | at most 42 mA | 34.5 mA | typical |
+| Emitter current of an array device over 8 mismatch samples (project row) | at most 42 mA | 34.4 mA | typical |
 | Model against transistors at 0.5 A | at most 10 % | none | model not built |
 | Leakage at 1.32 V, 125 C (stretch) | at most 20 nA | 85.9 nA, missed | fast |
 | Rail at 1 A (stretch) | at most 4 V | 3.81 V | slow, 27 C |
 
-The drawn array alone (`signoff run signoff/katydid_array.toml`, same day) is clean in DRC, matches in LVS for both leaves, and holds its collector at 1.39 to 1.68 V with 0.5 A forced into it, against a project limit of 1.85 V. The layout script's own rule check (`make rules`) counts no LU.b and no wide-metal spacing violation on the assembled array, and the kit's DRC deck run by hand on the assembled array (maximal rule set, density left out) reports no error.
+The drawn array alone (`signoff run signoff/katydid_array.toml` in the same CI run) is clean in DRC, matches in LVS for both leaves, and holds its collector at 1.39 to 1.68 V with 0.5 A forced into it, against a project limit of 1.85 V. The layout script's own rule check (`make rules`) counts no LU.b and no wide-metal spacing violation on the assembled array, and the kit's DRC deck run by hand on the assembled array (maximal rule set, density left out) reports no error.
 
 The margin at B2 stays below 45 degrees on the trigger branch near 13 mA. It is listed in `signoff/pending` with the three attempts that raised it and broke the turn-on. The held-source transients, which test that loop directly, are steady at every level and corner. The datasheet, `doc/datasheet.md`, explains the operation and shows the main curves, and `doc/failures.md` records every design failure met on the way.
 
-The last whole CI run (`.ci/run` on a clean clone, 2026-12-24) took WALLTIME on eight cores.
+That CI run, from the clone to the last verdict, took 4 minutes 18 seconds of wall time on eight cores.
 
 ## Tools and commands
 

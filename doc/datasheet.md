@@ -2,7 +2,7 @@
 
 katydid-guard clamps positive discharges on the 1.2 V always-on rail of an IHP SG13G2 design. It is placed once per domain between VDD and VSS, beside the domain's decoupling. In normal operation it draws a few nanoamperes at room temperature. When the rail passes about 2.4 V at 27 C it turns on an array of twenty npn13G2 transistors, which holds a 0.5 A discharge near 2.95 V.
 
-All figures in this datasheet come from the run `signoff run signoff/katydid.toml` of 2026-12-24, unless a figure names another run. In that run the clamp array's two drawn cells (`katydid_unit` and `katydid_drive`) are extracted netlists with capacitance only, the metal between them and the pins is the resistance that the layout script computes from the drawn widths, and the detector, trigger and output diode are their schematics with estimated wire capacitance.
+All figures in this datasheet, and both plots, come from `signoff run signoff/katydid.toml` in the CI run on a clean clone of 2026-12-24, unless a figure names another run. In that run the clamp array's two drawn cells (`katydid_unit` and `katydid_drive`) are extracted netlists with capacitance only, the metal between them and the pins is the resistance that the layout script computes from the drawn widths, and the detector, trigger and output diode are their schematics with estimated wire capacitance.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -17,7 +17,7 @@ The kit has no SCR and no plain P+/N-well diode. The junctions of the string are
 
 ## Operation
 
-The node voltages below come from the leakage and discharge transients of the sign-off run, read at the times given.
+The node voltages below come from the leakage and discharge decks of that run, rerun to print the inner nodes and read at the times given.
 
 | Node | Standby, 1.32 V, 125 C, fast corner | During 0.5 A, 27 C, typical, at 90 ns |
 |---|---|---|
@@ -26,7 +26,7 @@ The node voltages below come from the leakage and discharge transients of the si
 | BASE | 6 mV | 2.21 V |
 | B2 | 0.2 uV | 1.42 V |
 
-GATE sits just below VDD in standby, so MP is off and MN holds BASE low. A discharge lifts VDD within 2 ns. GATE is held back by the gate capacitance of MN and MP and recharges through R_det over a few hundred nanoseconds, so MP turns on hard at once and the array conducts within the pulse's rise. After the pulse the rail falls to 1.32 V, GATE follows, and the bleeds turn the Darlington off within a few hundred nanoseconds. A 10 ns power-up step does the opposite for a moment: GATE lags the rail, and the clamp conducts at most 0.32 mA about 16 ns into the step at the fast corner (14 uA at the typical corner), then falls below 1 nA well before 1 us.
+GATE sits just below VDD in standby, so MP is off and MN holds BASE low. A discharge lifts VDD within 2 ns. GATE is held back by the gate capacitance of MN and MP and recharges through R_det over a few hundred nanoseconds, so MP turns on hard at once and the array conducts within the pulse's rise. After the pulse the rail falls to 1.32 V, GATE follows, and the bleeds turn the Darlington off within a few hundred nanoseconds. A 10 ns power-up step does the opposite for a moment: GATE lags the rail, and the clamp conducts at most 0.32 mA about 16 ns into the step at the fast corner (14 uA at the typical corner, the power-up deck of that run rerun over its first 2 us), then falls below 1 nA well before 1 us.
 
 ![Clamp collector current against VDD](threshold.png)
 
@@ -44,7 +44,7 @@ Each unit has about 20 Ohm of rppd in its emitter. The ballast shares the curren
 
 ## Stability
 
-Between the threshold and the snap the clamp is a shunt regulator with a 50 Ohm source and 100 pF. The stability bench scans the source from below the onset through the trigger branch in 25 mV steps and on to 0.5 A. The smallest phase margin at BASE is 63.9 degrees (fast corner). The margin at B2 is 36.7 degrees at the typical corner, near 13 mA, which misses the project's 45 degrees and is listed as open. The source held at 20 levels from just above the onset to 0.5 A, at 27 and 125 C, leaves a rail swing of at most 15.8 mV within 20 ns (trapezoidal integration, 10 ps steps), so no level relaxes or oscillates.
+Between the threshold and the snap the clamp is a shunt regulator with a 50 Ohm source and 100 pF. The stability bench scans the source from below the onset through the trigger branch in 25 mV steps and on to 0.5 A. The smallest phase margin at BASE is 63.9 degrees (fast corner). The margin at B2 is 36.8 degrees at the typical corner, near 13 mA, which misses the project's 45 degrees and is listed as open. The source held at 20 levels from just above the onset to 0.5 A, at 27 and 125 C, leaves a rail swing of at most 15.8 mV within 20 ns (trapezoidal integration, 10 ps steps), so no level relaxes or oscillates.
 
 ## Specification
 

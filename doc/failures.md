@@ -44,7 +44,7 @@ Attempt 1 put a 2 pF MIM capacitor from BASE to VSS, with Rb2 at 330 Ohm and Q1 
 
 ## Relaxation moved, not removed, by a stiffer B2 bleed (attempt 3)
 
-With Rb2 at 330 Ohm and Q1 at Nx = 4 and no capacitor, the bleed sinks 2.7 mA at one VBE, so the avalanche cannot hold the array on by itself until about 120 mA, and the trigger keeps control through the steep part of the fold. The margin at BASE was 71 degrees at the typical corner and 64 degrees at the fast corner, the cold threshold fell from 2.550 to 2.473 V, and every held source from 0.1 to 2.5 V above the onset was steady. At 5 V above the onset (about 100 mA) the rail still swung 0.27 V, because the snap had moved there (scratch copy, typical corner, 27 C, schematic). Bleeds of 115 and 64 Ohm with a larger Q1 pushed the snap past 0.5 A but left the loop at BASE barely above unity (0.3 dB at 115 Ohm, and no crossing at all at 64 Ohm), so the locked stability figure would not exist.
+With Rb2 at 330 Ohm and Q1 at Nx = 4 and no capacitor, the bleed sinks 2.7 mA at one VBE, so the avalanche cannot hold the array on by itself until about 120 mA, and the trigger keeps control through the steep part of the fold. The margin at BASE was 71 degrees at the typical corner and 64 degrees at the fast corner, the cold threshold fell from 2.550 to 2.473 V, and every held source from 0.1 to 2.5 V above the onset was steady. At 5 V above the onset (about 100 mA) the rail still swung 0.27 V, because the snap had moved there (scratch copy, typical corner, 27 C, schematic). Bleeds of 115 and 64 Ohm with a larger Q1 kept every held source steady up to 0.48 A but left the loop at BASE barely above unity (0.3 dB at 115 Ohm, and no crossing at all at 64 Ohm), so the locked stability figure would not exist.
 
 ## Emitter ballast steadies the fold (attempt 4)
 
@@ -64,7 +64,7 @@ The margin at B2 over the scan is 37 degrees at the typical corner, 37 at the sl
 
 ## Discharge transient stopped at the turn-on
 
-With Rb2 at 330 Ohm the array turns on about 1 ns later, while the rail rises at 5 V/ns, and several discharge runs stopped between 1.1 and 1.6 ns with a time step too small at a Q2 unit (mismatch samples, -40 C and 1 A). The deck let ngspice take steps of up to 44 ns, a fiftieth of the run. Limiting the step to 0.2 ns lets every run finish.
+With Rb2 at 330 Ohm the array turns on about 1 ns later, while the rail rises at 5 V/ns, and several discharge runs stopped between 1.1 and 1.6 ns with a time step too small at a Q2 unit (mismatch samples, -40 C and 1 A). The deck let ngspice take steps of up to 44 ns, a fiftieth of the run. Limiting the step to 0.2 ns was not enough: with the extracted cells one mismatch sample and the 1 A run still stopped at 1.1 to 1.5 ns, where the array snaps on within about 50 ps. The deck now also places breakpoints every 10 ps through the first 5 ns, and every run finishes, in about 10 s each.
 
 ## Drive cell short after Q1 grew
 
