@@ -133,8 +133,7 @@ def npn_parts(cell, trans):
     bars.sort(key=lambda bar: bar.center().x if turned else bar.center().y)
     ring = [shape for shape in shapes_of(cell, ACTIV) if shape.holes()][0]
     return {"base": bars[0], "collector": bars[1], "emitter": trans * shapes_of(cell, METAL[2])[0].bbox(),
-            "outer": trans * ring.bbox(), "inner": trans * pya.DPolygon(list(ring.each_point_hole(0))).bbox(),
-            "via1": len(shapes_of(cell, VIA[1]))}
+            "outer": trans * ring.bbox(), "inner": trans * pya.DPolygon(list(ring.each_point_hole(0))).bbox()}
 
 
 def ring_ties(cell, outer, inner, open_side):
@@ -195,7 +194,7 @@ def draw_unit():
     outer, inner = parts["outer"], parts["inner"]
     height = frame.height() + BALLAST_STRIP
     width = BUS + frame.width() + BASE_PAD
-    found = {"width": width, "height": height, "emitter_via1": parts["via1"]}
+    found = {"width": width, "height": height}
 
     # emitter ballast under the device, its top end on the emitter (EI) and its bottom end on E
     ballast = pcell("rppd", {"w": f"{RE_W}u", "l": f"{RE_L}u", "b": 0})
