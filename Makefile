@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all bench test pytest signoff sizing layout array-plot rules clean
+.PHONY: all bench test pytest signoff sizing layout array-plot rules model records clean plots leakage-temp
 
 all: bench
 
@@ -15,7 +15,7 @@ build/requirements.stamp: requirements.txt | build
 
 # every bench at every corner, then the table of rows; a missed row that signoff/pending does not
 # list, or a bench that gives no figure, fails the target
-bench: build/requirements.stamp layout
+bench: build/requirements.stamp layout model
 	signoff run signoff/katydid.toml --only spec
 	@cat build/signoff/katydid/spec/table.md
 
@@ -27,8 +27,25 @@ test: pytest rules signoff
 pytest: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
 
-signoff: build/requirements.stamp layout
+signoff: build/requirements.stamp layout model
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+# behavioural model, compiled for ngspice
+model: build/model/katydid.osdi
+
+build/model/katydid.osdi: model/katydid.va | build
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# model records too long for CI: the I-V to 2 A and the threshold from -40 to 125 C in 5 K steps,
+# from a card fitted at each corner by the model bench
+records: build/requirements.stamp layout model
+	@set -e; for corner in slow typical fast; do \
+		status=0; \
+		signoff sim signoff/katydid.toml model --corner $$corner --out build/records/model_$$corner || status=$$?; \
+		if [ $$status -gt 1 ]; then echo "records: the model bench stopped at $$corner (exit $$status)"; exit 1; fi; \
+	done
+	$(PYTHON) python/records.py build/records
 
 sizing: build/requirements.stamp
 	$(PYTHON) python/katydid/sizing.py
@@ -47,3 +64,25 @@ rules: build/requirements.stamp layout
 
 clean:
 	rm -rf build
+
+# datasheet plots from the last sign-off run and from leakage-temp; needs matplotlib, which
+# requirements.txt leaves out, and is not run in CI
+plots: build/requirements.stamp
+	$(PYTHON) doc/plots.py
+
+# leakage bench from -40 to 125 C at 1.32 V, one corner at a time, into build/records. signoff sim
+# exits 1 whenever a row misses (the 10 nA row is judged at every temperature here), so only an
+# exit above 1 stops the target, and every run folder must then hold its supply_na figure.
+leakage-temp: build/requirements.stamp build/gds/katydid_unit.gds build/gds/katydid_drive.gds model
+	@set -e; temps="-40 -25 -10 5 20 27 35 50 65 80 95 110 125"; \
+	for corner in slow typical fast; do \
+		status=0; \
+		signoff sim signoff/katydid.toml leakage --corner $$corner --at temp=$$(echo $$temps | tr ' ' ,) \
+			--at vdd=1.32 --out build/records/leakage_$$corner -j 2 || status=$$?; \
+		if [ $$status -gt 1 ]; then echo "leakage-temp: signoff sim stopped at $$corner (exit $$status)"; exit 1; fi; \
+		for temp in $$temps; do \
+			folder=build/records/leakage_$$corner/spec/leakage/$${corner}_temp_$$temp.0_vdd_1.32; \
+			grep -Eqs '^supply_na = [-+.0-9eE]+$$' $$folder/post.log \
+				|| { echo "leakage-temp: $$folder gave no supply_na figure"; exit 1; }; \
+		done; \
+	done

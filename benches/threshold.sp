@@ -1,4 +1,4 @@
-katydid threshold: supply swept from 0 to 3 V
+katydid threshold: supply swept from 0 to 4 V
 .include ../netlist/katydid_metal.spice
 .include ../netlist/katydid_array.spice
 .include ../netlist/katydid.spice
@@ -28,7 +28,7 @@ foreach device $devices
 end
 
 * 1 mV steps: with 5 mV steps the solver jumps to the holding branch before the trigger has turned on
-dc VSUP 0 3 0.001
+dc VSUP 0 4 0.001
 
 let iclamp = 0
 foreach device $devices

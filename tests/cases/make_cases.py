@@ -155,3 +155,25 @@ def write_stress(folder):
 if __name__ == "__main__":
     write_all(sys.argv[1])
     write_stress(sys.argv[1])
+
+
+# detector sweeps of the model bench: string and R_det at each temperature
+
+def write_detector(path, detector, temps, resistor_drop, falling=False):
+    """One plot a temperature, as the model bench's detector deck writes them."""
+    sweep = np.round(np.arange(0.6, 3.2001, 0.005), 6)
+    if falling:
+        sweep = sweep[::-1]
+    text = []
+    for temp in temps:
+        string = detector.string_voltage(np.geomspace(1e-12, 2e-3, len(sweep)), temp)
+        current = detector.string_current(string, temp)
+        if falling:
+            string, current = string[::-1], current[::-1]
+        resistor = np.full_like(sweep, resistor_drop / detector.resistance(temp))
+        write_ascii(path + ".part", "DC transfer characteristic", ["v-sweep", "v(s)", "istring", "iresistor"],
+                    ["voltage", "voltage", "current", "current"], [sweep, string, current, resistor])
+        with open(path + ".part") as stream:
+            text.append(stream.read())
+    os.remove(path + ".part")
+    write_text(path, "".join(text))

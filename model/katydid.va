@@ -1,0 +1,99 @@
+// katydid-guard power-rail clamp between VDD and VSS: detector law, trigger, snap, holding branch
+// and leakage. Parameters come from python/katydid/fit.py, one card for each corner.
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+module katydid(vdd, vss);
+    inout vdd, vss;
+    electrical vdd, vss;
+    electrical gate, base, collector;
+
+    // detector: R_det from VDD to GATE, n junctions from GATE to VSS
+    parameter real r_det = 3e6 from (0:inf);           // Ohm at 27 C
+    parameter real tc1_det = -2.3e-3;                  // 1/K
+    parameter real tc2_det = 2.1e-6;                   // 1/K^2
+    parameter real is_str = 1.7e-17 from (0:inf);      // A, one junction at 27 C
+    parameter real nf_str = 1.04 from (0:inf);
+    parameter real eg_str = 1.01 from (0:inf);         // eV
+    parameter real xti_str = 3.0;
+    parameter integer n_str = 3 from [1:inf);
+    parameter real c_gate = 80e-15 from [0:inf);       // F
+
+    // trigger: MP's overdrive sets the current that the Darlington puts into the array's base
+    parameter real vtp = 0.45;                         // V at t_fit
+    parameter real tc_vtp = -1e-3;                     // V/K
+    parameter real k_trig = 0.3 from (0:inf);          // A/V^2
+    parameter real s_trig = 0.04 from (0:inf);         // V
+    parameter real i_trig_max = 0.02 from (0:inf);     // A
+
+    // array: lumped base with its bleed, recombination, high injection and avalanche feed
+    parameter real is_arr = 1e-5 from (0:inf);         // A
+    parameter real nf_arr = 4.0 from (0:inf);
+    parameter real beta = 300 from (0:inf);
+    parameter real ise = 1e-16 from [0:inf);           // A
+    parameter real ne = 2.0 from (0:inf);
+    parameter real ikf = 0.01 from (0:inf);            // A
+    parameter real r_b = 10 from (0:inf);              // Ohm
+    parameter real a_av = 3.0 from [0:inf);
+    parameter real b_av = 6.0 from (0:inf);            // V
+    parameter real c_b = 2e-12 from [0:inf);           // F
+    parameter real tf = 1e-12 from [0:inf);            // s
+
+    // series path: array straps and buses, the drop grows as the array heats
+    parameter real r_on = 2.0 from (0:inf);            // Ohm
+    parameter real i_heat = 3.0 from (0:inf);          // A
+
+    // standby leakage besides the string, activated in temperature
+    parameter real i_leak = 1e-9 from [0:inf);         // A at 1.2 V and 27 C
+    parameter real ea_leak = 0.5;                      // eV
+    parameter real t_fit = 27;                         // C, temperature of the clamp fit
+
+    real vt, celsius, ratio, resistance, is_string;
+    real overdrive, drive, square_law, ic, multiplication, drop, series, leak_scale;
+
+    analog begin
+        vt = $vt;
+        celsius = $temperature - `P_CELSIUS0;
+        ratio = $temperature / (27 + `P_CELSIUS0);
+
+        // detector law
+        resistance = r_det * (1 + tc1_det * (celsius - 27) + tc2_det * (celsius - 27) * (celsius - 27));
+        is_string = is_str * pow(ratio, xti_str / nf_str) * exp((ratio - 1) * eg_str / (nf_str * vt));
+        I(vdd, gate) <+ V(vdd, gate) / resistance;
+        I(gate, vss) <+ is_string * (limexp(V(gate, vss) / (n_str * nf_str * vt)) - 1);
+        I(gate, vss) <+ c_gate * ddt(V(gate, vss));
+
+        // trigger branch
+        overdrive = V(vdd, gate) - (vtp + tc_vtp * (celsius - t_fit));
+        if (overdrive > 0)
+            drive = overdrive + s_trig * ln(1 + exp(-overdrive / s_trig));
+        else
+            drive = s_trig * ln(1 + exp(overdrive / s_trig));
+        square_law = k_trig * drive * drive;
+        I(vdd, base) <+ square_law / (1 + square_law / i_trig_max);
+
+        // array and its base
+        ic = is_arr * (limexp(V(base, vss) / (nf_arr * vt)) - 1);
+        I(collector, vss) <+ ic;
+        I(base, vss) <+ ic * (1 + ic / ikf) / beta + ise * (limexp(V(base, vss) / (ne * vt)) - 1);
+        I(base, vss) <+ V(base, vss) / r_b;
+        I(base, vss) <+ ddt(c_b * V(base, vss) + tf * ic);
+
+        // avalanche feed into the base, the snap and the holding branch
+        multiplication = a_av * exp(-b_av / max(V(collector, vss), 1e-3));
+        I(collector, base) <+ multiplication * ic;
+
+        // series drop r_on * i * (1 + i / i_heat), solved for the current
+        drop = V(vdd, collector);
+        if (drop > 0)
+            series = 0.5 * i_heat * (sqrt(1 + 4 * drop / (r_on * i_heat)) - 1);
+        else
+            series = drop / r_on;
+        I(vdd, collector) <+ series;
+
+        // leakage
+        leak_scale = exp(ea_leak / vt * (ratio - 1));
+        I(vdd, vss) <+ i_leak * leak_scale * V(vdd, vss) / 1.2;
+    end
+endmodule

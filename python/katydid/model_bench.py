@@ -1,0 +1,178 @@
+"""Model bench: block sweeps at the corner, the fit, and the model against the transistors at 0.5 A."""
+
+import json
+import os
+import sys
+
+import numpy as np
+
+from . import figures, fit, raw, sweeps
+
+# the Python equations and the compiled model must agree this closely on the same branch
+AGREEMENT_V = 0.02
+
+# the fitted part of the conducting branch
+BRANCH_POINTS = 60
+BRANCH_FROM = 1.2e-3
+DRIVEN_FROM = 1e-2
+
+
+def detector_fit(plots):
+    resistor_currents = [plot["iresistor"][0] for plot in plots]
+    r_det, tc1, tc2 = fit.fit_resistor(sweeps.DETECTOR_TEMPS, resistor_currents, sweeps.RDET_VOLTAGE)
+    temps = np.concatenate([np.full(len(plot["v(s)"]), temp) for temp, plot in zip(sweeps.DETECTOR_TEMPS, plots)])
+    currents = np.concatenate([plot["istring"] for plot in plots])
+    voltages = np.concatenate([plot["v(s)"] for plot in plots])
+    return fit.fit_string(temps, currents, voltages, r_det, tc1, tc2)
+
+
+def joined(plots, name):
+    return np.concatenate([plot[name] for plot in plots])
+
+
+def conducting_branch(rail, current, low=BRANCH_FROM):
+    """Points of the conducting branch, resampled on a log grid of the clamp current."""
+    on = current >= low
+    if on.sum() < BRANCH_POINTS:
+        raise fit.FitError(f"the I-V has {on.sum()} points above {low:g} A")
+    order = np.argsort(current[on], kind="stable")
+    current_on, rail_on = current[on][order], rail[on][order]
+    grid = np.logspace(np.log10(current_on[0] * 1.01), np.log10(current_on[-1] * 0.99), BRANCH_POINTS)
+    return grid, np.interp(grid, current_on, rail_on)
+
+
+def supply_at(plot, level):
+    rail = plot["v(vdd)"]
+    index = int(np.argmin(np.abs(rail - level)))
+    if abs(rail[index] - level) > 0.005:
+        raise fit.FitError(f"the supply sweep has no point near {level} V")
+    return plot["isupply"][index]
+
+
+def rail_peak(plot):
+    return figures.window_max(plot["time"], plot["v(vdd)"], sweeps.RAIL_FROM, sweeps.PULSE_END)
+
+
+def model_decks(run, card):
+    """The compiled model in the macro's place: DC through 50 Ohm, the threshold sweep, the pulse."""
+    instance = card + "NDUT VDD 0 katydid_card\n"
+    iv = run.simulate("model_iv", "model DC characteristic through 50 Ohm", f"""
+VSUP SUP 0 0
+RSUP SUP VDD 50
+CDEC VDD 0 100p
+{instance}
+.control
+set appendwrite
+save v(vdd) i(vsup)
+dc VSUP 0 4 0.002
+let isupply = -i(vsup)
+write model_iv.raw v(vdd) isupply
+dc VSUP 4 56 0.02
+let isupply = -i(vsup)
+write model_iv.raw v(vdd) isupply
+.endc
+""", macro=False)
+    threshold = run.simulate("model_threshold", "model supply swept directly", f"""
+VSUP SUP 0 0
+RSUP SUP VDD 1
+CDEC VDD 0 100p
+{instance}
+.control
+save v(vdd) i(vsup)
+dc VSUP 0 4 0.001
+let isupply = -i(vsup)
+write model_threshold.raw v(vdd) isupply
+.endc
+""", macro=False)[-1]
+    pulse = run.simulate("model_pulse", "0.5 A pulse on the model", sweeps.pulse_stimulus() + instance + """
+.control
+save v(vdd)
+tran 0.1n 110n 0 0.2n
+write model_pulse.raw v(vdd)
+.endc
+""", macro=False)[-1]
+    return iv, threshold, pulse
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    run = sweeps.Run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.getcwd())
+
+    # transistor sweeps
+    detector_plots = sweeps.detector(run)
+    iv_plots = sweeps.macro_iv(run)
+    driven = sweeps.driven_iv(run)
+    trigger_plots = sweeps.trigger(run)
+    pulse = sweeps.pulse(run)
+
+    # detector law
+    detector, string_rms = detector_fit(detector_plots)
+
+    # clamp branches
+    rail = joined(iv_plots, "v(vdd)")
+    clamp_current = joined(iv_plots, "iclamp")
+    is_arr, nf_arr = fit.fit_junction(joined(iv_plots, "v(xdut.xarray.b2)"), clamp_current, temp)
+    branch_current, branch_rail = conducting_branch(rail, clamp_current)
+    thresholds = {t: figures.threshold(plot.scale, plot["v(vdd)"], plot["iclamp"])
+                  for t, plot in zip(sweeps.TRIGGER_TEMPS, trigger_plots)}
+    driven_branch = conducting_branch(driven["v(vdd)"], driven["isupply"], low=DRIVEN_FROM)
+    clamp, result = fit.fit_clamp(detector, (branch_current, branch_rail), driven_branch, temp, thresholds,
+                                  is_arr, nf_arr)
+    model = fit.Model(detector, clamp)
+
+    # standby leakage
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    standby = [supply_at(plot, vdd) for plot in trigger_plots]
+    model.i_leak, model.ea_leak = fit.fit_leakage(sweeps.TRIGGER_TEMPS, [vdd] * len(standby), standby, detector)
+
+    # compiled model
+    card = fit.card(model)
+    with open(os.path.join(folder, "katydid_card.spice"), "w") as stream:
+        stream.write("* fitted by python/katydid/model_bench.py; generated\n" + card)
+    with open(os.path.join(folder, "fit.json"), "w") as stream:
+        json.dump({key: float(value) for key, value in model.parameters().items()}, stream, indent=1)
+    model_iv, model_threshold, model_pulse = model_decks(run, card)
+
+    # the compiled model against the fitted equations
+    model_rail = joined(model_iv, "v(vdd)")
+    model_current = joined(model_iv, "isupply")
+    check = (branch_current > 5e-3) & (branch_current < 0.9)
+    compiled = np.interp(branch_current[check], *_rising(model_current, model_rail))
+    gap = float(np.max(np.abs(compiled - model.rail(branch_current[check], temp))))
+    if gap > AGREEMENT_V:
+        raise fit.FitError(f"the compiled model is {1000 * gap:.0f} mV from the fitted equations")
+    vt_fit = figures.threshold(model_threshold.scale, model_threshold["v(vdd)"], model_threshold["isupply"])
+    vt_equations = model.threshold(temp)
+    if abs(vt_fit - vt_equations) > AGREEMENT_V:
+        raise fit.FitError(f"compiled threshold {vt_fit:.3f} V, fitted equations {vt_equations:.3f} V")
+
+    # figures
+    transistor_rail = rail_peak(pulse)
+    model_peak = rail_peak(model_pulse)
+    branch_error = result.fun[:len(branch_current)]
+    print(f"rail_error_pct = {100 * abs(model_peak - transistor_rail) / transistor_rail:.4g}")
+    print(f"vt_fit_v = {vt_fit:.5g}")
+    print(f"rail_model_v = {model_peak:.5g}")
+    print(f"rail_transistors_v = {transistor_rail:.5g}")
+    print(f"vt_transistors_v = {thresholds[min(thresholds, key=lambda t: abs(t - temp))]:.5g}")
+    print(f"branch_rms_mv = {1000 * np.sqrt(np.mean(branch_error ** 2)):.4g}")
+    print(f"string_rms_mv = {1000 * string_rms:.4g}")
+    print(f"r_det_mohm = {detector.r_det / 1e6:.5g}")
+    return 0
+
+
+def _rising(current, rail):
+    """A DC sweep through 50 Ohm as rail against a strictly rising current."""
+    order = np.argsort(current, kind="stable")
+    current, rail = current[order], rail[order]
+    keep = np.concatenate([[True], np.diff(current) > 0])
+    return current[keep], rail[keep]
+
+
+def run_main():
+    try:
+        return main()
+    except (fit.FitError, figures.MeasureError, raw.RawError, sweeps.SimulationError, KeyError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1

@@ -1,0 +1,216 @@
+"""Transistor-level sweeps of the model bench, written as ngspice decks and run in one folder."""
+
+import os
+import re
+import subprocess
+
+from . import raw
+
+# the array's devices, whose collector currents add up to the clamp current
+DEVICES = ["q.xdut.xarray.xdrive.xq1.qnpn13g2"] + [f"q.xdut.xarray.xq2_{unit}.xq.qnpn13g2" for unit in range(1, 21)]
+
+# detector sweeps
+DETECTOR_TEMPS = [-40, -15, 10, 27, 50, 75, 100, 125]
+RDET_VOLTAGE = 0.5
+
+# trigger sweeps, besides the macro's own I-V at the corner
+TRIGGER_TEMPS = [-40, 27, 125]
+
+# discharge conditions
+PULSE_AMPS = 0.5
+PULSE_END = 102e-9
+RAIL_FROM = 10e-9
+
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
+                   r"unable to open|undefined parameter|too (few|many) parameters|"
+                   r"could not find|unknown (model|device|subckt)|not a valid", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Run:
+    """One folder, one kit header and one netlist of cells, shared by every deck of the bench."""
+
+    def __init__(self, folder, header, netlist, root):
+        self.folder = folder
+        self.header = header
+        self.netlist = netlist
+        self.root = root
+
+    def macro_includes(self):
+        return "\n".join(f".include {os.path.join(self.root, 'netlist', name)}"
+                         for name in ("katydid_metal.spice", "katydid_array.spice", "katydid.spice"))
+
+    def deck(self, name, title, body, macro=True):
+        lines = [f"katydid model bench: {title}", f".include {self.header}", f".include {self.netlist}"]
+        if macro:
+            lines.append(self.macro_includes())
+        lines += [".option num_threads=1", body.strip(), ".end", ""]
+        path = os.path.join(self.folder, f"{name}.sp")
+        with open(path, "w") as stream:
+            stream.write("\n".join(lines))
+        return path
+
+    def simulate(self, name, title, body, macro=True, timeout=1200):
+        path = self.deck(name, title, body, macro)
+        log = os.path.join(self.folder, f"{name}.log")
+        output = os.path.join(self.folder, f"{name}.raw")
+        if os.path.exists(output):
+            os.remove(output)
+        with open(log, "w") as stream:
+            result = subprocess.run(["ngspice", "-b", path], cwd=self.folder, stdout=stream,
+                                    stderr=subprocess.STDOUT, timeout=timeout)
+        with open(log) as stream:
+            text = stream.read()
+        found = ERROR.search(text)
+        if result.returncode != 0 or found:
+            reason = found.group(0).strip() if found else f"exit status {result.returncode}"
+            raise SimulationError(f"{name}: ngspice failed ({reason}); see {log}")
+        return raw.read(output)
+
+
+def _clamp_current():
+    lines = ["let iclamp = 0"]
+    lines += [f"let iclamp = iclamp + @{device}[ic]" for device in DEVICES]
+    return "\n".join(lines)
+
+
+def _save_devices():
+    return "\n".join(f"save @{device}[ic]" for device in DEVICES)
+
+
+def detector(run):
+    """String current against its voltage, and R_det's current at a fixed drop, at each temperature.
+
+    The string is driven with VDD and GATE tied, so that R_det carries nothing, and R_det with
+    GATE and VSS tied, so that the string is off. 1 kOhm in series keeps the string's current
+    near a milliampere at the sweep's end, where self-heating would otherwise start.
+    """
+    loops = "\n".join(f"""option temp={temp}
+dc VSTR 0.6 3.2 0.005
+let istring = -i(vstr)
+let iresistor = -i(vres)
+write detector.raw v(s) istring iresistor""" for temp in DETECTOR_TEMPS)
+    body = f"""
+VSTR SOURCE 0 0
+RSTR SOURCE S 1k
+XSTR S S 0 katydid_detector
+VRES R 0 {RDET_VOLTAGE}
+XRES R 0 0 katydid_detector
+.control
+set appendwrite
+save v(s) i(vstr) i(vres)
+{loops}
+.endc
+"""
+    plots = run.simulate("detector", "detector string and R_det over temperature", body, macro=False)
+    if len(plots) != len(DETECTOR_TEMPS):
+        raise SimulationError(f"detector: {len(plots)} sweeps written, {len(DETECTOR_TEMPS)} expected")
+    return plots
+
+
+def macro_iv(run):
+    """The macro's DC characteristic through 50 Ohm, from below the threshold to 1 A.
+
+    50 Ohm is more than the negative slope past the snap, so every source level has one operating
+    point. 2 mV of source resolves the trigger branch and 20 mV the holding branch.
+    """
+    body = f"""
+VSUP SUP 0 0
+RSUP SUP VDD 50
+CDEC VDD 0 100p
+XDUT VDD 0 katydid
+.control
+set appendwrite
+save v(vdd) i(vsup) v(xdut.xarray.b2)
+{_save_devices()}
+dc VSUP 0 4 0.002
+{_clamp_current()}
+let isupply = -i(vsup)
+write iv.raw v(vdd) isupply iclamp v(xdut.xarray.b2)
+dc VSUP 4 56 0.02
+{_clamp_current()}
+let isupply = -i(vsup)
+write iv.raw v(vdd) isupply iclamp v(xdut.xarray.b2)
+.endc
+"""
+    plots = run.simulate("iv", "macro DC characteristic through 50 Ohm", body)
+    if len(plots) != 2:
+        raise SimulationError(f"iv: {len(plots)} sweeps written, 2 expected")
+    return plots
+
+
+def driven_iv(run):
+    """The clamp's DC characteristic through 50 Ohm with GATE held at VSS, as it lags in a discharge.
+
+    The leaves are wired as in katydid, less the detector.
+    """
+    body = f"""
+VSUP SUP 0 0
+RSUP SUP VDD 50
+CDEC VDD 0 100p
+VGATE GATE 0 0
+XTRIG VDD GATE DRIVE BASE 0 katydid_trigger
+XOUT DRIVE BASE 0 katydid_outdiode
+XARRAY VDDC BASE VSSC katydid_array
+XMETAL VDD VDDC VSSC 0 katydid_metal
+.control
+save v(vdd) i(vsup)
+dc VSUP 0 30 0.01
+let isupply = -i(vsup)
+write driven.raw v(vdd) isupply
+.endc
+"""
+    return run.simulate("driven", "clamp with GATE held at VSS, through 50 Ohm", body)[-1]
+
+
+def trigger(run):
+    """The macro's supply swept directly up to 4 V at each temperature, for the threshold's drift."""
+    loops = "\n".join(f"""option temp={temp}
+dc VSUP 0 4 0.001
+{_clamp_current()}
+let isupply = -i(vsup)
+write trigger.raw v(vdd) isupply iclamp""" for temp in TRIGGER_TEMPS)
+    body = f"""
+VSUP SUP 0 0
+RSUP SUP VDD 1
+CDEC VDD 0 100p
+XDUT VDD 0 katydid
+.control
+set appendwrite
+save v(vdd) i(vsup)
+{_save_devices()}
+* 1 mV steps: coarser ones jump to the holding branch before the trigger has turned on
+{loops}
+.endc
+"""
+    plots = run.simulate("trigger", "macro supply swept at three temperatures", body)
+    if len(plots) != len(TRIGGER_TEMPS):
+        raise SimulationError(f"trigger: {len(plots)} sweeps written, {len(TRIGGER_TEMPS)} expected")
+    return plots
+
+
+def pulse_stimulus():
+    return f"""
+VPULSE PULSE 0 PULSE(0 {PULSE_AMPS * 50 + 3.5} 0 2n 2n 100n 10u)
+RPULSE PULSE VDD 50
+CDEC VDD 0 100p
+* breakpoints every 10 ps through the array's turn-on, as in the discharge bench
+VGRID GRID 0 PULSE(0 1 0 10p 10p 10p 40p 125)
+RGRID GRID 0 1k
+"""
+
+
+def pulse(run):
+    """The discharge bench's pulse on the transistors, up to the pulse's end."""
+    body = pulse_stimulus() + """
+XDUT VDD 0 katydid
+.control
+save v(vdd)
+tran 0.1n 110n 0 0.2n
+write pulse.raw v(vdd)
+.endc
+"""
+    return run.simulate("pulse", "0.5 A pulse on the transistors", body)[-1]
