@@ -125,7 +125,7 @@ def main(records):
 
 if __name__ == "__main__":
     try:
-        sys.exit(main(sys.argv[1]))
+        sys.exit(main(os.path.abspath(sys.argv[1])))
     except (OSError, raw.RawError, figures.MeasureError, sweeps.SimulationError) as error:
         print(f"records failed: {error}", file=sys.stderr)
         sys.exit(1)
