@@ -9,7 +9,8 @@ module katydid(vdd, vss);
     electrical vdd, vss;
     electrical gate, base, collector;
 
-    // detector: R_det from VDD to GATE, n junctions from GATE to VSS
+    // detector: R_det from VDD to GATE, n junctions and the tunnelling of MP's and MN's gates from
+    // GATE to VSS
     parameter real r_det = 3e6 from (0:inf);           // Ohm at 27 C
     parameter real tc1_det = -2.3e-3;                  // 1/K
     parameter real tc2_det = 2.1e-6;                   // 1/K^2
@@ -19,13 +20,18 @@ module katydid(vdd, vss);
     parameter real xti_str = 3.0;
     parameter integer n_str = 3 from [1:inf);
     parameter real c_gate = 80e-15 from [0:inf);       // F
+    parameter real i_gox = 0 from [0:inf);             // A at 1.2 V, gate tunnelling of MP and MN
+    parameter real v_gox = 0.1 from (0:inf);           // V for each factor of e
 
-    // trigger: MP's overdrive sets the current that the Darlington puts into the array's base
+    // trigger: MP's overdrive sets the current that the Darlington puts into the array's base, and
+    // MN, gated by GATE, sinks part of it
     parameter real vtp = 0.45;                         // V at t_fit
     parameter real tc_vtp = -1e-3;                     // V/K
     parameter real k_trig = 0.3 from (0:inf);          // A/V^2
-    parameter real s_trig = 0.04 from (0:inf);         // V
+    parameter real s_trig = 0.04 from (0:inf);         // V at t_fit, in proportion to absolute temperature
     parameter real i_trig_max = 0.02 from (0:inf);     // A
+    parameter real i_keep = 1e-6 from [0:inf);         // A, keeper's sink from the base with GATE at 1.2 V
+    parameter real v_keep = 0.1 from (0:inf);          // V, base at which that sink is three quarters full
 
     // array: lumped base with its bleed, recombination, high injection and avalanche feed
     parameter real is_arr = 1e-5 from (0:inf);         // A
@@ -50,7 +56,7 @@ module katydid(vdd, vss);
     parameter real t_fit = 27;                         // C, temperature of the clamp fit
 
     real vt, celsius, ratio, resistance, is_string;
-    real overdrive, drive, square_law, ic, multiplication, drop, series, leak_scale;
+    real overdrive, width, drive, square_law, ic, multiplication, drop, series, leak_scale;
 
     analog begin
         vt = $vt;
@@ -62,16 +68,19 @@ module katydid(vdd, vss);
         is_string = is_str * pow(ratio, xti_str / nf_str) * exp((ratio - 1) * eg_str / (nf_str * vt));
         I(vdd, gate) <+ V(vdd, gate) / resistance;
         I(gate, vss) <+ is_string * (limexp(V(gate, vss) / (n_str * nf_str * vt)) - 1);
+        I(gate, vss) <+ i_gox * V(gate, vss) / 1.2 * limexp((V(gate, vss) - 1.2) / v_gox);
         I(gate, vss) <+ c_gate * ddt(V(gate, vss));
 
         // trigger branch
         overdrive = V(vdd, gate) - (vtp + tc_vtp * (celsius - t_fit));
+        width = s_trig * $temperature / (t_fit + `P_CELSIUS0);
         if (overdrive > 0)
-            drive = overdrive + s_trig * ln(1 + exp(-overdrive / s_trig));
+            drive = overdrive + width * ln(1 + exp(-overdrive / width));
         else
-            drive = s_trig * ln(1 + exp(overdrive / s_trig));
+            drive = width * ln(1 + exp(overdrive / width));
         square_law = k_trig * drive * drive;
         I(vdd, base) <+ square_law / (1 + square_law / i_trig_max);
+        I(base, vss) <+ i_keep * V(gate, vss) * V(gate, vss) / 1.44 * tanh(V(base, vss) / v_keep);
 
         // array and its base
         ic = is_arr * (limexp(V(base, vss) / (nf_arr * vt)) - 1);

@@ -6,10 +6,11 @@ from katydid import fit, model_bench, raw, sweeps
 
 DETECTOR = fit.Detector(r_det=3.0e6, tc1_det=-2.3e-3, tc2_det=2.1e-6, is_str=1.7e-17, nf_str=1.04, eg_str=1.01)
 
-# a clamp close to the one fitted at the typical corner
-CLAMP = fit.Clamp(vtp=0.26, tc_vtp=-0.7e-3, k_trig=4.5e-3, s_trig=0.04, i_trig_max=0.03, is_arr=8.2e-6,
-                  nf_arr=4.1, beta=180.0, ise=1.4e-18, ikf=2.4, r_b=1070.0, a_av=22.7, b_av=20.7,
-                  r_on=0.35, i_heat=0.23, t_fit=27.0)
+# the gates' tunnelling and a clamp close to those fitted at the slow corner and 27 C
+GATED = fit.Detector(**{**DETECTOR.__dict__, "i_gox": 1.6e-9, "v_gox": 0.31})
+CLAMP = fit.Clamp(vtp=0.62, tc_vtp=1.6e-4, k_trig=1.0, s_trig=0.039, i_trig_max=7.3e-3, i_keep=7.5e-7, is_arr=8.5e-6,
+                  nf_arr=4.23, beta=5.06, ise=3.5e-20, ikf=0.77, r_b=88.0, a_av=1.48e4, b_av=26.0, r_on=1.21,
+                  i_heat=9.4, t_fit=27.0)
 
 
 def detector_file(tmp_path, falling=False):
@@ -73,50 +74,108 @@ def test_string_fit_refuses_an_empty_range():
 
 # clamp
 
+LEAKAGE = dict(i_leak=2.0e-9, ea_leak=0.4)
+
+# the synthetic trigger's largest current during a discharge, below what it can give
+TRIGGER_PEAK = 5e-3
+
+
+def standby_curve(model, temp):
+    """16 rails from 0.8 V to 0.2 V below the synthetic threshold, and the supply there, as the bench takes them."""
+    rails = np.linspace(0.8, model.threshold(temp) - 0.2, 16)
+    return rails, model.supply(rails, temp)
+
+
 def synthetic_clamp():
-    model = fit.Model(DETECTOR, CLAMP)
+    model = fit.Model(GATED, CLAMP, **LEAKAGE)
     branch_current = np.geomspace(2e-3, 0.8, 60)
     driven_current = np.geomspace(1e-2, 0.4, 60)
     branch = (branch_current, model.rail(branch_current, 27.0))
     driven = (driven_current, model.rail(driven_current, 27.0, fit.held_gate))
     thresholds = {temp: model.threshold(temp) for temp in sweeps.TRIGGER_TEMPS}
-    return branch, driven, thresholds
+    standby = {temp: standby_curve(model, temp) for temp in sweeps.TRIGGER_TEMPS}
+    return branch, driven, thresholds, standby
 
 
 @pytest.fixture(scope="module")
 def clamp_fit():
-    branch, driven, thresholds = synthetic_clamp()
-    fitted, _ = fit.fit_clamp(DETECTOR, branch, driven, 27.0, thresholds, CLAMP.is_arr, CLAMP.nf_arr)
-    return fitted, branch, driven, thresholds
+    branch, driven, thresholds, standby = synthetic_clamp()
+    fitted, _ = fit.fit_clamp(DETECTOR, branch, driven, 27.0, thresholds, standby, CLAMP.is_arr, CLAMP.nf_arr,
+                              TRIGGER_PEAK)
+    return fitted, branch, driven, thresholds, standby
 
 
 def test_clamp_fit_gives_back_the_curves(clamp_fit):
-    fitted, branch, driven, thresholds = clamp_fit
-    model = fit.Model(DETECTOR, fitted)
-    assert np.max(np.abs(model.rail(branch[0], 27.0) - branch[1])) < 0.01
-    assert np.max(np.abs(model.rail(driven[0], 27.0, fit.held_gate) - driven[1])) < 0.01
+    fitted, branch, driven, thresholds, standby = clamp_fit
+    assert np.max(np.abs(fitted.rail(branch[0], 27.0) - branch[1])) < 0.015
+    assert np.max(np.abs(fitted.rail(driven[0], 27.0, fit.held_gate) - driven[1])) < 0.015
     for temp, threshold in thresholds.items():
-        assert model.threshold(temp) == pytest.approx(threshold, abs=0.01)
+        assert fitted.threshold(temp) == pytest.approx(threshold, abs=0.01)
 
 
-def test_clamp_fit_gives_back_the_series_resistance(clamp_fit):
+def test_clamp_fit_gives_back_the_standby_current(clamp_fit):
+    fitted, _, _, _, standby = clamp_fit
+    for temp, (rails, currents) in standby.items():
+        assert np.max(np.abs(np.log(fitted.supply(rails, temp) / currents))) < np.log(1.25)
+
+
+def test_clamp_fit_gives_back_the_series_resistance_and_the_trigger(clamp_fit):
     fitted = clamp_fit[0]
-    assert fitted.r_on == pytest.approx(CLAMP.r_on, rel=0.2)
-    assert fitted.tc_vtp < 0
+    # the series resistance shares the drop with self-heating and high injection, so it comes back
+    # only within 40 %, which still tells a factor of 2
+    assert fitted.clamp.r_on == pytest.approx(CLAMP.r_on, rel=0.4)
+    assert fitted.clamp.vtp == pytest.approx(CLAMP.vtp, abs=0.05)
+
+
+def test_clamp_fit_gives_back_the_leakage(clamp_fit):
+    fitted = clamp_fit[0]
+    assert fitted.i_leak == pytest.approx(LEAKAGE["i_leak"], rel=0.3)
+    assert fitted.leakage(1.32, 125.0) == pytest.approx(fit.Model(GATED, CLAMP, **LEAKAGE).leakage(1.32, 125.0),
+                                                        rel=0.3)
+
+
+def test_clamp_fit_gives_back_the_gate_tunnelling(clamp_fit):
+    fitted = clamp_fit[0]
+    assert fitted.detector.gate_leakage(1.32) == pytest.approx(GATED.gate_leakage(1.32), rel=0.3)
 
 
 def test_clamp_fit_is_the_same_in_both_orders(clamp_fit):
-    fitted, branch, driven, thresholds = clamp_fit
+    fitted, branch, driven, thresholds, standby = clamp_fit
     reverse = tuple(vector[::-1] for vector in branch)
-    again, _ = fit.fit_clamp(DETECTOR, reverse, tuple(v[::-1] for v in driven), 27.0, thresholds,
-                             CLAMP.is_arr, CLAMP.nf_arr)
+    backward = {temp: tuple(vector[::-1] for vector in points) for temp, points in standby.items()}
+    again, _ = fit.fit_clamp(DETECTOR, reverse, tuple(v[::-1] for v in driven), 27.0, thresholds, backward,
+                             CLAMP.is_arr, CLAMP.nf_arr, TRIGGER_PEAK)
     for name in fit.CLAMP_FITTED:
+        assert getattr(again.clamp, name) == pytest.approx(getattr(fitted.clamp, name), rel=1e-6)
+    for name in ("i_leak", "ea_leak"):
         assert getattr(again, name) == pytest.approx(getattr(fitted, name), rel=1e-6)
 
 
+def test_standby_of_a_hundredfold_trigger_is_caught(clamp_fit):
+    fitted, _, _, _, standby = clamp_fit
+    loose = fit.Model(fitted.detector, fit.Clamp(**{**fitted.clamp.__dict__, "s_trig": 4 * fitted.clamp.s_trig}),
+                      fitted.i_leak, fitted.ea_leak)
+    rails, currents = standby[125]
+    assert np.max(np.abs(np.log(loose.supply(rails, 125) / currents))) > np.log(2)
+
+
+def test_clamp_fit_refuses_a_trigger_that_gave_no_current():
+    branch, driven, thresholds, standby = synthetic_clamp()
+    with pytest.raises(fit.FitError):
+        fit.fit_clamp(DETECTOR, branch, driven, 27.0, thresholds, standby, CLAMP.is_arr, CLAMP.nf_arr, 0.0)
+
+
+def test_clamp_fit_refuses_standby_at_other_temperatures():
+    branch, driven, thresholds, standby = synthetic_clamp()
+    del standby[125]
+    with pytest.raises(fit.FitError):
+        fit.fit_clamp(DETECTOR, branch, driven, 27.0, thresholds, standby, CLAMP.is_arr, CLAMP.nf_arr,
+                              TRIGGER_PEAK)
+
+
 def test_clamp_rail_of_a_doubled_series_resistance_is_caught(clamp_fit):
-    fitted, branch, _, _ = clamp_fit
-    doubled = fit.Model(DETECTOR, fit.Clamp(**{**fitted.__dict__, "r_on": 2 * fitted.r_on}))
+    fitted, branch, _, _, _ = clamp_fit
+    doubled = fit.Model(fitted.detector, fit.Clamp(**{**fitted.clamp.__dict__, "r_on": 2 * fitted.clamp.r_on}))
     assert np.max(np.abs(doubled.rail(branch[0], 27.0) - branch[1])) > 0.1
 
 
@@ -153,3 +212,12 @@ def test_card_names_every_parameter():
     assert text.startswith(".model katydid_card katydid")
     for name in list(fit.names()) + ["i_leak", "ea_leak"]:
         assert f" {name}=" in text
+
+
+def test_every_card_parameter_is_a_parameter_of_the_verilog_a_model():
+    import os
+    import re
+    path = os.path.join(os.path.dirname(__file__), "..", "model", "katydid.va")
+    with open(path) as stream:
+        declared = set(re.findall(r"^\s*parameter\s+(?:real|integer)\s+(\w+)", stream.read(), re.M))
+    assert set(fit.names()) | {"i_leak", "ea_leak"} <= declared

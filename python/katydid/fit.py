@@ -5,7 +5,7 @@ array's lumped base B and the collector CI behind the series resistance. The fit
 current-controlled form, where the rail is one function of the collector current.
 """
 
-from dataclasses import asdict, dataclass, fields
+from dataclasses import asdict, dataclass, fields, replace
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -42,6 +42,13 @@ def bisect(function, low, high, iterations=80):
     return 0.5 * (low + high)
 
 
+def activated_leakage(i_leak, ea_leak, rail, temp):
+    """i_leak at 1.2 V and 27 C, in proportion to the rail and activated by ea_leak in temperature."""
+    temp = np.asarray(temp, dtype=float)
+    activation = ea_leak / thermal_voltage(temp) * (1 - (temp + KELVIN) / (TNOM + KELVIN))
+    return i_leak * np.exp(-activation) * np.asarray(rail, dtype=float) / 1.2
+
+
 # detector
 
 @dataclass
@@ -54,6 +61,8 @@ class Detector:
     eg_str: float         # eV
     xti_str: float = 3.0
     n_str: int = 3        # junctions in the string
+    i_gox: float = 0.0    # A at 1.2 V, gate tunnelling of MP and MN from GATE
+    v_gox: float = 0.1    # V, rise of GATE for each factor of e in that current
 
     def resistance(self, temp):
         delta = np.asarray(temp, dtype=float) - TNOM
@@ -72,11 +81,15 @@ class Detector:
         slope = self.n_str * self.nf_str * thermal_voltage(temp)
         return slope * np.log1p(np.asarray(current, dtype=float) / self.saturation(temp))
 
+    def gate_leakage(self, gate):
+        gate = np.asarray(gate, dtype=float)
+        return self.i_gox * gate / 1.2 * np.exp(np.minimum((gate - 1.2) / self.v_gox, 600.0))
+
     def gate(self, rail, temp):
-        """GATE, where R_det's current equals the string's."""
+        """GATE, where R_det's current equals the string's and the gates' together."""
         rail = np.asarray(rail, dtype=float)
         resistance = self.resistance(temp)
-        return bisect(lambda gate: self.string_current(gate, temp) - (rail - gate) / resistance,
+        return bisect(lambda gate: self.string_current(gate, temp) + self.gate_leakage(gate) - (rail - gate) / resistance,
                       np.zeros_like(rail), np.maximum(rail, 0.0))
 
     def threshold_law(self, vtp, temp):
@@ -132,8 +145,9 @@ class Clamp:
     vtp: float            # V, MP threshold magnitude at the fit temperature
     tc_vtp: float         # V/K
     k_trig: float         # A/V^2, trigger current into B per squared overdrive
-    s_trig: float         # V, width of the trigger's turn-on
+    s_trig: float         # V, width of the trigger's turn-on at t_fit, in proportion to absolute temperature
     i_trig_max: float     # A, largest current that the trigger can put into B
+    i_keep: float         # A, keeper's sink from B with GATE at 1.2 V
     is_arr: float         # A, array saturation current
     nf_arr: float         # emission coefficient
     beta: float           # forward current gain at low injection
@@ -146,10 +160,12 @@ class Clamp:
     i_heat: float         # A, current at which self-heating doubles the series drop
     t_fit: float = TNOM   # C, temperature of the fit
     ne: float = 2.0       # emission coefficient of recombination
+    v_keep: float = 0.1   # V, B at which the keeper's sink is three quarters of its full value
 
     def trigger_current(self, drop, temp):
         overdrive = np.asarray(drop, dtype=float) - (self.vtp + self.tc_vtp * (np.asarray(temp) - self.t_fit))
-        square_law = self.k_trig * softplus(overdrive, self.s_trig) ** 2
+        width = self.s_trig * (np.asarray(temp, dtype=float) + KELVIN) / (self.t_fit + KELVIN)
+        square_law = self.k_trig * softplus(overdrive, width) ** 2
         return square_law / (1 + square_law / self.i_trig_max)
 
     def multiplication(self, collector):
@@ -158,10 +174,15 @@ class Clamp:
     def base_voltage(self, current, temp):
         return self.nf_arr * thermal_voltage(temp) * np.log1p(current / self.is_arr)
 
-    def base_current(self, current, temp):
+    def keeper(self, base, gate):
+        """MN's sink from B: square in GATE, full once B is a few tenths of a volt up."""
+        return self.i_keep * (np.asarray(gate, dtype=float) / 1.2) ** 2 * np.tanh(np.asarray(base) / self.v_keep)
+
+    def base_current(self, current, temp, gate=0.0):
         base = self.base_voltage(current, temp)
         recombination = self.ise * np.expm1(np.minimum(base / (self.ne * thermal_voltage(temp)), 600.0))
-        return current * (1 + current / self.ikf) / self.beta + recombination + base / self.r_b
+        return (current * (1 + current / self.ikf) / self.beta + recombination + base / self.r_b
+                + self.keeper(base, gate))
 
     def series_drop(self, current):
         return self.r_on * current * (1 + current / self.i_heat)
@@ -175,9 +196,7 @@ class Model:
     ea_leak: float = 0.5  # eV
 
     def leakage(self, rail, temp):
-        temp = np.asarray(temp, dtype=float)
-        activation = self.ea_leak / thermal_voltage(temp) * (1 - (temp + KELVIN) / (TNOM + KELVIN))
-        return self.i_leak * np.exp(-activation) * np.asarray(rail, dtype=float) / 1.2
+        return activated_leakage(self.i_leak, self.ea_leak, rail, temp)
 
     def branch(self, current, temp, gate=None):
         """Rail and clamp current at each collector current, on the one branch that current control gives.
@@ -187,7 +206,6 @@ class Model:
         """
         current = np.asarray(current, dtype=float)
         clamp = self.clamp
-        needed = clamp.base_current(current, temp)
         if gate is None:
             def gate(rail):
                 return self.detector.gate(rail, temp)
@@ -197,9 +215,11 @@ class Model:
 
         def balance(collector):
             rail = rail_at(collector)
-            return clamp.trigger_current(rail - gate(rail), temp) + clamp.multiplication(collector) * current - needed
+            held = gate(rail)
+            return (clamp.trigger_current(rail - held, temp) + clamp.multiplication(collector) * current
+                    - clamp.base_current(current, temp, held))
 
-        collector = bisect(balance, np.zeros_like(current), np.full_like(current, 30.0), iterations=60)
+        collector = bisect(balance, np.zeros_like(current), np.full_like(current, 30.0), iterations=40)
         rail = rail_at(collector)
         total = clamp.trigger_current(rail - gate(rail), temp) + current * (1 + clamp.multiplication(collector))
         return rail, total
@@ -225,16 +245,31 @@ class Model:
             answer[index] = rails[upper - 1] + share * (rails[upper] - rails[upper - 1])
         return answer
 
-    def threshold(self, temp, level=1e-3, gate=None):
+    def rising(self, temp, gate=None, level=1e-3):
+        """The branch from the lowest collector current up to level or to its first fold."""
+        rails, totals = self.curve(temp, gate, high=level)
+        above = np.nonzero(totals >= level)[0]
+        end = above[0] + 1 if len(above) else len(rails)
+        return rails[:end], totals[:end]
+
+    def threshold(self, temp, level=1e-3, gate=None, rising=None):
         """Rail at which the clamp current reaches level in a rising voltage sweep.
 
         A voltage sweep follows the branch up to its first fold and then jumps, so the answer is
         the highest rail on the branch before the clamp current first reaches level.
         """
-        rails, totals = self.curve(temp, gate, high=level)
-        above = np.nonzero(totals >= level)[0]
-        end = above[0] + 1 if len(above) else len(rails)
-        return float(np.max(rails[:end]))
+        rails, _ = rising if rising is not None else self.rising(temp, gate, level)
+        return float(np.max(rails))
+
+    def supply(self, rail, temp, gate=None, rising=None):
+        """Standby supply current at each rail below the threshold: string, clamp and leakage."""
+        rail = np.asarray(rail, dtype=float)
+        rails, totals = rising if rising is not None else self.rising(temp, gate)
+        fold = np.nonzero(np.diff(rails) <= 0)[0]
+        end = fold[0] + 1 if len(fold) else len(rails)
+        log_clamp = np.interp(rail, rails[:end], np.log(np.maximum(totals[:end], 1e-300)), left=-np.inf)
+        string = (rail - self.detector.gate(rail, temp)) / self.detector.resistance(temp)
+        return string + np.exp(log_clamp) + self.leakage(rail, temp)
 
     def parameters(self):
         values = asdict(self.detector) | asdict(self.clamp)
@@ -249,56 +284,98 @@ def gate_table(detector, temp, low=0.0, high=12.0, points=1201):
     return lambda rail: np.interp(rail, rails, gates)
 
 
-CLAMP_FITTED = ["vtp", "tc_vtp", "k_trig", "i_trig_max", "beta", "ise", "ikf", "r_b", "a_av", "b_av", "r_on", "i_heat"]
-_LOGARITHMIC = {"k_trig", "i_trig_max", "beta", "ise", "ikf", "r_b", "a_av", "b_av", "r_on", "i_heat"}
-_START = dict(vtp=0.45, tc_vtp=-1.5e-3, k_trig=2e-2, i_trig_max=2e-2, beta=300.0, ise=1e-16, ikf=0.5, r_b=1e4,
-              a_av=50.0, b_av=15.0, r_on=1.0, i_heat=1.0)
-_BOUNDS = dict(vtp=(0.05, 1.2), tc_vtp=(-6e-3, 3e-3), k_trig=(1e-6, 10.0), i_trig_max=(1e-4, 10.0), beta=(5.0, 1e5),
-               ise=(1e-24, 1e-9), ikf=(1e-3, 100.0), r_b=(100.0, 1e8), a_av=(1e-3, 1e6), b_av=(0.5, 200.0),
-               r_on=(1e-3, 20.0), i_heat=(1e-2, 1e3))
+CLAMP_FITTED = ["vtp", "tc_vtp", "k_trig", "s_trig", "i_trig_max", "i_keep", "beta", "ise", "ikf", "r_b", "a_av",
+                "b_av", "r_on", "i_heat"]
+_LOGARITHMIC = {"k_trig", "s_trig", "i_trig_max", "i_keep", "beta", "ise", "ikf", "r_b", "a_av", "b_av", "r_on",
+                "i_heat"}
+_START = dict(vtp=0.45, tc_vtp=-1.5e-3, k_trig=2e-2, s_trig=0.04, i_trig_max=2e-2, i_keep=1e-6, beta=300.0,
+              ise=1e-16, ikf=0.5, r_b=1e4, a_av=50.0, b_av=15.0, r_on=1.0, i_heat=1.0)
+_BOUNDS = dict(vtp=(0.05, 1.2), tc_vtp=(-6e-3, 3e-3), k_trig=(1e-6, 10.0), s_trig=(5e-3, 0.5), i_trig_max=(1e-4, 10.0),
+               i_keep=(1e-10, 1e-3), beta=(5.0, 1e5), ise=(1e-24, 1e-9), ikf=(1e-3, 100.0), r_b=(10.0, 1e8),
+               a_av=(1e-3, 1e6), b_av=(0.5, 200.0), r_on=(1e-3, 20.0), i_heat=(1e-2, 1e3))
+
+# the leakage and the gates' tunnelling are fitted first, on the standby points this far below each
+# threshold, where the clamp draws almost nothing
+STANDBY_MARGIN = 0.4
+
+# V, the array's base-emitter voltage on the conducting branch, for the bleed's start
+ONE_VBE = 0.85
+
+# weights of the residuals, in volts of rail: a threshold counts ten times, and a factor of e in
+# the standby current counts as 50 mV
+THRESHOLD_WEIGHT = 10.0
+STANDBY_VOLTS = 0.05
 
 
 def held_gate(rail):
     return np.zeros_like(rail)
 
 
-def fit_clamp(detector, branch, driven, temp, thresholds, is_arr, nf_arr, s_trig=0.04):
-    """The trigger, snap and holding branch from the macro's DC characteristic.
+def fit_clamp(detector, branch, driven, temp, thresholds, standby, is_arr, nf_arr, trigger_peak):
+    """The trigger, snap, holding branch and standby current from the macro's DC characteristic.
 
     branch and driven are (clamp current, rail) points of the conducting branch at temp, the first
     of the macro and the second with GATE held at VSS; thresholds maps a temperature to the 1 mA
-    point of a direct supply sweep there.
+    point of a direct supply sweep there, and standby maps a temperature to (rail, supply current)
+    points of the same sweep below the threshold. trigger_peak is the largest current that the
+    trigger put into the array's bases during the transistors' discharge: the DC curves set only the
+    trigger's current less the bleed's, so the pulse sets how much current the trigger can give, and
+    the bleed starts at the one that sinks that current at one V_BE. Returns the fitted Model and the
+    fit's result.
     """
+    if not trigger_peak > 0:
+        raise FitError("the trigger put no current into the array's bases during the discharge")
     branch_current, branch_rail = _ordered(*branch)
     driven_current, driven_rail = _ordered(*driven)
     if len(branch_current) < 10:
         raise FitError("the conducting branch has fewer than 10 points")
     if len(thresholds) < 2:
         raise FitError("the threshold's drift needs two temperatures or more")
+    if set(standby) != set(thresholds):
+        raise FitError("the standby current needs the threshold's temperatures")
+    standby = {t: _ordered(*points) for t, points in standby.items()}
+    for t, (rails, currents) in standby.items():
+        if len(rails) < 5 or np.any(currents <= 0):
+            raise FitError(f"the standby current at {t:g} C needs 5 positive points or more")
+    detector, i_leak, ea_leak = fit_standby(detector, standby, thresholds)
     tables = {t: gate_table(detector, t) for t in set(thresholds) | {temp}}
-    names = CLAMP_FITTED
 
-    def clamp(x):
+    def model_of(x, names, fixed):
         values = {name: (np.exp(value) if name in _LOGARITHMIC else value) for name, value in zip(names, x)}
-        return Clamp(s_trig=s_trig, is_arr=is_arr, nf_arr=nf_arr, t_fit=temp, **values)
+        clamp = Clamp(is_arr=is_arr, nf_arr=nf_arr, t_fit=temp, **(fixed | values))
+        return Model(detector, clamp, i_leak, ea_leak)
 
-    def residual(x):
-        model = Model(detector, clamp(x))
+    def residual(model, with_standby):
         branch = model.rail(branch_current, temp, tables[temp]) - branch_rail
         held = model.rail(driven_current, temp, held_gate) - driven_rail
-        drift = [3.0 * (model.threshold(t, gate=tables[t]) - v) for t, v in sorted(thresholds.items())]
-        return np.concatenate([branch, held, drift])
+        drift, below = [], []
+        for t in sorted(thresholds):
+            rising = model.rising(t, tables[t])
+            drift.append(THRESHOLD_WEIGHT * (model.threshold(t, rising=rising) - thresholds[t]))
+            if with_standby:
+                rails, currents = standby[t]
+                below.append(STANDBY_VOLTS * np.log(model.supply(rails, t, tables[t], rising) / currents))
+        return np.concatenate([branch, held, drift, *below])
 
-    def packed(values):
-        return np.array([np.log(values[n]) if n in _LOGARITHMIC else values[n] for n in names])
+    limits = _BOUNDS | {"i_trig_max": (trigger_peak, _BOUNDS["i_trig_max"][1])}
+    start = _START | {"i_trig_max": 2 * trigger_peak, "r_b": ONE_VBE / (2 * trigger_peak)}
 
-    low = packed({n: _BOUNDS[n][0] for n in names})
-    high = packed({n: _BOUNDS[n][1] for n in names})
-    start = packed(_START)
-    result = least_squares(residual, start, bounds=(low, high), x_scale="jac", max_nfev=400)
-    if not np.all(np.isfinite(result.fun)):
-        raise FitError("clamp fit ends on a point that is not finite")
-    return clamp(result.x), result
+    def solve(names, start, fixed, with_standby):
+        def packed(values):
+            return np.array([np.log(values[n]) if n in _LOGARITHMIC else values[n] for n in names])
+
+        bounds = (packed({n: limits[n][0] for n in names}), packed({n: limits[n][1] for n in names}))
+        result = least_squares(lambda x: residual(model_of(x, names, fixed), with_standby), packed(start),
+                               bounds=bounds, x_scale="jac", max_nfev=400)
+        if not np.all(np.isfinite(result.fun)):
+            raise FitError("clamp fit ends on a point that is not finite")
+        return model_of(result.x, names, fixed), result
+
+    # first the conducting branches and the thresholds, with the trigger's turn-on width held and no
+    # keeper; then everything again from there, with the standby current too
+    first_names = [name for name in CLAMP_FITTED if name not in ("s_trig", "i_keep")]
+    first, _ = solve(first_names, start, {"s_trig": start["s_trig"], "i_keep": 0.0}, False)
+    return solve(CLAMP_FITTED, asdict(first.clamp) | {"i_keep": start["i_keep"]}, {}, True)
 
 
 def fit_junction(base, current, temp, low=1e-4, high=2e-2):
@@ -314,7 +391,10 @@ def fit_junction(base, current, temp, low=1e-4, high=2e-2):
 
 
 def fit_leakage(temps, rails, currents, detector):
-    """Standby current besides the string: i_leak at 1.2 V and 27 C, and its activation energy."""
+    """Standby current besides the string: i_leak at 1.2 V and 27 C, and its activation energy.
+
+    The points are taken low enough on the rail that the clamp and the gates draw almost nothing.
+    """
     temps, rails = _vectors(temps, rails)
     _, currents = _vectors(temps, currents)
     gates = detector.gate(rails, temps)
@@ -325,6 +405,47 @@ def fit_leakage(temps, rails, currents, detector):
     matrix = np.column_stack([np.ones_like(temps), (ratio - 1) / thermal_voltage(temps)])
     (log_current, activation), *_ = np.linalg.lstsq(matrix, np.log(rest * 1.2 / rails), rcond=None)
     return float(np.exp(log_current)), float(activation)
+
+
+def fit_standby(detector, standby, thresholds):
+    """The gates' tunnelling on GATE and the leakage, from the standby current well below each threshold.
+
+    The tunnelling hardly changes with temperature and the leakage is activated, so the cold points
+    set the first and the hot ones the second. Returns the detector with its tunnelling, i_leak and
+    ea_leak.
+    """
+    temps, rails, currents = [], [], []
+    for t, (rail, current) in standby.items():
+        below = rail <= thresholds[t] - STANDBY_MARGIN
+        if below.sum() < 3:
+            raise FitError(f"the standby current at {t:g} C has fewer than 3 points "
+                           f"{STANDBY_MARGIN} V below the threshold")
+        temps += [t] * int(below.sum())
+        rails += list(rail[below])
+        currents += list(current[below])
+    temps, rails, currents = np.array(temps), np.array(rails), np.array(currents)
+    lowest = [np.nonzero(temps == t)[0][0] for t in standby]
+    try:
+        i_leak, ea_leak = fit_leakage(temps[lowest], rails[lowest], currents[lowest], detector)
+    except FitError:
+        i_leak, ea_leak = 1e-9, 0.3
+    start = [np.log(np.clip(i_leak, 1e-15, 1e-5)), np.clip(ea_leak, -0.4, 1.9), np.log(1e-10), np.log(0.1)]
+
+    def model_of(x):
+        return replace(detector, i_gox=np.exp(x[2]), v_gox=np.exp(x[3])), np.exp(x[0]), x[1]
+
+    def residual(x):
+        gated, leak, activation = model_of(x)
+        gates = gated.gate(rails, temps)
+        total = (rails - gates) / gated.resistance(temps) + activated_leakage(leak, activation, rails, temps)
+        return np.log(total / currents)
+
+    bounds = ([np.log(1e-15), -0.5, np.log(1e-18), np.log(0.02)], [np.log(1e-5), 2.0, np.log(1e-5), np.log(1.0)])
+    result = least_squares(residual, start, bounds=bounds, x_scale="jac")
+    if not np.all(np.isfinite(result.fun)):
+        raise FitError("the standby fit ends on a point that is not finite")
+    gated, leak, activation = model_of(result.x)
+    return gated, float(leak), float(activation)
 
 
 def card(model, name="katydid_card", extra=None):

@@ -16,6 +16,15 @@ BRANCH_POINTS = 60
 BRANCH_FROM = 1.2e-3
 DRIVEN_FROM = 1e-2
 
+# the fitted standby current: from STANDBY_FROM up to STANDBY_GAP below the threshold, short of
+# the trigger's turn-on, whose shape the threshold and the conducting branch set
+STANDBY_FROM = 0.8
+STANDBY_GAP = 0.2
+STANDBY_POINTS = 16
+
+# the compiled model's standby current at VDD must be this close to the fitted equations'
+STANDBY_AGREEMENT = 0.05
+
 
 def detector_fit(plots):
     resistor_currents = [plot["iresistor"][0] for plot in plots]
@@ -39,6 +48,20 @@ def conducting_branch(rail, current, low=BRANCH_FROM):
     current_on, rail_on = current[on][order], rail[on][order]
     grid = np.logspace(np.log10(current_on[0] * 1.01), np.log10(current_on[-1] * 0.99), BRANCH_POINTS)
     return grid, np.interp(grid, current_on, rail_on)
+
+
+def standby_points(plot, threshold):
+    """(rail, supply current) points of a direct supply sweep up to STANDBY_GAP below its threshold."""
+    rail, supply = plot["v(vdd)"], plot["isupply"]
+    end = threshold - STANDBY_GAP
+    if end <= STANDBY_FROM + 0.1:
+        raise fit.FitError(f"the threshold {threshold:.3f} V leaves no standby range above {STANDBY_FROM} V")
+    used = (rail >= STANDBY_FROM - 0.05) & (rail <= end + 0.05)
+    rail, supply = rail[used], supply[used]
+    if np.any(np.diff(rail) <= 0) or np.any(supply <= 0):
+        raise fit.FitError("the supply sweep below the threshold is not a rising rail with positive current")
+    grid = np.linspace(STANDBY_FROM, end, STANDBY_POINTS)
+    return grid, np.interp(grid, rail, supply)
 
 
 def supply_at(plot, level):
@@ -117,14 +140,10 @@ def main():
     thresholds = {t: figures.threshold(plot.scale, plot["v(vdd)"], plot["iclamp"])
                   for t, plot in zip(sweeps.TRIGGER_TEMPS, trigger_plots)}
     driven_branch = conducting_branch(driven["v(vdd)"], driven["isupply"], low=DRIVEN_FROM)
-    clamp, result = fit.fit_clamp(detector, (branch_current, branch_rail), driven_branch, temp, thresholds,
-                                  is_arr, nf_arr)
-    model = fit.Model(detector, clamp)
-
-    # standby leakage
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    standby = [supply_at(plot, vdd) for plot in trigger_plots]
-    model.i_leak, model.ea_leak = fit.fit_leakage(sweeps.TRIGGER_TEMPS, [vdd] * len(standby), standby, detector)
+    standby = {t: standby_points(plot, thresholds[t]) for t, plot in zip(sweeps.TRIGGER_TEMPS, trigger_plots)}
+    trigger_peak = figures.window_max(pulse.scale, pulse["itrigger"], 0.0, sweeps.PULSE_END)
+    model, result = fit.fit_clamp(detector, (branch_current, branch_rail), driven_branch, temp, thresholds, standby,
+                                  is_arr, nf_arr, trigger_peak)
 
     # compiled model
     card = fit.card(model)
@@ -147,6 +166,15 @@ def main():
     if abs(vt_fit - vt_equations) > AGREEMENT_V:
         raise fit.FitError(f"compiled threshold {vt_fit:.3f} V, fitted equations {vt_equations:.3f} V")
 
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    standby_compiled = supply_at(model_threshold, vdd)
+    standby_equations = float(model.supply(vdd, temp))
+    if abs(standby_compiled / standby_equations - 1) > STANDBY_AGREEMENT:
+        raise fit.FitError(f"compiled standby current {1e9 * standby_compiled:.4g} nA, "
+                           f"fitted equations {1e9 * standby_equations:.4g} nA")
+    nearest = min(sweeps.TRIGGER_TEMPS, key=lambda t: abs(t - temp))
+    standby_transistors = supply_at(trigger_plots[sweeps.TRIGGER_TEMPS.index(nearest)], vdd)
+
     # figures
     transistor_rail = rail_peak(pulse)
     model_peak = rail_peak(model_pulse)
@@ -156,6 +184,9 @@ def main():
     print(f"rail_model_v = {model_peak:.5g}")
     print(f"rail_transistors_v = {transistor_rail:.5g}")
     print(f"vt_transistors_v = {thresholds[min(thresholds, key=lambda t: abs(t - temp))]:.5g}")
+    print(f"standby_model_na = {1e9 * standby_compiled:.4g}")
+    print(f"standby_transistors_na = {1e9 * standby_transistors:.4g}")
+    print(f"trigger_peak_ma = {1000 * trigger_peak:.4g}")
     print(f"branch_rms_mv = {1000 * np.sqrt(np.mean(branch_error ** 2)):.4g}")
     print(f"string_rms_mv = {1000 * string_rms:.4g}")
     print(f"r_det_mohm = {detector.r_det / 1e6:.5g}")

@@ -204,13 +204,16 @@ RGRID GRID 0 1k
 
 
 def pulse(run):
-    """The discharge bench's pulse on the transistors, up to the pulse's end."""
-    body = pulse_stimulus() + """
+    """The discharge bench's pulse on the transistors, up to the pulse's end, with the current that
+    the trigger's Q1 puts into the array's bases."""
+    q1 = DEVICES[0]
+    body = pulse_stimulus() + f"""
 XDUT VDD 0 katydid
 .control
-save v(vdd)
+save v(vdd) @{q1}[ic] @{q1}[ib]
 tran 0.1n 110n 0 0.2n
-write pulse.raw v(vdd)
+let itrigger = @{q1}[ic] + @{q1}[ib]
+write pulse.raw v(vdd) itrigger
 .endc
 """
     return run.simulate("pulse", "0.5 A pulse on the transistors", body)[-1]

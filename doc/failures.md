@@ -73,3 +73,15 @@ Q1 at Nx = 4 is 12.3 um long and stands upright in the drive row, so its Metal3 
 ## Bent Rb1 read longer than drawn
 
 LVS compared the folded 1 MOhm rhigh as a straight resistor of 356.7 um against the schematic's 340 um. The schematic now gives Rb1 in the PCell's form, segment length with 33 bends, which the kit's model adds up to the same 340 um, and LVS matches.
+
+## Model fit: the trigger's push during a discharge
+
+The first fits took the conducting branch only from the macro's DC characteristic, where GATE follows the rail. In a discharge GATE lags the rail behind the string's capacitance, so MP is driven much harder than on any DC point, and the compiled model reached its clamp later than the transistors. The fit now also takes the clamp's DC characteristic with GATE held at VSS, and the trigger's current has a ceiling, i_trig_max. A softer avalanche law was tried in the same round and did not lower the branch error, so the exponential law stayed.
+
+## Model's standby current a hundred times too large at the fast corner
+
+The `make leakage-temp` record of 2026-12-24 showed the model drawing 8.5 uA at 1.32 V and 125 C at the fast corner, against the transistors' 85.9 nA (typical 27 C 5.05 against 4.55 nA, slow -40 C 0.22 against 0.77 nA). The clamp fit saw only clamp currents of 1.2 mA and more and the 1 mA thresholds, so nothing held the trigger's turn-on below the threshold: at the fast corner the fitted MP threshold ran to its lower bound, 0.05 V, and the trigger conducted in standby. Reading the operating point of the transistors at 1.5 V and -40 C showed a second gap: R_det carried about 15 nA, most of it the gate tunnelling of MN and MP from GATE, which the model did not have.
+
+The fix has four parts. The detector has a gate tunnelling term from GATE (i_gox, v_gox), fitted with the leakage on the standby points at least 0.4 V below each threshold. The trigger has MN's keeper, which sinks the trigger's current from the base until MP outgrows it, and its turn-on width s_trig is fitted and grows with absolute temperature. The clamp fit also takes the standby current from 0.8 V to 0.2 V below the threshold at -40, 27 and 125 C. Taking the standby points alone pushed i_trig_max to its lower bound, 0.1 mA, and the compiled model at the slow corner and 27 C then let the rail reach 17.6 V before it clamped, because the DC curves fix only the trigger's current less the bleed's. The model bench now reads the largest current that the transistors' Q1 put into the array's bases during the 0.5 A pulse (6.8 to 7.4 mA) and takes it as the floor of i_trig_max, with the bleed started at the value that sinks that current at one V_BE.
+
+After the fix (signoff sim of the model bench at each corner, 2026-12-24), the model's standby current at the corner's supply and temperature is 80.1 against 85.9 nA at the fast corner, 2.10 against 2.75 nA at the typical corner and 0.32 against 0.30 nA at the slow corner; rail_error_pct is 0.40, 0.39 and 0.90; the fitted threshold is within 8, 26 and 28 mV of the transistors'. The price is the rms error along the conducting branch, which rose from 23 to 51 mV at the fast corner and is 44 and 48 mV at the typical and slow corners.
