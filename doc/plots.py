@@ -195,6 +195,16 @@ def leakage_plot():
             leakage.append(benches.leakage(folder)["supply_na"])
         axes.semilogy(LEAKAGE_TEMPERATURES, leakage, "o-", markersize=3, linewidth=1, label=f"{label}, 1.32 V")
 
+    # each corner's fitted model at 1.32 V (make records)
+    path = os.path.join(RECORDS, "threshold_temp.csv")
+    if not os.path.isfile(path):
+        raise FileNotFoundError(f"record {os.path.relpath(path, ROOT)} is missing (make records)")
+    rows = [line.split(",") for line in open(path).read().split()[1:]]
+    for (corner, label), colour in zip(CORNERS, ["C0", "C1", "C2"]):
+        mine = [row for row in rows if row[0] == corner]
+        axes.semilogy([float(row[1]) for row in mine], [float(row[4]) for row in mine], "--", color=colour,
+                      linewidth=1, label=f"{label}, model")
+
     # the 27 C row is judged at 1.2 V and the typical corner, so its own sign-off run is shown
     folder = run_folder(RUNS, "leakage", "typical_temp_27_vdd_1.2")
     axes.semilogy(27, benches.leakage(folder)["supply_na"], "kD", markersize=4,
@@ -213,7 +223,8 @@ def leakage_plot():
     axes.set_ylim(0.5, 300)
     axes.grid(True, which="major", alpha=0.3)
     axes.legend(fontsize=7, loc="upper left")
-    axes.set_title("Leakage bench over temperature (make leakage-temp)\n" + VIEW, fontsize=8)
+    axes.set_title("Leakage bench over temperature (make leakage-temp), and each corner's fitted model\n"
+                   "(make records); " + VIEW, fontsize=8)
     save(figure, "leakage.png")
 
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-# Model records: the I-V to 2 A and the threshold from -40 to 125 C, from each corner's fitted card.
+# Model records: the I-V to 2 A, and the threshold and the standby current at 1.32 V from -40 to
+# 125 C, from each corner's fitted card.
 import os
 import subprocess
 import sys
@@ -14,6 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ["slow", "typical", "fast"]
 TEMPS = sorted(set(range(-40, 126, 5)) | {27})
 LEVELS = [0.5, 1.0, 1.5, 2.0]
+STANDBY_V = 1.32
 
 
 def simulate(folder, name, body):
@@ -89,23 +91,33 @@ save v(vdd) i(vsup)
         raise sweeps.SimulationError(f"threshold_temp: {len(sweeps_by_temp)} sweeps for {len(TEMPS)} temperatures")
     thresholds = {temp: figures.threshold(plot.scale, plot["v(vdd)"], plot["isupply"])
                   for temp, plot in zip(TEMPS, sweeps_by_temp)}
+    standby = {temp: standby_at(plot) for temp, plot in zip(TEMPS, sweeps_by_temp)}
     measured = {temp: figures.threshold(plot.scale, plot["v(vdd)"], plot["iclamp"])
                 for temp, plot in zip(sweeps.TRIGGER_TEMPS, raw.read(os.path.join(fitted, "trigger.raw")))}
-    return rails, rail_1a_transistors, thresholds, measured
+    return rails, rail_1a_transistors, thresholds, standby, measured
+
+
+def standby_at(plot):
+    """Supply current of a direct sweep at STANDBY_V."""
+    rail = plot["v(vdd)"]
+    index = int(np.argmin(np.abs(rail - STANDBY_V)))
+    if abs(rail[index] - STANDBY_V) > 0.005:
+        raise figures.MeasureError(f"the supply sweep has no point near {STANDBY_V} V")
+    return float(plot["isupply"][index])
 
 
 def main(records):
     lines = ["| Corner | Rail at 0.5 A (V) | 1 A (V) | 1 A, transistors (V) | 1.5 A (V) | 2 A (V) |",
              "|---|---|---|---|---|---|"]
-    table = ["corner,temp_c,vt_model_v,vt_transistors_v"]
+    table = ["corner,temp_c,vt_model_v,vt_transistors_v,standby_model_na"]
     failures = []
     for corner in CORNERS:
-        rails, transistors_1a, thresholds, measured = corner_records(records, corner)
+        rails, transistors_1a, thresholds, standby, measured = corner_records(records, corner)
         shown = f"{transistors_1a:.3f}" if transistors_1a is not None else "not reached"
         lines.append(f"| {corner} | {rails[0.5]:.3f} | {rails[1.0]:.3f} | {shown} | {rails[1.5]:.3f} | {rails[2.0]:.3f} |")
         for temp, value in thresholds.items():
-            table.append(f"{corner},{temp},{value:.4f},{measured[temp]:.4f}" if temp in measured
-                         else f"{corner},{temp},{value:.4f},")
+            shown_measured = f"{measured[temp]:.4f}" if temp in measured else ""
+            table.append(f"{corner},{temp},{value:.4f},{shown_measured},{1e9 * standby[temp]:.4g}")
         if corner == "fast" and min(thresholds[t] for t in thresholds if t >= 125) < 1.45:
             failures.append("fast corner: the model's threshold at 125 C is below 1.45 V")
         if corner == "slow" and thresholds[27] > 2.6:

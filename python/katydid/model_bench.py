@@ -56,7 +56,12 @@ def standby_points(plot, threshold):
     end = threshold - STANDBY_GAP
     if end <= STANDBY_FROM + 0.1:
         raise fit.FitError(f"the threshold {threshold:.3f} V leaves no standby range above {STANDBY_FROM} V")
-    used = (rail >= STANDBY_FROM - 0.05) & (rail <= end + 0.05)
+    # up to the sweep's first pass of the range's end, before any jump to the holding branch
+    past = np.nonzero(rail > end + 0.05)[0]
+    if len(past) == 0:
+        raise fit.FitError(f"the supply sweep never passes {end + 0.05:.3f} V")
+    rail, supply = rail[:past[0]], supply[:past[0]]
+    used = rail >= STANDBY_FROM - 0.05
     rail, supply = rail[used], supply[used]
     if np.any(np.diff(rail) <= 0) or np.any(supply <= 0):
         raise fit.FitError("the supply sweep below the threshold is not a rising rail with positive current")

@@ -85,3 +85,7 @@ The `make leakage-temp` record of 2026-12-24 showed the model drawing 8.5 uA at 
 The fix has four parts. The detector has a gate tunnelling term from GATE (i_gox, v_gox), fitted with the leakage on the standby points at least 0.4 V below each threshold. The trigger has MN's keeper, which sinks the trigger's current from the base until MP outgrows it, and its turn-on width s_trig is fitted and grows with absolute temperature. The clamp fit also takes the standby current from 0.8 V to 0.2 V below the threshold at -40, 27 and 125 C. Taking the standby points alone pushed i_trig_max to its lower bound, 0.1 mA, and the compiled model at the slow corner and 27 C then let the rail reach 17.6 V before it clamped, because the DC curves fix only the trigger's current less the bleed's. The model bench now reads the largest current that the transistors' Q1 put into the array's bases during the 0.5 A pulse (6.8 to 7.4 mA) and takes it as the floor of i_trig_max, with the bleed started at the value that sinks that current at one V_BE.
 
 After the fix (signoff sim of the model bench at each corner, 2026-12-24), the model's standby current at the corner's supply and temperature is 80.1 against 85.9 nA at the fast corner, 2.10 against 2.75 nA at the typical corner and 0.32 against 0.30 nA at the slow corner; rail_error_pct is 0.40, 0.39 and 0.90; the fitted threshold is within 8, 26 and 28 mV of the transistors'. The price is the rms error along the conducting branch, which rose from 23 to 51 mV at the fast corner and is 44 and 48 mV at the typical and slow corners.
+
+## Model bench failed on the planted rdet_in_kilohms
+
+The first clean-clone CI run after the standby fix (2026-12-24) could not fit the model with R_det a thousand times too small, so the fault entry on the model's threshold had no figure and the faults stage failed. The standby points were taken from every point of the direct supply sweep below 0.2 V under the threshold, and with the faulty R_det the holding branch after the sweep's jump also lies in that range, so the points were no longer one rising curve. They are now taken only up to the sweep's first pass of the range's end. The patched copy then fits, and its threshold is 3.013 V at the slow corner and 27 C against 2.6 V (signoff sim of the model bench on a patched scratch copy).
