@@ -65,7 +65,7 @@ rules: build/requirements.stamp layout
 clean:
 	rm -rf build
 
-# datasheet plots from the last sign-off run and from leakage-temp; needs matplotlib, which
+# datasheet plots from the last sign-off run, records and leakage-temp; needs matplotlib, which
 # requirements.txt leaves out, and is not run in CI
 plots: build/requirements.stamp
 	$(PYTHON) doc/plots.py

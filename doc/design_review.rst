@@ -56,12 +56,12 @@ Before design work the plan was checked against the requirements alone, later on
      - 48 to 64 Nx = 1 cells make a row 320 to 430 um long.
      - moderate
      - Two columns of ten units on either side of the B2 spine, now Nx = 14 with ballast.
-     - the drawn array, 76.3 x 119.2 um with its tie ring
+     - the drawn array, 76.3 x 122.7 um with its tie ring (``make layout``)
    * - 10
      - The planned fault array_half_open could not be caught, and an open-base npn13G2 conducts at 1.32 V and 125 C.
      - moderate
-     - Fault replaced by rdet_in_kilohms. Rb2 holds B2, now at 330 Ohm.
-     - faults in the sign-off configuration (rdet_in_kilohms waits for the model); leakage_hot and powerup_step
+     - Fault replaced by rdet_in_kilohms, which writes R_det a thousand times too small. Rb2 holds B2, now at 330 Ohm.
+     - faults in the sign-off configuration: ``rdet_in_kilohms`` caught by ``threshold_cold`` (3.039 V against 2.6 V), and the same patch caught by the model's fitted threshold, ``model_threshold_cold`` (3.013 V against 2.6 V)
    * - 11
      - Between the 1 mA point and the snap the trigger loop had 11 to 20 dB of gain at BASE, flat to 10 MHz, and crossed unity past the rail's 32 MHz pole with margins down to -58 degrees. A held 2.70 V source made the clamp oscillate at 77 MHz. A gear run with 2 ns steps looked quiet.
      - serious
@@ -100,8 +100,8 @@ Before design work the plan was checked against the requirements alone, later on
    * - 18
      - The rail at 0.5 A sits on the holding branch, which no single function of the rail voltage gives together with the trigger branch.
      - serious
-     - The model will have an internal base node fitted from a sweep through 50 Ohm.
-     - ``model_agreement``, not built yet (pending)
+     - The Verilog-A model has an inner base node with its bleed, an avalanche feed and a charge, fitted from the macro's DC characteristic through 50 Ohm, which gives every point one answer. Since the standby fix it also has the keeper and the gates' tunnelling (see the design failures).
+     - model bench, locked row ``model_agreement`` (0.90 % worst, slow corner) and the project row ``model_threshold_cold`` (2.507 V at the slow corner and 27 C)
    * - 19
      - Neighbouring units were said to heat each other by 60 to 70 K.
      - wrong for this pulse

@@ -223,8 +223,7 @@ def leakage_plot():
     axes.set_ylim(0.5, 300)
     axes.grid(True, which="major", alpha=0.3)
     axes.legend(fontsize=7, loc="upper left")
-    axes.set_title("Leakage bench over temperature (make leakage-temp), and each corner's fitted model\n"
-                   "(make records); " + VIEW, fontsize=8)
+    axes.set_title("Leakage bench (make leakage-temp) and fitted model (make records)\n" + VIEW, fontsize=7)
     save(figure, "leakage.png")
 
 

@@ -46,8 +46,9 @@ def corner_records(records, corner):
         stream.write(f"set num_threads=1\nosdi '{os.path.join(ROOT, 'build', 'model', 'katydid.osdi')}'\n")
     instance = card + "NDUT VDD 0 katydid_card\n"
 
-    # I-V through 50 Ohm to 2 A
+    # I-V through 50 Ohm to 2 A, at the corner's temperature as in the fit run
     iv = simulate(folder, "iv_2a", f"""
+.temp {corner_temperature(fitted)}
 VSUP SUP 0 0
 RSUP SUP VDD 50
 {instance}
@@ -95,6 +96,16 @@ save v(vdd) i(vsup)
     measured = {temp: figures.threshold(plot.scale, plot["v(vdd)"], plot["iclamp"])
                 for temp, plot in zip(sweeps.TRIGGER_TEMPS, raw.read(os.path.join(fitted, "trigger.raw")))}
     return rails, rail_1a_transistors, thresholds, standby, measured
+
+
+def corner_temperature(fitted):
+    """The .temp line of the fit run's kit header."""
+    with open(os.path.join(fitted, "header.spice")) as stream:
+        for line in stream:
+            words = line.split()
+            if len(words) == 2 and words[0].lower() == ".temp":
+                return float(words[1])
+    raise sweeps.SimulationError(f"no .temp line in {os.path.join(fitted, 'header.spice')}")
 
 
 def standby_at(plot):

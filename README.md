@@ -1,6 +1,6 @@
 # katydid-guard
 
-katydid-guard is a power-rail ESD clamp hard macro for the always-on 1.2 V domain of a low-power processor on IHP SG13G2. It sits between VDD and VSS, leaks a few nanoamperes in standby, and shunts a discharge into VDD through an array of npn13G2 transistors. A string of diode-connected npn13G2 junctions and an rhigh resistor sense the rail level, so the clamp fires on a voltage, not on an edge, and nothing in it is a leaky RC timer or a MOS capacitor.
+katydid-guard is a power-rail ESD clamp hard macro for the always-on 1.2 V domain of a low-power processor on IHP SG13G2. It sits between VDD and VSS, leaks a few nanoamperes in standby, and shunts a discharge on VDD to VSS through an array of npn13G2 transistors. A string of diode-connected npn13G2 junctions and an rhigh resistor sense the rail level, so the clamp fires on a voltage, not on an edge, and nothing in it is a leaky RC timer or a MOS capacitor.
 
 ```
  VDD ─────┬──────────────┬───────────────────────────── Rrail ──┐ VDDC
@@ -19,54 +19,67 @@ katydid-guard is a power-rail ESD clamp hard macro for the always-on 1.2 V domai
 | VDD | inout | protected always-on rail, 1.08 to 1.32 V |
 | VSS | inout | ground and substrate |
 
+```
+make         # every bench at every corner, then the table of rows
+make test    # pytest, the layout rule check, then signoff run of each configuration (what CI runs)
+```
+
+`signoff` is the sign-off command installed on this kind of machine, and only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every row that failed is listed in `signoff/pending` with its reason.
+
 ## Results
 
-All figures below come from `signoff run signoff/katydid.toml` in the last whole CI run, `.ci/run` on a clean clone of 2026-12-24 (signoff 1.6c). The clamp array's two drawn leaves, `katydid_unit` and `katydid_drive`, run as extracted netlists, and the metal between them and the macro's pins is the resistance computed from the drawn widths by the layout script. The detector, the trigger and the output diode are simulated from their schematics with estimated wire capacitance, so signoff prints these rows as met on the schematic. Extraction gives capacitance only.
+All figures below come from `signoff run signoff/katydid.toml` in the last whole CI run, `.ci/run` on a clean clone of 2026-12-24 (signoff 1.6c). In the column "View", "schematic" means that the detector, the trigger and the output diode are their schematics with estimated wire capacitance, while the clamp array's two drawn leaves, `katydid_unit` and `katydid_drive`, run as extracted netlists and the metal between them and the macro's pins is the resistance computed from the drawn widths by the layout script. signoff prints these rows as met on the schematic. "Model" means the Verilog-A model fitted at the corner from the same leaves. Extraction gives capacitance only.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Leakage at 1.2 V, 27 C | at most 10 nA | 2.75 nA | typical |
-| Leakage at 1.32 V, 125 C | at most 100 nA | 85.9 nA | fast |
-| 1 mA threshold at 125 C | at least 1.45 V | 1.891 V | fast |
-| The same over 20 mismatch samples | at least 1.45 V | 1.881 V | fast |
-| 1 mA threshold at 27 C | at most 2.6 V | 2.473 V | slow |
-| The same over 20 mismatch samples (project row) | at most 2.6 V | 2.484 V | slow |
-| Rail at 0.5 A, 10 ns to the pulse's end | at most 3.5 V | 3.05 V | slow, 27 C |
-| The same over 8 mismatch samples | at most 3.5 V | 2.96 V | typical, 27 C |
-| Rail at 0.5 A, -40 C (reported) | none | 3.15 V | slow |
-| Clamp current 1 us after the pulse, rail at 1.32 V | at most 1 uA | 0.22 nA | fast, 125 C |
-| Clamp current 1 us after a 10 ns power-up step | at most 1 uA | 0.22 nA | fast |
-| Peak clamp current during a 0.1 ms power-up ramp | at most 1 uA | 0.22 nA | fast |
-| Phase margin at BASE over the scan from below the threshold to 0.5 A | at least 45 deg | 63.9 deg | fast |
-| Phase margin at B2 over the same scan (project row) | at least 45 deg | 36.8 deg, missed | typical |
-| Rail swing with a held 50 Ohm source, 20 levels, 27 and 125 C (project row) | at most 50 mV | 15.8 mV | typical, 27 C |
-| Lowest rail on the holding branch at 125 C (project row) | at least 1.6 V | 1.796 V | fast |
-| Self-heating of an array device at 0.5 A, 27 C (project row) | at most 100 K | 65 K | slow |
-| The same over 8 mismatch samples (project row) | at most 100 K | 88 K | typical |
-| Emitter current of an array device over 8 mismatch samples (project row) | at most 42 mA | 34.4 mA | typical |
-| Model against transistors at 0.5 A | at most 10 % | none | model not built |
-| Leakage at 1.32 V, 125 C (stretch) | at most 20 nA | 85.9 nA, missed | fast |
-| Rail at 1 A (stretch) | at most 4 V | 3.81 V | slow, 27 C |
+| Row | Limit | Worst | Where | View |
+|---|---|---|---|---|
+| Leakage at 1.2 V, 27 C | at most 10 nA | 2.75 nA | typical | schematic |
+| Leakage at 1.32 V, 125 C | at most 100 nA | 85.9 nA | fast | schematic |
+| 1 mA threshold at 125 C | at least 1.45 V | 1.891 V | fast | schematic |
+| The same over 20 mismatch samples | at least 1.45 V | 1.881 V | fast | schematic |
+| 1 mA threshold at 27 C | at most 2.6 V | 2.473 V | slow | schematic |
+| The same over 20 mismatch samples (project row) | at most 2.6 V | 2.484 V | slow | schematic |
+| Rail at 0.5 A, 10 ns to the pulse's end | at most 3.5 V | 3.05 V | slow, 27 C | schematic |
+| The same over 8 mismatch samples | at most 3.5 V | 2.96 V | typical, 27 C | schematic |
+| Rail at 0.5 A, -40 C (reported) | none | 3.15 V | slow | schematic |
+| Clamp current 1 us after the pulse, rail at 1.32 V | at most 1 uA | 0.22 nA | fast, 125 C | schematic |
+| Clamp current 1 us after a 10 ns power-up step | at most 1 uA | 0.22 nA | fast | schematic |
+| Peak clamp current during a 0.1 ms power-up ramp | at most 1 uA | 0.22 nA | fast | schematic |
+| Phase margin at BASE over the scan from below the threshold to 0.5 A | at least 45 deg | 63.9 deg | fast | schematic |
+| Phase margin at B2 over the same scan (project row) | at least 45 deg | 36.8 deg, missed | typical | schematic |
+| Rail swing with a held 50 Ohm source, 20 levels, 27 and 125 C (project row) | at most 50 mV | 15.8 mV | typical, 27 C | schematic |
+| Lowest rail on the holding branch at 125 C (project row) | at least 1.6 V | 1.796 V | fast | schematic |
+| Self-heating of an array device at 0.5 A, 27 C (project row) | at most 100 K | 65 K | slow | schematic |
+| The same over 8 mismatch samples (project row) | at most 100 K | 88 K | typical | schematic |
+| Emitter current of an array device over 8 mismatch samples (project row) | at most 42 mA | 34.4 mA | typical | schematic |
+| Rail at 0.5 A, model against transistors | at most 10 % | 0.90 % | slow, -40 C | model |
+| The model's 1 mA threshold at 27 C (project row) | at most 2.6 V | 2.507 V | slow | model |
+| Leakage at 1.32 V, 125 C (stretch) | at most 20 nA | 85.9 nA, missed | fast | schematic |
+| Rail at 1 A (stretch) | at most 4 V | 3.81 V | slow, 27 C | schematic |
 
-The drawn array alone (`signoff run signoff/katydid_array.toml` in the same CI run) is clean in DRC, matches in LVS for both leaves, and holds its collector at 1.39 to 1.68 V with 0.5 A forced into it, against a project limit of 1.85 V. The layout script's own rule check (`make rules`) counts no LU.b and no wide-metal spacing violation on the assembled array, and the kit's DRC deck run by hand on the assembled array (maximal rule set, density left out) reports no error.
+The drawn array alone (`signoff run signoff/katydid_array.toml` in the same CI run, extracted array) is clean in DRC, matches in LVS for both leaves, and holds its collector at 1.39 to 1.68 V with 0.5 A forced into it, against a project limit of 1.85 V. The layout script's own rule check (`make rules`) counts no LU.b and no wide-metal spacing violation on the assembled array, and the kit's DRC deck run outside CI on the assembled array (default rules, density left out, 2026-12-24) reports no violation.
 
-The margin at B2 stays below 45 degrees on the trigger branch near 13 mA. It is listed in `signoff/pending` with the three attempts that raised it and broke the turn-on. The held-source transients, which test that loop directly, are steady at every level and corner. The datasheet, `doc/datasheet.md`, explains the operation and shows the main curves, and `doc/failures.md` records every design failure met on the way.
+The planted faults of the configuration are caught in the same run: `string_two_junctions` by the 125 C leakage (2075 nA at the fast corner), `rdet_in_kilohms` by the cold threshold (3.039 V at the slow corner), and the same patch by the model's fitted threshold (3.013 V at the slow corner and 27 C).
 
-That CI run, from the clone to the last verdict, took 4 minutes 18 seconds of wall time on eight cores.
+The margin at B2 stays below 45 degrees on the trigger branch near 13 mA. It is listed in `signoff/pending` with the three attempts that raised it and broke the turn-on. The held-source transients, which test that loop directly, are steady at every level and corner. The datasheet, `doc/datasheet.md`, explains the operation, the behavioural model and its records, and shows the main curves, and `doc/failures.md` records every design failure met on the way.
+
+That CI run ended in `SIGNOFF OPEN` for `katydid`, with the margin at B2 as the only open row, and in `SIGNOFF PASS` for `katydid_array`. From the clone to the last verdict it took 11 minutes 59 seconds of wall time on eight cores.
 
 ## Tools and commands
 
-The project needs ngspice 45, KLayout 0.30 with the kit's PCell library, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and the klayout module (`requirements.txt`), and `signoff`, the sign-off command installed on this kind of machine. `signoff` runs the benches at every corner, holds each figure to the specification, checks the drawn leaves, plants the faults listed in the configuration, and ends with one verdict line. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice 45, OpenVAF, KLayout 0.30 with the kit's PCell library, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and the klayout module (`requirements.txt`), and `signoff`. `signoff` runs the benches at every corner, holds each figure to the specification, checks the drawn leaves, plants the faults listed in the configuration, and ends with one verdict line. The datasheet plots also need matplotlib.
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages, draws the array, runs every bench at every corner (about 5 minutes on eight cores) and prints the table of rows; it fails when a row misses that `signoff/pending` does not list |
+| `make` | installs the Python packages, draws the array, runs every bench at every corner (about 9 minutes on eight cores) and prints the table of rows; it fails when a row misses that `signoff/pending` does not list |
 | `make test` | runs the pytest tests, the rule check on the drawn array, then `signoff run` on each configuration in `signoff/` |
 | `make layout` | draws the array into `build/gds/` and types out `netlist/katydid_array.spice` and `netlist/katydid_metal.spice` |
 | `make rules` | measures LU.b and the wide-metal spacing on the assembled array |
 | `make array-plot` | redraws `doc/array.png` |
 | `make sizing` | sweeps the kit's devices and prints the sizes that the netlists use |
-| `python3 doc/plots.py` | redraws the datasheet plots from the last `signoff run` |
+| `make model` | compiles `model/katydid.va` with OpenVAF into `build/model/` |
+| `make records` | fits the model at each corner and runs it to 2 A and from -40 to 125 C in 5 K steps (about 6 minutes) |
+| `make leakage-temp` | runs the leakage bench from -40 to 125 C at 1.32 V at each corner |
+| `make plots` | redraws the datasheet plots from the last `signoff run`, `make records` and `make leakage-temp` |
 
 CI runs `.ci/run`, which checks for the tools above and runs `make test`.
 
@@ -77,7 +90,9 @@ CI runs `.ci/run`, which checks for the tools above and runs `make test`.
 | `netlist/` | one subcircuit a file: `katydid` (top level), `katydid_detector`, `katydid_trigger`, `katydid_outdiode`, the drawn leaves `katydid_unit` and `katydid_drive`, and the generated `katydid_array` and `katydid_metal` |
 | `layout/` | the script that draws the array and types out its netlists, its plot script, and the rule check |
 | `benches/` | ngspice decks: threshold, leakage, discharge, power-up, stability scan, held source, holding branch, and the array alone |
-| `python/katydid/` | raw-file reader, the bench figures, the loop-gain scan, sizing |
+| `model/` | the Verilog-A model of the macro |
+| `python/katydid/` | raw-file reader, the bench figures, the loop-gain scan, sizing, the model bench and its fit |
+| `python/` | the benches' entry points and the model records |
 | `signoff/` | the two configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, `cases/` with the generators of synthetic inputs, `faults/` with the planted faults |
 | `doc/` | datasheet, design review, design failures, plots |

@@ -1,23 +1,54 @@
 # katydid-guard datasheet
 
-katydid-guard clamps positive discharges on the 1.2 V always-on rail of an IHP SG13G2 design. It is placed once per domain between VDD and VSS, beside the domain's decoupling. In normal operation it draws a few nanoamperes at room temperature. When the rail passes about 2.4 V at 27 C it turns on an array of twenty npn13G2 transistors, which holds a 0.5 A discharge near 2.95 V.
-
-All figures in this datasheet, and both plots, come from `signoff run signoff/katydid.toml` in the CI run on a clean clone of 2026-12-24, unless a figure names another run. In that run the clamp array's two drawn cells (`katydid_unit` and `katydid_drive`) are extracted netlists with capacitance only, the metal between them and the pins is the resistance that the layout script computes from the drawn widths, and the detector, trigger and output diode are their schematics with estimated wire capacitance.
+katydid-guard is a power-rail ESD clamp for the always-on 1.2 V domain of an IHP SG13G2 design. It is placed between VDD and VSS beside the domain's decoupling and has no other pin. In normal use it draws a few nanoamperes. When the rail rises past about 2.4 V at 27 C, a voltage detector fires a pMOS driver, and a Darlington of npn13G2 transistors shunts the discharge to VSS. A 0.5 A discharge is held near 2.95 V.
 
 | Port | Direction | Description |
 |---|---|---|
-| VDD | inout | protected always-on rail, 1.08 to 1.32 V |
+| VDD | inout | protected always-on rail, 1.08 to 1.32 V in normal use |
 | VSS | inout | ground and substrate |
 
-## Why a junction string and an npn array
+## Design
 
-A clamp for an always-on domain cannot afford the gate leakage of a MOS capacitor, nor the standby current of an RC timer whose resistor must hold a large device off. We sense the rail level instead, as in the diode-string detection of Altolaguirre and Ker (Power-Rail ESD Clamp Circuit With Diode-String ESD Detection to Overcome the Gate Leakage Current in a 40-nm CMOS Process, section III). A string of three junctions and a resistor carry almost no current below about 1.4 V at 125 C, and the voltage across the resistor turns a pMOS driver on once the string conducts.
+```
+ VDD ─────┬──────────────┬───────────────────────────── Rrail ──┐ VDDC
+          │              │ source                               │
+        R_det        MP pMOS driver                     ┌───────┴───────┐
+          │              │ drain                        │ Q1 pre-driver │
+ GATE ────┼──── gate ────┘ DRIVE ──►|── BASE ─────────► │ Q2 array x20  │
+          │                  D_out      │               │ Rb1 Rb2 RE    │
+   3 npn13G2 junctions           MN keeper, gate GATE   └───────┬───────┘
+          │                             │                       │ VSSC
+ VSS ─────┴─────────────────────────────┴────────────── Rgnd ───┘
+```
 
-The kit has no SCR and no plain P+/N-well diode. The junctions of the string are therefore npn13G2 base-emitter junctions with the collector tied to the base, and the output diode between the driver and the clamp is one more such junction. The clamp itself is an npn13G2 array, driven through a pre-driver Q1 so that the driver supplies only microamperes.
+| Block | Devices | Size and reason |
+|---|---|---|
+| Detector | R_det, rhigh 0.5 x 940 um | 3.04 MOhm typical, high enough that the string draws little at 125 C |
+| | three npn13G2, Nx = 1, collector tied to base | the rail level at which the string conducts sets the threshold |
+| Trigger | MP, sg13_lv_pmos 1/1 um | a few microamperes are enough for Q1, and a wider driver leaks more at 125 C |
+| | MN keeper, sg13_lv_nmos 0.15/20 um, gate on GATE | holds BASE low in standby, weak enough that MP overrides it |
+| Output diode | one npn13G2, Nx = 1, as a diode from DRIVE to BASE | blocks BASE from pulling DRIVE |
+| Drive cell | Q1, npn13G2 Nx = 4 | pre-driver into the array's bases (B2) |
+| | Rb1, rhigh 1 MOhm, folded | BASE bleed |
+| | Rb2, rppd 330 Ohm | B2 bleed, stiff enough to keep the trigger in control up to about 120 mA |
+| Array | 20 units of npn13G2 Nx = 14, each with 20 Ohm of rppd in its emitter | 25 mA a unit at 0.5 A, 1.8 mA an emitter; the ballast shares the current and steadies the fold |
+| Metal | Rrail 0.040 Ohm, Rgnd 0.048 Ohm | computed by the layout script from the drawn widths |
+
+The detector follows V_T = n·V_BE(I_T, T) + |V_TP| with I_T = |V_TP|/R_det. Below the threshold GATE sits within about 0.1 V of VDD, so MP is off and MN holds BASE at VSS. Once the string conducts, the drop across R_det reaches MP's threshold, MP feeds BASE through the output diode, and Q1 drives the array.
+
+### Why a junction string and a resistor
+
+A clamp for an always-on domain cannot afford the gate leakage of a large MOS capacitor, nor the standby current of an RC timer whose resistor has to hold a big driver off. We sense the rail level instead, as in the diode-string detection of Altolaguirre and Ker (Power-Rail ESD Clamp Circuit With Diode-String ESD Detection to Overcome the Gate Leakage Current in a 40-nm CMOS Process, section III). Three junctions and a resistor carry almost nothing below about 1.4 V at 125 C. A level detector also gives the clamp a DC characteristic that the integrator can read and that a model can fit.
+
+### Why a base-triggered npn13G2 array
+
+The kit has no SCR and no plain P+/N-well diode that can be simulated, so the clamp is a bipolar array driven at its bases. The string's junctions and the output diode are npn13G2 base-emitter junctions with the collector tied to the base. Q1 lets MP supply only microamperes.
 
 ## Operation
 
-The node voltages below come from the leakage and discharge decks of that run, rerun to print the inner nodes and read at the times given.
+### Normal use
+
+At 1.2 V and 27 C the macro draws 2.75 nA at the typical corner. At 1.32 V and 125 C it draws up to 85.9 nA (fast corner). Most of that is the string's junction current through R_det, then the tunnelling current of MN's and MP's thin gates from GATE, MP's own leakage and the array's collectors. The node voltages below come from the leakage and discharge decks of the CI run named under Results, rerun to print the inner nodes.
 
 | Node | Standby, 1.32 V, 125 C, fast corner | During 0.5 A, 27 C, typical, at 90 ns |
 |---|---|---|
@@ -26,54 +57,139 @@ The node voltages below come from the leakage and discharge decks of that run, r
 | BASE | 6 mV | 2.21 V |
 | B2 | 0.2 uV | 1.42 V |
 
-GATE sits just below VDD in standby, so MP is off and MN holds BASE low. A discharge lifts VDD within 2 ns. GATE is held back by the gate capacitance of MN and MP and recharges through R_det over a few hundred nanoseconds, so MP turns on hard at once and the array conducts within the pulse's rise. After the pulse the rail falls to 1.32 V, GATE follows, and the bleeds turn the Darlington off within a few hundred nanoseconds. A 10 ns power-up step does the opposite for a moment: GATE lags the rail, and the clamp conducts at most 0.32 mA about 16 ns into the step at the fast corner (14 uA at the typical corner, the power-up deck of that run rerun over its first 2 us), then falls below 1 nA well before 1 us.
+### Discharge
 
-![Clamp collector current against VDD](threshold.png)
-
-The threshold law is V_T = n·V_BE(I_T, T) + |V_TP| with I_T = |V_TP|/R_det. It falls by several millivolts per kelvin, so the 1 mA point is 1.891 V at 125 C and the fast corner, and 2.473 V at 27 C and the slow corner. The first milliampere flows in Q1 into the 330 Ohm bleed Rb2, and the array takes over once B2 reaches a junction drop above the ballast.
+A discharge lifts VDD within 2 ns. GATE is held back by the capacitance of MN's and MP's gates and recharges through R_det over a few hundred nanoseconds, so MP turns on hard at once and the array conducts within the pulse's rise. Q1 puts up to 7.4 mA into B2 in the first 2 ns (model bench, slow corner). The rail then settles near 2.95 V at 0.5 A (typical, 27 C). After the pulse the rail falls to 1.32 V, GATE follows, and the bleeds turn the Darlington off. From 1 us after the pulse the clamp draws at most 0.22 nA at every corner and temperature.
 
 ![Rail and clamp current during a 0.5 A pulse](discharge.png)
 
+### Power-up
+
+A power-up step looks to the detector like the start of a discharge. GATE lags the rail for a moment, so a 10 ns step from 0 to 1.32 V lets the clamp draw up to 0.32 mA about 16 ns into the step at the fast corner (14 uA at the typical corner, read from the power-up waveforms of the CI run). The current falls below 1 nA within about 0.4 us. During a 0.1 ms ramp the clamp current stays at 0.22 nA.
+
+### Slow overstress
+
+If the supply itself rises past the threshold, the clamp works as a shunt regulator on its trigger branch. It draws 1 mA at the threshold and more as the rail rises, and with a 50 Ohm source it stays steady at each of the 20 levels tested (the held-source row, 15.8 mV of swing at most). Near 120 mA the avalanche in the array takes over and the rail snaps down to the holding branch. That branch never comes below 1.796 V (125 C, fast corner), so once the overstress ends and the rail returns to 1.32 V the clamp lets go. A stiff supply above the threshold will drive amperes into the macro, and the rail then follows the DC records below, self-heating included. The supply's overshoot must therefore stay below the lowest threshold, 1.88 V at 125 C.
+
+![DC characteristic through 50 Ohm at the three corners](iv.png)
+
+The threshold falls by about 5 mV per kelvin. The 1 mA point is 1.891 V at 125 C and the fast corner, and 2.473 V at 27 C and the slow corner.
+
+![Threshold over temperature](threshold_temp.png)
+
+![Leakage over temperature](leakage.png)
+
+## Results
+
+All figures in this table come from `signoff run signoff/katydid.toml` in the last CI run, `.ci/run` on a clean clone of 2026-12-24. In the column "View", "schematic" means that the detector, trigger and output diode are their schematics with estimated wire capacitance, while the array's two drawn leaves (`katydid_unit` and `katydid_drive`) are extracted netlists and the metal between them is the computed resistance. signoff prints these rows as met on the schematic. "Model" means the Verilog-A model fitted at the corner from the same leaves. Extraction gives capacitance only, so every metal resistance in these runs is the layout script's estimate from the drawn widths and the kit's typical sheet and via resistances.
+
+| Parameter | Condition | Worst | Limit | View |
+|---|---|---|---|---|
+| Supply leakage | 1.2 V, 27 C, typical | 2.75 nA | at most 10 nA | schematic |
+| Supply leakage | 1.32 V, 125 C, every corner | 85.9 nA (fast) | at most 100 nA | schematic |
+| Supply leakage, stretch | 1.32 V, 125 C | 85.9 nA (fast), missed | at most 20 nA | schematic |
+| 1 mA threshold | 125 C, fast | 1.891 V | at least 1.45 V | schematic |
+| 1 mA threshold | 125 C, fast, 20 mismatch samples | 1.881 V | at least 1.45 V | schematic |
+| 1 mA threshold | 27 C, slow | 2.473 V | at most 2.6 V | schematic |
+| 1 mA threshold | 27 C, slow, 20 mismatch samples | 2.484 V | at most 2.6 V | schematic |
+| Rail, 10 ns to the pulse's end | 0.5 A, 27 C, every corner | 3.05 V (slow) | at most 3.5 V | schematic |
+| Rail, 10 ns to the pulse's end | 0.5 A, 27 C, 8 mismatch samples | 2.96 V (typical) | at most 3.5 V | schematic |
+| Rail, 10 ns to the pulse's end | 0.5 A, -40 C | 3.15 V (slow) | reported | schematic |
+| Rail, 10 ns to the pulse's end, stretch | 1 A, 27 C | 3.81 V (slow) | at most 4 V | schematic |
+| Clamp current from 1 us after the pulse | rail at 1.32 V, -40, 27 and 125 C | 0.22 nA | at most 1 uA | schematic |
+| Clamp current from 1 us after a 10 ns power-up step | every corner | 0.22 nA | at most 1 uA | schematic |
+| Peak clamp current during a 0.1 ms ramp | every corner | 0.22 nA | at most 1 uA | schematic |
+| Phase margin at BASE | scan from below the threshold to 0.5 A | 63.9 deg (fast) | at least 45 deg | schematic |
+| Phase margin at B2 | the same scan | 36.8 deg (typical), missed | at least 45 deg | schematic |
+| Rail swing with a held 50 Ohm source | 20 levels, 27 and 125 C | 15.8 mV | at most 50 mV | schematic |
+| Lowest rail on the holding branch | 125 C | 1.796 V (fast) | at least 1.6 V | schematic |
+| Self-heating of an array device | 0.5 A, 27 C | 65 K (slow) | at most 100 K | schematic |
+| Self-heating of an array device | 0.5 A, 27 C, 8 mismatch samples | 88 K (typical) | at most 100 K | schematic |
+| Emitter current of an array device | 0.5 A, 27 C, 8 mismatch samples | 34.4 mA (typical) | at most 42 mA | schematic |
+| Collector of the array alone | 0.5 A forced in | 1.39 to 1.68 V | at most 1.85 V | extracted array |
+| Rail at 0.5 A, model against transistors | every corner | 0.90 % (slow) | at most 10 % | model |
+| The model's 1 mA threshold | 27 C, slow | 2.507 V | at most 2.6 V | model |
+
+The rows for the cold threshold over mismatch, the held source, the holding branch, self-heating, emitter current, the margin at B2, the array alone and the model's threshold are the project's own. The 1 A figure asks each emitter for about 3.6 mA, above the 3 mA range of the kit's model card, so it extrapolates the card.
+
+The 125 C leakage misses the 20 nA stretch goal. For the first cut, `make sizing` split the 83.7 nA it predicted at the fast corner into 44 nA of junction current in the string, 20 nA through the keeper's thin gate, 11 nA in MP and 10 nA from the array's collectors. The revised array has about 40 % more collector area, and the simulated total rose to 85.9 nA.
+
+The margin at B2 stays below 45 degrees on the trigger branch near 13 mA, where that loop crosses unity at 300 to 370 MHz. Capacitance from BASE to VSS raises the margin but stops the discharge transient at the array's turn-on, in three recorded attempts. The held-source transients, which test that loop directly, are steady at every level and corner, so the row is listed as open in `signoff/pending`.
+
+![Loop gain and phase at the worst scan points](loop.png)
+
 ## The low collector breakdown
 
-The npn13G2 is a fast SiGe transistor with a collector-emitter breakdown of well under 2 V with the base open. In standby the array sees at most 1.32 V, and both of its bases are tied to VSS: BASE by MN and the 1 MOhm Rb1, and the array's base node B2 by the 330 Ohm Rb2. The holding branch, once the array has fired, never comes below 1.796 V (125 C, fast corner, DC sweep through 50 Ohm), so a powered rail cannot hold a fired clamp on, and 1 us after the pulse the clamp current is below 0.3 nA at every corner and temperature.
+The npn13G2 is a fast SiGe transistor whose card states 1.6 V as its largest collector-emitter voltage and was fitted from 0.4 to 2.0 V. In standby the array sees at most 1.32 V with both of its bases held at VSS, BASE by MN and Rb1 and the array's base node B2 by Rb2. The holding branch never comes below 1.796 V (125 C, fast corner, DC sweep through 50 Ohm), above the supply's 1.32 V at every corner, so a powered rail cannot hold a fired clamp on.
 
-During a discharge the devices run above the card's stated 1.6 V collector-emitter maximum and above its fitted range of 0.4 to 2.0 V. The largest collector-emitter voltage of an array device during the 0.5 A pulse is 3.35 V at the typical corner and 27 C, reached in the first nanoseconds while the array turns on, and each unit then carries about 25 mA (1.8 mA an emitter at Nx = 14). These figures extrapolate the card's avalanche term. MP's thin gate oxide sees up to 3.0 V while GATE lags the rail. The worst case of both is the slow corner at -40 C, with 3.47 V across a unit and 3.11 V across MP's gate oxide.
+During a discharge the devices run past the card's range, and the figures below extrapolate its avalanche term. They come from the discharge bench of the CI run.
 
-Each unit has about 20 Ohm of rppd in its emitter. The ballast shares the current between the units, and it outweighs the array's negative slope past the snap, which without it made the clamp relax against a 50 Ohm source and the domain's 100 pF (see the design failures). The self-heating of a unit during the pulse is 65 K at most (slow corner), and 88 K over the 8 mismatch samples of the kit's area mismatch.
+| Quantity | 0.5 A, 27 C, typical | Worst case |
+|---|---|---|
+| Largest VCE of an array device, in the first nanoseconds | 3.35 V | 3.47 V (slow, -40 C) |
+| Largest emitter current of a device | 33.5 mA, 2.4 mA an emitter | 34.4 mA over 8 mismatch samples |
+| Self-heating of a device | 63.7 K | 65 K (slow, 27 C), 67 K (slow, -40 C), 88 K over 8 mismatch samples at 27 C |
+| Largest voltage across MP's gate oxide | 3.01 V | 3.11 V (slow, -40 C) |
 
-## Stability
+The self-heating is the rise of each device's own thermal node. Heat spreads about 3 um in 100 ns in silicon, while the units sit 9.9 um apart, so a unit warms its neighbours by well under 1 K during the pulse. That is an estimate from the diffusion length, not a simulation.
 
-Between the threshold and the snap the clamp is a shunt regulator with a 50 Ohm source and 100 pF. The stability bench scans the source from below the onset through the trigger branch in 25 mV steps and on to 0.5 A. The smallest phase margin at BASE is 63.9 degrees (fast corner). The margin at B2 is 36.8 degrees at the typical corner, near 13 mA, which misses the project's 45 degrees and is listed as open. The source held at 20 levels from just above the onset to 0.5 A, at 27 and 125 C, leaves a rail swing of at most 15.8 mV within 20 ns (trapezoidal integration, 10 ps steps), so no level relaxes or oscillates.
+## Behavioural model
 
-## Specification
+`model/katydid.va` is a Verilog-A model of the macro between VDD and VSS for OpenVAF and ngspice. `make model` compiles it into `build/model/katydid.osdi`. The model bench fits one card for each corner from the leaves of the sign-off run and writes it as `katydid_card.spice` in its run folder, and `make records` leaves the three cards in `build/records/model_<corner>/spec/model/<corner>/`. A card is placed with `NCLAMP VDD VSS katydid_card` after `pre_osdi build/model/katydid.osdi`.
 
-| Parameter | Condition | Worst | Limit |
+The model has three inner nodes, GATE, the array's lumped base B and its collector CI behind the series resistance. Its currents are these, with V_t the thermal voltage and T the temperature.
+
+| Branch | Law | Fitted from |
+|---|---|---|
+| R_det, VDD to GATE | V(VDD, GATE)/R(T), R(T) = r_det (1 + tc1_det ΔT + tc2_det ΔT²) | R_det alone at 0.5 V, eight temperatures |
+| String, GATE to VSS | is_str(T) (exp(V_G/(n_str nf_str V_t)) - 1) | the string alone, 1 nA to 0.1 mA, eight temperatures |
+| Gate tunnelling, GATE to VSS | i_gox (V_G/1.2) exp((V_G - 1.2)/v_gox) | standby current at least 0.4 V below each threshold, at -40, 27 and 125 C |
+| Trigger, VDD to B | I = k_trig s², s = w ln(1 + exp(x/w)), x = V(VDD, GATE) - vtp - tc_vtp (T - t_fit), w = s_trig T/T_fit, limited as I/(1 + I/i_trig_max) | the macro's I-V and its thresholds |
+| Keeper, B to VSS | i_keep (V_G/1.2)² tanh(V_B/v_keep) | the same |
+| Array, CI to VSS | I_C = is_arr (exp(V_B/(nf_arr V_t)) - 1) | B2 against the clamp current, 0.1 to 20 mA |
+| Base, B to VSS | I_C (1 + I_C/ikf)/beta + ise (exp(V_B/(ne V_t)) - 1) + V_B/r_b, and the charge c_b V_B + tf I_C | the macro's I-V |
+| Avalanche feed, CI to B | a_av exp(-b_av/V_CI) I_C | the same |
+| Series drop, VDD to CI | r_on I (1 + I/i_heat), the second term standing for self-heating | the same |
+| Leakage, VDD to VSS | i_leak (V/1.2) exp(ea_leak (T/T_0 - 1)/V_t), T_0 = 300.15 K | standby current with the gate tunnelling |
+
+No single function of the rail gives both the trigger branch and the holding branch, so the snap comes from the base node, its bleed and the avalanche feed. The model uses continuous constructs only.
+
+The fit runs in the model bench, one corner at a time, with scipy's least squares. It reads the macro's DC characteristic through 50 Ohm from below the threshold to 1 A, the clamp's characteristic with GATE held at VSS (as in a discharge, when GATE lags), direct supply sweeps at -40, 27 and 125 C for the thresholds and the standby current, and the transistors' 0.5 A pulse. The DC curves fix only the trigger's current less the bleed's, so the largest current that Q1 put into B2 during that pulse is the floor of i_trig_max. The clamp's parameters are lumped and effective. They need not match any single device, and at the slow corner, for example, r_b comes out near 100 Ohm and beta near 25. The remaining parameters are set, not fitted: c_gate 80 fF, c_b 2 pF and tf 1 ps are estimates, and n_str = 3, xti_str = 3, ne = 2 and v_keep = 0.1 V are fixed by the circuit's form.
+
+The bench then runs the compiled model in the discharge bench's conditions and compares its rail with the transistors'.
+
+| Corner | Rail at 0.5 A, model | Transistors | Error | Threshold, model | Transistors | Standby, model | Transistors | Branch rms error |
+|---|---|---|---|---|---|---|---|---|
+| slow, -40 C, 1.08 V | 3.124 V | 3.152 V | 0.90 % | 2.789 V | 2.817 V | 0.32 nA | 0.30 nA | 48 mV |
+| typical, 27 C, 1.2 V | 2.936 V | 2.948 V | 0.39 % | 2.444 V | 2.418 V | 2.10 nA | 2.75 nA | 44 mV |
+| fast, 125 C, 1.32 V | 2.676 V | 2.666 V | 0.40 % | 1.882 V | 1.891 V | 80.1 nA | 85.9 nA | 51 mV |
+
+The model follows the conducting branch within a few tens of millivolts rms but does not reproduce the transistors' fold between the trigger and holding branches, which it smooths over. Its standby current at 1.32 V is within about 30 % of the transistors' from -40 to 125 C at every corner (records below and the leakage plot above).
+
+### Records
+
+`make records` runs the model beyond what CI runs, from each corner's card of a fresh model bench run. The I-V through 50 Ohm runs to 2 A, and these are DC points, so at 1.5 and 2 A they include the steady-state self-heating that `i_heat` carries, which a 100 ns pulse does not reach. The threshold and the standby current at 1.32 V run from -40 to 125 C in 5 K steps. The figures below are from `make records` of 2026-12-24 (its record step rerun after the fix noted in the design failures), whose model bench runs gave the same figures as the CI run, and the transistors' standby current is from `make leakage-temp` of the same day. No record missed its check (the model's threshold at least 1.45 V at 125 C and the fast corner, at most 2.6 V at 27 C and the slow corner).
+
+| Corner | Rail at 0.5 A, DC | 1 A | 1 A, transistors | 1.5 A | 2 A | Threshold from -40 to 125 C |
+|---|---|---|---|---|---|---|
+| slow | 3.115 V | 3.871 V | 3.855 V | 4.962 V | 6.411 V | 2.789 to 2.066 V |
+| typical | 2.924 V | 3.616 V | 3.610 V | 4.593 V | 5.881 V | 2.751 to 1.960 V |
+| fast | 2.657 V | 3.257 V | 3.290 V | 3.875 V | 4.532 V | 2.687 to 1.882 V |
+
+Each card runs at its own corner's temperature, and the transistors' 1 A point comes from the same fit run. The DC rail at 0.5 A differs from the pulse figures because the pulse's first nanoseconds are absent. The conducting branch's terms carry no temperature dependence of their own, so a card is meant for the temperature it was fitted at, and the model bench fits a new card at each temperature it runs.
+
+| Corner | Standby at 1.32 V, -40 C, model and transistors | 27 C | 125 C |
 |---|---|---|---|
-| Supply leakage | 1.2 V, 27 C, typical | 2.75 nA | at most 10 nA |
-| Supply leakage | 1.32 V, 125 C, every corner | 85.9 nA (fast) | at most 100 nA |
-| 1 mA threshold | 125 C, fast corner, 20 mismatch samples | 1.881 V | at least 1.45 V |
-| 1 mA threshold | 27 C, slow corner, 20 mismatch samples | 2.484 V | at most 2.6 V |
-| Rail, 10 ns to the pulse's end | 0.5 A, 27 C, every corner | 3.05 V (slow) | at most 3.5 V |
-| Rail, 10 ns to the pulse's end | 0.5 A, -40 C | 3.15 V (slow) | reported |
-| Rail, 10 ns to the pulse's end | 1 A, 27 C | 3.81 V (slow) | at most 4 V (stretch) |
-| Clamp current from 1 us after the pulse | rail at 1.32 V, -40 to 125 C | 0.22 nA | at most 1 uA |
-| Clamp current from 1 us after a 10 ns power-up step | every corner | 0.22 nA | at most 1 uA |
-| Peak clamp current during a 0.1 ms ramp | every corner | 0.22 nA | at most 1 uA |
-| Phase margin at BASE | scan to 0.5 A, every corner | 63.9 deg | at least 45 deg |
-| Lowest rail on the holding branch | 125 C, every corner | 1.796 V | at least 1.6 V |
-| Largest self-heating of an array device | 0.5 A, 27 C, 8 mismatch samples | 88 K | at most 100 K |
-
-Supply leakage at 1.32 V and 125 C misses the 20 nA stretch goal. For the first cut, `make sizing` split the 83.7 nA it predicted at the fast corner into 44 nA of junction current in the string, 20 nA through the keeper's thin gate, 11 nA in MP and 10 nA from the array's collectors. The revised array has about 40 % more collector area, and the simulated total rose from 83.2 to 85.9 nA.
-
-At 1 A each array emitter carries about 3.6 mA, above the 3 mA range of the kit's model card, so the 1 A figure is an extrapolation of the model.
+| slow | 0.80 and 0.77 nA | 1.08 and 1.42 nA | 48.9 and 44.8 nA |
+| typical | 2.57 and 2.57 nA | 3.26 and 4.55 nA | 60.3 and 58.3 nA |
+| fast | 8.24 and 8.23 nA | 10.3 and 14.2 nA | 80.1 and 85.9 nA |
 
 ## Layout
 
 ![The drawn clamp array](array.png)
 
-The array is two mirrored columns of ten units on either side of the Metal2 B2 spine, with the drive cell (Q1, Rb1 folded and Rb2) across the middle, in 76.3 x 119.2 um including its substrate-tie ring. Collectors rise to a TopMetal2 plate over each column and a header along the top, emitters through their ballast to a TopMetal1 plate and a header along the bottom. The layout script computes each strap and plate segment as a resistor from the drawn widths and the kit's typical sheet and via resistances (0.036 Ohm from VDD to the array and 0.048 Ohm from the array to VSS). The drawn cells pass the kit's DRC and match their schematics in LVS, and the kit's DRC deck run on the assembled array (maximal rule set, one thread, 2026-12-24) reports no error. The deck's density rules were left out of that run, because they are judged on the whole chip. On the array alone (the deck's density run, same day) TopMetal1 covers 83 % and TopMetal2 76 % against a maximum of 70 %, and Activ, GatPoly and Metal1 to Metal5 lie below their minimum densities, so the integrator must count the array's plates and gaps in the chip's fill.
+The array is two mirrored columns of ten units on either side of the Metal2 B2 spine, with the drive cell (Q1, Rb1 folded and Rb2) across the middle, in 76.3 x 122.7 um including its substrate-tie ring (`make layout`). Collectors rise to a TopMetal2 plate over each column and a header along the top, and emitters run through their ballast to a TopMetal1 plate and a header along the bottom. The drawn cells pass the kit's DRC and match their schematics in LVS (`signoff run signoff/katydid_array.toml` in the CI run). The kit's DRC deck run on the assembled array outside CI (the kit's run_drc.py with its default rules, density left out, one part, 2026-12-24) reports no violation. The density rules are judged on the whole chip, so they were run on the array alone only as a guide (density only, one thread, 2026-12-24). TopMetal1 covers 83 % and TopMetal2 76 % against a maximum of 70 %, and Activ, GatPoly and Metal1 to Metal5 lie below their minimum densities, so the integrator must count the array's plates and gaps in the chip's fill.
 
-## Limits of this version
+## Open items
 
-The Verilog-A model is not built. The margin at B2 is below the project's 45 degrees. Charged-device events, which rise faster than the 2 ns edges here, need a transient-triggered path that a later macro would add.
+The margin at B2 is below the project's 45 degrees, as described under Results. The 125 C leakage misses the 20 nA stretch goal. Charged-device events rise far faster than the 2 ns edges studied here, and a later macro would add a transient-triggered path for them beside this level-triggered clamp.

@@ -89,3 +89,7 @@ After the fix (signoff sim of the model bench at each corner, 2026-12-24), the m
 ## Model bench failed on the planted rdet_in_kilohms
 
 The first clean-clone CI run after the standby fix (2026-12-24) could not fit the model with R_det a thousand times too small, so the fault entry on the model's threshold had no figure and the faults stage failed. The standby points were taken from every point of the direct supply sweep below 0.2 V under the threshold, and with the faulty R_det the holding branch after the sweep's jump also lies in that range, so the points were no longer one rising curve. They are now taken only up to the sweep's first pass of the range's end. The patched copy then fits, and its threshold is 3.013 V at the slow corner and 27 C against 2.6 V (signoff sim of the model bench on a patched scratch copy).
+
+## Model records ran every card at 27 C
+
+The first `make records` decks had no temperature line, so ngspice ran every corner's card at 27 C, while the transistors' 1 A point beside it came from the fit run at the corner's temperature (slow -40 C, fast 125 C). The record decks now take the `.temp` line of the fit run's header. The rail at 1 A moved from 3.874 to 3.871 V at the slow corner and from 3.255 to 3.257 V at the fast corner (`make records`, 2026-12-24), because the model's conducting branch hardly depends on temperature by itself.
