@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from katydid import figures, raw, sweeps  # noqa: E402
+from katydid import figures, fit, model_bench, raw, sweeps  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ["slow", "typical", "fast"]
@@ -92,7 +92,7 @@ save v(vdd) i(vsup)
         raise sweeps.SimulationError(f"threshold_temp: {len(sweeps_by_temp)} sweeps for {len(TEMPS)} temperatures")
     thresholds = {temp: figures.threshold(plot.scale, plot["v(vdd)"], plot["isupply"])
                   for temp, plot in zip(TEMPS, sweeps_by_temp)}
-    standby = {temp: standby_at(plot) for temp, plot in zip(TEMPS, sweeps_by_temp)}
+    standby = {temp: model_bench.supply_at(plot, STANDBY_V) for temp, plot in zip(TEMPS, sweeps_by_temp)}
     measured = {temp: figures.threshold(plot.scale, plot["v(vdd)"], plot["iclamp"])
                 for temp, plot in zip(sweeps.TRIGGER_TEMPS, raw.read(os.path.join(fitted, "trigger.raw")))}
     return rails, rail_1a_transistors, thresholds, standby, measured
@@ -106,15 +106,6 @@ def corner_temperature(fitted):
             if len(words) == 2 and words[0].lower() == ".temp":
                 return float(words[1])
     raise sweeps.SimulationError(f"no .temp line in {os.path.join(fitted, 'header.spice')}")
-
-
-def standby_at(plot):
-    """Supply current of a direct sweep at STANDBY_V."""
-    rail = plot["v(vdd)"]
-    index = int(np.argmin(np.abs(rail - STANDBY_V)))
-    if abs(rail[index] - STANDBY_V) > 0.005:
-        raise figures.MeasureError(f"the supply sweep has no point near {STANDBY_V} V")
-    return float(plot["isupply"][index])
 
 
 def main(records):
@@ -149,6 +140,6 @@ def main(records):
 if __name__ == "__main__":
     try:
         sys.exit(main(os.path.abspath(sys.argv[1])))
-    except (OSError, raw.RawError, figures.MeasureError, sweeps.SimulationError) as error:
+    except (OSError, raw.RawError, figures.MeasureError, fit.FitError, sweeps.SimulationError) as error:
         print(f"records failed: {error}", file=sys.stderr)
         sys.exit(1)
