@@ -47,22 +47,8 @@ def corner_records(records, corner):
     instance = card + "NDUT VDD 0 katydid_card\n"
 
     # I-V through 50 Ohm to 2 A, at the corner's temperature as in the fit run
-    iv = simulate(folder, "iv_2a", f"""
-.temp {corner_temperature(fitted)}
-VSUP SUP 0 0
-RSUP SUP VDD 50
-{instance}
-.control
-set appendwrite
-save v(vdd) i(vsup)
-dc VSUP 0 4 0.002
-let isupply = -i(vsup)
-write iv_2a.raw v(vdd) isupply
-dc VSUP 4 110 0.05
-let isupply = -i(vsup)
-write iv_2a.raw v(vdd) isupply
-.endc
-""")
+    iv = simulate(folder, "iv_2a", f".temp {corner_temperature(fitted)}\n"
+                  + model_bench.iv_deck(instance, "iv_2a", 110, 0.05))
     rail = np.concatenate([plot["v(vdd)"] for plot in iv])
     current = np.concatenate([plot["isupply"] for plot in iv])
     order = np.argsort(current, kind="stable")

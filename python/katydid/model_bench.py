@@ -81,10 +81,9 @@ def rail_peak(plot):
     return figures.window_max(plot["time"], plot["v(vdd)"], sweeps.RAIL_FROM, sweeps.PULSE_END)
 
 
-def model_decks(run, card):
-    """The compiled model in the macro's place: DC through 50 Ohm, the threshold sweep, the pulse."""
-    instance = card + "NDUT VDD 0 katydid_card\n"
-    iv = run.simulate("model_iv", "model DC characteristic through 50 Ohm", f"""
+def iv_deck(instance, name, top, step):
+    """The model's DC characteristic through 50 Ohm: 2 mV source steps to 4 V, then coarser to top."""
+    return f"""
 VSUP SUP 0 0
 RSUP SUP VDD 50
 CDEC VDD 0 100p
@@ -94,12 +93,19 @@ set appendwrite
 save v(vdd) i(vsup)
 dc VSUP 0 4 0.002
 let isupply = -i(vsup)
-write model_iv.raw v(vdd) isupply
-dc VSUP 4 56 0.02
+write {name}.raw v(vdd) isupply
+dc VSUP 4 {top} {step}
 let isupply = -i(vsup)
-write model_iv.raw v(vdd) isupply
+write {name}.raw v(vdd) isupply
 .endc
-""", macro=False)
+"""
+
+
+def model_decks(run, card):
+    """The compiled model in the macro's place: DC through 50 Ohm, the threshold sweep, the pulse."""
+    instance = card + "NDUT VDD 0 katydid_card\n"
+    iv = run.simulate("model_iv", "model DC characteristic through 50 Ohm", iv_deck(instance, "model_iv", 56, 0.02),
+                      macro=False)
     threshold = run.simulate("model_threshold", "model supply swept directly", f"""
 VSUP SUP 0 0
 RSUP SUP VDD 1
