@@ -4,6 +4,7 @@
 XDET VDD GATE VSS katydid_detector
 XTRIG VDD GATE DRIVE BASE VSS katydid_trigger
 XOUT DRIVE BASE VSS katydid_outdiode
+XREV VDD VSS katydid_reverse
 XARRAY VDDC BASE VSSC katydid_array
 XMETAL VDD VDDC VSSC VSS katydid_metal
 .ends katydid
