@@ -1,3 +1,5 @@
+import os
+
 import numpy as np
 import pytest
 
@@ -26,6 +28,21 @@ def test_discharge_keeps_its_earlier_figures(cases):
     assert values["rail_max_v"] == pytest.approx(2.3)
     assert values["tj_rise_k"] == pytest.approx(80)
     assert values["drive_v"] == pytest.approx(2.28)
+
+
+def test_whole_pulse_peak_in_both_conditions(cases):
+    values = benches.discharge(str(cases / "discharge_stress"))
+    assert values["rail_peak_v"] == pytest.approx(2.3)
+    # the powered pulse's turn-on peak counts, the spike while the rail settles does not
+    assert values["powered_rail_peak_v"] == pytest.approx(make_cases.POWERED_PEAK_V, abs=0.01)
+    assert values["powered_rail_max_v"] == pytest.approx(2.3)
+    assert values["powered_tj_rise_k"] == pytest.approx(80)
+
+
+def test_powered_settle_matches_the_deck():
+    assert benches.POWERED_SETTLE == make_cases.POWERED_SETTLE
+    with open(os.path.join(os.path.dirname(benches.__file__), "..", "..", "benches", "discharge.sp")) as deck:
+        assert ".param settle = {powered * 3u}" in deck.read()
 
 
 def test_stress_window_is_the_pulse_from_its_start():

@@ -17,6 +17,10 @@ RECOVERY_FROM = PULSE_END + 1e-6
 RECOVERY_TO = PULSE_END + 2e-6
 SNAPSHOT = 90e-9
 
+# powered condition: the rail settles on the supply for 3 us before the same pulse
+POWERED_SETTLE = 3e-6
+POWERED_FIGURES = ("rail_max_v", "rail_peak_v", "recovery_ic_ua", "tj_rise_k", "vce_max_v", "mp_gox_max_v")
+
 # power-up: 10 ns step, then a 0.1 ms ramp in a second run
 STEP_FROM = 1e-6
 STEP_TO = 10e-6
@@ -38,13 +42,13 @@ def leakage(folder):
     return {"supply_na": 1e9 * figures.window_mean(time, plot["isupply"], end - LEAKAGE_WINDOW, end)}
 
 
-def discharge(folder):
-    plot = raw.last_plot(folder, "discharge.raw")
-    time = plot["time"]
+def _discharge(plot, start):
+    time = plot["time"] - start
     # device stress over the pulse alone, from its start at 0 to its end, so the turn-on overshoot counts
     stress = (0, PULSE_END)
     return {
         "rail_max_v": figures.window_max(time, plot["v(vdd)"], RAIL_FROM, PULSE_END),
+        "rail_peak_v": figures.window_max(time, plot["v(vdd)"], *stress),
         "recovery_ic_ua": 1e6 * figures.window_max(time, plot["iclamp"], RECOVERY_FROM, RECOVERY_TO),
         "tj_rise_k": figures.window_max(time, plot["tjrise"], 0, RECOVERY_TO),
         "gate_v": figures.value_at(time, plot["v(xdut.gate)"], SNAPSHOT),
@@ -53,6 +57,25 @@ def discharge(folder):
         "ie_max_ma": 1e3 * figures.window_max(time, plot["iemax"], *stress),
         "mp_gox_max_v": figures.gate_oxide_max(time, plot["v(xdut.gate)"], plot["v(vdd)"],
                                                plot["v(xdut.drive)"], *stress),
+    }
+
+
+def discharge(folder):
+    values = _discharge(raw.last_plot(folder, "discharge_0.raw"), 0)
+    powered = _discharge(raw.last_plot(folder, "discharge_1.raw"), POWERED_SETTLE)
+    for name in POWERED_FIGURES:
+        values[f"powered_{name}"] = powered[name]
+    return values
+
+
+def negative(folder):
+    plot = raw.last_plot(folder, "negative.raw")
+    time, rail = plot["time"], plot["v(vdd)"]
+    return {
+        "rail_min_v": -figures.window_max(time, -rail, RAIL_FROM, PULSE_END),
+        "rail_floor_v": -figures.window_max(time, -rail, 0, PULSE_END),
+        "pulse_a": figures.value_at(time, plot["ipulse"], SNAPSHOT),
+        "recovery_ic_ua": 1e6 * figures.window_max(time, np.abs(plot["iclamp"]), RECOVERY_FROM, RECOVERY_TO),
     }
 
 
@@ -82,7 +105,7 @@ def hold(folder):
 
 
 BENCHES = {"threshold": threshold, "leakage": leakage, "discharge": discharge,
-           "powerup": powerup, "stability": stability, "hold": hold,
+           "powerup": powerup, "negative": negative, "stability": stability, "hold": hold,
            "holding": holding}
 
 

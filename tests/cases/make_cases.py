@@ -88,6 +88,11 @@ STRESS_VCE_V = 2.42
 STRESS_IE_A = 31e-3
 STRESS_GOX_V = 2.0
 
+# powered condition: 3 us on the supply, a 5 V spike while it settles that the figures must leave
+# out, then the same pulse with a turn-on peak of 4.2 V at 1.5 ns
+POWERED_SETTLE = 3e-6
+POWERED_PEAK_V = 4.2
+
 # holding sweep through 50 Ohm: snap at 2.512 V and 7 mA, lowest 2.000 V at 0.12 A, 2.3 V at 0.5 A
 SNAP_V = 2.512
 SNAP_A = 7e-3
@@ -115,6 +120,17 @@ def discharge_curves():
     return time, [rail, gate, drive, iclamp, tjrise, vcemax, iemax]
 
 
+def powered_curves():
+    time, columns = discharge_curves()
+    settle = np.linspace(0, POWERED_SETTLE, 301)[:-1]
+    rail = 1.32 + (5.0 - 1.32) * np.exp(-(((settle - 1e-6) / 5e-9) ** 2))
+    resting = [rail, rail - 0.014, rail - 0.02] + [np.zeros_like(settle)] * 4
+    pulse_rail = np.maximum(columns[0], POWERED_PEAK_V * np.exp(-(((time - 1.5e-9) / 0.2e-9) ** 2)))
+    columns = [pulse_rail] + columns[1:]
+    return [np.concatenate((settle, time + POWERED_SETTLE))] + [
+        np.concatenate((before, after)) for before, after in zip(resting, columns)]
+
+
 def holding_curves():
     trigger_rail = np.linspace(0, SNAP_V, 1001)
     trigger_current = SNAP_A * np.exp((trigger_rail - SNAP_V) / 0.025)
@@ -129,17 +145,18 @@ def write_stress(folder):
     time, columns = discharge_curves()
     names = ["time", "v(vdd)", "v(xdut.gate)", "v(xdut.drive)", "i(iclamp)", "tjrise", "vcemax", "i(iemax)"]
     kinds = ["time", "voltage", "voltage", "voltage", "current", "voltage", "voltage", "current"]
-    write_ascii(f"{folder}/discharge_stress/discharge.raw", "Transient Analysis", names, kinds, [time] + columns)
-    write_ascii(f"{folder}/discharge_no_vce/discharge.raw", "Transient Analysis", names[:6] + names[7:],
+    write_ascii(f"{folder}/discharge_stress/discharge_0.raw", "Transient Analysis", names, kinds, [time] + columns)
+    write_ascii(f"{folder}/discharge_stress/discharge_1.raw", "Transient Analysis", names, kinds, powered_curves())
+    write_ascii(f"{folder}/discharge_no_vce/discharge_0.raw", "Transient Analysis", names[:6] + names[7:],
                 kinds[:6] + kinds[7:], [time] + columns[:5] + columns[6:])
-    with open(f"{folder}/discharge_stress/discharge.raw") as stream:
+    with open(f"{folder}/discharge_stress/discharge_0.raw") as stream:
         text = stream.read()
     lines = text.split("\n")
     values = lines.index("Values:")
     # the sixth value after the time of point 20 is vcemax
     lines[values + 1 + 20 * 8 + 6] = "\t2.4#00000000000000e+00"
     os.makedirs(f"{folder}/discharge_garbled", exist_ok=True)
-    with open(f"{folder}/discharge_garbled/discharge.raw", "w") as stream:
+    with open(f"{folder}/discharge_garbled/discharge_0.raw", "w") as stream:
         stream.write("\n".join(lines))
 
     sweep, rail, current = holding_curves()

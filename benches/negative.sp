@@ -1,0 +1,55 @@
+katydid negative discharge: -0.5 A for 100 ns from 50 Ohm into an unpowered rail
+.include ../netlist/katydid_metal.spice
+.include ../netlist/katydid_array.spice
+.include ../netlist/katydid.spice
+
+.option num_threads=1
+
+* pulse source
+* open-circuit level chosen so that 0.5 A flows out of a rail at -1 V
+VPULSE PULSE 0 PULSE(0 -26 0 2n 2n 100n 10u)
+RPULSE PULSE VDD 50
+CDEC VDD 0 100p
+
+* rail hold after the pulse, as in the discharge bench
+* The supply rests at -30 V during the pulse, because at 0 V its near-ideal diode would clamp the
+* negative rail at VSS by itself. It then ramps up in 10 ns, as in a power-up step, because a 2 ns
+* jump from the negative rail stops the fast corner at the output diode.
+VHOLD HOLD 0 PWL(0 -30 104n -30 106n 0 110n 0 120n {vdd})
+DHOLD HOLD VDD hold_diode temp=27
+.model hold_diode D(is=1e-9 n=0.02)
+
+XDUT VDD 0 katydid
+
+* time grid through the edge
+VGRID GRID 0 PULSE(0 1 0 10p 10p 10p 40p 125)
+RGRID GRID 0 1k
+
+.control
+set devices = ( @q.xdut.xarray.xdrive.xq1.qnpn13g2[ic] @q.xdut.xarray.xq2_1.xq.qnpn13g2[ic] 
++ @q.xdut.xarray.xq2_2.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_3.xq.qnpn13g2[ic] 
++ @q.xdut.xarray.xq2_4.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_5.xq.qnpn13g2[ic] 
++ @q.xdut.xarray.xq2_6.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_7.xq.qnpn13g2[ic] 
++ @q.xdut.xarray.xq2_8.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_9.xq.qnpn13g2[ic] 
++ @q.xdut.xarray.xq2_10.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_11.xq.qnpn13g2[ic] 
++ @q.xdut.xarray.xq2_12.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_13.xq.qnpn13g2[ic] 
++ @q.xdut.xarray.xq2_14.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_15.xq.qnpn13g2[ic] 
++ @q.xdut.xarray.xq2_16.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_17.xq.qnpn13g2[ic] 
++ @q.xdut.xarray.xq2_18.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_19.xq.qnpn13g2[ic] 
++ @q.xdut.xarray.xq2_20.xq.qnpn13g2[ic] )
+save v(vdd) i(vpulse)
+foreach device $devices
+  save $device
+end
+
+tran 0.1n 2.2u 0 0.2n
+
+let iclamp = 0
+foreach device $devices
+  let iclamp = iclamp + $device
+end
+let ipulse = i(vpulse)
+write negative.raw v(vdd) ipulse iclamp
+.endc
+
+.end
