@@ -136,6 +136,16 @@ def npn_parts(cell, trans):
             "outer": trans * ring.bbox(), "inner": trans * pya.DPolygon(list(ring.each_point_hole(0))).bbox()}
 
 
+def emitter_cuts(cell):
+    """Via1 cuts that the npn13G2 PCell places under its emitter's Metal2."""
+    strip = pya.Region(cell.begin_shapes_rec(layout.layer(*METAL[2]))).merged()
+    cuts = pya.Region(cell.begin_shapes_rec(layout.layer(*VIA[1]))).merged()
+    count = cuts.inside(strip).count()
+    if count == 0:
+        raise RuntimeError(f"the kit's {cell.name} PCell places no Via1 on its emitter")
+    return count
+
+
 def ring_ties(cell, outer, inner, open_side):
     """Contacts and Metal1 on a substrate ring, but for open_side, which a Metal1 line crosses."""
     sides = {
@@ -194,7 +204,7 @@ def draw_unit():
     outer, inner = parts["outer"], parts["inner"]
     height = frame.height() + BALLAST_STRIP
     width = BUS + frame.width() + BASE_PAD
-    found = {"width": width, "height": height}
+    found = {"width": width, "height": height, "device_via1": emitter_cuts(npn)}
 
     # emitter ballast under the device, its top end on the emitter (EI) and its bottom end on E
     ballast = pcell("rppd", {"w": f"{RE_W}u", "l": f"{RE_L}u", "b": 0})
@@ -208,7 +218,7 @@ def draw_unit():
     # emitter down to the ballast on Metal2, across the ring and the base bar
     drop = box(max(high.left, emitter.left) + 0.2, high.bottom, min(high.right, emitter.right) - 0.2, emitter.top)
     rect(cell, METAL[2], drop)
-    vias(cell, 1, box(drop.left, high.bottom, drop.right, high.top))
+    found["head_via1"] = vias(cell, 1, box(drop.left, high.bottom, drop.right, high.top))
 
     # ballast's bottom end up to TopMetal1, over the ballast
     foot = rect(cell, METAL[1], box(low.left, EDGE, low.right, low.top))
@@ -467,7 +477,8 @@ def write_netlists(unit_found, drive_found, array_found):
     collector = (parallel * strap.width() / strap.height()
                  + sum(cut[level] / unit_found[f"collector_via{level}"] for level in (1, 2, 3, 4))
                  + cut[5] / unit_found["collector_tv1"] + cut[6] / unit_found["collector_tv2"])
-    emitter = (sum(cut[level] / unit_found[f"emitter_via{level}"] for level in (1, 2, 3, 4))
+    emitter_side = cut[1] / unit_found["device_via1"] + cut[1] / unit_found["head_via1"]
+    emitter = (emitter_side + sum(cut[level] / unit_found[f"emitter_via{level}"] for level in (1, 2, 3, 4))
                + cut[5] / unit_found["emitter_tv1"])
     stub = unit_found["base_stub"]
     base = sheet[1] * stub.width() / stub.height() + cut[1] / unit_found["base_via1"]
@@ -508,7 +519,16 @@ def write_netlists(unit_found, drive_found, array_found):
     ]
     lines += [f"XQ2_{unit} VDDC_{unit} B2_{unit} VSSC_{unit} katydid_unit" for _, unit in units]
 
-    lines += ["", "* unit straps"]
+    lines += [
+        "",
+        "* unit straps",
+        "* RE_n also holds the Via1 cuts from the npn13G2's emitter to the ballast's top head,"
+        f" {unit_found['device_via1']} in the PCell",
+        f"* and {unit_found['head_via1']} on the head ({ohms(emitter_side)} of its {ohms(emitter)} Ohm)."
+        " They sit on EI inside katydid_unit, which the",
+        "* parent cannot reach, and they carry the ballast's own current, so we add them",
+        "* in series at E rather than as a resistor of their own.",
+    ]
     for row, unit in units:
         lines += [f"RC_{unit} VDDC_TAP_{unit} VDDC_{unit} {ohms(collector)}",
                   f"RE_{unit} VSSC_{unit} VSSC_TAP_{unit} {ohms(emitter)}",
