@@ -1,5 +1,5 @@
 // katydid-guard power-rail clamp between VDD and VSS: detector law, trigger, snap, holding branch
-// and leakage. Parameters come from python/katydid/fit.py, one card for each corner.
+// leakage and the reverse diode. Parameters come from python/katydid/fit.py, one card for each corner.
 
 `include "disciplines.vams"
 `include "constants.vams"
@@ -7,7 +7,7 @@
 module katydid(vdd, vss);
     inout vdd, vss;
     electrical vdd, vss;
-    electrical gate, base, collector;
+    electrical gate, base, collector, anode;
 
     // detector: R_det from VDD to GATE, n junctions and the tunnelling of MP's and MN's gates from
     // GATE to VSS
@@ -55,7 +55,14 @@ module katydid(vdd, vss);
     parameter real ea_leak = 0.5;                      // eV
     parameter real t_fit = 27;                         // C, temperature of the clamp fit
 
-    real vt, celsius, ratio, resistance, is_string;
+    // reverse diode: the kit's ESD diode from VSS to VDD behind its series resistance
+    parameter real is_rev = 3.8e-14 from (0:inf);      // A at 27 C
+    parameter real n_rev = 1.0 from (0:inf);
+    parameter real r_rev = 0.05 from (0:inf);          // Ohm
+    parameter real eg_rev = 1.11 from (0:inf);         // eV
+    parameter real xti_rev = 3.0;
+
+    real vt, celsius, ratio, resistance, is_string, is_reverse;
     real overdrive, width, drive, square_law, ic, multiplication, drop, series, leak_scale;
 
     analog begin
@@ -104,5 +111,10 @@ module katydid(vdd, vss);
         // leakage
         leak_scale = exp(ea_leak / vt * (ratio - 1));
         I(vdd, vss) <+ i_leak * leak_scale * V(vdd, vss) / 1.2;
+
+        // reverse diode
+        is_reverse = is_rev * pow(ratio, xti_rev / n_rev) * exp((ratio - 1) * eg_rev / (n_rev * vt));
+        I(vss, anode) <+ V(vss, anode) / r_rev;
+        I(anode, vdd) <+ is_reverse * (limexp(V(anode, vdd) / (n_rev * vt)) - 1);
     end
 endmodule

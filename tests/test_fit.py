@@ -221,3 +221,70 @@ def test_every_card_parameter_is_a_parameter_of_the_verilog_a_model():
     with open(path) as stream:
         declared = set(re.findall(r"^\s*parameter\s+(?:real|integer)\s+(\w+)", stream.read(), re.M))
     assert set(fit.names()) | {"i_leak", "ea_leak"} <= declared
+
+
+# reverse diode
+
+REVERSE = fit.Reverse(is_rev=4.0e-14, n_rev=1.02, r_rev=0.04)
+
+
+def forward_curve(diode, temp):
+    """The diode's forward drop through 1 Ohm, as the bench sweeps it: 2 mV source steps to 2 V."""
+    source = np.arange(0.0, 2.0001, 0.002)
+    currents = fit.bisect(lambda current: current + diode.voltage(current, temp) - source,
+                          np.zeros_like(source), source)
+    return source - currents, currents
+
+
+@pytest.mark.parametrize("temp", [-40.0, 27.0, 125.0])
+def test_reverse_fit_returns_known_diode(temp):
+    voltages, currents = forward_curve(REVERSE, temp)
+    fitted, rms = fit.fit_reverse(voltages, currents, temp)
+    assert rms < 1e-4
+    assert fitted.is_rev == pytest.approx(REVERSE.is_rev, rel=0.05)
+    assert fitted.n_rev == pytest.approx(REVERSE.n_rev, rel=2e-3)
+    assert fitted.r_rev == pytest.approx(REVERSE.r_rev, rel=0.05)
+
+
+def test_reverse_fit_is_the_same_in_both_orders():
+    voltages, currents = forward_curve(REVERSE, 27.0)
+    rising, _ = fit.fit_reverse(voltages, currents, 27.0)
+    falling, _ = fit.fit_reverse(voltages[::-1], currents[::-1], 27.0)
+    for name in ("is_rev", "n_rev", "r_rev"):
+        assert getattr(falling, name) == pytest.approx(getattr(rising, name), rel=1e-9)
+
+
+def test_reverse_leakage_follows_the_junction_law():
+    # a reverse-biased junction draws its saturation current, which the gap law raises a
+    # thousandfold or more from 27 to 125 C
+    cold = REVERSE.leakage(1.32, 27.0)
+    hot = REVERSE.leakage(1.32, 125.0)
+    assert cold == pytest.approx(REVERSE.is_rev, rel=1e-9)
+    assert hot == pytest.approx(REVERSE.saturation(125.0), rel=1e-9)
+    assert hot / cold > 1e3
+
+
+def test_reverse_diode_of_doubled_resistance_is_caught():
+    voltages, currents = forward_curve(REVERSE, 27.0)
+    doubled = fit.Reverse(**{**REVERSE.__dict__, "r_rev": 2 * REVERSE.r_rev})
+    assert np.max(np.abs(doubled.voltage(currents, 27.0) - voltages)) > 0.02
+
+
+def test_reverse_fit_refuses_a_truncated_sweep():
+    voltages, currents = forward_curve(REVERSE, 27.0)
+    short = currents < 0.05
+    with pytest.raises(fit.FitError):
+        fit.fit_reverse(voltages[short], currents[short], 27.0)
+
+
+def test_reverse_fit_refuses_a_garbled_point():
+    voltages, currents = forward_curve(REVERSE, 27.0)
+    voltages[600] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.fit_reverse(voltages, currents, 27.0)
+
+
+def test_reverse_fit_refuses_unequal_vectors():
+    voltages, currents = forward_curve(REVERSE, 27.0)
+    with pytest.raises(fit.FitError):
+        fit.fit_reverse(voltages[:-1], currents, 27.0)

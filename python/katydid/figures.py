@@ -7,7 +7,8 @@ class MeasureError(ValueError):
     pass
 
 
-def _curve(x, y):
+def curve(x, y):
+    """Two equal, finite vectors of two points or more, as float arrays."""
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
     if x.shape != y.shape or x.ndim != 1 or len(x) < 2:
@@ -27,8 +28,8 @@ def threshold(sweep, supply, current, level=1e-3):
     there. Where the supply falls between those two points the clamp snapped within
     one step, and the supply just before the snap is the answer.
     """
-    sweep, supply = _curve(sweep, supply)
-    _, current = _curve(sweep, current)
+    sweep, supply = curve(sweep, supply)
+    _, current = curve(sweep, current)
     order = np.argsort(sweep, kind="stable")
     supply, current = supply[order], current[order]
     if current[0] >= level:
@@ -60,14 +61,14 @@ def window_max(time, value, start, stop):
 
 
 def value_at(time, value, moment):
-    time, value = _curve(time, value)
+    time, value = curve(time, value)
     if moment < time[0] or moment > time[-1]:
         raise MeasureError(f"{moment:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
     return float(np.interp(moment, time, value))
 
 
 def _window(time, value, start, stop):
-    time, value = _curve(time, value)
+    time, value = curve(time, value)
     if np.any(np.diff(time) < 0):
         raise MeasureError("time does not increase")
     if stop <= start:
@@ -103,9 +104,9 @@ def gate_oxide_max(time, gate, source, drain, start, stop):
     fast rail stresses the source side while the drain follows the rail, and the
     other way round when the drain is pulled away.
     """
-    time, gate = _curve(time, gate)
-    _, source = _curve(time, source)
-    _, drain = _curve(time, drain)
+    time, gate = curve(time, gate)
+    _, source = curve(time, source)
+    _, drain = curve(time, drain)
     across = np.maximum(np.abs(gate - source), np.abs(gate - drain))
     return window_max(time, across, start, stop)
 
@@ -120,8 +121,8 @@ def snapback(sweep, rail, current, noise=0.01):
     snap to the sweep's end, and it must lie before the end, or the sweep stopped while
     the rail was still falling.
     """
-    sweep, rail = _curve(sweep, rail)
-    _, current = _curve(sweep, current)
+    sweep, rail = curve(sweep, rail)
+    _, current = curve(sweep, current)
     order = np.argsort(sweep, kind="stable")
     rail, current = rail[order], current[order]
 

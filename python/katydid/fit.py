@@ -1,14 +1,17 @@
 """The macro's behavioural model in numpy, and its fit to the block sweeps.
 
-The equations are those of model/katydid.va. The model has three internal nodes: GATE, the
-array's lumped base B and the collector CI behind the series resistance. The fit is done in the
-current-controlled form, where the rail is one function of the collector current.
+The equations are those of model/katydid.va. The model has four internal nodes: GATE, the
+array's lumped base B, the collector CI behind the series resistance, and the reverse diode's
+anode behind its own. The clamp's fit is done in the current-controlled form, where the rail is one
+function of the collector current.
 """
 
-from dataclasses import asdict, dataclass, fields, replace
+from dataclasses import asdict, dataclass, field, fields, replace
 
 import numpy as np
 from scipy.optimize import least_squares
+
+from . import figures
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -42,6 +45,12 @@ def bisect(function, low, high, iterations=80):
     return 0.5 * (low + high)
 
 
+def junction_saturation(saturation, emission, gap, exponent, temp):
+    """A junction's saturation current at temp from its value at 27 C, with the usual gap and XTI law."""
+    ratio = (np.asarray(temp, dtype=float) + KELVIN) / (TNOM + KELVIN)
+    return saturation * ratio ** (exponent / emission) * np.exp((ratio - 1) * gap / (emission * thermal_voltage(temp)))
+
+
 def activated_leakage(i_leak, ea_leak, rail, temp):
     """i_leak at 1.2 V and 27 C, in proportion to the rail and activated by ea_leak in temperature."""
     temp = np.asarray(temp, dtype=float)
@@ -69,9 +78,7 @@ class Detector:
         return self.r_det * (1 + self.tc1_det * delta + self.tc2_det * delta ** 2)
 
     def saturation(self, temp):
-        ratio = (np.asarray(temp, dtype=float) + KELVIN) / (TNOM + KELVIN)
-        return (self.is_str * ratio ** (self.xti_str / self.nf_str)
-                * np.exp((ratio - 1) * self.eg_str / (self.nf_str * thermal_voltage(temp))))
+        return junction_saturation(self.is_str, self.nf_str, self.eg_str, self.xti_str, temp)
 
     def string_current(self, voltage, temp):
         slope = self.n_str * self.nf_str * thermal_voltage(temp)
@@ -138,6 +145,68 @@ def fit_string(temps, currents, voltages, r_det, tc1_det, tc2_det, low=1e-9, hig
     return detector(result.x), rms
 
 
+# reverse diode
+
+@dataclass
+class Reverse:
+    is_rev: float = 3.8e-14   # A at 27 C
+    n_rev: float = 1.0        # emission coefficient
+    r_rev: float = 0.05       # Ohm, series resistance
+    eg_rev: float = 1.11      # eV
+    xti_rev: float = 3.0
+
+    def saturation(self, temp):
+        return junction_saturation(self.is_rev, self.n_rev, self.eg_rev, self.xti_rev, temp)
+
+    def voltage(self, current, temp):
+        """Drop from VSS to VDD at each forward current, the junction's and the series resistance's."""
+        current = np.asarray(current, dtype=float)
+        slope = self.n_rev * thermal_voltage(temp)
+        return slope * np.log1p(current / self.saturation(temp)) + self.r_rev * current
+
+    def leakage(self, rail, temp):
+        """Current from VDD to VSS with the diode reverse biased by the rail."""
+        slope = self.n_rev * thermal_voltage(temp)
+        return -self.saturation(temp) * np.expm1(-np.asarray(rail, dtype=float) / slope)
+
+
+def fit_reverse(voltages, currents, temp, low=1e-6, reach=0.3, points=80):
+    """The reverse diode's law and series resistance from its forward drop at each current.
+
+    The points are resampled on a log grid of the current, so every decade counts alike. The sweep
+    must reach well into the series resistance, or r_rev is only a guess.
+    """
+    currents, voltages = _ordered(currents, voltages)
+    if currents[-1] < reach:
+        raise FitError(f"the diode's forward sweep ends at {currents[-1]:.3g} A, short of {reach:g} A")
+    used = currents >= low
+    if used.sum() < 20:
+        raise FitError(f"the diode's forward sweep has {used.sum()} points above {low:g} A")
+    currents, voltages = currents[used], voltages[used]
+    if np.any(np.diff(voltages) < 0):
+        raise FitError("the diode's forward drop falls as its current rises")
+    grid = np.geomspace(currents[0], currents[-1], points)
+    target = np.interp(np.log(grid), np.log(currents), voltages)
+
+    def diode(x):
+        return Reverse(is_rev=float(np.exp(x[0])), n_rev=float(x[1]), r_rev=float(np.exp(x[2])))
+
+    def residual(x):
+        return diode(x).voltage(grid, temp) - target
+
+    unit = Reverse(is_rev=1.0, n_rev=1.0)
+    start_is = grid[0] / np.expm1(target[0] / thermal_voltage(temp)) / unit.saturation(temp)
+    start = np.array([np.log(start_is), 1.0, np.log(0.1)])
+    bounds = ([np.log(1e-40), 0.8, np.log(1e-4)], [np.log(1e-6), 2.5, np.log(100.0)])
+    result = least_squares(residual, np.clip(start, *bounds), bounds=bounds, x_scale="jac")
+    if not np.all(np.isfinite(result.fun)):
+        raise FitError("the diode fit ends on a point that is not finite")
+    rms = float(np.sqrt(np.mean(result.fun ** 2)))
+    if rms > 0.01:
+        raise FitError(f"the diode fit leaves {1000 * rms:.1f} mV rms")
+    return diode(result.x), rms
+
+
 # clamp
 
 @dataclass
@@ -192,8 +261,9 @@ class Clamp:
 class Model:
     detector: Detector
     clamp: Clamp
-    i_leak: float = 0.0   # A at 1.2 V and 27 C, besides the string
+    i_leak: float = 0.0   # A at 1.2 V and 27 C, besides the string and the reverse diode
     ea_leak: float = 0.5  # eV
+    reverse: Reverse = field(default_factory=Reverse)
 
     def leakage(self, rail, temp):
         return activated_leakage(self.i_leak, self.ea_leak, rail, temp)
@@ -262,17 +332,17 @@ class Model:
         return float(np.max(rails))
 
     def supply(self, rail, temp, gate=None, rising=None):
-        """Standby supply current at each rail below the threshold: string, clamp and leakage."""
+        """Standby supply current at each rail below the threshold: string, clamp, leakage and reverse diode."""
         rail = np.asarray(rail, dtype=float)
         rails, totals = rising if rising is not None else self.rising(temp, gate)
         fold = np.nonzero(np.diff(rails) <= 0)[0]
         end = fold[0] + 1 if len(fold) else len(rails)
         log_clamp = np.interp(rail, rails[:end], np.log(np.maximum(totals[:end], 1e-300)), left=-np.inf)
         string = (rail - self.detector.gate(rail, temp)) / self.detector.resistance(temp)
-        return string + np.exp(log_clamp) + self.leakage(rail, temp)
+        return string + np.exp(log_clamp) + self.leakage(rail, temp) + self.reverse.leakage(rail, temp)
 
     def parameters(self):
-        values = asdict(self.detector) | asdict(self.clamp)
+        values = asdict(self.detector) | asdict(self.clamp) | asdict(self.reverse)
         values.update(i_leak=self.i_leak, ea_leak=self.ea_leak)
         return values
 
@@ -311,7 +381,7 @@ def held_gate(rail):
     return np.zeros_like(rail)
 
 
-def fit_clamp(detector, branch, driven, temp, thresholds, standby, is_arr, nf_arr, trigger_peak):
+def fit_clamp(detector, branch, driven, temp, thresholds, standby, is_arr, nf_arr, trigger_peak, reverse=None):
     """The trigger, snap, holding branch and standby current from the macro's DC characteristic.
 
     branch and driven are (clamp current, rail) points of the conducting branch at temp, the first
@@ -320,9 +390,10 @@ def fit_clamp(detector, branch, driven, temp, thresholds, standby, is_arr, nf_ar
     points of the same sweep below the threshold. trigger_peak is the largest current that the
     trigger put into the array's bases during the transistors' discharge: the DC curves set only the
     trigger's current less the bleed's, so the pulse sets how much current the trigger can give, and
-    the bleed starts at the one that sinks that current at one V_BE. Returns the fitted Model and the
-    fit's result.
+    the bleed starts at the one that sinks that current at one V_BE. reverse is the fitted reverse
+    diode, whose leakage is part of the standby current. Returns the fitted Model and the fit's result.
     """
+    reverse = reverse or Reverse()
     if not trigger_peak > 0:
         raise FitError("the trigger put no current into the array's bases during the discharge")
     branch_current, branch_rail = _ordered(*branch)
@@ -337,13 +408,13 @@ def fit_clamp(detector, branch, driven, temp, thresholds, standby, is_arr, nf_ar
     for t, (rails, currents) in standby.items():
         if len(rails) < 5 or np.any(currents <= 0):
             raise FitError(f"the standby current at {t:g} C needs 5 positive points or more")
-    detector, i_leak, ea_leak = fit_standby(detector, standby, thresholds)
+    detector, i_leak, ea_leak = fit_standby(detector, standby, thresholds, reverse)
     tables = {t: gate_table(detector, t) for t in set(thresholds) | {temp}}
 
     def model_of(x, names, fixed):
         values = {name: (np.exp(value) if name in _LOGARITHMIC else value) for name, value in zip(names, x)}
         clamp = Clamp(is_arr=is_arr, nf_arr=nf_arr, t_fit=temp, **(fixed | values))
-        return Model(detector, clamp, i_leak, ea_leak)
+        return Model(detector, clamp, i_leak, ea_leak, reverse)
 
     def residual(model, with_standby):
         branch = model.rail(branch_current, temp, tables[temp]) - branch_rail
@@ -390,8 +461,9 @@ def fit_junction(base, current, temp, low=1e-4, high=2e-2):
     return float(np.exp(intercept)), float(1 / (slope * thermal_voltage(temp)))
 
 
-def fit_leakage(temps, rails, currents, detector):
-    """Standby current besides the string: i_leak at 1.2 V and 27 C, and its activation energy.
+def fit_leakage(temps, rails, currents, detector, reverse=None):
+    """Standby current besides the string and the reverse diode: i_leak at 1.2 V and 27 C, and its
+    activation energy.
 
     The points are taken low enough on the rail that the clamp and the gates draw almost nothing.
     """
@@ -399,6 +471,8 @@ def fit_leakage(temps, rails, currents, detector):
     _, currents = _vectors(temps, currents)
     gates = detector.gate(rails, temps)
     rest = currents - (rails - gates) / detector.resistance(temps)
+    if reverse is not None:
+        rest = rest - reverse.leakage(rails, temps)
     if np.any(rest <= 0):
         raise FitError("the string alone draws more than the macro's standby current")
     ratio = (temps + KELVIN) / (TNOM + KELVIN)
@@ -407,13 +481,14 @@ def fit_leakage(temps, rails, currents, detector):
     return float(np.exp(log_current)), float(activation)
 
 
-def fit_standby(detector, standby, thresholds):
+def fit_standby(detector, standby, thresholds, reverse=None):
     """The gates' tunnelling on GATE and the leakage, from the standby current well below each threshold.
 
     The tunnelling hardly changes with temperature and the leakage is activated, so the cold points
     set the first and the hot ones the second. Returns the detector with its tunnelling, i_leak and
     ea_leak.
     """
+    reverse = reverse or Reverse()
     temps, rails, currents = [], [], []
     for t, (rail, current) in standby.items():
         below = rail <= thresholds[t] - STANDBY_MARGIN
@@ -426,7 +501,7 @@ def fit_standby(detector, standby, thresholds):
     temps, rails, currents = np.array(temps), np.array(rails), np.array(currents)
     lowest = [np.nonzero(temps == t)[0][0] for t in standby]
     try:
-        i_leak, ea_leak = fit_leakage(temps[lowest], rails[lowest], currents[lowest], detector)
+        i_leak, ea_leak = fit_leakage(temps[lowest], rails[lowest], currents[lowest], detector, reverse)
     except FitError:
         i_leak, ea_leak = 1e-9, 0.3
     start = [np.log(np.clip(i_leak, 1e-15, 1e-5)), np.clip(ea_leak, -0.4, 1.9), np.log(1e-10), np.log(0.1)]
@@ -437,7 +512,8 @@ def fit_standby(detector, standby, thresholds):
     def residual(x):
         gated, leak, activation = model_of(x)
         gates = gated.gate(rails, temps)
-        total = (rails - gates) / gated.resistance(temps) + activated_leakage(leak, activation, rails, temps)
+        total = ((rails - gates) / gated.resistance(temps) + activated_leakage(leak, activation, rails, temps)
+                 + reverse.leakage(rails, temps))
         return np.log(total / currents)
 
     bounds = ([np.log(1e-15), -0.5, np.log(1e-18), np.log(0.02)], [np.log(1e-5), 2.0, np.log(1e-5), np.log(1.0)])
@@ -466,14 +542,11 @@ def _ordered(x, y):
 
 
 def _vectors(x, y):
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if x.shape != y.shape or x.ndim != 1 or len(x) < 2:
-        raise FitError("a fit needs two equal vectors of two points or more")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise FitError("a fitted curve holds a value that is not finite")
-    return x, y
+    try:
+        return figures.curve(x, y)
+    except figures.MeasureError as error:
+        raise FitError(str(error)) from error
 
 
 def names():
-    return [field.name for field in fields(Detector)] + [field.name for field in fields(Clamp)]
+    return [item.name for part in (Detector, Clamp, Reverse) for item in fields(part)]

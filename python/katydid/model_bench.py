@@ -81,6 +81,20 @@ def rail_peak(plot):
     return figures.window_max(plot["time"], plot["v(vdd)"], sweeps.RAIL_FROM, sweeps.PULSE_END)
 
 
+def rail_lowest(plot):
+    return -figures.window_max(plot["time"], -plot["v(vdd)"], sweeps.RAIL_FROM, sweeps.PULSE_END)
+
+
+def reverse_fit(plots, temp):
+    """The reverse diode's law from its forward sweep, and its measured leakage at 125 C."""
+    forward, hot = plots
+    diode, rms = fit.fit_reverse(forward["v(a)"], forward["iforward"], temp)
+    leakage = hot["ileak"][0]
+    if not leakage > 0:
+        raise fit.FitError(f"the reverse diode leaks {leakage:g} A at {sweeps.LEAKAGE_V} V")
+    return diode, rms, leakage
+
+
 def iv_deck(instance, name, top, step):
     """The model's DC characteristic through 50 Ohm: 2 mV source steps to 4 V, then coarser to top."""
     return f"""
@@ -102,7 +116,7 @@ write {name}.raw v(vdd) isupply
 
 
 def model_decks(run, card):
-    """The compiled model in the macro's place: DC through 50 Ohm, the threshold sweep, the pulse."""
+    """The compiled model in the macro's place: DC through 50 Ohm, the threshold sweep, both pulses."""
     instance = card + "NDUT VDD 0 katydid_card\n"
     iv = run.simulate("model_iv", "model DC characteristic through 50 Ohm", iv_deck(instance, "model_iv", 56, 0.02),
                       macro=False)
@@ -125,7 +139,15 @@ tran 0.1n 110n 0 0.2n
 write model_pulse.raw v(vdd)
 .endc
 """, macro=False)[-1]
-    return iv, threshold, pulse
+    negative_deck = sweeps.negative_stimulus() + instance + """
+.control
+save v(vdd)
+tran 0.1n 110n 0 0.2n
+write model_negative.raw v(vdd)
+.endc
+"""
+    negative = run.simulate("model_negative", "negative pulse on the model", negative_deck, macro=False)[-1]
+    return iv, threshold, pulse, negative
 
 
 def main():
@@ -139,9 +161,12 @@ def main():
     driven = sweeps.driven_iv(run)
     trigger_plots = sweeps.trigger(run)
     pulse = sweeps.pulse(run)
+    reverse_plots = sweeps.reverse(run)
+    negative = sweeps.negative_pulse(run)
 
-    # detector law
+    # detector law and reverse diode
     detector, string_rms = detector_fit(detector_plots)
+    reverse, reverse_rms, reverse_leakage = reverse_fit(reverse_plots, temp)
 
     # clamp branches
     rail = joined(iv_plots, "v(vdd)")
@@ -154,7 +179,7 @@ def main():
     standby = {t: standby_points(plot, thresholds[t]) for t, plot in zip(sweeps.TRIGGER_TEMPS, trigger_plots)}
     trigger_peak = figures.window_max(pulse.scale, pulse["itrigger"], 0.0, sweeps.PULSE_END)
     model, result = fit.fit_clamp(detector, (branch_current, branch_rail), driven_branch, temp, thresholds, standby,
-                                  is_arr, nf_arr, trigger_peak)
+                                  is_arr, nf_arr, trigger_peak, reverse)
 
     # compiled model
     card = fit.card(model)
@@ -162,7 +187,7 @@ def main():
         stream.write("* fitted by python/katydid/model_bench.py; generated\n" + card)
     with open(os.path.join(folder, "fit.json"), "w") as stream:
         json.dump({key: float(value) for key, value in model.parameters().items()}, stream, indent=1)
-    model_iv, model_threshold, model_pulse = model_decks(run, card)
+    model_iv, model_threshold, model_pulse, model_negative = model_decks(run, card)
 
     # the compiled model against the fitted equations
     model_rail = joined(model_iv, "v(vdd)")
@@ -190,6 +215,8 @@ def main():
     transistor_rail = rail_peak(pulse)
     model_peak = rail_peak(model_pulse)
     branch_error = result.fun[:len(branch_current)]
+    negative_transistors = rail_lowest(negative)
+    negative_model = rail_lowest(model_negative)
     print(f"rail_error_pct = {100 * abs(model_peak - transistor_rail) / transistor_rail:.4g}")
     print(f"vt_fit_v = {vt_fit:.5g}")
     print(f"rail_model_v = {model_peak:.5g}")
@@ -201,6 +228,12 @@ def main():
     print(f"branch_rms_mv = {1000 * np.sqrt(np.mean(branch_error ** 2)):.4g}")
     print(f"string_rms_mv = {1000 * string_rms:.4g}")
     print(f"r_det_mohm = {detector.r_det / 1e6:.5g}")
+    print(f"neg_rail_model_v = {negative_model:.5g}")
+    print(f"neg_rail_transistor_v = {negative_transistors:.5g}")
+    print(f"neg_rail_error_pct = {100 * abs(negative_model - negative_transistors) / abs(negative_transistors):.4g}")
+    print(f"reverse_rms_mv = {1000 * reverse_rms:.4g}")
+    print(f"reverse_leak_model_na = {1e9 * reverse.leakage(sweeps.LEAKAGE_V, sweeps.LEAKAGE_TEMP):.4g}")
+    print(f"reverse_leak_transistor_na = {1e9 * reverse_leakage:.4g}")
     return 0
 
 

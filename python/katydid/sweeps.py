@@ -20,6 +20,12 @@ TRIGGER_TEMPS = [-40, 27, 125]
 PULSE_AMPS = 0.5
 PULSE_END = 102e-9
 RAIL_FROM = 10e-9
+NEGATIVE_AMPS = -0.5
+
+# reverse diode sweeps
+REVERSE_TOP = 2.0
+LEAKAGE_V = 1.32
+LEAKAGE_TEMP = 125
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
                    r"unable to open|undefined parameter|too (few|many) parameters|"
@@ -217,3 +223,56 @@ write pulse.raw v(vdd) itrigger
 .endc
 """
     return run.simulate("pulse", "0.5 A pulse on the transistors", body)[-1]
+
+
+def reverse(run):
+    """The reverse diode alone: forward from VSS to VDD through 1 Ohm up to about 1 A at the corner,
+    then its leakage at 1.32 V and 125 C.
+
+    The ESD library has no corners, and at 27 C and below the leakage is mostly ngspice's gmin
+    across the junctions, so we take it hot, where it adds to the macro's standby current.
+    """
+    body = f"""
+VFWD SOURCE 0 0
+RFWD SOURCE A 1
+XFWD 0 A katydid_reverse
+VLEAK L 0 {LEAKAGE_V}
+XLEAK L 0 katydid_reverse
+.control
+set appendwrite
+save v(a) i(vfwd) i(vleak)
+dc VFWD 0 {REVERSE_TOP} 0.002
+let iforward = -i(vfwd)
+write reverse.raw v(a) iforward
+option temp={LEAKAGE_TEMP}
+dc VLEAK {LEAKAGE_V} {LEAKAGE_V} 0.01
+let ileak = -i(vleak)
+write reverse.raw ileak
+.endc
+"""
+    plots = run.simulate("reverse", "reverse diode forward and reverse", body, macro=False)
+    if len(plots) != 2:
+        raise SimulationError(f"reverse: {len(plots)} sweeps written, 2 expected")
+    return plots
+
+
+def negative_stimulus():
+    return f"""
+* open-circuit level -({-NEGATIVE_AMPS} * 50 + 1) V, so that about {-NEGATIVE_AMPS} A flows out of a rail near -1 V
+VPULSE PULSE 0 PULSE(0 {NEGATIVE_AMPS * 50 - 1} 0 2n 2n 100n 10u)
+RPULSE PULSE VDD 50
+CDEC VDD 0 100p
+"""
+
+
+def negative_pulse(run):
+    """The negative pulse on the whole macro, unpowered, up to the pulse's end."""
+    body = negative_stimulus() + """
+XDUT VDD 0 katydid
+.control
+save v(vdd)
+tran 0.1n 110n 0 0.2n
+write negative.raw v(vdd)
+.endc
+"""
+    return run.simulate("negative", "negative pulse on the transistors", body)[-1]
