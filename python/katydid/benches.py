@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 from . import figures, loop, raw
+from . import hbm as hbm_figures
 
 # discharge pulse: 2 ns rise, 100 ns flat, held at 1.32 V afterwards
 PULSE_END = 102e-9
@@ -106,7 +107,7 @@ def hold(folder):
 
 BENCHES = {"threshold": threshold, "leakage": leakage, "discharge": discharge,
            "powerup": powerup, "negative": negative, "stability": stability, "hold": hold,
-           "holding": holding}
+           "holding": holding, "hbm": hbm_figures.hbm}
 
 
 def main(argv):
