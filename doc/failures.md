@@ -93,3 +93,15 @@ The first clean-clone CI run after the standby fix (2026-12-24) could not fit th
 ## Model records ran every card at 27 C
 
 The first `make records` decks had no temperature line, so ngspice ran every corner's card at 27 C, while the transistors' 1 A point beside it came from the fit run at the corner's temperature (slow -40 C, fast 125 C). The record decks now take the `.temp` line of the fit run's header. The rail at 1 A moved from 3.874 to 3.871 V at the slow corner and from 3.255 to 3.257 V at the fast corner (`make records`, 2026-12-24), because the model's conducting branch hardly depends on temperature by itself.
+
+## No path for the negative polarity
+
+The landed clamp had no designed path from VSS to VDD. The card puts 300 + 100·Nx Ohm behind each npn13G2's substrate node, about 85 Ohm for the whole array, so a -0.5 A pulse from 50 Ohm into the unpowered rail pulled VDD past -4.3 V, and the run stopped at Q1 with 'timestep too small' at 2.84 ns (negative bench at the typical corner with the reverse diode's VSS pin on VDD, the planted fault reverse_diode_open, signoff sim of 2026-12-24). The macro now has the leaf `katydid_reverse`, the kit's `diodevss_2kv` with both of its upper pins on VDD, and the same pulse holds the rail at -0.80 V (typical), -0.89 V (slow) and -0.67 V (fast).
+
+## Negative rail clamped by the bench's own supply diode
+
+The first negative bench reused the discharge bench's hold, a supply at 0 V behind a near-ideal diode until the pulse ends. With VDD below VSS that diode conducts, and the rail sat at -10 mV with the whole 0.5 A flowing through it, at every corner (signoff sim of 2026-12-24). The hold supply now rests at -30 V during the pulse. It then ramps to 1.32 V in 10 ns, because a 2 ns jump from the negative rail stopped the fast corner at the output diode.
+
+## Device currents lost between the two discharge conditions
+
+The discharge deck runs the unpowered and the powered pulse in one ngspice run, with `alterparam` and `reset` between them, so that both share one mismatch draw. The first version gave its `save` list once before the loop. A `reset` drops that list, and the device currents then read as zero: the largest emitter current came out as 2e-13 mA and the largest VCE as the rail's 1.31 V (signoff sim at the typical corner, 2026-12-24). The saves are now given again after each reset, and the figures are back at 33.2 mA and 3.35 V.
