@@ -5,6 +5,11 @@ katydid negative discharge: -0.5 A for 100 ns from 50 Ohm into an unpowered rail
 
 .option num_threads=1
 
+* tolerances
+* Looser than the sign-off's reltol of 1e-4, because a macro without its reverse diode pulls the
+* rail to about -4.2 V, and there the array's inverse-mode turn-on stopped the run at Q1.
+.option reltol=1e-3 vntol=1e-4
+
 * pulse source
 * open-circuit level chosen so that 0.5 A flows out of a rail at -1 V
 VPULSE PULSE 0 PULSE(0 -26 0 2n 2n 100n 10u)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked against the requirements alone, later once more from the plan and the specification, and then the landed first cut was read as a designer would and the revised plan checked again. Each case below was found by working a concrete example through the plan or the first cut. The last column names the bench, row or run that covers it, and says where that is not built yet. Its figures come from the sign-off run of 2026-12-24 with the array cells extracted and the other leaves schematic, unless it names another run.
+Before design work the plan was checked against the requirements alone, later once more from the plan and the specification, then the landed first cut was read as a designer would and the revised plan checked again, and last the landed clamp was run through events that the specification does not name and the plan for them checked once more. Each case below was found by working a concrete example through the plan or the first cut. The last column names the bench, row or run that covers it, and says where that is not built yet. Its figures come from the sign-off run of 2026-12-24 with the array cells extracted and the other leaves schematic, unless it names another run.
 
 .. list-table::
    :header-rows: 1
@@ -112,6 +112,51 @@ Before design work the plan was checked against the requirements alone, later on
      - moderate
      - The discharge bench prints the largest VCE (3.47 V, slow corner, -40 C), the datasheet states the extrapolation, and a project row holds the holding branch's lowest voltage at 125 C above 1.6 V.
      - discharge bench figure ``vce_max_v``; project row ``holding_min`` (1.796 V worst, fast corner)
+   * - 21
+     - A negative discharge had no designed path. The card puts 300 + 100·Nx Ohm behind each npn13G2's substrate node, about 85 Ohm for the array, so -0.5 A from 50 Ohm pulled VDD past -4.3 V within 2.8 ns and the run stopped at Q1.
+     - serious
+     - Reverse diode leaf ``katydid_reverse``, the kit's ``diodevss_2kv`` with VDD and PAD on VDD.
+     - negative bench, project rows ``negative_rail`` (at least -1.0 V) and ``negative_recovery`` at every corner; fault ``reverse_diode_open``
+   * - 22
+     - On a powered rail GATE starts near VDD, MP's overdrive during the edge is about 1.3 V smaller, and the rail peaks near 4.3 V in the first 3 ns against about 3.5 V unpowered. The specification's window starts at 10 ns and never sees it.
+     - moderate
+     - The discharge bench runs a powered condition beside the unpowered one and prints the whole-pulse peak of both. Project rows bound both by 4.5 V, 10 % under the thin oxide's transient breakdown. A MIM capacitor at GATE was tried and not kept (see the design failures).
+     - project rows ``rail_peak`` and ``rail_peak_powered`` at every corner and at -40, 27 and 125 C
+   * - 23
+     - The datasheet said the kit has no P+/N-well diode that can be simulated, but its ESD library models ``diodevdd_2kv`` and ``diodevdd_4kv``.
+     - moderate
+     - The datasheet now gives the reason for the npn13G2 array as the kit having no SCR model and no device that clamps the positive polarity by itself.
+     - datasheet text
+   * - 24
+     - A larger R_det fails the power-up step at the hot crossing (ff MOS, bcs HBT, wcs resistors, 125 C), because R_det's body is most of GATE's load and GATE's time constant grows with the square of R_det.
+     - serious
+     - R_det is unchanged here. The power-up row at the hot crossing belongs with the standby-current work, which is not built yet.
+     - not built yet; the capacitor trials at GATE were checked at the hot crossing (see the design failures)
+   * - 25
+     - Two stacked 1/1 um MP devices act as one 1/2 um device. Alone, the stack moves the cold threshold over 2.6 V at the cold crossing and lifts the powered peak to 5.0 V.
+     - serious
+     - No stack in the macro. The standby-current work, which would add one, is not built yet, and the powered peak now has its row.
+     - ``threshold_cold`` and its mismatch row; ``rail_peak_powered``
+   * - 26
+     - An HBM event measured for 800 ns still carries milliamperes and leaves both capacitors at the trigger level, so its recovery cannot be read behind a supply that cannot sink.
+     - serious
+     - The HBM bench releases the network at 2 us, when its current is below 1 mA, holds the rail at 1.32 V with a supply that can sink, and reads the recovery from 1 to 2 us after the release. It keeps the 10 ps grid through the edge.
+     - HBM bench, project rows ``hbm_release`` and ``hbm_recovery`` at 1 and 4 kV in both polarities, every corner
+   * - 27
+     - The 4 kV event lies outside the models: 2.44 A is about 8.7 mA an emitter and the hottest device rises about 340 K. The array meets the 100 K bound only to about 1.3 kV.
+     - moderate
+     - The datasheet rates the macro at 1 kV with its criterion and calls the 4 kV figures extrapolations. The 4 kV thermal row stays as a listed miss. One ``diodevss_2kv`` covers the negative polarity at the rated level.
+     - project rows ``hbm_tj_rise_1kv`` (met) and ``hbm_tj_rise_4kv`` (listed in the pending list); datasheet
+   * - 28
+     - The standby levers cannot reach 50 nA. All three together within the power-up row give about 57 nA, about 61 nA with the reverse diode.
+     - moderate
+     - A project row of at most 65 nA goes with the standby-current work, which is not built yet. The reverse diode adds 3.5 nA at 125 C (89.4 nA at the fast corner).
+     - not built yet; ``leakage_hot`` holds the specification's 100 nA
+   * - 29
+     - Magic cannot extract the whole macro, because signoff refuses any cell whose flattened schematic holds a kit ESD device.
+     - moderate
+     - The drawn macro will sign off on its own extracted netlist. The macro is not drawn yet.
+     - not built yet
 
 Crossing runs
 -------------

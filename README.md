@@ -1,6 +1,6 @@
 # katydid-guard
 
-katydid-guard is a power-rail ESD clamp hard macro for the always-on 1.2 V domain of a low-power processor on IHP SG13G2. It sits between VDD and VSS, leaks a few nanoamperes in standby, and shunts a discharge on VDD to VSS through an array of npn13G2 transistors. A string of diode-connected npn13G2 junctions and an rhigh resistor sense the rail level, so the clamp fires on a voltage, not on an edge, and nothing in it is a leaky RC timer or a MOS capacitor.
+katydid-guard is a power-rail ESD clamp hard macro for the always-on 1.2 V domain of a low-power processor on IHP SG13G2. It sits between VDD and VSS, leaks a few nanoamperes in standby, and shunts a discharge on VDD to VSS through an array of npn13G2 transistors. A string of diode-connected npn13G2 junctions and an rhigh resistor sense the rail level, so the clamp fires on a voltage, not on an edge, and nothing in it is a leaky RC timer or a MOS capacitor. The kit's ESD diode `diodevss_2kv` carries the negative polarity from VSS to VDD.
 
 ```
  VDD ─────┬──────────────┬───────────────────────────── Rrail ──┐ VDDC
@@ -87,9 +87,9 @@ CI runs `.ci/run`, which checks for the tools above and runs `make test`.
 
 | Folder | Contents |
 |---|---|
-| `netlist/` | one subcircuit a file: `katydid` (top level), `katydid_detector`, `katydid_trigger`, `katydid_outdiode`, the drawn leaves `katydid_unit` and `katydid_drive`, and the generated `katydid_array` and `katydid_metal` |
+| `netlist/` | one subcircuit a file: `katydid` (top level), `katydid_detector`, `katydid_trigger`, `katydid_outdiode`, `katydid_reverse`, the drawn leaves `katydid_unit` and `katydid_drive`, and the generated `katydid_array` and `katydid_metal` |
 | `layout/` | the script that draws the array and types out its netlists, its plot script, and the rule check |
-| `benches/` | ngspice decks: threshold, leakage, discharge, power-up, stability scan, held source, holding branch, and the array alone |
+| `benches/` | ngspice decks: threshold, leakage, discharge (unpowered and powered), negative discharge, human-body model, power-up, stability scan, held source, holding branch, and the array alone |
 | `model/` | the Verilog-A model of the macro |
 | `python/katydid/` | raw-file reader, the bench figures, the loop-gain scan, sizing, the model bench and its fit |
 | `python/` | the benches' entry points and the model records |

@@ -32,6 +32,7 @@ katydid-guard is a power-rail ESD clamp for the always-on 1.2 V domain of an IHP
 | | Rb1, rhigh 1 MOhm, folded | BASE bleed |
 | | Rb2, rppd 330 Ohm | B2 bleed, stiff enough to keep the trigger in control up to about 120 mA |
 | Array | 20 units of npn13G2 Nx = 14, each with 20 Ohm of rppd in its emitter | 25 mA a unit at 0.5 A, 1.8 mA an emitter; the ballast shares the current and steadies the fold |
+| Reverse diode | the kit's `diodevss_2kv`, VDD and PAD on VDD | carries a negative discharge from VSS to VDD, about 3.5 nA at 125 C |
 | Metal | Rrail 0.040 Ohm, Rgnd 0.048 Ohm | computed by the layout script from the drawn widths |
 
 The detector follows V_T = n·V_BE(I_T, T) + |V_TP| with I_T = |V_TP|/R_det. Below the threshold GATE sits within about 0.1 V of VDD, so MP is off and MN holds BASE at VSS. Once the string conducts, the drop across R_det reaches MP's threshold, MP feeds BASE through the output diode, and Q1 drives the array.
@@ -42,7 +43,11 @@ A clamp for an always-on domain cannot afford the gate leakage of a large MOS ca
 
 ### Why a base-triggered npn13G2 array
 
-The kit has no SCR and no plain P+/N-well diode that can be simulated, so the clamp is a bipolar array driven at its bases. The string's junctions and the output diode are npn13G2 base-emitter junctions with the collector tied to the base. Q1 lets MP supply only microamperes.
+The kit has no SCR model and no device that clamps the positive polarity by itself, so the clamp is a bipolar array driven at its bases. Its ESD library does model pad diodes, the P+/N-well `diodevdd_2kv` and `diodevdd_4kv` and the N+/substrate `diodevss_2kv` and `diodevss_4kv`, but a diode forward-biased from VDD to VSS conducts near 0.7 V, below the supply, and a string long enough to stay off at 1.32 V and 125 C would carry the whole discharge through several junctions in series. The string's junctions and the output diode are npn13G2 base-emitter junctions with the collector tied to the base. Q1 lets MP supply only microamperes.
+
+### Reverse diode
+
+A negative discharge, VSS zapped positive against VDD, finds no low-resistance path through the array. The card puts 300 + 100·Nx Ohm behind each npn13G2's substrate node, about 85 Ohm for the whole array. The leaf `katydid_reverse` is therefore the kit's `diodevss_2kv` with both of its upper pins (VDD and PAD) on VDD, so that its N+/substrate and N-well/substrate junctions both conduct from VSS to VDD. In normal use and during a positive discharge both are reverse-biased, and their breakdown (11.3 V and 10 V in the kit's model) lies far above any rail that the clamp allows. The kit names this device for 2 kV. The macro's HBM rating is set lower by the array's self-heating in the positive polarity (see Human-body model), so one device is enough. The kit's ESD library has no process corners, so the diode is the same at every corner.
 
 ## Operation
 
@@ -66,6 +71,29 @@ A discharge lifts VDD within 2 ns. GATE is held back by the capacitance of MN's 
 ### Power-up
 
 A power-up step looks to the detector like the start of a discharge. GATE lags the rail for a moment, so a 10 ns step from 0 to 1.32 V lets the clamp draw up to 0.32 mA about 16 ns into the step at the fast corner (14 uA at the typical corner, read from the power-up waveforms of the CI run). The current falls below 1 nA within about 0.4 us. During a 0.1 ms ramp the clamp current stays at 0.22 nA.
+
+### Discharge on a powered rail
+
+The specification's discharge starts from an unpowered rail, where GATE sits at 0 V and MP gets the whole rail as overdrive at once. On a powered rail GATE has settled 14 mV below VDD, so during the pulse's edge MP's overdrive is about 1.3 V smaller and the array fires later. The discharge bench therefore runs a second condition in the same run: the supply at 1.32 V behind a diode that sources but cannot sink, 3 us for GATE to settle, then the same 0.5 A pulse. From 10 ns on both conditions give the same rail to within 20 mV. In the first 3 ns the powered rail peaks higher, at 4.27 V typical and 4.37 V at the slow corner against 3.46 V and 3.54 V unpowered (27 C).
+
+The whole-pulse peak, edge included, is held below 4.5 V in both conditions at every corner and at -40, 27 and 125 C. The kit gives no transient breakdown for its thin gate oxide. Altolaguirre and Ker measured about 5 V under 100 ns pulses for the comparable thin oxide of their 40 nm process (section IV), and the kit's lv MOS cards give an oxide of 2.24 nm, so we keep 10 % below that. A capacitor at BASE would make the powered peak much worse (0.8 pF gave 11.7 V), which is one more reason the trigger has none. A MIM capacitor from GATE to VSS lowers it a little, but it slows GATE after a power-up step and a pulse, and it was not kept (see the design failures).
+
+### Negative polarity
+
+When VSS is zapped positive against VDD, the reverse diode carries the current. A -0.5 A, 100 ns pulse from 50 Ohm into the unpowered rail holds VDD at -0.80 V (typical), -0.89 V (slow) and -0.67 V (fast) from 10 ns to the pulse's end, against a project limit of -1.0 V. Below about -1 V the domain's own n-wells and N+ regions on VDD would start to share the current. From 1 us after the pulse, with the rail back at 1.32 V, the clamp draws well under 1 nA.
+
+### Human-body model
+
+The HBM bench discharges 100 pF, charged to the test voltage, through 1.5 kOhm and 7.5 uH into VDD with the domain's 100 pF and VSS grounded, from an unpowered rail. The event is long. At 800 ns a 1 kV event still carries 2.9 mA, and it leaves both capacitors at the clamp's trigger level, where a supply that cannot sink would let the rail park near 2.3 V. The bench therefore releases the network at 2 us, when its current is below the 1 mA trigger point at every level and corner, holds the rail at 1.32 V with a supply that can sink, and reads the clamp current from 1 to 2 us after the release. The figures below come from `signoff sim` of the HBM bench at each corner and 27 C (2026-12-24, same netlists as the CI run named under Results).
+
+| Level | Rail peak | Peak current | Hottest array device | Clamp current after release |
+|---|---|---|---|---|
+| +1 kV | 3.13 V (3.21 V slow) | 0.61 A | 74 K (76 K slow) | under 1 nA |
+| -1 kV | -0.81 V | 0.61 A | 1.3 K | under 1 nA |
+| +4 kV | 5.71 V (6.10 V slow) | 2.45 A | 341 K (363 K slow) | under 1 nA |
+| -4 kV | -0.90 V | 2.45 A | 3.3 K | under 1 nA |
+
+The macro is rated 1 kV HBM in both polarities. The criterion is the one that holds the 0.5 A pulse: the hottest array device rises at most 100 K from 27 C, which keeps it at the card's 125 C, and the rail stays below the 4.5 V oxide bound above. At 1 kV each emitter carries about 2.2 mA, inside the card's 3 mA. The array rises about 155 K at 2 kV (design review, finding 27) and meets the thermal bound only up to about 1.3 kV. The 4 kV figures lie far outside the models: 2.45 A is about 8.7 mA an emitter, and a rise of 341 K puts the junction near 370 C, so they are extrapolations and say only that the array would be overstressed. The negative events pass through the reverse diode, which the kit names for 2 kV, so the -4 kV run is an extrapolation of that device as well.
 
 ### Slow overstress
 
@@ -137,7 +165,7 @@ The self-heating is the rise of each device's own thermal node. Heat spreads abo
 
 `model/katydid.va` is a Verilog-A model of the macro between VDD and VSS for OpenVAF and ngspice. `make model` compiles it into `build/model/katydid.osdi`. The model bench fits one card for each corner from the leaves of the sign-off run and writes it as `katydid_card.spice` in its run folder, and `make records` leaves the three cards in `build/records/model_<corner>/spec/model/<corner>/`. A card is placed with `NCLAMP VDD VSS katydid_card` after `pre_osdi build/model/katydid.osdi`.
 
-The model has three inner nodes, GATE, the array's lumped base B and its collector CI behind the series resistance. Its currents are these, with V_t the thermal voltage and T the temperature.
+The model has four inner nodes, GATE, the array's lumped base B, its collector CI behind the series resistance, and the reverse diode's anode A behind its own. Its currents are these, with V_t the thermal voltage and T the temperature.
 
 | Branch | Law | Fitted from |
 |---|---|---|
@@ -151,12 +179,13 @@ The model has three inner nodes, GATE, the array's lumped base B and its collect
 | Avalanche feed, CI to B | a_av exp(-b_av/V_CI) I_C | the same |
 | Series drop, VDD to CI | r_on I (1 + I/i_heat), the second term standing for self-heating | the same |
 | Leakage, VDD to VSS | i_leak (V/1.2) exp(ea_leak (T/T_0 - 1)/V_t), T_0 = 300.15 K | standby current with the gate tunnelling |
+| Reverse diode, VSS to A to VDD | V(VSS, A)/r_rev and is_rev(T) (exp(V(A, VDD)/(n_rev V_t)) - 1), is_rev(T) with eg_rev = 1.11 eV and xti_rev = 3 | `katydid_reverse` alone, forward to about 1 A, and its leakage at 1.32 V and 125 C |
 
 No single function of the rail gives both the trigger branch and the holding branch, so the snap comes from the base node, its bleed and the avalanche feed. The model uses continuous constructs only.
 
 The fit runs in the model bench, one corner at a time, with scipy's least squares. It reads the macro's DC characteristic through 50 Ohm from below the threshold to 1 A, the clamp's characteristic with GATE held at VSS (as in a discharge, when GATE lags), direct supply sweeps at -40, 27 and 125 C for the thresholds and the standby current, and the transistors' 0.5 A pulse. The DC curves fix only the trigger's current less the bleed's, so the largest current that Q1 put into B2 during that pulse is the floor of i_trig_max. The clamp's parameters are lumped and effective. They need not match any single device, and at the slow corner, for example, r_b comes out near 100 Ohm and beta near 25. The remaining parameters are set, not fitted: c_gate 80 fF, c_b 2 pF and tf 1 ps are estimates, and n_str = 3, xti_str = 3, ne = 2 and v_keep = 0.1 V are fixed by the circuit's form.
 
-The bench then runs the compiled model in the discharge bench's conditions and compares its rail with the transistors'.
+The bench then runs the compiled model in the discharge bench's conditions and compares its rail with the transistors', and does the same for a -0.5 A pulse, where the rail is set by the reverse diode. The diode's leakage is fitted at 125 C only, because at 27 C the transistors' 2.7 pA is mostly ngspice's default gmin across the two junctions.
 
 | Corner | Rail at 0.5 A, model | Transistors | Error | Threshold, model | Transistors | Standby, model | Transistors | Branch rms error |
 |---|---|---|---|---|---|---|---|---|

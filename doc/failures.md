@@ -105,3 +105,11 @@ The first negative bench reused the discharge bench's hold, a supply at 0 V behi
 ## Device currents lost between the two discharge conditions
 
 The discharge deck runs the unpowered and the powered pulse in one ngspice run, with `alterparam` and `reset` between them, so that both share one mismatch draw. The first version gave its `save` list once before the loop. A `reset` drops that list, and the device currents then read as zero: the largest emitter current came out as 2e-13 mA and the largest VCE as the rail's 1.31 V (signoff sim at the typical corner, 2026-12-24). The saves are now given again after each reset, and the figures are back at 33.2 mA and 3.35 V.
+
+## Powered peak: a MIM capacitor at GATE (attempts 1 and 2)
+
+On a powered rail MP's overdrive during the edge is small because GATE starts near VDD and its gate capacitance drags GATE up with the rail. A capacitor from GATE to VSS holds GATE back, and a MIM capacitor (the kit's cmim) costs no standby leakage although GATE sits near VDD. With 10 x 10 um (about 150 fF) the powered peak at the slow corner and 27 C fell from 4.37 to 4.28 V and the unpowered one from 3.54 to 3.52 V. The power-up step at the hot crossing (ff MOS, bcs HBT, wcs resistors, 125 C) still left only 6.4 nA at 1 us. With 20 x 20 um the powered peak fell to 4.25 V, but the clamp still drew 1.2 uA 1 us after the unpowered pulse, over the specification's recovery limit (scratch copies of the macro, signoff sim of 2026-12-24). Neither was kept. The gain is under 0.12 V against a row that is met with 0.13 V to spare, and any capacitance at GATE spends the GATE time constant that a larger R_det needs to bring the standby current down (design review, finding 24).
+
+## Planted reverse_diode_open not caught
+
+In the first whole sign-off run the planted fault ran the negative row at every corner, and every run stopped with 'timestep too small' at Q1 near 2.8 ns, so no item went from pass to fail and the fault stage failed (CI run on a clean clone, 2026-12-24). A run that stops gives no figure to judge. At the negative bench's own reltol of 1e-3 (the sign-off sets 1e-4) the faulty macro runs through, and the rail sits at -4.18 V (typical) and -4.35 V (fast), far past the -1.0 V row. The slow corner still stops at -40 C. With the diode in place the looser tolerance moves no figure by more than 0.01 mV at any corner.
