@@ -8,7 +8,7 @@ katydid negative discharge: -0.5 A for 100 ns from 50 Ohm into an unpowered rail
 * tolerances
 * Looser than the sign-off's reltol of 1e-4, because a macro without its reverse diode pulls the
 * rail to about -4.2 V, and there the array's inverse-mode turn-on stopped the run at Q1.
-.option reltol=1e-3 vntol=1e-4
+.option reltol=3e-3 vntol=1e-4
 
 * pulse source
 * open-circuit level chosen so that 0.5 A flows out of a rail at -1 V

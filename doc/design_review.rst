@@ -193,3 +193,24 @@ Each block's shortest bench was run once outside CI at the crossings of the lock
      - 2.99 V at 27 C, 3.10 V at -40 C
 
 The cold threshold is worst at the crossing, 2.534 V against 2.6 V, because faster resistors raise the string current. It is met, so no row was added.
+
+The reverse diode and the powered condition were run at two of the crossings as well (``signoff sim`` with the extra corners, 2026-12-24, same netlists as the last CI run). The hot crossing is ff MOS, bcs HBT, wcs resistors and capacitors at 1.08 V, the cold crossing ss MOS, wcs HBT, bcs resistors and capacitors at 1.08 V. None misses a row, so no row was added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Negative rail, -0.5 A
+     - Leakage at 1.32 V, 125 C
+     - Powered peak, -40 / 27 / 125 C
+     - Unpowered peak, -40 / 27 / 125 C
+   * - hot
+     - -0.67 V
+     - 86.9 nA
+     - 4.13 / 4.14 / 4.00 V
+     - 3.49 / 3.40 / 3.23 V
+   * - cold
+     - -0.89 V
+     - 55.9 nA
+     - 4.32 / 4.34 / 4.27 V
+     - 3.57 / 3.52 / 3.38 V

@@ -112,4 +112,4 @@ On a powered rail MP's overdrive during the edge is small because GATE starts ne
 
 ## Planted reverse_diode_open not caught
 
-In the first whole sign-off run the planted fault ran the negative row at every corner, and every run stopped with 'timestep too small' at Q1 near 2.8 ns, so no item went from pass to fail and the fault stage failed (CI run on a clean clone, 2026-12-24). A run that stops gives no figure to judge. At the negative bench's own reltol of 1e-3 (the sign-off sets 1e-4) the faulty macro runs through, and the rail sits at -4.18 V (typical) and -4.35 V (fast), far past the -1.0 V row. The slow corner still stops at -40 C. With the diode in place the looser tolerance moves no figure by more than 0.01 mV at any corner.
+In the first whole sign-off run the planted fault ran the negative row at every corner, and every run stopped with 'timestep too small' at Q1 near 2.8 ns, so no item went from pass to fail and the fault stage failed (CI run on a clean clone, 2026-12-24). A run that stops gives no figure to judge. At a reltol of 1e-3 for the negative bench alone (the sign-off sets 1e-4) the faulty macro ran through at the typical and fast corners, with the rail at -4.18 V and -4.35 V, but the slow corner still stopped at -40 C, and the second CI run failed its fault stage on that one run. At 3e-3 every corner runs through (-4.18, -4.25 and -4.35 V, far past the -1.0 V row). With the diode in place the looser tolerance moves no figure by more than 0.01 mV at any corner.
