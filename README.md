@@ -28,19 +28,19 @@ make test    # pytest, the layout rule check, then signoff run of each configura
 
 ## Results
 
-All figures below come from `signoff run signoff/katydid.toml` in the last whole CI run, `.ci/run` on a clean clone of 2026-12-24 (signoff 1.6c). In the column "View", "schematic" means that the detector, the trigger and the output diode are their schematics with estimated wire capacitance, while the clamp array's two drawn leaves, `katydid_unit` and `katydid_drive`, run as extracted netlists and the metal between them and the macro's pins is the resistance computed from the drawn widths by the layout script. signoff prints these rows as met on the schematic. "Model" means the Verilog-A model fitted at the corner from the same leaves. Extraction gives capacitance only.
+All figures below come from `signoff run signoff/katydid.toml` in the last whole CI run, `.ci/run` on a clean clone of commit 6b655eb (2026-12-24, signoff 1.6c). In the column "View", "schematic" means that the detector, the trigger, the output diode and the reverse diode are their schematics (the first three with estimated wire capacitance), while the clamp array's two drawn leaves, `katydid_unit` and `katydid_drive`, run as extracted netlists and the metal between them and the macro's pins is the resistance computed from the drawn widths by the layout script. signoff prints these rows as met on the schematic. "Model" means the Verilog-A model fitted at the corner from the same leaves. Extraction gives capacitance only.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
 | Leakage at 1.2 V, 27 C | at most 10 nA | 2.75 nA | typical | schematic |
-| Leakage at 1.32 V, 125 C | at most 100 nA | 85.9 nA | fast | schematic |
+| Leakage at 1.32 V, 125 C | at most 100 nA | 89.4 nA | fast | schematic |
 | 1 mA threshold at 125 C | at least 1.45 V | 1.891 V | fast | schematic |
 | The same over 20 mismatch samples | at least 1.45 V | 1.881 V | fast | schematic |
 | 1 mA threshold at 27 C | at most 2.6 V | 2.473 V | slow | schematic |
 | The same over 20 mismatch samples (project row) | at most 2.6 V | 2.484 V | slow | schematic |
-| Rail at 0.5 A, 10 ns to the pulse's end | at most 3.5 V | 3.05 V | slow, 27 C | schematic |
-| The same over 8 mismatch samples | at most 3.5 V | 2.96 V | typical, 27 C | schematic |
-| Rail at 0.5 A, -40 C (reported) | none | 3.15 V | slow | schematic |
+| Rail at 0.5 A, 10 ns to the pulse's end | at most 3.5 V | 3.06 V | slow, 27 C | schematic |
+| The same over 8 mismatch samples | at most 3.5 V | 2.97 V | typical, 27 C | schematic |
+| Rail at 0.5 A, -40 C (reported) | none | 3.16 V | slow | schematic |
 | Clamp current 1 us after the pulse, rail at 1.32 V | at most 1 uA | 0.22 nA | fast, 125 C | schematic |
 | Clamp current 1 us after a 10 ns power-up step | at most 1 uA | 0.22 nA | fast | schematic |
 | Peak clamp current during a 0.1 ms power-up ramp | at most 1 uA | 0.22 nA | fast | schematic |
@@ -50,19 +50,28 @@ All figures below come from `signoff run signoff/katydid.toml` in the last whole
 | Lowest rail on the holding branch at 125 C (project row) | at least 1.6 V | 1.796 V | fast | schematic |
 | Self-heating of an array device at 0.5 A, 27 C (project row) | at most 100 K | 65 K | slow | schematic |
 | The same over 8 mismatch samples (project row) | at most 100 K | 88 K | typical | schematic |
-| Emitter current of an array device over 8 mismatch samples (project row) | at most 42 mA | 34.4 mA | typical | schematic |
-| Rail at 0.5 A, model against transistors | at most 10 % | 0.90 % | slow, -40 C | model |
+| Emitter current of an array device over 8 mismatch samples (project row) | at most 42 mA | 34.1 mA | typical | schematic |
+| Whole-pulse peak at 0.5 A, unpowered rail, -40, 27 and 125 C (project row) | at most 4.5 V | 3.59 V | slow, -40 C | schematic |
+| The same on a rail powered at 1.32 V (project row) | at most 4.5 V | 4.37 V | slow, 27 C | schematic |
+| Lowest rail from 10 ns of a -0.5 A pulse (project row) | at least -1.0 V | -0.89 V | slow | schematic |
+| Clamp current 1 us after the negative pulse (project row) | at most 1 uA | 0.22 nA | fast | schematic |
+| HBM network current at release, 1 and 4 kV, both polarities (project row) | at most 1 mA | 0.012 mA | slow, -4 kV | schematic |
+| Clamp current 1 us after an HBM release, same levels (project row) | at most 1 uA | 0.04 nA | slow, -4 kV | schematic |
+| Self-heating in a 1 kV HBM event, both polarities (project row) | at most 100 K | 76 K | slow, +1 kV | schematic |
+| Self-heating in a 4 kV HBM event, both polarities (project row) | at most 100 K | 363 K, missed | slow, +4 kV | schematic |
+| Rail at 0.5 A, model against transistors | at most 10 % | 0.97 % | slow, -40 C | model |
+| Rail in a -0.5 A pulse, model against transistors (project row) | at most 10 % | 0.16 % | slow, -40 C | model |
 | The model's 1 mA threshold at 27 C (project row) | at most 2.6 V | 2.507 V | slow | model |
-| Leakage at 1.32 V, 125 C (stretch) | at most 20 nA | 85.9 nA, missed | fast | schematic |
-| Rail at 1 A (stretch) | at most 4 V | 3.81 V | slow, 27 C | schematic |
+| Leakage at 1.32 V, 125 C (stretch) | at most 20 nA | 89.4 nA, missed | fast | schematic |
+| Rail at 1 A (stretch) | at most 4 V | 3.83 V | slow, 27 C | schematic |
 
-The drawn array alone (`signoff run signoff/katydid_array.toml` in the same CI run, extracted array) is clean in DRC, matches in LVS for both leaves, and holds its collector at 1.39 to 1.68 V with 0.5 A forced into it, against a project limit of 1.85 V. The layout script's own rule check (`make rules`) counts no LU.b and no wide-metal spacing violation on the assembled array, and the kit's DRC deck run outside CI on the assembled array (default rules, density left out, 2026-12-24) reports no violation.
+The drawn array alone (`signoff run signoff/katydid_array.toml` in the same CI run, extracted array) is clean in DRC, matches in LVS for both leaves, and holds its collector at 1.40 to 1.69 V with 0.5 A forced into it, against a project limit of 1.85 V. The layout script's own rule check (`make rules`) counts no LU.b and no wide-metal spacing violation on the assembled array, and the kit's DRC deck run outside CI on the assembled array (default rules, density left out, 2026-12-24, before the Via1 count of the unit's emitter, which changed no shape) reports no violation.
 
-The planted faults of the configuration are caught in the same run: `string_two_junctions` by the 125 C leakage (2075 nA at the fast corner), `rdet_in_kilohms` by the cold threshold (3.039 V at the slow corner), and the same patch by the model's fitted threshold (3.013 V at the slow corner and 27 C).
+The planted faults of the configuration are caught in the same run: `string_two_junctions` by the 125 C leakage (2079 nA at the fast corner), `rdet_in_kilohms` by the cold threshold (3.039 V at the slow corner), the same patch by the model's fitted threshold (3.013 V at the slow corner and 27 C), and `reverse_diode_open` by the negative rail (-4.35 V at the fast corner).
 
-The margin at B2 stays below 45 degrees on the trigger branch near 13 mA. It is listed in `signoff/pending` with the three attempts that raised it and broke the turn-on. The held-source transients, which test that loop directly, are steady at every level and corner. The datasheet, `doc/datasheet.md`, explains the operation, the behavioural model and its records, and shows the main curves, and `doc/failures.md` records every design failure met on the way.
+Two project rows are open in `signoff/pending`. The margin at B2 stays below 45 degrees on the trigger branch near 13 mA after three attempts that raised it and broke the turn-on, while the held-source transients, which test that loop directly, are steady at every level and corner. The 4 kV HBM event heats the array far past the 100 K bound, so the macro is rated 1 kV. The datasheet, `doc/datasheet.md`, explains the operation, the behavioural model and its records, and shows the main curves, and `doc/failures.md` records every design failure met on the way.
 
-That CI run ended in `SIGNOFF OPEN` for `katydid`, with the margin at B2 as the only open row, and in `SIGNOFF PASS` for `katydid_array`. From the clone to the last verdict it took 11 minutes 59 seconds of wall time on eight cores.
+That CI run ended in `SIGNOFF OPEN` for `katydid`, with those two rows as the only open ones, and in `SIGNOFF PASS` for `katydid_array`. From the clone to the last verdict it took 8 minutes 33 seconds of wall time on eight cores.
 
 ## Tools and commands
 
@@ -70,7 +79,7 @@ The project needs ngspice 45, OpenVAF, KLayout 0.30 with the kit's PCell library
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages, draws the array, runs every bench at every corner (about 9 minutes on eight cores) and prints the table of rows; it fails when a row misses that `signoff/pending` does not list |
+| `make` | installs the Python packages, draws the array, runs every bench at every corner (about 6 minutes on eight cores, the spec stage of the CI run) and prints the table of rows; it fails when a row misses that `signoff/pending` does not list |
 | `make test` | runs the pytest tests, the rule check on the drawn array, then `signoff run` on each configuration in `signoff/` |
 | `make layout` | draws the array into `build/gds/` and types out `netlist/katydid_array.spice` and `netlist/katydid_metal.spice` |
 | `make rules` | measures LU.b and the wide-metal spacing on the assembled array |

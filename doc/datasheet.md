@@ -53,7 +53,7 @@ A negative discharge, VSS zapped positive against VDD, finds no low-resistance p
 
 ### Normal use
 
-At 1.2 V and 27 C the macro draws 2.75 nA at the typical corner. At 1.32 V and 125 C it draws up to 85.9 nA (fast corner). Most of that is the string's junction current through R_det, then the tunnelling current of MN's and MP's thin gates from GATE, MP's own leakage and the array's collectors. The node voltages below come from the leakage and discharge decks of the CI run named under Results, rerun to print the inner nodes.
+At 1.2 V and 27 C the macro draws 2.75 nA at the typical corner. At 1.32 V and 125 C it draws up to 89.4 nA (fast corner), 3.5 nA of it in the reverse diode. Most of that is the string's junction current through R_det, then the tunnelling current of MN's and MP's thin gates from GATE, MP's own leakage and the array's collectors. The node voltages below come from the leakage and discharge decks of the CI run named under Results, rerun to print the inner nodes.
 
 | Node | Standby, 1.32 V, 125 C, fast corner | During 0.5 A, 27 C, typical, at 90 ns |
 |---|---|---|
@@ -109,21 +109,21 @@ The threshold falls by about 5 mV per kelvin. The 1 mA point is 1.891 V at 125 C
 
 ## Results
 
-All figures in this table come from `signoff run signoff/katydid.toml` in the last CI run, `.ci/run` on a clean clone of 2026-12-24. In the column "View", "schematic" means that the detector, trigger and output diode are their schematics with estimated wire capacitance, while the array's two drawn leaves (`katydid_unit` and `katydid_drive`) are extracted netlists and the metal between them is the computed resistance. signoff prints these rows as met on the schematic. "Model" means the Verilog-A model fitted at the corner from the same leaves. Extraction gives capacitance only, so every metal resistance in these runs is the layout script's estimate from the drawn widths and the kit's typical sheet and via resistances.
+All figures in this table come from `signoff run signoff/katydid.toml` in the last CI run, `.ci/run` on a clean clone of commit 6b655eb (2026-12-24). In the column "View", "schematic" means that the detector, trigger and output diode are their schematics with estimated wire capacitance, while the array's two drawn leaves (`katydid_unit` and `katydid_drive`) are extracted netlists and the metal between them is the computed resistance. signoff prints these rows as met on the schematic. "Model" means the Verilog-A model fitted at the corner from the same leaves. Extraction gives capacitance only, so every metal resistance in these runs is the layout script's estimate from the drawn widths and the kit's typical sheet and via resistances.
 
 | Parameter | Condition | Worst | Limit | View |
 |---|---|---|---|---|
 | Supply leakage | 1.2 V, 27 C, typical | 2.75 nA | at most 10 nA | schematic |
-| Supply leakage | 1.32 V, 125 C, every corner | 85.9 nA (fast) | at most 100 nA | schematic |
-| Supply leakage, stretch | 1.32 V, 125 C | 85.9 nA (fast), missed | at most 20 nA | schematic |
+| Supply leakage | 1.32 V, 125 C, every corner | 89.4 nA (fast) | at most 100 nA | schematic |
+| Supply leakage, stretch | 1.32 V, 125 C | 89.4 nA (fast), missed | at most 20 nA | schematic |
 | 1 mA threshold | 125 C, fast | 1.891 V | at least 1.45 V | schematic |
 | 1 mA threshold | 125 C, fast, 20 mismatch samples | 1.881 V | at least 1.45 V | schematic |
 | 1 mA threshold | 27 C, slow | 2.473 V | at most 2.6 V | schematic |
 | 1 mA threshold | 27 C, slow, 20 mismatch samples | 2.484 V | at most 2.6 V | schematic |
-| Rail, 10 ns to the pulse's end | 0.5 A, 27 C, every corner | 3.05 V (slow) | at most 3.5 V | schematic |
-| Rail, 10 ns to the pulse's end | 0.5 A, 27 C, 8 mismatch samples | 2.96 V (typical) | at most 3.5 V | schematic |
-| Rail, 10 ns to the pulse's end | 0.5 A, -40 C | 3.15 V (slow) | reported | schematic |
-| Rail, 10 ns to the pulse's end, stretch | 1 A, 27 C | 3.81 V (slow) | at most 4 V | schematic |
+| Rail, 10 ns to the pulse's end | 0.5 A, 27 C, every corner | 3.06 V (slow) | at most 3.5 V | schematic |
+| Rail, 10 ns to the pulse's end | 0.5 A, 27 C, 8 mismatch samples | 2.97 V (typical) | at most 3.5 V | schematic |
+| Rail, 10 ns to the pulse's end | 0.5 A, -40 C | 3.16 V (slow) | reported | schematic |
+| Rail, 10 ns to the pulse's end, stretch | 1 A, 27 C | 3.83 V (slow) | at most 4 V | schematic |
 | Clamp current from 1 us after the pulse | rail at 1.32 V, -40, 27 and 125 C | 0.22 nA | at most 1 uA | schematic |
 | Clamp current from 1 us after a 10 ns power-up step | every corner | 0.22 nA | at most 1 uA | schematic |
 | Peak clamp current during a 0.1 ms ramp | every corner | 0.22 nA | at most 1 uA | schematic |
@@ -133,9 +133,18 @@ All figures in this table come from `signoff run signoff/katydid.toml` in the la
 | Lowest rail on the holding branch | 125 C | 1.796 V (fast) | at least 1.6 V | schematic |
 | Self-heating of an array device | 0.5 A, 27 C | 65 K (slow) | at most 100 K | schematic |
 | Self-heating of an array device | 0.5 A, 27 C, 8 mismatch samples | 88 K (typical) | at most 100 K | schematic |
-| Emitter current of an array device | 0.5 A, 27 C, 8 mismatch samples | 34.4 mA (typical) | at most 42 mA | schematic |
-| Collector of the array alone | 0.5 A forced in | 1.39 to 1.68 V | at most 1.85 V | extracted array |
-| Rail at 0.5 A, model against transistors | every corner | 0.90 % (slow) | at most 10 % | model |
+| Emitter current of an array device | 0.5 A, 27 C, 8 mismatch samples | 34.1 mA (typical) | at most 42 mA | schematic |
+| Collector of the array alone | 0.5 A forced in | 1.40 to 1.69 V | at most 1.85 V | extracted array |
+| Rail at 0.5 A, model against transistors | every corner | 0.97 % (slow) | at most 10 % | model |
+| Whole-pulse peak, 0.5 A, unpowered rail | -40, 27 and 125 C, every corner | 3.59 V (slow, -40 C) | at most 4.5 V | schematic |
+| Whole-pulse peak, 0.5 A, rail powered at 1.32 V | -40, 27 and 125 C, every corner | 4.37 V (slow, 27 C) | at most 4.5 V | schematic |
+| Lowest rail, 10 ns to the end of a -0.5 A pulse | every corner | -0.89 V (slow) | at least -1.0 V | schematic |
+| Clamp current from 1 us after the negative pulse | rail at 1.32 V | 0.22 nA (fast) | at most 1 uA | schematic |
+| HBM network current at release | 1 and 4 kV, both polarities, 27 C | 0.012 mA (slow, -4 kV) | at most 1 mA | schematic |
+| Clamp current from 1 us after an HBM release | the same | 0.04 nA (slow) | at most 1 uA | schematic |
+| Self-heating in an HBM event | 1 kV, both polarities, 27 C | 76 K (slow) | at most 100 K | schematic |
+| Self-heating in an HBM event | 4 kV, both polarities, 27 C | 363 K (slow), missed | at most 100 K | schematic |
+| Rail in a -0.5 A pulse, model against transistors | every corner | 0.16 % (slow) | at most 10 % | model |
 | The model's 1 mA threshold | 27 C, slow | 2.507 V | at most 2.6 V | model |
 
 The rows for the cold threshold over mismatch, the held source, the holding branch, self-heating, emitter current, the margin at B2, the array alone and the model's threshold are the project's own. The 1 A figure asks each emitter for about 3.6 mA, above the 3 mA range of the kit's model card, so it extrapolates the card.
@@ -189,9 +198,15 @@ The bench then runs the compiled model in the discharge bench's conditions and c
 
 | Corner | Rail at 0.5 A, model | Transistors | Error | Threshold, model | Transistors | Standby, model | Transistors | Branch rms error |
 |---|---|---|---|---|---|---|---|---|
-| slow, -40 C, 1.08 V | 3.124 V | 3.152 V | 0.90 % | 2.789 V | 2.817 V | 0.32 nA | 0.30 nA | 48 mV |
-| typical, 27 C, 1.2 V | 2.936 V | 2.948 V | 0.39 % | 2.444 V | 2.418 V | 2.10 nA | 2.75 nA | 44 mV |
-| fast, 125 C, 1.32 V | 2.676 V | 2.666 V | 0.40 % | 1.882 V | 1.891 V | 80.1 nA | 85.9 nA | 51 mV |
+| slow, -40 C, 1.08 V | 3.131 V | 3.162 V | 0.97 % | 2.793 V | 2.817 V | 0.32 nA | 0.30 nA | 43 mV |
+| typical, 27 C, 1.2 V | 2.947 V | 2.957 V | 0.36 % | 2.443 V | 2.418 V | 2.10 nA | 2.75 nA | 45 mV |
+| fast, 125 C, 1.32 V | 2.686 V | 2.675 V | 0.38 % | 1.883 V | 1.891 V | 83.7 nA | 89.4 nA | 50 mV |
+
+| Corner | Lowest rail in a -0.5 A pulse, model | Transistors | Error | Reverse diode leakage at 1.32 V, 125 C, model | Transistors |
+|---|---|---|---|---|---|
+| slow, -40 C | -0.889 V | -0.888 V | 0.16 % | 3.88 nA | 3.46 nA |
+| typical, 27 C | -0.803 V | -0.802 V | 0.09 % | 3.89 nA | 3.46 nA |
+| fast, 125 C | -0.670 V | -0.670 V | 0.03 % | 3.91 nA | 3.46 nA |
 
 The model follows the conducting branch within a few tens of millivolts rms but does not reproduce the transistors' fold between the trigger and holding branches, which it smooths over. Its standby current at 1.32 V is within about 30 % of the transistors' from -40 to 125 C at every corner (records below and the leakage plot above).
 
