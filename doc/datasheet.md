@@ -159,14 +159,16 @@ The margin at B2 stays below 45 degrees on the trigger branch near 13 mA, where 
 
 The npn13G2 is a fast SiGe transistor whose card states 1.6 V as its largest collector-emitter voltage and was fitted from 0.4 to 2.0 V. In standby the array sees at most 1.32 V with both of its bases held at VSS, BASE by MN and Rb1 and the array's base node B2 by Rb2. The holding branch never comes below 1.796 V (125 C, fast corner, DC sweep through 50 Ohm), above the supply's 1.32 V at every corner, so a powered rail cannot hold a fired clamp on.
 
-During a discharge the devices run past the card's range, and the figures below extrapolate its avalanche term. They come from the discharge bench of the CI run.
+During a discharge the devices run past the card's range, and the figures below extrapolate its avalanche term. They come from the discharge bench of the CI run named under Results.
 
 | Quantity | 0.5 A, 27 C, typical | Worst case |
 |---|---|---|
 | Largest VCE of an array device, in the first nanoseconds | 3.35 V | 3.47 V (slow, -40 C) |
-| Largest emitter current of a device | 33.5 mA, 2.4 mA an emitter | 34.4 mA over 8 mismatch samples |
+| Largest emitter current of a device | 33.2 mA, 2.4 mA an emitter | 34.1 mA over 8 mismatch samples |
 | Self-heating of a device | 63.7 K | 65 K (slow, 27 C), 67 K (slow, -40 C), 88 K over 8 mismatch samples at 27 C |
 | Largest voltage across MP's gate oxide | 3.01 V | 3.11 V (slow, -40 C) |
+| Largest VCE of an array device, rail powered at 1.32 V | 4.22 V | 4.32 V (slow, 27 C) |
+| Largest voltage across MP's gate oxide, rail powered | 2.53 V | 2.64 V (slow, 27 C) |
 
 The self-heating is the rise of each device's own thermal node. Heat spreads about 3 um in 100 ns in silicon, while the units sit 9.9 um apart, so a unit warms its neighbours by well under 1 K during the pulse. That is an estimate from the diffusion length, not a simulation.
 
