@@ -92,6 +92,27 @@ def test_missing_discharge_raw_fails_in_the_command_line(tmp_path, capsys):
     assert "discharge" in capsys.readouterr().err
 
 
+# negative discharge
+
+def test_negative_figures_of_known_curves(cases):
+    values = benches.negative(str(cases / "negative"))
+    assert values["rail_min_v"] == pytest.approx(make_cases.NEGATIVE_RAIL_V, abs=1e-9)
+    assert values["rail_floor_v"] == pytest.approx(make_cases.NEGATIVE_FLOOR_V, abs=0.01)
+    assert values["pulse_a"] == pytest.approx(0.5)
+    # the recovery current is taken by magnitude, so a negative clamp current counts
+    assert values["recovery_ic_ua"] == pytest.approx(1e6 * abs(make_cases.NEGATIVE_RECOVERY_A), rel=1e-3)
+
+
+def test_negative_run_short_of_the_recovery_window_fails(cases):
+    with pytest.raises(figures.MeasureError):
+        benches.negative(str(cases / "negative_short"))
+
+
+def test_missing_negative_raw_fails_in_the_command_line(tmp_path, capsys):
+    assert benches.main(["post.py", "negative", str(tmp_path)]) == 1
+    assert "negative" in capsys.readouterr().err
+
+
 # holding branch
 
 @pytest.mark.parametrize("case", ["holding_rising", "holding_falling", "holding_binary"])

@@ -131,6 +131,24 @@ def powered_curves():
         np.concatenate((before, after)) for before, after in zip(resting, columns)]
 
 
+# negative pulse: -0.8 V from 10 ns, a -2 V undershoot at 1.5 ns on the edge, and 0.3 uA of clamp
+# current at 1.5 us, where the recovery window has begun
+NEGATIVE_RAIL_V = -0.8
+NEGATIVE_FLOOR_V = -2.0
+NEGATIVE_RECOVERY_A = -0.3e-6
+
+
+def negative_curves():
+    time = np.unique(np.concatenate((np.linspace(0, 20e-9, 201), np.linspace(20e-9, 2.2e-6, 2181))))
+    rail = NEGATIVE_RAIL_V * np.clip(time / 2e-9, 0, 1) * (time < 102e-9) + 1.32 * (time >= 104e-9)
+    rail = rail + (NEGATIVE_FLOOR_V + 0.8 * 0.75) * np.exp(-(((time - 1.5e-9) / 0.1e-9) ** 2))
+    ipulse = 0.5 * (time > 2e-9) * (time < 102e-9)
+    # a larger spike inside the pulse, before the recovery window, must not count
+    iclamp = (NEGATIVE_RECOVERY_A * np.exp(-(((time - 1.5e-6) / 5e-9) ** 2))
+              - 1e-3 * np.exp(-(((time - 50e-9) / 1e-9) ** 2)))
+    return time, [rail, ipulse, iclamp]
+
+
 def holding_curves():
     trigger_rail = np.linspace(0, SNAP_V, 1001)
     trigger_current = SNAP_A * np.exp((trigger_rail - SNAP_V) / 0.025)
@@ -158,6 +176,13 @@ def write_stress(folder):
     os.makedirs(f"{folder}/discharge_garbled", exist_ok=True)
     with open(f"{folder}/discharge_garbled/discharge_0.raw", "w") as stream:
         stream.write("\n".join(lines))
+
+    time, columns = negative_curves()
+    write_ascii(f"{folder}/negative/negative.raw", "Transient Analysis", ["time", "v(vdd)", "i(ipulse)", "i(iclamp)"],
+                ["time", "voltage", "current", "current"], [time] + columns)
+    write_ascii(f"{folder}/negative_short/negative.raw", "Transient Analysis",
+                ["time", "v(vdd)", "i(ipulse)", "i(iclamp)"], ["time", "voltage", "current", "current"],
+                [time[time < 1e-6]] + [column[time < 1e-6] for column in columns])
 
     sweep, rail, current = holding_curves()
     text = write_orders(folder, "holding", ["v-sweep", "v(vdd)", "i(isupply)"], ["voltage", "voltage", "current"],
