@@ -238,4 +238,4 @@ The array is two mirrored columns of ten units on either side of the Metal2 B2 s
 
 ## Open items
 
-The margin at B2 is below the project's 45 degrees, as described under Results. The 125 C leakage misses the 20 nA stretch goal. Charged-device events rise far faster than the 2 ns edges studied here, and a later macro would add a transient-triggered path for them beside this level-triggered clamp.
+The margin at B2 is below the project's 45 degrees, as described under Results. The array overheats in a 4 kV HBM event, so the macro is rated 1 kV (see Human-body model). The 125 C leakage misses the 20 nA stretch goal. Charged-device events rise far faster than the 2 ns edges studied here, and a later macro would add a transient-triggered path for them beside this level-triggered clamp.
