@@ -87,9 +87,10 @@ def test_garbled_discharge_raw_fails(cases):
         benches.discharge(str(cases / "discharge_garbled"))
 
 
-def test_missing_discharge_raw_fails_in_the_command_line(tmp_path, capsys):
-    assert benches.main(["post.py", "discharge", str(tmp_path)]) == 1
-    assert "discharge" in capsys.readouterr().err
+@pytest.mark.parametrize("bench", ["discharge", "negative"])
+def test_missing_raw_fails_in_the_command_line(bench, tmp_path, capsys):
+    assert benches.main(["post.py", bench, str(tmp_path)]) == 1
+    assert bench in capsys.readouterr().err
 
 
 # negative discharge
@@ -106,11 +107,6 @@ def test_negative_figures_of_known_curves(cases):
 def test_negative_run_short_of_the_recovery_window_fails(cases):
     with pytest.raises(figures.MeasureError):
         benches.negative(str(cases / "negative_short"))
-
-
-def test_missing_negative_raw_fails_in_the_command_line(tmp_path, capsys):
-    assert benches.main(["post.py", "negative", str(tmp_path)]) == 1
-    assert "negative" in capsys.readouterr().err
 
 
 # holding branch

@@ -73,8 +73,8 @@ def negative(folder):
     plot = raw.last_plot(folder, "negative.raw")
     time, rail = plot["time"], plot["v(vdd)"]
     return {
-        "rail_min_v": -figures.window_max(time, -rail, RAIL_FROM, PULSE_END),
-        "rail_floor_v": -figures.window_max(time, -rail, 0, PULSE_END),
+        "rail_min_v": figures.window_min(time, rail, RAIL_FROM, PULSE_END),
+        "rail_floor_v": figures.window_min(time, rail, 0, PULSE_END),
         "pulse_a": figures.value_at(time, plot["ipulse"], SNAPSHOT),
         "recovery_ic_ua": 1e6 * figures.window_max(time, np.abs(plot["iclamp"]), RECOVERY_FROM, RECOVERY_TO),
     }

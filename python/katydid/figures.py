@@ -60,6 +60,10 @@ def window_max(time, value, start, stop):
     return value.max()
 
 
+def window_min(time, value, start, stop):
+    return -window_max(time, -np.asarray(value, dtype=float), start, stop)
+
+
 def value_at(time, value, moment):
     time, value = curve(time, value)
     if moment < time[0] or moment > time[-1]:

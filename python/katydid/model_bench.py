@@ -82,7 +82,7 @@ def rail_peak(plot):
 
 
 def rail_lowest(plot):
-    return -figures.window_max(plot["time"], -plot["v(vdd)"], sweeps.RAIL_FROM, sweeps.PULSE_END)
+    return figures.window_min(plot["time"], plot["v(vdd)"], sweeps.RAIL_FROM, sweeps.PULSE_END)
 
 
 def reverse_fit(plots, temp):
