@@ -13,7 +13,9 @@ XQS2 S1 S1 S2 VSS npn13G2 Nx=1
 XQS3 S2 S2 VSS VSS npn13G2 Nx=1
 
 * estimated wire loads
-CWGATE GATE VSS 3f
+* GATE runs about 60 um on Metal2 from the string's top to MP's gate beside the drive cell;
+* taken high, because GATE's load sets how long MP stays on after a power-up step
+CWGATE GATE VSS 8f
 CWS1 S1 VSS 1f
 CWS2 S2 VSS 1f
 

@@ -159,3 +159,66 @@ def test_tian_recovers_a_loaded_loop():
     expected = -gain * input_impedance / (input_impedance + output_impedance)
     runs = _bilateral_runs(frequency, gain, input_impedance, output_impedance)
     assert np.allclose(figures.tian_loop_gain(*runs), expected, rtol=1e-9)
+
+
+# release after a power-up step
+
+RELEASE_TAU = 50e-9
+
+
+def _decay(scale=1.0, points=2001, stop=2e-6):
+    time = np.linspace(0, stop, points)
+    return time, scale * 1e-3 * np.exp(-time / RELEASE_TAU)
+
+
+def test_release_of_an_exponential_decay():
+    time, current = _decay()
+    # 1 mA falls to 1 uA after tau * ln(1000)
+    assert figures.release_time(time, current, 1e-6, 0) == pytest.approx(RELEASE_TAU * np.log(1e3), rel=2e-3)
+
+
+def test_release_sees_a_factor_of_two():
+    time, current = _decay(scale=2.0)
+    assert figures.release_time(time, current, 1e-6, 0) == pytest.approx(RELEASE_TAU * np.log(2e3), rel=2e-3)
+
+
+def test_release_of_a_current_that_never_reaches_the_level():
+    time, current = _decay(scale=1e-4)
+    assert figures.release_time(time, current, 1e-6, 0) == 0
+
+
+def test_release_after_a_second_rise():
+    # the last crossing counts, not the first
+    time = np.array([0, 1e-7, 2e-7, 3e-7, 4e-7, 5e-7])
+    current = np.array([0, 2e-6, 0, 3e-6, 1e-6 / 2, 0])
+    assert figures.release_time(time, current, 1e-6, 0) == pytest.approx(3e-7 + 0.8e-7)
+
+
+@pytest.mark.parametrize("current", [np.full(11, 2e-6), np.array([0.0] * 5 + [np.nan] + [0.0] * 5)])
+def test_release_fails_on_a_current_held_on_or_garbled(current):
+    with pytest.raises(figures.MeasureError):
+        figures.release_time(np.linspace(0, 1e-6, 11), current, 1e-6, 0)
+
+
+def _powerup_case(folder, scales):
+    for name, scale in scales.items():
+        stop = 0.2e-3 if name == "powerup_ramp" else 12e-6
+        time, current = _decay(scale=scale, stop=stop, points=12001)
+        make_cases.write_ascii(str(folder / f"{name}.raw"), "Transient Analysis", ["time", "iclamp"],
+                               ["time", "current"], [time, current])
+
+
+def test_powerup_figures_of_known_curves(tmp_path):
+    _powerup_case(tmp_path, {"powerup_step": 1.0, "powerup_step_wcs": 2.0, "powerup_ramp": 1e-3})
+    values = benches.powerup(str(tmp_path))
+    assert values["step_release_ns"] == pytest.approx(1e9 * RELEASE_TAU * np.log(1e3), rel=2e-3)
+    assert values["step_wcs_release_ns"] == pytest.approx(1e9 * RELEASE_TAU * np.log(2e3), rel=2e-3)
+    assert values["step_wcs_ic_ua"] == pytest.approx(2e3 * np.exp(-1e-6 / RELEASE_TAU), rel=1e-3)
+    assert values["ramp_ic_ua"] == pytest.approx(1.0, rel=1e-9)
+    assert values["step_ic_ua"] < values["step_wcs_ic_ua"]
+
+
+def test_powerup_without_the_worst_case_step_fails(tmp_path, capsys):
+    _powerup_case(tmp_path, {"powerup_step": 1.0, "powerup_ramp": 1e-3})
+    assert benches.main(["post.py", "powerup", str(tmp_path)]) == 1
+    assert "powerup" in capsys.readouterr().err

@@ -26,6 +26,7 @@ POWERED_FIGURES = ("rail_max_v", "rail_peak_v", "recovery_ic_ua", "tj_rise_k", "
 STEP_FROM = 1e-6
 STEP_TO = 10e-6
 RAMP_TO = 0.2e-3
+RELEASE_LEVEL = 1e-6
 
 # leakage: 0.1 ms ramp, then the last 50 us of the hold are averaged
 LEAKAGE_WINDOW = 50e-6
@@ -89,10 +90,15 @@ def holding(folder):
 def powerup(folder):
     step = raw.last_plot(folder, "powerup_step.raw")
     ramp = raw.last_plot(folder, "powerup_ramp.raw")
-    return {
-        "step_ic_ua": 1e6 * figures.window_max(step["time"], step["iclamp"], STEP_FROM, STEP_TO),
-        "ramp_ic_ua": 1e6 * figures.window_max(ramp["time"], ramp["iclamp"], 0, RAMP_TO),
-    }
+    # the same step with the resistors at their worst-case sheet
+    step_wcs = raw.last_plot(folder, "powerup_step_wcs.raw")
+    values = {}
+    for prefix, plot in (("step", step), ("step_wcs", step_wcs)):
+        time, current = plot["time"], plot["iclamp"]
+        values[f"{prefix}_ic_ua"] = 1e6 * figures.window_max(time, current, STEP_FROM, STEP_TO)
+        values[f"{prefix}_release_ns"] = 1e9 * figures.release_time(time, current, RELEASE_LEVEL, 0)
+    values["ramp_ic_ua"] = 1e6 * figures.window_max(ramp["time"], ramp["iclamp"], 0, RAMP_TO)
+    return values
 
 
 def stability(folder):

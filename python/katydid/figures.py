@@ -64,6 +64,27 @@ def window_min(time, value, start, stop):
     return -window_max(time, -np.asarray(value, dtype=float), start, stop)
 
 
+def release_time(time, value, level, start=None):
+    """Time from which a transient stays below level for the rest of the run.
+
+    Interpolated at the last downward crossing. A transient that never reaches the level
+    released at start (the run's first point by default), and one still above it at the
+    run's end has no release within the run, which fails.
+    """
+    time, value = curve(time, value)
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time does not increase")
+    begin = time[0] if start is None else start
+    if value[-1] >= level:
+        raise MeasureError(f"still at {value[-1]:.3g} at the run's end ({time[-1]:g} s), above {level:g}")
+    above = np.nonzero(value >= level)[0]
+    if len(above) == 0:
+        return float(begin)
+    last = above[-1]
+    share = (value[last] - level) / (value[last] - value[last + 1])
+    return float(time[last] + share * (time[last + 1] - time[last]))
+
+
 def value_at(time, value, moment):
     time, value = curve(time, value)
     if moment < time[0] or moment > time[-1]:
