@@ -97,6 +97,24 @@ def test_leakage_of_settled_hold(cases):
     assert values["supply_na"] == pytest.approx(make_cases.LEAKAGE_NA, rel=1e-3)
 
 
+def test_leakage_split_of_settled_hold(cases):
+    values = benches.leakage(str(cases / "leakage_hold"))
+    split = make_cases.LEAKAGE_SPLIT_NA
+    assert values["rdet_na"] == pytest.approx(split["irdet"], rel=1e-6)
+    assert values["string_na"] == pytest.approx(split["istring"], rel=1e-6)
+    assert values["mn_gate_na"] == pytest.approx(split["imn_gate"], rel=1e-6)
+    assert values["mp_gate_na"] == pytest.approx(split["imp_gate"], rel=1e-6)
+    assert values["mp_drain_na"] == pytest.approx(split["imp"], rel=1e-6)
+    assert values["array_na"] == pytest.approx(split["iarray"], rel=1e-6)
+    assert values["reverse_na"] == pytest.approx(split["ireverse"], rel=1e-6)
+    assert values["rest_na"] == pytest.approx(make_cases.LEAKAGE_REST_NA, abs=0.05)
+
+
+def test_leakage_without_its_split_fails(cases, capsys):
+    assert benches.main(["post.py", "leakage", str(cases / "leakage_no_split")]) == 1
+    assert "irdet" in capsys.readouterr().err
+
+
 def test_leakage_keeps_its_sign():
     time = np.linspace(0, 1e-3, 101)
     assert figures.window_mean(time, -5e-9 * np.ones_like(time), 0.5e-3, 1e-3) == pytest.approx(-5e-9)

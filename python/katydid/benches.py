@@ -37,11 +37,26 @@ def threshold(folder):
     return {"vdd_1ma_v": figures.threshold(plot.scale, plot["v(vdd)"], plot["iclamp"], 1e-3)}
 
 
+# split of the supply current, each averaged over the same window as the supply's
+LEAKAGE_SPLIT = {"rdet_na": "irdet", "string_na": "istring", "mn_gate_na": "imn_gate", "mp_gate_na": "imp_gate",
+                 "mp_drain_na": "imp", "array_na": "iarray", "reverse_na": "ireverse"}
+
+
 def leakage(folder):
     plot = raw.last_plot(folder, "leakage.raw")
     time = plot["time"]
     end = time[-1]
-    return {"supply_na": 1e9 * figures.window_mean(time, plot["isupply"], end - LEAKAGE_WINDOW, end)}
+
+    def mean(vector):
+        return 1e9 * figures.window_mean(time, plot[vector], end - LEAKAGE_WINDOW, end)
+
+    values = {"supply_na": mean("isupply")}
+    values.update({name: mean(vector) for name, vector in LEAKAGE_SPLIT.items()})
+    # what the supply carries beyond R_det, MP, the array and the reverse diode: the output diode,
+    # the bleeds' junctions and what is left of the settling
+    parts = ("rdet_na", "mp_drain_na", "array_na", "reverse_na")
+    values["rest_na"] = values["supply_na"] - sum(values[name] for name in parts)
+    return values
 
 
 def _discharge(plot, start):
