@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all bench test pytest signoff sizing layout array-plot rules model records clean plots leakage-temp
+.PHONY: all bench test pytest signoff sizing layout array-plot rules model records clean plots leakage-temp crossings
 
 all: bench
 
@@ -86,3 +86,13 @@ leakage-temp: build/requirements.stamp build/gds/katydid_unit.gds build/gds/katy
 				|| { echo "leakage-temp: $$folder gave no supply_na figure"; exit 1; }; \
 		done; \
 	done
+
+# each block's shortest benches at the crossings of the locked corners, without mismatch samples.
+# signoff sim exits 1 whenever a row misses (rows set at one corner are judged at every crossing
+# here), so only an exit above 1 stops the target; the table then lists every figure.
+crossings: build/requirements.stamp layout model
+	@status=0; \
+	signoff sim signoff/crossings/katydid.toml threshold leakage powerup discharge stability negative \
+		--corner hot_crossing,cold_crossing,fast_low_supply --samples 0 --out build/crossings || status=$$?; \
+	if [ $$status -gt 1 ]; then echo "crossings: signoff sim stopped (exit $$status)"; exit 1; fi
+	@cat build/crossings/spec/table.md
