@@ -18,8 +18,8 @@ DHOLD HOLD VDD hold_diode temp=27
 * macro, wired as katydid and katydid_array with two loop breaks
 * The array's bus metal is left out here, because a break inside the generated parent
 * would need a second copy of it; the rail and ground metal stay in.
-XDET VDD GATE 0 katydid_detector
-XTRIG VDD GATE DRIVE BACK 0 katydid_trigger
+XDET VDD GATE TAP 0 katydid_detector
+XTRIG VDD GATE TAP DRIVE BACK 0 katydid_trigger
 XOUT DRIVE BACK 0 katydid_outdiode
 VINJ FWD BACK DC 0 AC 0
 IINJ 0 BACK DC 0 AC 0

@@ -1,6 +1,6 @@
 * katydid_detector: diode-string level detector
 
-.subckt katydid_detector VDD GATE VSS
+.subckt katydid_detector VDD GATE TAP VSS
 
 * sense resistor
 * 3.0 MOhm typical holds the 125 C string current near 50 nA in its worst corner; drawn folded
@@ -9,14 +9,15 @@ XRDET VDD GATE VSS rhigh w=0.5u l=940u
 * junction string
 * three junctions: two leak about 0.2 uA at 125 C, four put the 27 C slow-corner threshold above 3 V
 XQS1 GATE GATE S1 VSS npn13G2 Nx=1
-XQS2 S1 S1 S2 VSS npn13G2 Nx=1
-XQS3 S2 S2 VSS VSS npn13G2 Nx=1
+XQS2 S1 S1 TAP VSS npn13G2 Nx=1
+XQS3 TAP TAP VSS VSS npn13G2 Nx=1
 
 * estimated wire loads
 * GATE runs about 60 um on Metal2 from the string's top to MP's gate beside the drive cell;
 * taken high, because GATE's load sets how long MP stays on after a power-up step
 CWGATE GATE VSS 8f
 CWS1 S1 VSS 1f
-CWS2 S2 VSS 1f
+* TAP runs beside GATE to the keeper's gate
+CWTAP TAP VSS 8f
 
 .ends katydid_detector

@@ -102,9 +102,9 @@ write detector.raw v(s) istring iresistor""" for temp in DETECTOR_TEMPS)
     body = f"""
 VSTR SOURCE 0 0
 RSTR SOURCE S 1k
-XSTR S S 0 katydid_detector
+XSTR S S STAP 0 katydid_detector
 VRES R 0 {RDET_VOLTAGE}
-XRES R 0 0 katydid_detector
+XRES R 0 RTAP 0 katydid_detector
 .control
 set appendwrite
 save v(s) i(vstr) i(vres)
@@ -151,14 +151,15 @@ write iv.raw v(vdd) isupply iclamp v(xdut.xarray.b2)
 def driven_iv(run):
     """The clamp's DC characteristic through 50 Ohm with GATE held at VSS, as it lags in a discharge.
 
-    The leaves are wired as in katydid, less the detector.
+    The leaves are wired as in katydid, less the detector. The keeper's TAP lags with GATE, so it is
+    held at VSS too.
     """
     body = f"""
 VSUP SUP 0 0
 RSUP SUP VDD 50
 CDEC VDD 0 100p
 VGATE GATE 0 0
-XTRIG VDD GATE DRIVE BASE 0 katydid_trigger
+XTRIG VDD GATE GATE DRIVE BASE 0 katydid_trigger
 XOUT DRIVE BASE 0 katydid_outdiode
 XARRAY VDDC BASE VSSC katydid_array
 XMETAL VDD VDDC VSSC 0 katydid_metal
