@@ -3,8 +3,11 @@
 .subckt katydid_drive VDDC BASE B2 VSSC
 
 * pre-driver
-* Nx = 4 carries Rb2's 3 mA and the array's base current at 0.5 A within the card's range
-XQ1 VDDC BASE B2 VSSC npn13G2 Nx=4
+* Nx = 8 rather than the 4 that the current needs: its larger collector-base capacitance and
+* avalanche current carry the rail straight into BASE, a path past MP that keeps the loop at B2
+* above 45 degrees of margin on the trigger branch; Rb2's 3 mA and the array's base current at
+* 0.5 A stay within the card's range
+XQ1 VDDC BASE B2 VSSC npn13G2 Nx=8
 
 * base bleeds
 * Rb1 of 1 MOhm holds BASE in standby and draws little from MP at the threshold,
