@@ -14,7 +14,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 
 # device sizes
 Q2_NX = 14
-Q1_NX = 4
+Q1_NX = 8
 RE_W = 14.0
 RE_L = 0.8
 RB1_W = 0.5
@@ -32,7 +32,8 @@ BALLAST_LEFT = 3.0   # from the npn13G2's left edge, which leaves room for the r
 BASE_PAD = 0.8
 SPINE_GAP = 0.6
 SPINE_W = 1.2
-DRIVE_H = 16.6
+# Q1 stands upright in the drive row, 19.65 um long at Nx = 8, clear of the VSSC strap below it
+DRIVE_H = 24.0
 HEADER = 3.0
 RING = 0.5
 RING_GAP = 0.6
