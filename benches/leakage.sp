@@ -14,7 +14,8 @@ XDUT VDD 0 katydid
 * devices of the split
 set rdet = n.xdut.xdet.xrdet.nr1
 set string = q.xdut.xdet.xqs1.qnpn13g2
-set driver = n.xdut.xtrig.xmp.nsg13_lv_pmos
+set driver = ( n.xdut.xtrig.xmp1.nsg13_lv_pmos n.xdut.xtrig.xmp2.nsg13_lv_pmos n.xdut.xtrig.xmp3.nsg13_lv_pmos
++ n.xdut.xtrig.xmp4.nsg13_lv_pmos )
 set keeper = n.xdut.xtrig.xmn.nsg13_lv_nmos
 set array = ( q.xdut.xarray.xdrive.xq1.qnpn13g2 q.xdut.xarray.xq2_1.xq.qnpn13g2 q.xdut.xarray.xq2_2.xq.qnpn13g2 
 + q.xdut.xarray.xq2_3.xq.qnpn13g2 q.xdut.xarray.xq2_4.xq.qnpn13g2 q.xdut.xarray.xq2_5.xq.qnpn13g2 
@@ -25,7 +26,10 @@ set array = ( q.xdut.xarray.xdrive.xq1.qnpn13g2 q.xdut.xarray.xq2_1.xq.qnpn13g2 
 + q.xdut.xarray.xq2_18.xq.qnpn13g2 q.xdut.xarray.xq2_19.xq.qnpn13g2 q.xdut.xarray.xq2_20.xq.qnpn13g2 )
 set reverse = ( d.xdut.xrev.xdr.diodevss_2kv d.xdut.xrev.xdr.dsub_2kv )
 
-save i(vsup) @{$rdet}[ibody] @{$string}[ie] @{$string}[is] @{$driver}[ids] @{$driver}[ige] @{$keeper}[ige]
+save i(vsup) @{$rdet}[ibody] @{$string}[ie] @{$string}[is] @{$keeper}[ige]
+foreach device $driver
+  save @{$device}[ids] @{$device}[ige]
+end
 foreach device $array
   save @{$device}[ib] @{$device}[ie] @{$device}[is]
 end
@@ -42,8 +46,12 @@ let isupply = -i(vsup)
 * other three terminals instead. [is] counts the current out of the substrate node.
 let irdet = -@{$rdet}[ibody]
 let istring = @{$string}[is] - @{$string}[ie]
-let imp = @{$driver}[ids]
-let imp_gate = @{$driver}[ige]
+* the driver's stack carries one drain current, taken at DRIVE
+let imp = @n.xdut.xtrig.xmp1.nsg13_lv_pmos[ids]
+let imp_gate = 0
+foreach device $driver
+  let imp_gate = imp_gate + @{$device}[ige]
+end
 let imn_gate = @{$keeper}[ige]
 let iarray = 0
 foreach device $array

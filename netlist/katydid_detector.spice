@@ -3,8 +3,9 @@
 .subckt katydid_detector VDD GATE TAP VSS
 
 * sense resistor
-* 3.0 MOhm typical holds the 125 C string current near 50 nA in its worst corner; drawn folded
-XRDET VDD GATE VSS rhigh w=0.5u l=940u
+* 5.5 MOhm typical (1700 um) holds the 125 C string current near 40 nA in its worst corner; longer
+* would keep MP on too long after a power-up step at the hot crossing (850 ns to release here); drawn folded
+XRDET VDD GATE VSS rhigh w=0.5u l=1700u
 
 * junction string
 * three junctions: two leak about 0.2 uA at 125 C, four put the 27 C slow-corner threshold above 3 V

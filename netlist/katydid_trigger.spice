@@ -3,9 +3,14 @@
 .subckt katydid_trigger VDD GATE TAP DRIVE BASE VSS
 
 * driver
-* 1/1 um: 7 uA at VSG = 0.8 V in the slowest corner is enough for Q1, and 1 um2 of gate keeps it matched;
-* it leaks 11 to 23 nA at 125 C because its standby VSG is the drop across R_det
-XMP DRIVE GATE VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* four 1.3/0.3 um devices in series: together they drive about as much as one 1/1 um device, which
+* the powered peak needs, and leak less at R_det's standby drop, because the stack's inner nodes
+* back-bias the upper devices. Two stacked 1/1 um devices halved the drive and lifted the powered
+* peak over 5 V.
+XMP1 DRIVE GATE STACK1 VDD sg13_lv_pmos w=1.3u l=0.3u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u
+XMP2 STACK1 GATE STACK2 VDD sg13_lv_pmos w=1.3u l=0.3u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u
+XMP3 STACK2 GATE STACK3 VDD sg13_lv_pmos w=1.3u l=0.3u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u
+XMP4 STACK3 GATE VDD VDD sg13_lv_pmos w=1.3u l=0.3u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u
 
 * keeper
 * long and narrow: under 4 uA at VGS = 2.3 V, so the 27 C threshold stays under 2.6 V.

@@ -172,3 +172,45 @@ def test_broken_holding_raw_fails(cases, case):
 def test_missing_holding_raw_fails_in_the_command_line(tmp_path, capsys):
     assert benches.main(["post.py", "holding", str(tmp_path)]) == 1
     assert "holding" in capsys.readouterr().err
+
+
+def _holding_case(folder, rail, current):
+    sweep = rail + make_cases.HOLD_RESISTANCE * current
+    make_cases.write_ascii(str(folder / "holding.raw"), "DC transfer characteristic",
+                           ["v-sweep", "v(vdd)", "i(isupply)"], ["voltage", "voltage", "current"],
+                           [sweep, rail, current])
+
+
+def test_holding_of_a_clamp_that_never_snaps(tmp_path):
+    # the trigger holds the rail up to the end; a 12 mV dip at 5 uA is its own turn-on, not a snap
+    current = np.array([0, 1e-6, 3e-6, 5e-6, 1e-4, 1e-3, 1e-2, 0.1, 0.5])
+    rail = np.array([0, 1.69, 1.71, 1.698, 1.75, 1.80, 2.05, 2.17, 2.57])
+    _holding_case(tmp_path, rail, current)
+    values = benches.holding(str(tmp_path))
+    assert values["hold_min_v"] == pytest.approx(1.80)
+    assert values["snaps"] == 0
+    assert "snap_v" not in values
+
+
+def test_holding_minimum_of_the_fired_clamp_in_both_orders():
+    current = np.array([0, 1e-3, 8e-3, 20e-3, 0.1, 0.3, 0.5])
+    rail = np.array([0, 2.3, 2.45, 2.2, 1.9, 2.1, 2.4])
+    sweep = rail + 50 * current
+    assert figures.fired_minimum(sweep, rail, current) == pytest.approx(1.9)
+    assert figures.fired_minimum(sweep[::-1], rail[::-1], current[::-1]) == pytest.approx(1.9)
+    # a fired point below the holding branch counts too
+    assert figures.fired_minimum(sweep, np.where(current == 1e-3, 1.7, rail), current) == pytest.approx(1.7)
+
+
+def test_holding_still_falling_at_the_end_fails():
+    current = np.array([0, 1e-3, 8e-3, 20e-3, 0.1])
+    rail = np.array([0, 2.3, 2.45, 2.2, 2.0])
+    with pytest.raises(figures.MeasureError):
+        figures.fired_minimum(rail + 50 * current, rail, current)
+
+
+def test_holding_of_a_clamp_that_never_fires_fails():
+    current = np.array([0, 1e-6, 1e-5, 1e-4])
+    rail = np.array([0, 1.0, 2.0, 3.0])
+    with pytest.raises(figures.MeasureError):
+        figures.fired_minimum(rail + 50 * current, rail, current)

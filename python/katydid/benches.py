@@ -28,6 +28,9 @@ STEP_TO = 10e-6
 RAMP_TO = 0.2e-3
 RELEASE_LEVEL = 1e-6
 
+# holding: the clamp counts as fired from the threshold's 1 mA
+FIRED_LEVEL = 1e-3
+
 # leakage: 0.1 ms ramp, then the last 50 us of the hold are averaged
 LEAKAGE_WINDOW = 50e-6
 
@@ -98,8 +101,18 @@ def negative(folder):
 
 def holding(folder):
     plot = raw.last_plot(folder, "holding.raw")
-    snap_v, snap_a, hold_min_v = figures.snapback(plot.scale, plot["v(vdd)"], plot["isupply"])
-    return {"hold_min_v": hold_min_v, "snap_v": snap_v, "snap_ma": 1e3 * snap_a}
+    sweep, rail, current = plot.scale, plot["v(vdd)"], plot["isupply"]
+    values = {"hold_min_v": figures.fired_minimum(sweep, rail, current, FIRED_LEVEL)}
+    # The driven trigger can hold the rail up to the sweep's end, most of all at 125 C, and the
+    # clamp then has no snap to print. A dip below the fired level is the trigger's own turn-on.
+    fired = figures.curve(sweep, current)[1] >= FIRED_LEVEL
+    try:
+        snap_v, snap_a, _ = figures.snapback(sweep[fired], rail[fired], current[fired])
+    except figures.MeasureError:
+        values["snaps"] = 0
+    else:
+        values.update({"snaps": 1, "snap_v": snap_v, "snap_ma": 1e3 * snap_a})
+    return values
 
 
 def powerup(folder):

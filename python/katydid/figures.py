@@ -163,3 +163,24 @@ def snapback(sweep, rail, current, noise=0.01):
         raise MeasureError(f"the rail is still falling at the sweep's end ({rail[-1]:.4g} V), "
                            "so the holding minimum lies beyond it")
     return float(rail[snap]), float(current[snap]), float(rail[lowest])
+
+
+def fired_minimum(sweep, rail, current, level=1e-3):
+    """Lowest rail at which the clamp, once it carries level or more, sits along a DC sweep.
+
+    We walk the sweep upwards from the first point at level. Where the clamp snaps back this is the
+    holding branch's lowest point, and where it does not, the rail at which it fired. A minimum at
+    the sweep's last point, with the rail still falling there, lies beyond the sweep, which fails.
+    """
+    sweep, rail = curve(sweep, rail)
+    _, current = curve(sweep, current)
+    order = np.argsort(sweep, kind="stable")
+    rail, current = rail[order], current[order]
+    fired = np.nonzero(current >= level)[0]
+    if len(fired) == 0:
+        raise MeasureError(f"current never reaches {level:g} A (largest {current.max():.3g} A)")
+    lowest = fired[0] + int(np.argmin(rail[fired[0]:]))
+    if lowest == len(rail) - 1 and rail[-1] < rail[-2]:
+        raise MeasureError(f"the rail is still falling at the sweep's end ({rail[-1]:.4g} V), "
+                           "so the lowest point lies beyond it")
+    return float(rail[lowest])

@@ -303,7 +303,8 @@ def leakage(tables, design):
     {part: A} each at its own worst corner).
 
     GATE settles where R_det's current meets the string's and the keeper's gate current. The driver's
-    V_SG is R_det's drop; its current is read at |VDS| = LEAK_VDD.
+    V_SG is R_det's drop; its current is read at |VDS| = LEAK_VDD and divided by the stack's count.
+    A keeper gated from TAP sees about one n-th of GATE.
     """
     junction, resistor, mos = tables["junction"], tables["resistor"], tables["mos"]
     (mp_w, mp_l), (mn_w, mn_l) = design["mp"], design["mn"]
@@ -314,6 +315,8 @@ def leakage(tables, design):
         gate_v, gate_i = mos[m]["gate", LEAK_TEMP]
 
         def keeper_gate(volts):
+            if design.get("keeper_tap"):
+                volts /= design["n"]
             return mn_l * float(np.interp(volts, gate_v, gate_i))
         for h in HBT_CORNERS:
             for r in RES_CORNERS:
@@ -321,7 +324,8 @@ def leakage(tables, design):
                 gate = gate_node(design["n"], junction[h][LEAK_TEMP], r_det, LEAK_VDD, keeper_gate)
                 parts = {"string": (LEAK_VDD - gate) / r_det - keeper_gate(gate),
                          "keeper gate": keeper_gate(gate),
-                         "MP": mp_w * current_at(mos[m]["p", mp_l, LEAK_TEMP, MOS_VDS[1]], LEAK_VDD - gate),
+                         "MP": mp_w * current_at(mos[m]["p", mp_l, LEAK_TEMP, MOS_VDS[1]], LEAK_VDD - gate)
+                         / design.get("mp_stack", 1),
                          "array": tables["array"][h]}
                 if worst is None or sum(parts.values()) > sum(worst[0].values()):
                     worst = (parts, f"mos {m}, hbt {h}, res {r}")
@@ -435,22 +439,31 @@ def series_junctions(diodes, start="GATE", end="VSS"):
 
 def netlist_sizes():
     detector = instances(os.path.join(NETLIST, "katydid_detector.spice"))
-    trigger = {name: params for name, _, _, params in instances(os.path.join(NETLIST, "katydid_trigger.spice"))}
-    resistors = [params for _, _, model, params in detector if model == "rhigh"]
+    trigger_devices = instances(os.path.join(NETLIST, "katydid_trigger.spice"))
+    trigger = {name: params for name, _, _, params in trigger_devices}
+    keeper_nodes = {name: nodes for name, nodes, _, _ in trigger_devices}
+    resistors = {(nodes[0], nodes[1]): params for _, nodes, model, params in detector if model == "rhigh"}
     diodes = [(nodes[0], nodes[2]) for _, nodes, model, _ in detector
               if model == "npn13g2" and nodes[0] == nodes[1]]
+    drivers = [params for name, params in trigger.items() if name.startswith("XMP")]
     array = [params for _, nodes, model, params in instances(os.path.join(NETLIST, "katydid_array.spice"))
              if model == "npn13g2" and nodes[0] == "VDDC"]
-    if len(resistors) != 1 or "XMP" not in trigger or "XMN" not in trigger or not array:
+    if list(resistors) != [("VDD", "GATE")] or not drivers or "XMN" not in trigger or not array:
         raise SizingError("the netlists lack R_det, MP, MN or the array devices")
 
     def size(params):
         return round(spice_number(params["w"]) * 1e6, 6), round(spice_number(params["l"]) * 1e6, 6)
-    r_width, r_length = size(resistors[0])
+    r_width, r_length = size(resistors["VDD", "GATE"])
     if r_width != RHIGH_W_UM:
         raise SizingError(f"R_det is {r_width} um wide; the resistor table is for {RHIGH_W_UM} um")
-    return {"n": series_junctions(diodes), "r_det": r_length, "mp": size(trigger["XMP"]),
-            "mn": size(trigger["XMN"]), "array_nx": [int(spice_number(params.get("nx", "1"))) for params in array]}
+
+    # the driver as equal devices in series
+    if len({size(params) for params in drivers}) != 1:
+        raise SizingError("the driver's devices in series differ in size")
+    return {"n": series_junctions(diodes), "r_det": r_length,
+            "mp": size(drivers[0]), "mp_stack": len(drivers), "mn": size(trigger["XMN"]),
+            "keeper_tap": keeper_nodes["XMN"][1] == "TAP",
+            "array_nx": [int(spice_number(params.get("nx", "1"))) for params in array]}
 
 
 # the whole run
@@ -488,16 +501,17 @@ def figures(tables, design, keeper_fits):
     """The printed rows of one design: [(label, text, met)], met being None where no target applies."""
     mos = tables["mos"]
     (mp_w, mp_l), (mn_w, mn_l) = design["mp"], design["mn"]
+    stack = design.get("mp_stack", 1)
     if mp_l not in MOS_LENGTHS_UM:
         raise SizingError(f"MP length {mp_l} um is not a table length")
     ohms = rhigh_ohms(tables["resistor"], "typ", 27, design["r_det"])
     rows = [("junctions n", f"{design['n']}", None),
             ("R_det rhigh W/L (um)", f"{RHIGH_W_UM:g}/{design['r_det']:g}", None),
             ("R_det typ 27 C (MOhm)", f"{ohms / 1e6:.3f}", None),
-            ("MP W/L (um)", f"{mp_w:g}/{mp_l:g}", None),
+            ("MP W/L (um), devices in series", f"{mp_w:g}/{mp_l:g} x {stack}", None),
             ("MN W/L (um)", f"{mn_w:g}/{mn_l:g}", None)]
     onset = driver_vsg(mos, mp_l, ONSET_CURRENT / mp_l)
-    trigger = driver_vsg(mos, mp_l, TRIGGER_CURRENT / mp_w)
+    trigger = driver_vsg(mos, mp_l, TRIGGER_CURRENT * stack / mp_w)
     for name, case in (("fast 125 C", FAST), ("slow 27 C", SLOW)):
         v_t = predicted_v_t(tables, design, onset, case)
         met, limit = (v_t >= V_T_MIN, f">= {V_T_MIN}") if case is FAST else (v_t <= V_T_MAX, f"<= {V_T_MAX}")
@@ -505,9 +519,9 @@ def figures(tables, design, keeper_fits):
                  ("  with |V_TP| (V) of", f"{onset[case['mos'], case['temp']]:.3f}", None),
                  (f"  the law with V_SG at {TRIGGER_CURRENT * 1e6:g} uA instead",
                   f"{predicted_v_t(tables, design, trigger, case):.3f}", None)]
-    on = mp_w * driver_on(mos, mp_l)
+    on = mp_w * driver_on(mos, mp_l) / stack
     vgs, _, gm_id = mos["tt"]["p", mp_l, 27, MOS_VDS[0]]
-    off = mp_w * max(mos[c]["p", mp_l, LEAK_TEMP, MOS_VDS[1]][1][0] for c in MOS_CORNERS)
+    off = mp_w * max(mos[c]["p", mp_l, LEAK_TEMP, MOS_VDS[1]][1][0] for c in MOS_CORNERS) / stack
     keeper = keeper_current(keeper_fits, mn_w, mn_l)
     rows += [(f"MP uA at V_SG = {TRIGGER_VSG} V, worst corner (>= {TRIGGER_CURRENT * 1e6:g})",
               f"{on * 1e6:.2f}", on >= TRIGGER_CURRENT),
@@ -535,7 +549,7 @@ def report(workdir):
     tables = simulate(workdir, drawn)
     mn_w, mn_l, keeper_fits = pick_keeper(tables["mos"])
     designs = [pick_design(tables, (mn_w, mn_l)),
-               {"n": drawn["n"], "r_det": drawn["r_det"], "mp": drawn["mp"], "mn": drawn["mn"]}]
+               {key: drawn[key] for key in ("n", "r_det", "mp", "mp_stack", "mn", "keeper_tap")}]
     junction, resistor = tables["junction"], tables["resistor"]
     print(f"work folder: {workdir}")
     print("V_BE (V) at 100 nA, hbt typ/bcs/wcs:  " + ";  ".join(
