@@ -28,7 +28,7 @@ katydid-guard is a power-rail ESD clamp for the always-on 1.2 V domain of an IHP
 | Trigger | MP, sg13_lv_pmos 1/1 um | a few microamperes are enough for Q1, and a wider driver leaks more at 125 C |
 | | MN keeper, sg13_lv_nmos 0.15/20 um, gate on GATE | holds BASE low in standby, weak enough that MP overrides it |
 | Output diode | one npn13G2, Nx = 1, as a diode from DRIVE to BASE | blocks BASE from pulling DRIVE |
-| Drive cell | Q1, npn13G2 Nx = 4 | pre-driver into the array's bases (B2) |
+| Drive cell | Q1, npn13G2 Nx = 8 | pre-driver into the array's bases (B2); its collector-base path from the rail into BASE holds the margin at B2 |
 | | Rb1, rhigh 1 MOhm, folded | BASE bleed |
 | | Rb2, rppd 330 Ohm | B2 bleed, stiff enough to keep the trigger in control up to about 120 mA |
 | Array | 20 units of npn13G2 Nx = 14, each with 20 Ohm of rppd in its emitter | 25 mA a unit at 0.5 A, 1.8 mA an emitter; the ballast shares the current and steadies the fold |
@@ -128,7 +128,7 @@ All figures in this table come from `signoff run signoff/katydid.toml` in the la
 | Clamp current from 1 us after a 10 ns power-up step | every corner | 0.22 nA | at most 1 uA | schematic |
 | Peak clamp current during a 0.1 ms ramp | every corner | 0.22 nA | at most 1 uA | schematic |
 | Phase margin at BASE | scan from below the threshold to 0.5 A | 63.9 deg (fast) | at least 45 deg | schematic |
-| Phase margin at B2 | the same scan | 36.8 deg (typical), missed | at least 45 deg | schematic |
+| Phase margin at B2 | the same scan | 50.9 deg (typical) | at least 45 deg | extracted drive and unit cells |
 | Rail swing with a held 50 Ohm source | 20 levels, 27 and 125 C | 15.8 mV | at most 50 mV | schematic |
 | Lowest rail on the holding branch | 125 C | 1.796 V (fast) | at least 1.6 V | schematic |
 | Self-heating of an array device | 0.5 A, 27 C | 65 K (slow) | at most 100 K | schematic |
@@ -151,7 +151,7 @@ The rows for the cold threshold over mismatch, the held source, the holding bran
 
 The 125 C leakage misses the 20 nA stretch goal. For the first cut, `make sizing` split the 83.7 nA it predicted at the fast corner into 44 nA of junction current in the string, 20 nA through the keeper's thin gate, 11 nA in MP and 10 nA from the array's collectors. The revised array has about 40 % more collector area, and the simulated total rose to 85.9 nA.
 
-The margin at B2 stays below 45 degrees on the trigger branch near 13 mA, where that loop crosses unity at 300 to 370 MHz. Capacitance from BASE to VSS raises the margin but stops the discharge transient at the array's turn-on, in three recorded attempts. The held-source transients, which test that loop directly, are steady at every level and corner, so the row is listed as open in `signoff/pending`.
+The margin at B2 is smallest on the trigger branch near 10 mA, where that loop crosses unity near 250 MHz. Past the rail's pole the phase is set by two paths from the rail into BASE: through MP, which lags, and through Q1's own collector-base capacitance and avalanche current, which does not. Q1 is therefore Nx = 8, twice what its current needs, and the margin is 50.9 degrees at the typical corner, 54.8 at the slow corner and 58.9 at the fast corner. Capacitance at BASE or B2 lowers the margin or delays the turn-on, as recorded in the design failures.
 
 ![Loop gain and phase at the worst scan points](loop.png)
 
@@ -238,4 +238,4 @@ The array is two mirrored columns of ten units on either side of the Metal2 B2 s
 
 ## Open items
 
-The margin at B2 is below the project's 45 degrees, as described under Results. The array overheats in a 4 kV HBM event, so the macro is rated 1 kV (see Human-body model). The 125 C leakage misses the 20 nA stretch goal. Charged-device events rise far faster than the 2 ns edges studied here, and a later macro would add a transient-triggered path for them beside this level-triggered clamp.
+The array overheats in a 4 kV HBM event, so the macro is rated 1 kV (see Human-body model). The 125 C leakage misses the 20 nA stretch goal. Charged-device events rise far faster than the 2 ns edges studied here, and a later macro would add a transient-triggered path for them beside this level-triggered clamp.

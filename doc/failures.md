@@ -60,7 +60,13 @@ Tian's return ratio at B2 does not isolate the avalanche loop. That loop closes 
 
 ## B2 margin below 45 degrees (listed)
 
-The margin at B2 over the scan is 37 degrees at the typical corner, 37 at the slow corner and 48 at the fast corner on the revised clamp, always on the trigger branch near 13 mA, where it crosses unity at 300 to 370 MHz (signoff sim of the stability bench, extracted unit and drive cells). Capacitance from BASE to VSS gave 34 degrees with 0.3 pF and 44 degrees with 0.8 pF at the typical corner (scratch copies of the final netlist, schematic), and 55 degrees with 2 pF in attempt 1, but each of them stopped the discharge transient at the array's turn-on, as in attempts 1 and 2. The held-source transients, which are the direct test of that loop, are steady at every level and corner. The row stays in the pending list with these figures.
+The margin at B2 over the scan is 37 degrees at the typical corner, 37 at the slow corner and 48 at the fast corner on the revised clamp, always on the trigger branch near 13 mA, where it crosses unity at 300 to 370 MHz (signoff sim of the stability bench, extracted unit and drive cells). Capacitance from BASE to VSS gave 34 degrees with 0.3 pF and 44 degrees with 0.8 pF at the typical corner (scratch copies of the final netlist, schematic), and 55 degrees with 2 pF in attempt 1, but each of them stopped the discharge transient at the array's turn-on, as in attempts 1 and 2. The held-source transients, which are the direct test of that loop, are steady at every level and corner. The row stayed in the pending list with these figures until Q1 grew (next entry).
+
+## Margin at B2 from Q1's collector path
+
+We took the loop at B2 apart at its worst point, 13.6 mA on the trigger branch (typical corner, 27 C, schematic, operating point and Tian's method in a scratch copy of the stability deck). The loop gain there is 28.6 dB and flat to about 10 MHz. The rail's pole (50 Ohm and 100 pF, pulled down to about 20 MHz by the clamp) then gives close to -20 dB a decade down to unity at 340 MHz, and the trigger path adds about 50 degrees of lag on top of the pole's 90, because MP sits in triode with 0.22 V across it and charges DRIVE and BASE slowly. The devices are not the limit. Q1 runs at 2.0 mA with gm = 62 mS and 24 fF from base to emitter, an fT near 400 GHz, and the array's 1 pF of base capacitance behind Q1's 16 Ohm is a pole near 10 GHz. Adding 0.5 and 2 pF at B2 moved the margin only from 38.4 to 35.9 and 29.0 degrees. The lever is Q1's collector. With Q1's collector held at AC ground the loop gain fell to 20.8 dB and the margin to 25.8 degrees, so the rail reaches BASE through Q1's own collector-base capacitance and avalanche current, a path that skips MP's lag and sets the zero that flattens the phase near -140 degrees.
+
+A larger Q1 strengthens that path. At the same point Nx = 2, 4, 6, 8, 10, 12 and 16 gave 22.5, 38.4, 47.5, 54.4, 59.9, 64.4 and 71.2 degrees. The BASE loop's low-frequency gain falls as Q1 grows (1.9 dB at Nx = 8, and below unity at 9 mA with Nx = 16), and the bench fails a scan in which that loop never crosses, so we took Nx = 8. Over the whole scan the margin at B2 went from 38.5, 39.3 and 50.0 degrees to 53.6, 57.9 and 61.8 at the typical, slow and fast corners, and the margin at BASE from 71.7, 86.6 and 67.0 to 102.3, 87.4 and 84.8 (signoff sim of the stability bench with and without the change, schematic, 2026-12-24). The first 2 ns of the discharge are not slowed. The powered whole-pulse peak fell from 4.20 to 4.15 V and the unpowered one from 3.47 to 3.43 V (slow corner), the cold threshold moved from 2.473 to 2.470 V, the hot one from 1.891 to 1.869 V, and the 125 C leakage from 89.4 to 89.5 nA (signoff sim of each bench, schematic). Drawn, Q1 is 19.65 um long and the drive row grew from 16.6 to 24 um. With the extracted drive and unit cells the margin at B2 is 50.9, 54.8 and 58.9 degrees (signoff sim of the stability bench, 2026-12-24).
 
 ## Discharge transient stopped at the turn-on
 
