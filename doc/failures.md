@@ -119,3 +119,23 @@ On a powered rail MP's overdrive during the edge is small because GATE starts ne
 ## Planted reverse_diode_open not caught
 
 In the first whole sign-off run the planted fault ran the negative row at every corner, and every run stopped with 'timestep too small' at Q1 near 2.8 ns, so no item went from pass to fail and the fault stage failed (CI run on a clean clone, 2026-12-24). A run that stops gives no figure to judge. At a reltol of 1e-3 for the negative bench alone (the sign-off sets 1e-4) the faulty macro ran through at the typical and fast corners, with the rail at -4.18 V and -4.35 V, but the slow corner still stopped at -40 C, and the second CI run failed its fault stage on that one run. At 3e-3 every corner runs through (-4.18, -4.25 and -4.35 V, far past the -1.0 V row). With the diode in place the looser tolerance moves no figure by more than 0.01 mV at any corner.
+
+## Standby current: a stacked driver lifts the powered peak (attempt 1)
+
+With MN's gate on TAP, MP as two 1/1 um devices in series and R_det at 1600 um, the supply leakage at 1.32 V and 125 C fell to 62.5 nA at the fast corner, and after a power-up step at the hot crossing the clamp current fell below 1 uA at 714 ns. The stack halves MP's drive, so DRIVE rises half as fast during the edge. The powered whole-pulse peak rose to 5.23 V at the slow corner and 5.16 V at the typical corner (27 C), the unpowered peak to 4.29 V, and the largest emitter current to 50.1 mA, against 4.5 V and 42 mA. R_det at 1400, 1700 and 1880 um gave 64.4, 61.8 and 60.7 nA, with releases of 571, 791 and 940 ns. The stack of two 1/1 um devices was dropped (signoff sim of the leakage, powerup and discharge benches, schematic detector and trigger, Q1 at Nx = 4, 2026-12-24).
+
+## Standby current: the keeper on TAP and a longer R_det (attempt 2)
+
+With a single 1/1 um MP, MN's gate on TAP and R_det at 1600 um, the leakage was 69.2 nA at the fast corner, with the powered peak at 4.21 V and the cold threshold at 2.309 V (slow corner, 27 C). The leakage split gave 40.0 nA in the string, 13.4 nA in MP, 12.3 nA in the array and 3.5 nA in the reverse diode, and MN's gate now draws only 0.19 nA from TAP. MP leaks more than on the landed clamp because R_det's standby drop grew to 124 mV, and at 125 C MP's current rises a decade for about 107 mV. Only MP's off current stood between this setting and 65 nA (signoff sim, schematic detector and trigger, 2026-12-24).
+
+## Standby current: short driver devices in series (attempt 3)
+
+Three 1/0.3 um devices in series carry about as much as one 1/1 um device once on (10.9 against 11.0 uA at V_SG = 0.8 V, ff, 125 C) but leak 22 % less at 0.1 V of V_SG (6.3 against 8.0 nA), because the shorter devices have a better ratio of on to off current (single-device operating points in ngspice 45). In the macro with R_det at 1600 um this gave 65.8 nA at the fast corner, with the powered peak at 4.21 V and the cold threshold at 2.344 V. With R_det at 1700 and 1800 um it gave 65.3 and 64.9 nA, with releases of 841 and 928 ns at the hot crossing, which leaves little room to the 1 us of the power-up row. Four 1/0.3 um devices at 1600 um gave 63.3 nA but lifted the powered peak to 4.54 V (slow corner, 27 C), and eight 1/0.13 um devices lifted it to 4.46 V and the cold threshold to 2.542 V (signoff sim, schematic detector and trigger, 2026-12-24).
+
+## Standby current: part of the sense resistance below GATE (attempt 4, not kept)
+
+MP's off current follows R_det's drop in standby, so part of the detector's resistance was moved below GATE. R_string, between GATE and the junctions, lowers the string's current without adding to MP's V_SG, and it costs I_T times its value on the threshold. With R_det at 1400 um, R_string at 200 um and three 1/0.3 um driver devices, the leakage was 63.0 nA at the fast corner (40.0 nA in the string, 7.2 nA in MP), the cold threshold 2.429 V and the release at the hot crossing 728 ns. Three things broke with it. The model's string law has no series resistance, so the model bench stopped with 281 to 284 mV rms left by the string fit. With R_det a thousand times too small (the planted slip), R_string limits the string to about 3 uA and MP never turns on, so the threshold bench gave no figure and the fault was no longer caught. And at the slow corner and 125 C the holding sweep had no snap for its figure to read. We kept the driver stack of attempt 5 instead (signoff sim of every bench, schematic detector and trigger, 2026-12-24).
+
+## Standby current: a wider four-device stack (attempt 5, kept)
+
+Four 1.3/0.3 um devices in series drive about as much as three 1/0.3 um devices, and the longer stack backs its upper devices further off in standby. With R_det at 1600 um this gave 65.1 nA, and at 1700 um 64.5 nA with the powered peak at 4.40 V, the cold threshold at 2.343 V and a release of 851 ns at the hot crossing (signoff sim, schematic detector and trigger, Q1 at Nx = 4, 2026-12-24). This setting is kept, with Q1 at Nx = 8 from the B2 margin work. The whole macro then gives 64.7 nA at the fast corner, and every other row is met (sign-off run of the spec stage, 2026-12-24). The 65 nA row therefore holds with less than 1 % to spare, and the next lever is the array's collector-substrate leakage, about 0.6 nA a unit.
