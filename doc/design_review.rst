@@ -90,8 +90,8 @@ Before design work the plan was checked against the requirements alone, later on
    * - 16
      - Past the snap the curve falls steeply and the avalanche feedback is faster than the rail, so the clamp relaxed between its branches (0.94 V swing with a 3.5 V source). A margin at BASE cannot see it.
      - serious
-     - The stiffer bleed moves the snap to about 120 mA, where the fold is shallow, and the emitter ballast outweighs what is left of it. The margin at B2 is printed too, but on the trigger branch it stays below 45 degrees (listed, see the design failures).
-     - project rows ``hold_swing`` (20 levels at 27 and 125 C, every corner) and ``b2_margin`` (pending)
+     - The stiffer bleed moves the snap to about 120 mA, where the fold is shallow, and the emitter ballast outweighs what is left of it. The margin at B2 is printed too. It stayed near 37 degrees on the trigger branch until Q1 grew to Nx = 8, whose own collector-base path from the rail into BASE lifts it (see the design failures).
+     - project rows ``hold_swing`` (20 levels at 27 and 125 C, every corner, 5.0 mV worst) and ``b2_margin`` (52.5 degrees worst, typical corner)
    * - 17
      - One drawn array leaf puts all 20 emitters on one extracted node, so no simulated device sees its own strap.
      - serious
@@ -130,13 +130,13 @@ Before design work the plan was checked against the requirements alone, later on
    * - 24
      - A larger R_det fails the power-up step at the hot crossing (ff MOS, bcs HBT, wcs resistors, 125 C), because R_det's body is most of GATE's load and GATE's time constant grows with the square of R_det.
      - serious
-     - R_det is unchanged here. The power-up row at the hot crossing belongs with the standby-current work, which is not built yet.
-     - not built yet; the capacitor trials at GATE were checked at the hot crossing (see the design failures)
+     - R_det grew from 940 to 1700 um, not to twice its length, and GATE carries 8 fF of estimated wiring until it is drawn. The power-up bench runs the step a second time with the resistors at their worst-case sheet, which at the fast corner is the hot crossing, and prints when the clamp current falls below 1 uA.
+     - project row ``powerup_step_hot_crossing`` (5.2 nA at 1 us, released at 873 ns, fast corner with worst-case resistors); figures ``step_release_ns`` and ``step_wcs_release_ns`` at every corner
    * - 25
      - Two stacked 1/1 um MP devices act as one 1/2 um device. Alone, the stack moves the cold threshold over 2.6 V at the cold crossing and lifts the powered peak to 5.0 V.
      - serious
-     - No stack in the macro. The standby-current work, which would add one, is not built yet, and the powered peak now has its row.
-     - ``threshold_cold`` and its mismatch row; ``rail_peak_powered``
+     - MP is a stack of four 1.3/0.3 um devices, which drives about as much as the landed 1/1 um device, and MN's gate moved to TAP, so the cold threshold fell to 2.341 V and the powered peak stays at 4.33 V. Two stacked 1/1 um devices lifted the powered peak to 5.23 V and were dropped (see the design failures).
+     - ``threshold_cold`` and its mismatch row (2.349 V worst); ``rail_peak_powered`` (4.33 V worst, slow corner, -40 C)
    * - 26
      - An HBM event measured for 800 ns still carries milliamperes and leaves both capacitors at the trigger level, so its recovery cannot be read behind a supply that cannot sink.
      - serious
@@ -150,8 +150,8 @@ Before design work the plan was checked against the requirements alone, later on
    * - 28
      - The standby levers cannot reach 50 nA. All three together within the power-up row give about 57 nA, about 61 nA with the reverse diode.
      - moderate
-     - A project row of at most 65 nA goes with the standby-current work, which is not built yet. The reverse diode adds 3.5 nA at 125 C (89.4 nA at the fast corner).
-     - not built yet; ``leakage_hot`` holds the specification's 100 nA
+     - The project row is at most 65 nA. MN's gate on TAP removed its 19 nA of tunnelling, the driver stack and the longer R_det did the rest, and the fast corner gives 64.7 nA (38.7 nA in the string, 10.0 nA in MP, 12.4 nA in the array, 3.5 nA in the reverse diode). Putting part of R_det below GATE gave 63.0 nA but broke the model's string law and the planted fault, so it was not kept (see the design failures).
+     - project row ``leakage_standby``; the leakage bench's split figures at every run
    * - 29
      - Magic cannot extract the whole macro, because signoff refuses any cell whose flattened schematic holds a kit ESD device.
      - moderate

@@ -139,3 +139,11 @@ MP's off current follows R_det's drop in standby, so part of the detector's resi
 ## Standby current: a wider four-device stack (attempt 5, kept)
 
 Four 1.3/0.3 um devices in series drive about as much as three 1/0.3 um devices, and the longer stack backs its upper devices further off in standby. With R_det at 1600 um this gave 65.1 nA, and at 1700 um 64.5 nA with the powered peak at 4.40 V, the cold threshold at 2.343 V and a release of 851 ns at the hot crossing (signoff sim, schematic detector and trigger, Q1 at Nx = 4, 2026-12-24). This setting is kept, with Q1 at Nx = 8 from the B2 margin work. The whole macro then gives 64.7 nA at the fast corner, and every other row is met (sign-off run of the spec stage, 2026-12-24). The 65 nA row therefore holds with less than 1 % to spare, and the next lever is the array's collector-substrate leakage, about 0.6 nA a unit.
+
+## Holding figure without a snap
+
+With the driver stack, the keeper on TAP and Q1 at Nx = 8, the DC sweep through 50 Ohm at 125 C rises monotonically from the 1 mA point to 0.5 A at every corner, because the trigger now holds the array up to the sweep's end. The holding figure looked for the first fall of the rail by more than 10 mV and failed at the typical and slow corners with no snap to read. At the fast corner it read a 12 mV dip at 5 uA, which is the trigger's own turn-on, and gave 1.698 V as the holding minimum (sign-off run of the spec stage, 2026-12-24). The figure is now the lowest rail of the fired clamp, from the first point at 1 mA to the sweep's end, which is the holding branch's minimum where the clamp snaps back and the rail at 1 mA where it does not. The snap is printed only where the fired clamp has one. The row's bound is unchanged, and the figure is 1.805 V at the fast corner.
+
+## Planted rdet_in_kilohms no longer caught by the model
+
+With R_det at 1700 um the slip writes it as 5.5 kOhm. The model bench then fitted a card whose compiled rail lay 269 mV from its own fitted equations along the conducting branch, and the bench stopped on its internal check before it printed the threshold, so the fault stage saw a crash and no catch (fault stage of a sign-off run, 2026-12-24). The gaps between the compiled model and the fitted equations on the rail, the threshold and the standby current are now printed figures with rows of their own, at most 20 mV, 20 mV and 5 %, as the internal check had them. The faulty copy now prints a fitted threshold of 2.988 V at the slow corner and 27 C, which the model's threshold row catches, and the clean macro's gaps are at most 10.5 mV, 4.1 mV and 0.014 % (signoff sim of the model bench, 2026-12-24).
