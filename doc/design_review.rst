@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked against the requirements alone, later once more from the plan and the specification, then the landed first cut was read as a designer would and the revised plan checked again, and last the landed clamp was run through events that the specification does not name and the plan for them checked once more. Each case below was found by working a concrete example through the plan or the first cut. The last column names the bench, row or run that covers it, and says where that is not built yet. Its figures come from the sign-off run of 2026-12-24 with the array cells extracted and the other leaves schematic, unless it names another run.
+Before design work the plan was checked against the requirements alone, later once more from the plan and the specification, then the landed first cut was read as a designer would and the revised plan checked again, and last the landed clamp was run through events that the specification does not name and the plan for them checked once more. Each case below was found by working a concrete example through the plan or the first cut. The last column names the bench, row or run that covers it, and says where that is not built yet. Its figures come from the sign-off run of the CI run on commit 800de52 (2026-12-24) with the array cells extracted and the other leaves schematic, unless it names another run.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ Before design work the plan was checked against the requirements alone, later on
      - The thermal resistance of an Nx = 1 emitter (11,350 K/W) was taken as the Nx = 4 value. With 48 to 64 small emitters at 0.5 A each would run far past the card's current and heat by 220 to 370 K, and avalanche in the hot devices would then bias the array by itself.
      - serious
      - Array of 20 npn13G2, 25 mA a device, now at Nx = 14 with emitter ballast (see the design failures). Project rows hold the largest thermal-node rise to 100 K at 27 C, nominal and over mismatch.
-     - discharge bench, figure ``tj_rise_k`` (65 K worst, slow corner; 88 K over 8 mismatch samples) and the discharge rows
+     - discharge bench, figure ``tj_rise_k`` (65 K worst, slow corner; 93 K over 8 mismatch samples) and the discharge rows
    * - 2
      - A 4/1 um driver gives about 46 uA, not 200 uA, and widening it breaks the 125 C leakage. The plan's own operating point left MP with no drain voltage.
      - serious
@@ -26,7 +26,7 @@ Before design work the plan was checked against the requirements alone, later on
      - At 27 C and the slow corner a strong keeper and a low Rb1 put the 1 mA point at 2.85 to 3.05 V.
      - serious
      - MN 0.15/20 um, Rb1 1 MOhm of rhigh, and since finding 14 the 330 Ohm B2 bleed.
-     - threshold bench at the slow corner and 27 C (2.473 V against 2.6 V)
+     - threshold bench at the slow corner and 27 C (2.341 V against 2.6 V)
    * - 4
      - The clamping loop with the 100 pF and 50 Ohm load has three poles within a decade and would ring.
      - serious
@@ -35,7 +35,7 @@ Before design work the plan was checked against the requirements alone, later on
    * - 5
      - rhigh falls to about 0.6 of typical at bcs and 125 C, so a 1 MOhm R_det brings the 125 C leakage to 96 to 98 nA.
      - moderate
-     - R_det of 3.0 MOhm typical (940 um) and MP of 1/1 um, 85.9 nA at the fast corner with the revised array. The keeper's gate current, about 20 nA, was missing from the budget and is now in it.
+     - R_det of 3.0 MOhm typical (940 um) and MP of 1/1 um in the first cut, 85.9 nA at the fast corner with the revised array. The keeper's gate current, about 20 nA, was missing from the budget, and it went when the keeper's gate moved to TAP (finding 28): 64.7 nA now.
      - leakage rows at every corner
    * - 6
      - With a 1.2 us run the recovery window (1 to 2 us after the pulse) passes the run's end, and an ngspice measure would stop silently at the last point.
@@ -46,7 +46,7 @@ Before design work the plan was checked against the requirements alone, later on
      - MP's gate capacitance keeps it partly on for a few R_det·C_GATE after a power-up step or after the pulse, so the clamp conducts briefly.
      - moderate
      - Operation text corrected. The rows' windows start 1 us after the event.
-     - powerup and recovery rows (0.22 nA worst)
+     - powerup and recovery rows (2.0 nA and 0.28 nA worst)
    * - 8
      - The locked corners are not the threshold extremes: resistors move against the transistors.
      - moderate
@@ -56,17 +56,17 @@ Before design work the plan was checked against the requirements alone, later on
      - 48 to 64 Nx = 1 cells make a row 320 to 430 um long.
      - moderate
      - Two columns of ten units on either side of the B2 spine, now Nx = 14 with ballast.
-     - the drawn array, 76.3 x 122.7 um with its tie ring (``make layout``)
+     - the drawn array, 76.3 x 130.1 um with its tie ring (``make layout``)
    * - 10
      - The planned fault array_half_open could not be caught, and an open-base npn13G2 conducts at 1.32 V and 125 C.
      - moderate
      - Fault replaced by rdet_in_kilohms, which writes R_det a thousand times too small. Rb2 holds B2, now at 330 Ohm.
-     - faults in the sign-off configuration: ``rdet_in_kilohms`` caught by ``threshold_cold`` (3.039 V against 2.6 V), and the same patch caught by the model's fitted threshold, ``model_threshold_cold`` (3.013 V against 2.6 V)
+     - faults in the sign-off configuration: ``rdet_in_kilohms`` caught by ``threshold_cold`` (2.915 V against 2.6 V), and the same patch caught by the model's fitted threshold, ``model_threshold_cold`` (2.988 V against 2.6 V)
    * - 11
      - Between the 1 mA point and the snap the trigger loop had 11 to 20 dB of gain at BASE, flat to 10 MHz, and crossed unity past the rail's 32 MHz pole with margins down to -58 degrees. A held 2.70 V source made the clamp oscillate at 77 MHz. A gear run with 2 ns steps looked quiet.
      - serious
      - The stiffer B2 bleed (330 Ohm) and the 20 Ohm emitter ballast of each unit. Capacitance at BASE was tried and dropped because it delays the turn-on (design failures, attempts 1 and 2).
-     - stability bench, locked row ``stability`` (64 degrees worst, fast corner); held-source row ``hold_swing`` with trapezoidal integration and 10 ps steps
+     - stability bench, locked row ``stability`` (75 degrees worst, fast corner); held-source row ``hold_swing`` with trapezoidal integration and 10 ps steps
    * - 12
      - The stability bench held the clamp at 0.5 A, where the trigger is idle, so the row had no figure while the loop was unstable elsewhere.
      - moderate
@@ -80,7 +80,7 @@ Before design work the plan was checked against the requirements alone, later on
    * - 14
      - The threshold window was lopsided, 530 mV of margin hot and 50 mV cold, and the cold side had no mismatch run.
      - moderate
-     - The larger Q1 and stiffer bleed take the first milliampere in Q1 itself, which lowers the overdrive that MP needs. The cold threshold fell to 2.473 V and the hot one to 1.891 V.
+     - The larger Q1 and stiffer bleed take the first milliampere in Q1 itself, which lowers the overdrive that MP needs. The cold threshold fell to 2.473 V and the hot one to 1.891 V, and with the standby work since to 2.341 V and 1.805 V.
      - ``threshold_cold``, and the project row ``threshold_cold_mismatch`` (20 samples, slow corner, 27 C)
    * - 15
      - Nothing stated the largest collector voltage, current and power per device that the pulse asks of the array.
@@ -101,7 +101,7 @@ Before design work the plan was checked against the requirements alone, later on
      - The rail at 0.5 A sits on the holding branch, which no single function of the rail voltage gives together with the trigger branch.
      - serious
      - The Verilog-A model has an inner base node with its bleed, an avalanche feed and a charge, fitted from the macro's DC characteristic through 50 Ohm, which gives every point one answer. Since the standby fix it also has the keeper and the gates' tunnelling (see the design failures).
-     - model bench, locked row ``model_agreement`` (0.90 % worst, slow corner) and the project row ``model_threshold_cold`` (2.507 V at the slow corner and 27 C)
+     - model bench, locked row ``model_agreement`` (0.99 % worst, typical corner) and the project row ``model_threshold_cold`` (2.392 V at the slow corner and 27 C)
    * - 19
      - Neighbouring units were said to heat each other by 60 to 70 K.
      - wrong for this pulse
@@ -110,8 +110,8 @@ Before design work the plan was checked against the requirements alone, later on
    * - 20
      - The card states 1.6 V as the largest collector-emitter voltage and was fitted up to 2.0 V, while the first cut triggered at 2.44 to 2.51 V and held at 2.0 to 2.3 V.
      - moderate
-     - The discharge bench prints the largest VCE (3.47 V, slow corner, -40 C), the datasheet states the extrapolation, and a project row holds the holding branch's lowest voltage at 125 C above 1.6 V.
-     - discharge bench figure ``vce_max_v``; project row ``holding_min`` (1.796 V worst, fast corner)
+     - The discharge bench prints the largest VCE (3.77 V, slow corner, 27 C), the datasheet states the extrapolation, and a project row holds the fired clamp's lowest voltage at 125 C above 1.6 V.
+     - discharge bench figure ``vce_max_v``; project row ``holding_min`` (1.805 V worst, fast corner)
    * - 21
      - A negative discharge had no designed path. The card puts 300 + 100·Nx Ohm behind each npn13G2's substrate node, about 85 Ohm for the array, so -0.5 A from 50 Ohm pulled VDD past -4.3 V within 2.8 ns and the run stopped at Q1.
      - serious
@@ -161,7 +161,7 @@ Before design work the plan was checked against the requirements alone, later on
 Crossing runs
 -------------
 
-Each block's shortest bench was run once outside CI at the crossings of the locked corners, on the revised clamp with the array cells extracted (``signoff sim`` with three extra corners, 2026-12-24). The detector and trigger are judged on the threshold and stability benches, the output diode and array on the discharge bench, and the macro on the leakage bench. The corner's supply enters only through the hold after the pulse and the leakage rows, which set 1.32 V themselves, so fast and hot at 1.08 V repeats the fast corner's figures (1.891 V, 63.9 degrees, 2.66 V at 125 C).
+The two tables below are kept as they were recorded on the landed clamp before the standby work, and the last table gives the crossings of the present netlists. Each block's shortest bench was run once outside CI at the crossings of the locked corners, on the revised clamp with the array cells extracted (``signoff sim`` with three extra corners, 2026-12-24). The detector and trigger are judged on the threshold and stability benches, the output diode and array on the discharge bench, and the macro on the leakage bench. The corner's supply enters only through the hold after the pulse and the leakage rows, which set 1.32 V themselves, so fast and hot at 1.08 V repeats the fast corner's figures (1.891 V, 63.9 degrees, 2.66 V at 125 C).
 
 .. list-table::
    :header-rows: 1
@@ -214,3 +214,43 @@ The reverse diode and the powered condition were run at two of the crossings as 
      - 55.9 nA
      - 4.32 / 4.34 / 4.27 V
      - 3.57 / 3.52 / 3.38 V
+
+The detector and the trigger changed for the standby current, and the drive cell for the margin at B2, so every crossing was run again with ``make crossings`` on a clean clone of commit 800de52 after its CI run (2026-12-24, array cells extracted, other leaves schematic). The hot crossing is ff MOS and bcs HBT with wcs resistors and capacitors at 1.08 V, the cold crossing ss MOS and wcs HBT with bcs resistors and capacitors at 1.08 V, and the third is the fast corner at 1.08 V, which repeats the fast corner's figures because the supply enters only through the hold after a pulse. No row misses at any crossing, so no row was added. The power-up step at the hot crossing was already a row of its own (``powerup_step_hot_crossing``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Leakage at 1.32 V, 125 C
+     - 1 mA threshold, 27 / 125 C
+     - Margin at BASE and at B2
+     - Rail at 0.5 A, 27 C
+     - Unpowered and powered peak, worst of -40, 27 and 125 C
+     - Negative rail
+     - Power-up release
+   * - hot
+     - 64.2 nA
+     - 2.198 / 1.764 V
+     - 71.4 and 61.2 degrees
+     - 2.92 V
+     - 3.53 and 4.11 V
+     - -0.67 V
+     - 873 ns
+   * - cold
+     - 46.3 nA
+     - 2.419 / 2.015 V
+     - 87.7 and 59.6 degrees
+     - 2.99 V
+     - 3.63 and 4.29 V
+     - -0.89 V
+     - 11 ns
+   * - fast at 1.08 V
+     - 64.7 nA
+     - 2.273 / 1.805 V
+     - 75.0 and 58.6 degrees
+     - 2.87 V
+     - 3.50 and 4.07 V
+     - -0.67 V
+     - 470 ns
+
+The cold threshold is worst at the cold crossing, 2.419 V against 2.6 V, and the 125 C leakage at the fast corner, 64.7 nA against the project's 65 nA. At 1 A the hot crossing's powered peak reaches 4.55 V, which no row bounds (the whole-pulse rows are set at 0.5 A).

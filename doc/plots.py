@@ -101,7 +101,8 @@ def discharge_plot():
     figure, (rail_axes, current_axes) = plt.subplots(2, 1, figsize=(5.5, 4.2))
     for corner, label in CORNERS:
         folder = run_folder(RUNS, "discharge", f"{corner}_ipulse_0.5_temp_27_vdd_1.32")
-        plot = raw.last_plot(folder, "discharge.raw")
+        # the unpowered condition, the first of the deck's two
+        plot = raw.last_plot(folder, "discharge_0.raw")
         time = plot["time"]
         pulse = time <= 200e-9
         rail_axes.plot(1e9 * time[pulse], plot["v(vdd)"][pulse], linewidth=1, label=label)
@@ -126,7 +127,7 @@ def discharge_plot():
     for axes in (rail_axes, current_axes):
         axes.grid(True, which="major", alpha=0.3)
         axes.legend(fontsize=7, loc="upper right")
-    rail_axes.set_title("Sign-off run, 0.5 A for 100 ns from 50 Ohm, then held at 1.32 V, 27 C\n" + VIEW,
+    rail_axes.set_title("Sign-off run, 0.5 A, 100 ns from 50 Ohm into an unpowered rail, then 1.32 V, 27 C\n" + VIEW,
                         fontsize=8)
     save(figure, "discharge.png")
 
@@ -220,7 +221,7 @@ def leakage_plot():
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("supply leakage (nA)")
     axes.set_xlim(-45, 130)
-    axes.set_ylim(0.5, 300)
+    axes.set_ylim(0.05, 300)
     axes.grid(True, which="major", alpha=0.3)
     axes.legend(fontsize=7, loc="upper left")
     axes.set_title("Leakage bench (make leakage-temp) and fitted model (make records)\n" + VIEW, fontsize=7)

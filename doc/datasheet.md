@@ -1,6 +1,6 @@
 # katydid-guard datasheet
 
-katydid-guard is a power-rail ESD clamp for the always-on 1.2 V domain of an IHP SG13G2 design. It is placed between VDD and VSS beside the domain's decoupling and has no other pin. In normal use it draws a few nanoamperes. When the rail rises past about 2.4 V at 27 C, a voltage detector fires a pMOS driver, and a Darlington of npn13G2 transistors shunts the discharge to VSS. A 0.5 A discharge is held near 2.95 V.
+katydid-guard is a power-rail ESD clamp for the always-on 1.2 V domain of an IHP SG13G2 design. It is placed between VDD and VSS beside the domain's decoupling and has no other pin. In normal use it draws a few nanoamperes. When the rail rises past about 2.3 V at 27 C, a voltage detector fires a pMOS driver, and a Darlington of npn13G2 transistors shunts the discharge to VSS. A 0.5 A discharge is held near 2.95 V.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -16,17 +16,17 @@ katydid-guard is a power-rail ESD clamp for the always-on 1.2 V domain of an IHP
           │              │ drain                        │ Q1 pre-driver │
  GATE ────┼──── gate ────┘ DRIVE ──►|── BASE ─────────► │ Q2 array x20  │
           │                  D_out      │               │ Rb1 Rb2 RE    │
-   3 npn13G2 junctions           MN keeper, gate GATE   └───────┬───────┘
+   3 npn13G2 junctions           MN keeper, gate TAP    └───────┬───────┘
           │                             │                       │ VSSC
  VSS ─────┴─────────────────────────────┴────────────── Rgnd ───┘
 ```
 
 | Block | Devices | Size and reason |
 |---|---|---|
-| Detector | R_det, rhigh 0.5 x 940 um | 3.04 MOhm typical, high enough that the string draws little at 125 C |
-| | three npn13G2, Nx = 1, collector tied to base | the rail level at which the string conducts sets the threshold |
-| Trigger | MP, sg13_lv_pmos 1/1 um | a few microamperes are enough for Q1, and a wider driver leaks more at 125 C |
-| | MN keeper, sg13_lv_nmos 0.15/20 um, gate on GATE | holds BASE low in standby, weak enough that MP overrides it |
+| Detector | R_det, rhigh 0.5 x 1700 um | 5.5 MOhm typical, high enough that the string draws little at 125 C, short enough that GATE releases MP within 0.9 us of a power-up step |
+| | three npn13G2, Nx = 1, collector tied to base | the rail level at which the string conducts sets the threshold; TAP is the top of the lowest junction |
+| Trigger | MP, four sg13_lv_pmos 1.3/0.3 um in series | drives about as much as one 1/1 um device, which the powered peak needs, and leaks less at R_det's standby drop |
+| | MN keeper, sg13_lv_nmos 0.15/20 um, gate on TAP | holds BASE low in standby, weak enough that MP overrides it; one junction's drop on its gate costs almost no tunnelling |
 | Output diode | one npn13G2, Nx = 1, as a diode from DRIVE to BASE | blocks BASE from pulling DRIVE |
 | Drive cell | Q1, npn13G2 Nx = 8 | pre-driver into the array's bases (B2); its collector-base path from the rail into BASE holds the margin at B2 |
 | | Rb1, rhigh 1 MOhm, folded | BASE bleed |
@@ -35,7 +35,7 @@ katydid-guard is a power-rail ESD clamp for the always-on 1.2 V domain of an IHP
 | Reverse diode | the kit's `diodevss_2kv`, VDD and PAD on VDD | carries a negative discharge from VSS to VDD, about 3.5 nA at 125 C |
 | Metal | Rrail 0.040 Ohm, Rgnd 0.048 Ohm | computed by the layout script from the drawn widths |
 
-The detector follows V_T = n·V_BE(I_T, T) + |V_TP| with I_T = |V_TP|/R_det. Below the threshold GATE sits within about 0.1 V of VDD, so MP is off and MN holds BASE at VSS. Once the string conducts, the drop across R_det reaches MP's threshold, MP feeds BASE through the output diode, and Q1 drives the array.
+The detector follows V_T = n·V_BE(I_T, T) + |V_TP| with I_T = |V_TP|/R_det. Below the threshold GATE sits within about 0.12 V of VDD, so MP is off, and MN, gated from the string's lowest junction, holds BASE at VSS. Once the string conducts, the drop across R_det reaches MP's threshold, MP feeds BASE through the output diode, and Q1 drives the array.
 
 ### Why a junction string and a resistor
 
@@ -53,28 +53,35 @@ A negative discharge, VSS zapped positive against VDD, finds no low-resistance p
 
 ### Normal use
 
-At 1.2 V and 27 C the macro draws 2.75 nA at the typical corner. At 1.32 V and 125 C it draws up to 89.4 nA (fast corner), 3.5 nA of it in the reverse diode. Most of that is the string's junction current through R_det, then the tunnelling current of MN's and MP's thin gates from GATE, MP's own leakage and the array's collectors. The node voltages below come from the leakage and discharge decks of the CI run named under Results, rerun to print the inner nodes.
+At 1.2 V and 27 C the macro draws 0.14 nA at the typical corner. At 1.32 V and 125 C it draws up to 64.7 nA (fast corner), under the project's own bound of 65 nA and the specification's 100 nA. The leakage bench splits that current into its parts from the same transient, each averaged over the last 50 us of the hold.
 
-| Node | Standby, 1.32 V, 125 C, fast corner | During 0.5 A, 27 C, typical, at 90 ns |
-|---|---|---|
-| GATE | 114 mV below VDD | 1.11 V, still charging through R_det |
-| DRIVE | 0.36 V | 2.91 V |
-| BASE | 6 mV | 2.21 V |
-| B2 | 0.2 uV | 1.42 V |
+| Part at 1.32 V, 125 C | fast | typical | slow |
+|---|---|---|---|
+| string, through R_det | 38.7 nA | 29.8 nA | 23.1 nA |
+| MN's gate, drawn from TAP within the string's current | 0.19 nA | 0.05 nA | 0.01 nA |
+| MP's drain, the stack's off current | 10.0 nA | 3.2 nA | 0.9 nA |
+| array collectors, 20 units and Q1 | 12.4 nA | 12.3 nA | 12.3 nA |
+| reverse diode | 3.5 nA | 3.5 nA | 3.5 nA |
+| rest (output diode, bleeds) | 0.14 nA | 0.13 nA | 0.13 nA |
+| supply | 64.7 nA | 49.0 nA | 39.8 nA |
+
+The string's junction current through R_det is the largest share. The array's collector-substrate junctions come next and cost about 0.6 nA a unit at every corner, so a larger array for a higher HBM rating costs standby current at that rate. The keeper's gate sits one junction above VSS (TAP), where its thin oxide tunnels almost nothing, and MP's four short devices in series leak less at R_det's standby drop than one 1/1 um device of the same drive. The specification's stretch goal of 20 nA is not reached.
+
+During a 0.5 A pulse at 27 C and the typical corner, GATE is still at 0.81 V at 90 ns, charging through R_det, while DRIVE follows the rail at 2.91 V (discharge bench).
 
 ### Discharge
 
-A discharge lifts VDD within 2 ns. GATE is held back by the capacitance of MN's and MP's gates and recharges through R_det over a few hundred nanoseconds, so MP turns on hard at once and the array conducts within the pulse's rise. Q1 puts up to 7.4 mA into B2 in the first 2 ns (model bench, slow corner). The rail then settles near 2.95 V at 0.5 A (typical, 27 C). After the pulse the rail falls to 1.32 V, GATE follows, and the bleeds turn the Darlington off. From 1 us after the pulse the clamp draws at most 0.22 nA at every corner and temperature.
+A discharge lifts VDD within 2 ns. GATE is held back by the capacitance of MN's and MP's gates and recharges through R_det over a few hundred nanoseconds, so MP turns on hard at once and the array conducts within the pulse's rise. Q1 puts up to 8.9 mA into B2 in the first 2 ns (model bench, slow corner). The rail then settles near 2.95 V at 0.5 A (typical, 27 C). After the pulse the rail falls to 1.32 V, GATE follows, and the bleeds turn the Darlington off. From 1 us after the pulse the clamp draws at most 0.28 nA at every corner and temperature.
 
 ![Rail and clamp current during a 0.5 A pulse](discharge.png)
 
 ### Power-up
 
-A power-up step looks to the detector like the start of a discharge. GATE lags the rail for a moment, so a 10 ns step from 0 to 1.32 V lets the clamp draw up to 0.32 mA about 16 ns into the step at the fast corner (14 uA at the typical corner, read from the power-up waveforms of the CI run). The current falls below 1 nA within about 0.4 us. During a 0.1 ms ramp the clamp current stays at 0.22 nA.
+A power-up step looks to the detector like the start of a discharge. GATE lags the rail behind R_det, so a 10 ns step from 0 to 1.32 V lets the clamp conduct for a few hundred nanoseconds. The power-up bench prints when the clamp current last falls below 1 uA: 505 ns at the typical corner and 470 ns at the fast corner. GATE's time constant grows with the square of R_det's length, so the bench runs the step a second time with the resistors at the kit's worst-case sheet, which at the fast corner is the hot crossing (ff MOS, bcs HBT, wcs resistors, 125 C). There the clamp lets go at 873 ns and draws 5.2 nA at 1 us, against the 1 uA that the specification allows from 1 us, and this is a row of the project's own. GATE's wiring is an estimate of 8 fF until the sense leaves are drawn. During a 0.1 ms ramp the clamp current stays at 0.22 nA.
 
 ### Discharge on a powered rail
 
-The specification's discharge starts from an unpowered rail, where GATE sits at 0 V and MP gets the whole rail as overdrive at once. On a powered rail GATE has settled 14 mV below VDD, so during the pulse's edge MP's overdrive is about 1.3 V smaller and the array fires later. The discharge bench therefore runs a second condition in the same run: the supply at 1.32 V behind a diode that sources but cannot sink, 3 us for GATE to settle, then the same 0.5 A pulse. From 10 ns on both conditions give the same rail to within 20 mV. In the first 3 ns the powered rail peaks higher, at 4.27 V typical and 4.37 V at the slow corner against 3.46 V and 3.54 V unpowered (27 C).
+The specification's discharge starts from an unpowered rail, where GATE sits at 0 V and MP gets the whole rail as overdrive at once. On a powered rail GATE has settled next to VDD (at 27 C R_det carries well under 1 nA), so during the pulse's edge MP's overdrive is about 1.3 V smaller and the array fires later. The discharge bench therefore runs a second condition in the same run: the supply at 1.32 V behind a diode that sources but cannot sink, 3 us for GATE to settle, then the same 0.5 A pulse. From 10 ns on both conditions give the same rail to within 20 mV. In the first 3 ns the powered rail peaks higher, at 4.21 V typical and 4.33 V at the slow corner against 3.48 V and 3.57 V unpowered (27 C). The worst powered peak is 4.33 V (slow corner, -40 and 27 C).
 
 The whole-pulse peak, edge included, is held below 4.5 V in both conditions at every corner and at -40, 27 and 125 C. The kit gives no transient breakdown for its thin gate oxide. Altolaguirre and Ker measured about 5 V under 100 ns pulses for the comparable thin oxide of their 40 nm process (section IV), and the kit's lv MOS cards give an oxide of 2.24 nm, so we keep 10 % below that. A capacitor at BASE would make the powered peak much worse (0.8 pF gave 11.7 V), which is one more reason the trigger has none. A MIM capacitor from GATE to VSS lowers it a little, but it slows GATE after a power-up step and a pulse, and it was not kept (see the design failures).
 
@@ -84,24 +91,24 @@ When VSS is zapped positive against VDD, the reverse diode carries the current. 
 
 ### Human-body model
 
-The HBM bench discharges 100 pF, charged to the test voltage, through 1.5 kOhm and 7.5 uH into VDD with the domain's 100 pF and VSS grounded, from an unpowered rail. The event is long. At 800 ns a 1 kV event still carries 2.9 mA, and it leaves both capacitors at the clamp's trigger level, where a supply that cannot sink would let the rail park near 2.3 V. The bench therefore releases the network at 2 us, when its current is below the 1 mA trigger point at every level and corner, holds the rail at 1.32 V with a supply that can sink, and reads the clamp current from 1 to 2 us after the release. The figures below come from `signoff sim` of the HBM bench at each corner and 27 C (2026-12-24, same netlists as the CI run named under Results).
+The HBM bench discharges 100 pF, charged to the test voltage, through 1.5 kOhm and 7.5 uH into VDD with the domain's 100 pF and VSS grounded, from an unpowered rail. The event is long. At 800 ns a 1 kV event still carries 2.9 mA, and it leaves both capacitors at the clamp's trigger level, where a supply that cannot sink would let the rail park near 2.3 V. The bench therefore releases the network at 2 us, when its current is below the 1 mA trigger point at every level and corner, holds the rail at 1.32 V with a supply that can sink, and reads the clamp current from 1 to 2 us after the release. The figures below come from the HBM bench of the CI run named under Results (27 C, typical corner unless a corner is named).
 
 | Level | Rail peak | Peak current | Hottest array device | Clamp current after release |
 |---|---|---|---|---|
-| +1 kV | 3.13 V (3.21 V slow) | 0.61 A | 74 K (76 K slow) | under 1 nA |
-| -1 kV | -0.81 V | 0.61 A | 1.3 K | under 1 nA |
-| +4 kV | 5.71 V (6.10 V slow) | 2.45 A | 341 K (363 K slow) | under 1 nA |
+| +1 kV | 3.16 V (3.23 V slow) | 0.61 A | 73 K (76 K slow) | under 1 nA |
+| -1 kV | -0.81 V | 0.61 A | 1.2 K | under 1 nA |
+| +4 kV | 5.68 V (6.09 V slow) | 2.45 A | 338 K (362 K slow) | under 1 nA |
 | -4 kV | -0.90 V | 2.45 A | 3.3 K | under 1 nA |
 
-The macro is rated 1 kV HBM in both polarities. The criterion is the one that holds the 0.5 A pulse: the hottest array device rises at most 100 K from 27 C, which keeps it at the card's 125 C, and the rail stays below the 4.5 V oxide bound above. At 1 kV each emitter carries about 2.2 mA, inside the card's 3 mA. The array rises about 155 K at 2 kV (design review, finding 27) and meets the thermal bound only up to about 1.3 kV. The 4 kV figures lie far outside the models: 2.45 A is about 8.7 mA an emitter, and a rise of 341 K puts the junction near 370 C, so they are extrapolations and say only that the array would be overstressed. The negative events pass through the reverse diode, which the kit names for 2 kV, so the -4 kV run is an extrapolation of that device as well.
+The macro is rated 1 kV HBM in both polarities. The criterion is the one that holds the 0.5 A pulse: the hottest array device rises at most 100 K from 27 C, which keeps it at the card's 125 C, and the rail stays below the 4.5 V oxide bound above. At 1 kV each emitter carries about 2.2 mA, inside the card's 3 mA. The array rises about 155 K at 2 kV (design review, finding 27) and meets the thermal bound only up to about 1.3 kV. The 4 kV figures lie far outside the models: 2.45 A is about 8.7 mA an emitter, and a rise of 338 K puts the junction near 365 C, so they are extrapolations and say only that the array would be overstressed. The negative events pass through the reverse diode, which the kit names for 2 kV, so the -4 kV run is an extrapolation of that device as well.
 
 ### Slow overstress
 
-If the supply itself rises past the threshold, the clamp works as a shunt regulator on its trigger branch. It draws 1 mA at the threshold and more as the rail rises, and with a 50 Ohm source it stays steady at each of the 20 levels tested (the held-source row, 15.8 mV of swing at most). Near 120 mA the avalanche in the array takes over and the rail snaps down to the holding branch. That branch never comes below 1.796 V (125 C, fast corner), so once the overstress ends and the rail returns to 1.32 V the clamp lets go. A stiff supply above the threshold will drive amperes into the macro, and the rail then follows the DC records below, self-heating included. The supply's overshoot must therefore stay below the lowest threshold, 1.88 V at 125 C.
+If the supply itself rises past the threshold, the clamp works as a shunt regulator on its trigger branch. It draws 1 mA at the threshold and more as the rail rises, and with a 50 Ohm source it stays steady at each of the 20 levels tested (the held-source row, 5.0 mV of swing at most). The stiffer driver and the larger Q1 keep the trigger in control, and at 125 C the DC sweep through 50 Ohm rises monotonically from the 1 mA point to 0.5 A at every corner, with no snap to a holding branch. The fired clamp never sits below 1.805 V there (fast corner), so once the overstress ends and the rail returns to 1.32 V the clamp lets go. A stiff supply above the threshold will drive amperes into the macro, and the rail then follows the DC records below, self-heating included. The supply's overshoot must therefore stay below the lowest threshold, 1.80 V at 125 C.
 
 ![DC characteristic through 50 Ohm at the three corners](iv.png)
 
-The threshold falls by about 5 mV per kelvin. The 1 mA point is 1.891 V at 125 C and the fast corner, and 2.473 V at 27 C and the slow corner.
+The threshold falls by about 5 mV per kelvin. The 1 mA point is 1.805 V at 125 C and the fast corner, and 2.341 V at 27 C and the slow corner.
 
 ![Threshold over temperature](threshold_temp.png)
 
@@ -109,66 +116,71 @@ The threshold falls by about 5 mV per kelvin. The 1 mA point is 1.891 V at 125 C
 
 ## Results
 
-All figures in this table come from `signoff run signoff/katydid.toml` in the last CI run, `.ci/run` on a clean clone of commit cc19555 (2026-12-24). In the column "View", "schematic" means that the detector, trigger and output diode are their schematics with estimated wire capacitance and the reverse diode is the kit's device model, while the array's two drawn leaves (`katydid_unit` and `katydid_drive`) are extracted netlists and the metal between them is the computed resistance. signoff prints these rows as met on the schematic. "Model" means the Verilog-A model fitted at the corner from the same leaves. Extraction gives capacitance only, so every metal resistance in these runs is the layout script's estimate from the drawn widths and the kit's typical sheet and via resistances.
+All figures in this table come from `signoff run signoff/katydid.toml` in the last CI run, `.ci/run` on a clean clone of commit 800de52 (2026-12-24). In the column "View", "schematic" means that the detector, trigger and output diode are their schematics with estimated wire capacitance and the reverse diode is the kit's device model, while the array's two drawn leaves (`katydid_unit` and `katydid_drive`) are extracted netlists and the metal between them is the computed resistance. signoff prints these rows as met on the schematic. "Model" means the Verilog-A model fitted at the corner from the same leaves. Extraction gives capacitance only, so every metal resistance in these runs is the layout script's estimate from the drawn widths and the kit's typical sheet and via resistances.
 
 | Parameter | Condition | Worst | Limit | View |
 |---|---|---|---|---|
-| Supply leakage | 1.2 V, 27 C, typical | 2.75 nA | at most 10 nA | schematic |
-| Supply leakage | 1.32 V, 125 C, every corner | 89.4 nA (fast) | at most 100 nA | schematic |
-| Supply leakage, stretch | 1.32 V, 125 C | 89.4 nA (fast), missed | at most 20 nA | schematic |
-| 1 mA threshold | 125 C, fast | 1.891 V | at least 1.45 V | schematic |
-| 1 mA threshold | 125 C, fast, 20 mismatch samples | 1.881 V | at least 1.45 V | schematic |
-| 1 mA threshold | 27 C, slow | 2.473 V | at most 2.6 V | schematic |
-| 1 mA threshold | 27 C, slow, 20 mismatch samples | 2.484 V | at most 2.6 V | schematic |
-| Rail, 10 ns to the pulse's end | 0.5 A, 27 C, every corner | 3.06 V (slow) | at most 3.5 V | schematic |
-| Rail, 10 ns to the pulse's end | 0.5 A, 27 C, 8 mismatch samples | 2.97 V (typical) | at most 3.5 V | schematic |
+| Supply leakage | 1.2 V, 27 C, typical | 0.14 nA | at most 10 nA | schematic |
+| Supply leakage | 1.32 V, 125 C, every corner | 64.7 nA (fast) | at most 100 nA | schematic |
+| Supply leakage, project bound | 1.32 V, 125 C, every corner | 64.7 nA (fast) | at most 65 nA | schematic |
+| Supply leakage, stretch | 1.32 V, 125 C | 64.7 nA (fast), missed | at most 20 nA | schematic |
+| 1 mA threshold | 125 C, fast | 1.805 V | at least 1.45 V | schematic |
+| 1 mA threshold | 125 C, fast, 20 mismatch samples | 1.798 V | at least 1.45 V | schematic |
+| 1 mA threshold | 27 C, slow | 2.341 V | at most 2.6 V | schematic |
+| 1 mA threshold | 27 C, slow, 20 mismatch samples | 2.349 V | at most 2.6 V | schematic |
+| Rail, 10 ns to the pulse's end | 0.5 A, 27 C, every corner | 3.05 V (slow) | at most 3.5 V | schematic |
+| Rail, 10 ns to the pulse's end | 0.5 A, 27 C, 8 mismatch samples | 2.95 V (typical) | at most 3.5 V | schematic |
 | Rail, 10 ns to the pulse's end | 0.5 A, -40 C | 3.16 V (slow) | reported | schematic |
-| Rail, 10 ns to the pulse's end, stretch | 1 A, 27 C | 3.83 V (slow) | at most 4 V | schematic |
-| Clamp current from 1 us after the pulse | rail at 1.32 V, -40, 27 and 125 C | 0.22 nA | at most 1 uA | schematic |
-| Clamp current from 1 us after a 10 ns power-up step | every corner | 0.22 nA | at most 1 uA | schematic |
+| Rail, 10 ns to the pulse's end, stretch | 1 A, 27 C | 3.81 V (slow) | at most 4 V | schematic |
+| Clamp current from 1 us after the pulse | rail at 1.32 V, -40, 27 and 125 C | 0.28 nA | at most 1 uA | schematic |
+| Clamp current from 1 us after a 10 ns power-up step | every corner | 2.0 nA (slow) | at most 1 uA | schematic |
+| The same with worst-case resistors (hot crossing) | fast MOS and HBT, 125 C | 5.2 nA | at most 1 uA | schematic |
 | Peak clamp current during a 0.1 ms ramp | every corner | 0.22 nA | at most 1 uA | schematic |
-| Phase margin at BASE | scan from below the threshold to 0.5 A | 63.9 deg (fast) | at least 45 deg | schematic |
-| Phase margin at B2 | the same scan | 50.9 deg (typical) | at least 45 deg | extracted drive and unit cells |
-| Rail swing with a held 50 Ohm source | 20 levels, 27 and 125 C | 15.8 mV | at most 50 mV | schematic |
-| Lowest rail on the holding branch | 125 C | 1.796 V (fast) | at least 1.6 V | schematic |
+| Phase margin at BASE | scan from below the threshold to 0.5 A | 75.0 deg (fast) | at least 45 deg | schematic |
+| Phase margin at B2 | the same scan | 52.5 deg (typical) | at least 45 deg | schematic |
+| Rail swing with a held 50 Ohm source | 20 levels, 27 and 125 C | 5.0 mV | at most 50 mV | schematic |
+| Lowest rail of the fired clamp | 125 C, DC through 50 Ohm | 1.805 V (fast) | at least 1.6 V | schematic |
 | Self-heating of an array device | 0.5 A, 27 C | 65 K (slow) | at most 100 K | schematic |
-| Self-heating of an array device | 0.5 A, 27 C, 8 mismatch samples | 88 K (typical) | at most 100 K | schematic |
-| Emitter current of an array device | 0.5 A, 27 C, 8 mismatch samples | 34.1 mA (typical) | at most 42 mA | schematic |
-| Collector of the array alone | 0.5 A forced in | 1.40 to 1.69 V | at most 1.85 V | extracted array |
-| Rail at 0.5 A, model against transistors | every corner | 0.97 % (slow) | at most 10 % | model |
-| Whole-pulse peak, 0.5 A, unpowered rail | -40, 27 and 125 C, every corner | 3.59 V (slow, -40 C) | at most 4.5 V | schematic |
-| Whole-pulse peak, 0.5 A, rail powered at 1.32 V | -40, 27 and 125 C, every corner | 4.37 V (slow, 27 C) | at most 4.5 V | schematic |
+| Self-heating of an array device | 0.5 A, 27 C, 8 mismatch samples | 93 K (typical) | at most 100 K | schematic |
+| Emitter current of an array device | 0.5 A, 27 C, 8 mismatch samples | 35.2 mA (typical) | at most 42 mA | schematic |
+| Collector of the array alone | 0.5 A forced in | 1.36 to 1.62 V | at most 1.85 V | extracted array |
+| Whole-pulse peak, 0.5 A, unpowered rail | -40, 27 and 125 C, every corner | 3.66 V (slow, -40 C) | at most 4.5 V | schematic |
+| Whole-pulse peak, 0.5 A, rail powered at 1.32 V | -40, 27 and 125 C, every corner | 4.33 V (slow, -40 C) | at most 4.5 V | schematic |
 | Lowest rail, 10 ns to the end of a -0.5 A pulse | every corner | -0.89 V (slow) | at least -1.0 V | schematic |
-| Clamp current from 1 us after the negative pulse | rail at 1.32 V | 0.22 nA (fast) | at most 1 uA | schematic |
+| Clamp current from 1 us after the negative pulse | rail at 1.32 V | 3.5 nA (slow) | at most 1 uA | schematic |
 | HBM network current at release | 1 and 4 kV, both polarities, 27 C | 0.012 mA (slow, -4 kV) | at most 1 mA | schematic |
-| Clamp current from 1 us after an HBM release | the same | 0.04 nA (slow) | at most 1 uA | schematic |
+| Clamp current from 1 us after an HBM release | the same | 8.1 nA (slow, -4 kV) | at most 1 uA | schematic |
 | Self-heating in an HBM event | 1 kV, both polarities, 27 C | 76 K (slow) | at most 100 K | schematic |
-| Self-heating in an HBM event | 4 kV, both polarities, 27 C | 363 K (slow), missed | at most 100 K | schematic |
-| Rail in a -0.5 A pulse, model against transistors | every corner | 0.16 % (slow) | at most 10 % | model |
-| The model's 1 mA threshold | 27 C, slow | 2.507 V | at most 2.6 V | model |
+| Self-heating in an HBM event | 4 kV, both polarities, 27 C | 362 K (slow), missed | at most 100 K | schematic |
+| Rail at 0.5 A, model against transistors | every corner | 0.99 % (typical) | at most 10 % | model |
+| Rail in a -0.5 A pulse, model against transistors | every corner | 0.21 % (slow) | at most 10 % | model |
+| The model's 1 mA threshold | 27 C, slow | 2.392 V | at most 2.6 V | model |
+| Compiled model against its fitted equations | rail, threshold and standby, every corner | 10.5 mV, 4.1 mV, 0.014 % | at most 20 mV, 20 mV, 5 % | model |
 
-The rows for the cold threshold over mismatch, the held source, the holding branch, self-heating, emitter current, the margin at B2, the array alone and the model's threshold are the project's own. The 1 A figure asks each emitter for about 3.6 mA, above the 3 mA range of the kit's model card, so it extrapolates the card.
+The rows for the 65 nA leakage bound, the power-up step at the hot crossing, the cold threshold over mismatch, the held source, the fired clamp's lowest rail, self-heating, emitter current, the margin at B2, the array alone and the model's threshold and compiled gaps are the project's own. The 1 A figure asks each emitter for about 3.6 mA, above the 3 mA range of the kit's model card, so it extrapolates the card.
 
-The 125 C leakage misses the 20 nA stretch goal. For the first cut, `make sizing` split the 83.7 nA it predicted at the fast corner into 44 nA of junction current in the string, 20 nA through the keeper's thin gate, 11 nA in MP and 10 nA from the array's collectors. The revised array has about 40 % more collector area, and the simulated total rose to 85.9 nA.
+The 125 C leakage misses the 20 nA stretch goal. The split under Normal use shows why: the string alone carries 38.7 nA at the fast corner, and the array's collectors another 12.4 nA, so the stretch goal would need both a longer R_det, which the power-up step at the hot crossing does not allow, and a smaller array, which the 0.5 A pulse does not allow.
 
-The margin at B2 is smallest on the trigger branch near 10 mA, where that loop crosses unity near 250 MHz. Past the rail's pole the phase is set by two paths from the rail into BASE: through MP, which lags, and through Q1's own collector-base capacitance and avalanche current, which does not. Q1 is therefore Nx = 8, twice what its current needs, and the margin is 50.9 degrees at the typical corner, 54.8 at the slow corner and 58.9 at the fast corner. Capacitance at BASE or B2 lowers the margin or delays the turn-on, as recorded in the design failures.
+The margin at B2 is smallest on the trigger branch near 10 mA, where that loop crosses unity near 200 MHz. Past the rail's pole the phase is set by two paths from the rail into BASE: through MP, which lags, and through Q1's own collector-base capacitance and avalanche current, which does not. Q1 is therefore Nx = 8, twice what its current needs, and the margin is 52.5 degrees at the typical corner, 59.4 at the slow corner and 58.6 at the fast corner. Capacitance at BASE or B2 lowers the margin or delays the turn-on, as recorded in the design failures.
 
 ![Loop gain and phase at the worst scan points](loop.png)
 
 ## The low collector breakdown
 
-The npn13G2 is a fast SiGe transistor whose card states 1.6 V as its largest collector-emitter voltage and was fitted from 0.4 to 2.0 V. In standby the array sees at most 1.32 V with both of its bases held at VSS, BASE by MN and Rb1 and the array's base node B2 by Rb2. The holding branch never comes below 1.796 V (125 C, fast corner, DC sweep through 50 Ohm), above the supply's 1.32 V at every corner, so a powered rail cannot hold a fired clamp on.
+The npn13G2 is a fast SiGe transistor whose card states 1.6 V as its largest collector-emitter voltage and was fitted from 0.4 to 2.0 V. In standby the array sees at most 1.32 V with both of its bases held at VSS, BASE by MN and Rb1 and the array's base node B2 by Rb2. The fired clamp never sits below 1.805 V (125 C, fast corner, DC sweep through 50 Ohm), above the supply's 1.32 V at every corner, so a powered rail cannot hold a fired clamp on.
 
 During a discharge the devices run past the card's range, and the figures below extrapolate its avalanche term. They come from the discharge bench of the CI run named under Results.
 
 | Quantity | 0.5 A, 27 C, typical | Worst case |
 |---|---|---|
-| Largest VCE of an array device, in the first nanoseconds | 3.35 V | 3.47 V (slow, -40 C) |
-| Largest emitter current of a device | 33.2 mA, 2.4 mA an emitter | 34.1 mA over 8 mismatch samples |
-| Self-heating of a device | 63.7 K | 65 K (slow, 27 C), 67 K (slow, -40 C), 88 K over 8 mismatch samples at 27 C |
-| Largest voltage across MP's gate oxide | 3.01 V | 3.11 V (slow, -40 C) |
-| Largest VCE of an array device, rail powered at 1.32 V | 4.22 V | 4.32 V (slow, 27 C) |
-| Largest voltage across MP's gate oxide, rail powered | 2.53 V | 2.64 V (slow, 27 C) |
+| Largest VCE of an array device, in the first nanoseconds | 3.38 V | 3.77 V (slow, 27 C) |
+| Largest emitter current of a device | 33.7 mA, 2.4 mA an emitter | 35.2 mA over 8 mismatch samples |
+| Self-heating of a device | 63.3 K | 65 K (slow, 27 C), 67 K (slow, -40 C), 93 K over 8 mismatch samples at 27 C |
+| Largest voltage across MP's gate oxide | 2.98 V | 3.13 V (slow, -40 C) |
+| Largest VCE of an array device, rail powered at 1.32 V | 4.16 V | 4.38 V (typical, -40 C), and see below for the fast corner |
+| Largest voltage across MP's gate oxide, rail powered | 2.52 V | 2.63 V (slow, 27 C) |
+
+On the powered rail at the fast corner the bench's VCE figure reads 6.09 V at 27 C and 5.46 V at -40 C, above the rail's own peak of 4.07 V in the same runs. The figure is taken from each device's static power during the edge, and charge currents can mislead it there, so these two values are not a device voltage. They were not resolved in this round and are left as printed.
 
 The self-heating is the rise of each device's own thermal node. Heat spreads about 3 um in 100 ns in silicon, while the units sit 9.9 um apart, so a unit warms its neighbours by well under 1 K during the pulse. That is an estimate from the diffusion length, not a simulation.
 
@@ -192,7 +204,7 @@ The model has four inner nodes, GATE, the array's lumped base B, its collector C
 | Leakage, VDD to VSS | i_leak (V/1.2) exp(ea_leak (T/T_0 - 1)/V_t), T_0 = 300.15 K | standby current with the gate tunnelling |
 | Reverse diode, VSS to A to VDD | V(VSS, A)/r_rev and is_rev(T) (exp(V(A, VDD)/(n_rev V_t)) - 1), is_rev(T) with eg_rev = 1.11 eV and xti_rev = 3 | `katydid_reverse` alone, forward to about 1 A, and its leakage at 1.32 V and 125 C |
 
-No single function of the rail gives both the trigger branch and the holding branch, so the snap comes from the base node, its bleed and the avalanche feed. The model uses continuous constructs only.
+MN's gate sits on TAP, the string's lowest junction, which carries a third of GATE while the string conducts. The keeper's law still reads GATE, and the fitted i_keep takes up the factor, while the tunnelling term now stands for MP's stack alone, because from TAP the keeper's gate draws almost nothing. No single function of the rail gives both the trigger branch and the holding branch, so the snap comes from the base node, its bleed and the avalanche feed. The model uses continuous constructs only.
 
 The fit runs in the model bench, one corner at a time, with scipy's least squares. It reads the macro's DC characteristic through 50 Ohm from below the threshold to 1 A, the clamp's characteristic with GATE held at VSS (as in a discharge, when GATE lags), direct supply sweeps at -40, 27 and 125 C for the thresholds and the standby current, and the transistors' 0.5 A pulse. The DC curves fix only the trigger's current less the bleed's, so the largest current that Q1 put into B2 during that pulse is the floor of i_trig_max. The clamp's parameters are lumped and effective. They need not match any single device, and at the slow corner, for example, r_b comes out near 100 Ohm and beta near 25. The remaining parameters are set, not fitted: c_gate 80 fF, c_b 2 pF and tf 1 ps are estimates, and n_str = 3, xti_str = 3, ne = 2 and v_keep = 0.1 V are fixed by the circuit's form.
 
@@ -200,42 +212,44 @@ The bench then runs the compiled model in the discharge bench's conditions and c
 
 | Corner | Rail at 0.5 A, model | Transistors | Error | Threshold, model | Transistors | Standby, model | Transistors | Branch rms error |
 |---|---|---|---|---|---|---|---|---|
-| slow, -40 C, 1.08 V | 3.131 V | 3.162 V | 0.97 % | 2.793 V | 2.817 V | 0.32 nA | 0.30 nA | 43 mV |
-| typical, 27 C, 1.2 V | 2.947 V | 2.957 V | 0.36 % | 2.443 V | 2.418 V | 2.10 nA | 2.75 nA | 45 mV |
-| fast, 125 C, 1.32 V | 2.686 V | 2.675 V | 0.38 % | 1.883 V | 1.891 V | 83.7 nA | 89.4 nA | 50 mV |
+| slow, -40 C, 1.08 V | 3.127 V | 3.158 V | 0.97 % | 2.659 V | 2.694 V | 0.073 nA | 0.073 nA | 43 mV |
+| typical, 27 C, 1.2 V | 2.918 V | 2.947 V | 0.99 % | 2.333 V | 2.301 V | 0.145 nA | 0.139 nA | 36 mV |
+| fast, 125 C, 1.32 V | 2.633 V | 2.648 V | 0.56 % | 1.802 V | 1.805 V | 61.1 nA | 64.7 nA | 47 mV |
 
 | Corner | Lowest rail in a -0.5 A pulse, model | Transistors | Error | Reverse diode leakage at 1.32 V, 125 C, model | Transistors |
 |---|---|---|---|---|---|
-| slow, -40 C | -0.889 V | -0.888 V | 0.16 % | 3.88 nA | 3.46 nA |
+| slow, -40 C | -0.889 V | -0.887 V | 0.21 % | 3.89 nA | 3.46 nA |
 | typical, 27 C | -0.803 V | -0.802 V | 0.09 % | 3.89 nA | 3.46 nA |
-| fast, 125 C | -0.670 V | -0.670 V | 0.03 % | 3.91 nA | 3.46 nA |
+| fast, 125 C | -0.670 V | -0.670 V | 0.04 % | 3.89 nA | 3.46 nA |
 
-The model follows the conducting branch within a few tens of millivolts rms but does not reproduce the transistors' fold between the trigger and holding branches, which it smooths over. Its standby current at 1.32 V is within about 30 % of the transistors' from -40 to 125 C at every corner (records below and the leakage plot above).
+The model follows the conducting branch within a few tens of millivolts rms but does not reproduce the transistors' fold between the trigger and holding branches, which it smooths over. Its standby current at 1.32 V is within about 35 % of the transistors' from -40 to 125 C at every corner (records below and the leakage plot above).
 
 ### Records
 
-`make records` runs the model beyond what CI runs, from each corner's card of a fresh model bench run. The I-V through 50 Ohm runs to 2 A, and these are DC points, so at 1.5 and 2 A they include the steady-state self-heating that `i_heat` carries, which a 100 ns pulse does not reach. The threshold and the standby current at 1.32 V run from -40 to 125 C in 5 K steps. The figures below are from `make records` of 2026-12-24 (its record step rerun after the fix noted in the design failures), whose model bench runs gave the same figures as the CI run, and the transistors' standby current is from `make leakage-temp` of the same day. No record missed its check (the model's threshold at least 1.45 V at 125 C and the fast corner, at most 2.6 V at 27 C and the slow corner).
+`make records` runs the model beyond what CI runs, from each corner's card of a fresh model bench run. The I-V through 50 Ohm runs to 2 A, and these are DC points, so at 1.5 and 2 A they include the steady-state self-heating that `i_heat` carries, which a 100 ns pulse does not reach. The threshold and the standby current at 1.32 V run from -40 to 125 C in 5 K steps. The figures below are from `make records` and `make leakage-temp`, run on the clean clone of the CI run named under Results after that run, on the same netlists (2026-12-24). No record missed its check (the model's threshold at least 1.45 V at 125 C and the fast corner, at most 2.6 V at 27 C and the slow corner).
 
-| Corner | Rail at 0.5 A, DC | 1 A | 1 A, transistors | 1.5 A | 2 A | Threshold from -40 to 125 C |
-|---|---|---|---|---|---|---|
-| slow | 3.115 V | 3.871 V | 3.855 V | 4.962 V | 6.411 V | 2.789 to 2.066 V |
-| typical | 2.924 V | 3.616 V | 3.610 V | 4.593 V | 5.881 V | 2.751 to 1.960 V |
-| fast | 2.657 V | 3.257 V | 3.290 V | 3.875 V | 4.532 V | 2.687 to 1.882 V |
+| Corner | Rail at 0.5 A, DC | 1 A | 1 A, transistors | 1.5 A | 2 A | Threshold at -40 and 125 C, model | Transistors |
+|---|---|---|---|---|---|---|---|
+| slow | 3.118 V | 3.872 V | 3.850 V | 4.937 V | 6.324 V | 2.659 and 1.980 V | 2.694 and 2.003 V |
+| typical | 2.904 V | 3.617 V | 3.601 V | 4.653 V | 6.034 V | 2.637 and 1.874 V | 2.657 and 1.888 V |
+| fast | 2.613 V | 3.283 V | 3.273 V | 4.169 V | 5.299 V | 2.612 and 1.802 V | 2.630 and 1.805 V |
 
 Each card runs at its own corner's temperature, and the transistors' 1 A point comes from the same fit run. The DC rail at 0.5 A differs from the pulse figures because the pulse's first nanoseconds are absent. The conducting branch's terms carry no temperature dependence of their own, so a card is meant for the temperature it was fitted at, and the model bench fits a new card at each temperature it runs.
 
 | Corner | Standby at 1.32 V, -40 C, model and transistors | 27 C | 125 C |
 |---|---|---|---|
-| slow | 0.80 and 0.77 nA | 1.08 and 1.42 nA | 48.9 and 44.8 nA |
-| typical | 2.57 and 2.57 nA | 3.26 and 4.55 nA | 60.3 and 58.3 nA |
-| fast | 8.24 and 8.23 nA | 10.3 and 14.2 nA | 80.1 and 85.9 nA |
+| slow | 0.089 and 0.096 nA | 0.26 and 0.24 nA | 26.7 and 39.8 nA |
+| typical | 0.094 and 0.100 nA | 0.33 and 0.30 nA | 33.4 and 49.0 nA |
+| fast | 0.117 and 0.108 nA | 0.43 and 0.40 nA | 61.1 and 64.7 nA |
+
+At 125 C the slow and typical cards draw about a third less than the transistors, because each card's standby terms are fitted at its own corner's temperature and extrapolated from there.
 
 ## Layout
 
 ![The drawn clamp array](array.png)
 
-The array is two mirrored columns of ten units on either side of the Metal2 B2 spine, with the drive cell (Q1, Rb1 folded and Rb2) across the middle, in 76.3 x 122.7 um including its substrate-tie ring (`make layout`). Collectors rise to a TopMetal2 plate over each column and a header along the top, and emitters run through their ballast to a TopMetal1 plate and a header along the bottom. The drawn cells pass the kit's DRC and match their schematics in LVS (`signoff run signoff/katydid_array.toml` in the CI run). The kit's DRC deck run on the assembled array outside CI (the kit's run_drc.py with its default rules, density left out, one part, 2026-12-24) reports no violation. The density rules are judged on the whole chip, so they were run on the array alone only as a guide (density only, one thread, 2026-12-24). TopMetal1 covers 83 % and TopMetal2 76 % against a maximum of 70 %, and Activ, GatPoly and Metal1 to Metal5 lie below their minimum densities, so the integrator must count the array's plates and gaps in the chip's fill.
+The array is two mirrored columns of ten units on either side of the Metal2 B2 spine, with the drive cell (Q1, Rb1 folded and Rb2) across the middle, in 76.3 x 130.1 um including its substrate-tie ring (`make layout`). The drive row is 24 um high since Q1 grew to Nx = 8. Collectors rise to a TopMetal2 plate over each column and a header along the top, and emitters run through their ballast to a TopMetal1 plate and a header along the bottom. The drawn cells pass the kit's DRC and match their schematics in LVS (`signoff run signoff/katydid_array.toml` in the CI run). The kit's DRC deck run on the assembled array outside CI (the kit's run_drc.py with its default rules, density left out, one part, 2026-12-24) reported no violation before the drive row grew, and it was not rerun on the assembled array after that. The grown drive cell itself passes the kit's DRC in the CI run, and the project's own rule check of the assembled array counts no LU.b and no wide-metal spacing violation. The density rules are judged on the whole chip, so they were run on the array alone only as a guide (density only, one thread, 2026-12-24). TopMetal1 covers 83 % and TopMetal2 76 % against a maximum of 70 %, and Activ, GatPoly and Metal1 to Metal5 lie below their minimum densities, so the integrator must count the array's plates and gaps in the chip's fill.
 
 ## Open items
 
-The array overheats in a 4 kV HBM event, so the macro is rated 1 kV (see Human-body model). The 125 C leakage misses the 20 nA stretch goal. Charged-device events rise far faster than the 2 ns edges studied here, and a later macro would add a transient-triggered path for them beside this level-triggered clamp.
+The array overheats in a 4 kV HBM event, so the macro is rated 1 kV (see Human-body model). The 125 C leakage misses the 20 nA stretch goal, and it meets the project's 65 nA bound with only 0.3 nA to spare at the fast corner. The discharge bench's VCE figure on a powered rail at the fast corner reads above the rail itself and is not resolved. The detector, the trigger and the output diode are not drawn yet, so GATE's wiring is an estimate. Charged-device events rise far faster than the 2 ns edges studied here, and a later macro would add a transient-triggered path for them beside this level-triggered clamp.
