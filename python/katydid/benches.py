@@ -105,7 +105,7 @@ def holding(folder):
     values = {"hold_min_v": figures.fired_minimum(sweep, rail, current, FIRED_LEVEL)}
     # The driven trigger can hold the rail up to the sweep's end, most of all at 125 C, and the
     # clamp then has no snap to print. A dip below the fired level is the trigger's own turn-on.
-    fired = figures.curve(sweep, current)[1] >= FIRED_LEVEL
+    fired = current >= FIRED_LEVEL
     try:
         snap_v, snap_a, _ = figures.snapback(sweep[fired], rail[fired], current[fired])
     except figures.MeasureError:

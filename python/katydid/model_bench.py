@@ -20,7 +20,6 @@ STANDBY_GAP = 0.2
 STANDBY_POINTS = 16
 
 
-
 def detector_fit(plots):
     resistor_currents = [plot["iresistor"][0] for plot in plots]
     r_det, tc1, tc2 = fit.fit_resistor(sweeps.DETECTOR_TEMPS, resistor_currents, sweeps.RDET_VOLTAGE)
