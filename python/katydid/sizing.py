@@ -446,8 +446,12 @@ def netlist_sizes():
     diodes = [(nodes[0], nodes[2]) for _, nodes, model, _ in detector
               if model == "npn13g2" and nodes[0] == nodes[1]]
     drivers = [params for name, params in trigger.items() if name.startswith("XMP")]
-    array = [params for _, nodes, model, params in instances(os.path.join(NETLIST, "katydid_array.spice"))
-             if model == "npn13g2" and nodes[0] == "VDDC"]
+    # the array as its drawn units, each one npn13G2
+    unit_nx = [params.get("nx", "1") for _, _, model, params in instances(os.path.join(NETLIST, "katydid_unit.spice"))
+               if model == "npn13g2"]
+    units = [name for name, _, model, _ in instances(os.path.join(NETLIST, "katydid_array.spice"))
+             if model == "katydid_unit"]
+    array = [{"nx": unit_nx[0]} for _ in units] if len(unit_nx) == 1 else []
     if list(resistors) != [("VDD", "GATE")] or not drivers or "XMN" not in trigger or not array:
         raise SizingError("the netlists lack R_det, MP, MN or the array devices")
 
