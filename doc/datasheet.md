@@ -226,7 +226,7 @@ The model follows the conducting branch within a few tens of millivolts rms but 
 
 ### Records
 
-`make records` runs the model beyond what CI runs, from each corner's card of a fresh model bench run. The I-V through 50 Ohm runs to 2 A, and these are DC points, so at 1.5 and 2 A they include the steady-state self-heating that `i_heat` carries, which a 100 ns pulse does not reach. The threshold and the standby current at 1.32 V run from -40 to 125 C in 5 K steps. The figures below are from `make records` and `make leakage-temp`, run on the clean clone of the CI run named under Results after that run, on the same netlists (2026-12-24). No record missed its check (the model's threshold at least 1.45 V at 125 C and the fast corner, at most 2.6 V at 27 C and the slow corner).
+`make records` runs the model beyond what CI runs, from each corner's card of a fresh model bench run. The I-V through 50 Ohm runs to 2 A, and these are DC points, so at 1.5 and 2 A they include the steady-state self-heating that `i_heat` carries, which a 100 ns pulse does not reach. The threshold and the standby current at 1.32 V run from -40 to 125 C in 5 K steps. The figures below are from `make records` and `make leakage-temp`, run on the clean clone of the CI run on commit 800de52 after that run, on the same netlists as the run named under Results (2026-12-24). No record missed its check (the model's threshold at least 1.45 V at 125 C and the fast corner, at most 2.6 V at 27 C and the slow corner).
 
 | Corner | Rail at 0.5 A, DC | 1 A | 1 A, transistors | 1.5 A | 2 A | Threshold at -40 and 125 C, model | Transistors |
 |---|---|---|---|---|---|---|---|
