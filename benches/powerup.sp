@@ -46,9 +46,8 @@ end
 write powerup_ramp.raw iclamp
 
 * step again with the resistors at the kit's worst-case sheet (cornerRES.lib, res_wcs). At the fast
-* corner this is the hot crossing, where R_det is longest in time constant and MP sees the most
-* leakage drive, so GATE releases MP last. The reset re-reads the deck, which restores the step
-* shape and drops the save list.
+* corner this is the hot crossing, where R_det is highest and GATE's time constant longest, so GATE
+* releases MP last. The reset re-reads the deck, which restores the step shape and drops the save list.
 alterparam rsh_rhigh = 1700
 alterparam rsh_rppd = 286
 alterparam rsh_rsil = 7.98

@@ -4,7 +4,7 @@
 
 * sense resistor
 * 5.5 MOhm typical (1700 um) holds the 125 C string current near 40 nA in its worst corner; longer
-* would keep MP on too long after a power-up step at the hot crossing (850 ns to release here); drawn folded
+* would keep MP on too long after a power-up step at the hot crossing (873 ns to release there); drawn folded
 XRDET VDD GATE VSS rhigh w=0.5u l=1700u
 
 * junction string
