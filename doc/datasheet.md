@@ -53,7 +53,7 @@ A negative discharge, VSS zapped positive against VDD, finds no low-resistance p
 
 ### Normal use
 
-At 1.2 V and 27 C the macro draws 0.14 nA at the typical corner. At 1.32 V and 125 C it draws up to 64.7 nA (fast corner), under the project's own bound of 65 nA and the specification's 100 nA. The leakage bench splits that current into its parts from the same transient, each averaged over the last 50 us of the hold.
+At 1.2 V and 27 C the macro draws 0.14 nA at the typical corner. At 1.32 V and 125 C it draws up to 64.7 nA (fast corner), under the project's own bound of 65 nA and the specification's 100 nA. The leakage bench splits that current into its parts from the same transient, each averaged over the last 50 us of the hold. The figures in this section come from the CI run named under Results, with the detector and trigger as schematics and the array cells extracted.
 
 | Part at 1.32 V, 125 C | fast | typical | slow |
 |---|---|---|---|
@@ -67,7 +67,7 @@ At 1.2 V and 27 C the macro draws 0.14 nA at the typical corner. At 1.32 V and 1
 
 The string's junction current through R_det is the largest share. The array's collector-substrate junctions come next and cost about 0.6 nA a unit at every corner, so a larger array for a higher HBM rating costs standby current at that rate. The keeper's gate sits one junction above VSS (TAP), where its thin oxide tunnels almost nothing, and MP's four short devices in series leak less at R_det's standby drop than one 1/1 um device of the same drive. The specification's stretch goal of 20 nA is not reached.
 
-During a 0.5 A pulse at 27 C and the typical corner, GATE is still at 0.81 V at 90 ns, charging through R_det, while DRIVE follows the rail at 2.91 V (discharge bench).
+During a 0.5 A pulse at 27 C and the typical corner, GATE is still at 0.81 V at 90 ns, charging through R_det, while DRIVE follows the rail at 2.91 V (discharge bench of the same run).
 
 ### Discharge
 
@@ -77,11 +77,11 @@ A discharge lifts VDD within 2 ns. GATE is held back by the capacitance of MN's 
 
 ### Power-up
 
-A power-up step looks to the detector like the start of a discharge. GATE lags the rail behind R_det, so a 10 ns step from 0 to 1.32 V lets the clamp conduct for a few hundred nanoseconds. The power-up bench prints when the clamp current last falls below 1 uA: 505 ns at the typical corner and 470 ns at the fast corner. GATE's time constant grows with the square of R_det's length, so the bench runs the step a second time with the resistors at the kit's worst-case sheet, which at the fast corner is the hot crossing (ff MOS, bcs HBT, wcs resistors, 125 C). There the clamp lets go at 873 ns and draws 5.2 nA at 1 us, against the 1 uA that the specification allows from 1 us, and this is a row of the project's own. GATE's wiring is an estimate of 8 fF until the sense leaves are drawn. During a 0.1 ms ramp the clamp current stays at 0.22 nA.
+A power-up step looks to the detector like the start of a discharge. GATE lags the rail behind R_det, so a 10 ns step from 0 to 1.32 V lets the clamp conduct for a few hundred nanoseconds. The power-up bench prints when the clamp current last falls below 1 uA: 505 ns at the typical corner and 470 ns at the fast corner (CI run named under Results, schematic leaves with the array cells extracted). GATE's time constant grows with the square of R_det's length, so the bench runs the step a second time with the resistors at the kit's worst-case sheet, which at the fast corner is the hot crossing (ff MOS, bcs HBT, wcs resistors, 125 C). There the clamp lets go at 873 ns and draws 5.2 nA at 1 us, against the 1 uA that the specification allows from 1 us, and this is a row of the project's own. GATE's wiring is an estimate of 8 fF until the sense leaves are drawn. During a 0.1 ms ramp the clamp current stays at 0.22 nA.
 
 ### Discharge on a powered rail
 
-The specification's discharge starts from an unpowered rail, where GATE sits at 0 V and MP gets the whole rail as overdrive at once. On a powered rail GATE has settled next to VDD (at 27 C R_det carries well under 1 nA), so during the pulse's edge MP's overdrive is about 1.3 V smaller and the array fires later. The discharge bench therefore runs a second condition in the same run: the supply at 1.32 V behind a diode that sources but cannot sink, 3 us for GATE to settle, then the same 0.5 A pulse. From 10 ns on both conditions give the same rail to within 20 mV. In the first 3 ns the powered rail peaks higher, at 4.21 V typical and 4.33 V at the slow corner against 3.48 V and 3.57 V unpowered (27 C). The worst powered peak is 4.33 V (slow corner, -40 and 27 C).
+The specification's discharge starts from an unpowered rail, where GATE sits at 0 V and MP gets the whole rail as overdrive at once. On a powered rail GATE has settled next to VDD (at 27 C R_det carries well under 1 nA), so during the pulse's edge MP's overdrive is about 1.3 V smaller and the array fires later. The discharge bench therefore runs a second condition in the same run: the supply at 1.32 V behind a diode that sources but cannot sink, 3 us for GATE to settle, then the same 0.5 A pulse. From 10 ns on both conditions give the same rail to within 20 mV. In the first 3 ns the powered rail peaks higher, at 4.21 V typical and 4.33 V at the slow corner against 3.48 V and 3.57 V unpowered (27 C, discharge bench of the CI run named under Results, schematic leaves with the array cells extracted). The worst powered peak is 4.33 V (slow corner, -40 and 27 C).
 
 The whole-pulse peak, edge included, is held below 4.5 V in both conditions at every corner and at -40, 27 and 125 C. The kit gives no transient breakdown for its thin gate oxide. Altolaguirre and Ker measured about 5 V under 100 ns pulses for the comparable thin oxide of their 40 nm process (section IV), and the kit's lv MOS cards give an oxide of 2.24 nm, so we keep 10 % below that. A capacitor at BASE would make the powered peak much worse (0.8 pF gave 11.7 V), which is one more reason the trigger has none. A MIM capacitor from GATE to VSS lowers it a little, but it slows GATE after a power-up step and a pulse, and it was not kept (see the design failures).
 
