@@ -28,7 +28,7 @@ make test    # pytest, the layout rule check, then signoff run of each configura
 
 ## Results
 
-All figures below come from `signoff run signoff/katydid.toml` in the last whole CI run, `.ci/run` on a clean clone of commit 3f682fe (2026-12-24, signoff 1.6c). Its table of figures is identical to that of the CI run on commit 800de52 before it, on the same netlists, from whose clone the records, the crossings and the datasheet plots were made. In the column "View", "schematic" means that the detector, the trigger, the output diode and the reverse diode are their schematics (the first three with estimated wire capacitance), while the clamp array's two drawn leaves, `katydid_unit` and `katydid_drive`, run as extracted netlists and the metal between them and the macro's pins is the resistance computed from the drawn widths by the layout script. signoff prints these rows as met on the schematic. "Model" means the Verilog-A model fitted at the corner from the same leaves. Extraction gives capacitance only.
+All figures below come from `signoff run signoff/katydid.toml` in the last whole CI run, `.ci/run` on a clean clone of commit 3f0a2b8 (2026-12-24, signoff 1.6c). Its table of figures is identical to those of the CI runs on commits 3f682fe and 800de52 before it, on the same netlists, from whose clone the records, the crossings and the datasheet plots were made. In the column "View", "schematic" means that the detector, the trigger, the output diode and the reverse diode are their schematics (the first three with estimated wire capacitance), while the clamp array's two drawn leaves, `katydid_unit` and `katydid_drive`, run as extracted netlists and the metal between them and the macro's pins is the resistance computed from the drawn widths by the layout script. signoff prints these rows as met on the schematic. "Model" means the Verilog-A model fitted at the corner from the same leaves. Extraction gives capacitance only.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
@@ -76,7 +76,7 @@ The planted faults of the configuration are caught in the same run: `string_two_
 
 One project row is open in `signoff/pending`: the 4 kV HBM event heats the array far past the 100 K bound, so the macro is rated 1 kV. The datasheet, `doc/datasheet.md`, explains the operation, the behavioural model and its records, and shows the main curves, and `doc/failures.md` records every design failure met on the way.
 
-That CI run ended in `SIGNOFF OPEN` for `katydid`, with that row as the only open one, and in `SIGNOFF PASS` for `katydid_array`. From the clone to the last verdict it took 16 minutes 23 seconds of wall time on eight cores (the run on 800de52 took 7 minutes 58 seconds, most of the difference in the spec stage).
+That CI run ended in `SIGNOFF OPEN` for `katydid`, with that row as the only open one, and in `SIGNOFF PASS` for `katydid_array`. From the clone to the last verdict it took 6 minutes 49 seconds of wall time on eight cores (the runs on 800de52 and 3f682fe took 7 minutes 58 seconds and 16 minutes 23 seconds, the difference in the spec stage).
 
 ## Tools and commands
 

@@ -116,7 +116,7 @@ The threshold falls by about 5 mV per kelvin. The 1 mA point is 1.805 V at 125 C
 
 ## Results
 
-All figures in this table come from `signoff run signoff/katydid.toml` in the last CI run, `.ci/run` on a clean clone of commit 3f682fe (2026-12-24), whose figures are identical to those of the CI run on commit 800de52 before it. The records and plots come from the clone of that earlier run, on the same netlists. In the column "View", "schematic" means that the detector, trigger and output diode are their schematics with estimated wire capacitance and the reverse diode is the kit's device model, while the array's two drawn leaves (`katydid_unit` and `katydid_drive`) are extracted netlists and the metal between them is the computed resistance. signoff prints these rows as met on the schematic. "Model" means the Verilog-A model fitted at the corner from the same leaves. Extraction gives capacitance only, so every metal resistance in these runs is the layout script's estimate from the drawn widths and the kit's typical sheet and via resistances.
+All figures in this table come from `signoff run signoff/katydid.toml` in the last CI run, `.ci/run` on a clean clone of commit 3f0a2b8 (2026-12-24), whose figures are identical to those of the CI runs on commits 3f682fe and 800de52 before it. The records and plots come from the clone of that earlier run, on the same netlists. In the column "View", "schematic" means that the detector, trigger and output diode are their schematics with estimated wire capacitance and the reverse diode is the kit's device model, while the array's two drawn leaves (`katydid_unit` and `katydid_drive`) are extracted netlists and the metal between them is the computed resistance. signoff prints these rows as met on the schematic. "Model" means the Verilog-A model fitted at the corner from the same leaves. Extraction gives capacitance only, so every metal resistance in these runs is the layout script's estimate from the drawn widths and the kit's typical sheet and via resistances.
 
 | Parameter | Condition | Worst | Limit | View |
 |---|---|---|---|---|
