@@ -50,9 +50,9 @@ records: build/requirements.stamp layout model
 sizing: build/requirements.stamp
 	$(PYTHON) python/katydid/sizing.py
 
-# drawn clamp array: GDS under build/gds, and the array and metal netlists typed out beside the script
+# drawn cells: GDS under build/gds, and the generated netlists typed out into netlist/
 layout: | build
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -b -r layout/katydid_array.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -b -r layout/build.py
 
 # picture of the drawn array for the datasheet
 array-plot: layout

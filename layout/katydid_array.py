@@ -1,16 +1,12 @@
-# Clamp array layout and its generated netlists; run by make layout from the project's root.
+# Clamp array: the unit and drive cells, the assembled array and its generated netlists. Drawn by
+# layout/build.py, which make layout runs from the project's root.
 
 import math
-import os
-import re
-import sys
 
-PDK = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
-KLAYOUT_PYTHON = os.path.join(PDK, "libs.tech", "klayout", "python")
-sys.path[:0] = [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api", "source", "python")]
-
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
+import pya
+from drawing import (ACTIV, ARRAY_SPACE, CONT, CUT_NAMES, EDGE, METAL, METAL_NAMES, PIN, PSD, RING, VIA,
+                     VIA_SIZE, VIA_SPACE, bent_segment, box, check_sizes, emitter_cuts, grid, interconnect, layout, npn_parts, ohms, pcell,
+                     port, rect, ring_ties, shapes_of, snap, stack, vias)
 
 # device sizes
 Q2_NX = 14
@@ -35,12 +31,7 @@ SPINE_W = 1.2
 # Q1 stands upright in the drive row, 19.65 um long at Nx = 8, clear of the VSSC strap below it
 DRIVE_H = 24.0
 HEADER = 3.0
-RING = 0.5
 RING_GAP = 0.6
-# Metal2 to Metal5 keep EDGE from every row edge, which gives the 0.24 um wide-line space between
-# rows, and TopMetal1 islands keep TM1_EDGE for its 1.64 um space
-EDGE = 0.12
-TM1_EDGE = 0.82
 # column plates; the two TopMetal2 plates run 84 um side by side, so they stand more than 5 um
 # apart (TM2.bR)
 TM1_LEFT = 6.4
@@ -48,130 +39,8 @@ TM1_INSET = 1.0
 TM2_INSET = 2.7
 # a TopMetal2 plate wider than 30 um needs slits (Slt.c.TM2)
 TM2_WIDE = 29.5
-
-GDS = "build/gds"
-GRID = 0.005
-ITF = os.path.join(PDK, "libs.tech", "parasitics", "itf", "sg13g2_typ.itf")
-
-# layers
-ACTIV, CONT, PSD = (1, 0), (6, 0), (14, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}
-METAL_NAMES = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-CUT_NAMES = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
-PIN = {level: (number, 2) for level, (number, _) in METAL.items()}
-TEXT = {level: (number, 25) for level, (number, _) in METAL.items()}
-
-# cuts
-VIA_SIZE = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42, 6: 0.9}
-VIA_SPACE = {1: 0.22, 2: 0.22, 3: 0.22, 4: 0.22, 5: 0.42, 6: 1.06}
-ARRAY_SPACE = 0.29
-CONT_SIZE, CONT_SPACE = 0.16, 0.18
-
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-
-
-def box(x1, y1, x2, y2):
-    return pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-
-
-def rect(cell, layer, area):
-    cell.shapes(layout.layer(*layer)).insert(area)
-    return area
-
-
-def snap(value, down=False):
-    steps = value / GRID
-    return (math.floor(steps + 1e-6) if down else round(steps)) * GRID
-
-
-def grid(cell, layer, area, size, space):
-    """Fills area with a centred grid of square cuts and returns how many."""
-    pitch = size + space
-    columns = int((area.width() + space) / pitch + 1e-6)
-    rows = int((area.height() + space) / pitch + 1e-6)
-    if columns < 1 or rows < 1:
-        raise ValueError(f"no room for a {size} um cut in {area}")
-    # arrays of more than three rows and columns need the wider via space
-    if columns > 3 and rows > 3 and space < ARRAY_SPACE and size < 0.3:
-        return grid(cell, layer, area, size, ARRAY_SPACE)
-    x0 = snap(area.left) + snap((area.width() - (columns * pitch - space)) / 2, down=True)
-    y0 = snap(area.bottom) + snap((area.height() - (rows * pitch - space)) / 2, down=True)
-    for column in range(columns):
-        for row in range(rows):
-            x, y = x0 + column * pitch, y0 + row * pitch
-            rect(cell, layer, pya.DBox(x, y, x + size, y + size))
-    return columns * rows
-
-
-def vias(cell, level, area, enclosure=0.05):
-    return grid(cell, VIA[level], area.enlarged(-enclosure, -enclosure), VIA_SIZE[level], VIA_SPACE[level])
-
-
-def port(cell, level, name, area):
-    rect(cell, PIN[level], area)
-    cell.shapes(layout.layer(*TEXT[level])).insert(pya.DText(name, area.center().x, area.center().y))
-
-
-def pcell(name, params):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    if cell is None:
-        raise RuntimeError(f"the kit's {name} PCell did not build")
-    return cell
-
-
-def shapes_of(cell, layer):
-    region = pya.Region(cell.begin_shapes_rec(layout.layer(*layer)))
-    return [polygon.to_dtype(layout.dbu) for polygon in region.merged().each()]
-
-
-def npn_parts(cell, trans):
-    """Base and collector bars, emitter strip and substrate ring of an npn13G2 placed by trans."""
-    bars = [trans * shape.bbox() for shape in shapes_of(cell, PIN[1])]
-    turned = trans.angle % 2
-    bars.sort(key=lambda bar: bar.center().x if turned else bar.center().y)
-    ring = [shape for shape in shapes_of(cell, ACTIV) if shape.holes()][0]
-    return {"base": bars[0], "collector": bars[1], "emitter": trans * shapes_of(cell, METAL[2])[0].bbox(),
-            "outer": trans * ring.bbox(), "inner": trans * pya.DPolygon(list(ring.each_point_hole(0))).bbox()}
-
-
-def emitter_cuts(cell):
-    """Via1 cuts that the npn13G2 PCell places under its emitter's Metal2."""
-    strip = pya.Region(cell.begin_shapes_rec(layout.layer(*METAL[2]))).merged()
-    cuts = pya.Region(cell.begin_shapes_rec(layout.layer(*VIA[1]))).merged()
-    count = cuts.inside(strip).count()
-    if count == 0:
-        raise RuntimeError(f"the kit's {cell.name} PCell places no Via1 on its emitter")
-    return count
-
-
-def ring_ties(cell, outer, inner, open_side):
-    """Contacts and Metal1 on a substrate ring, but for open_side, which a Metal1 line crosses."""
-    sides = {
-        "bottom": box(outer.left, outer.bottom, outer.right, inner.bottom),
-        "top": box(outer.left, inner.top, outer.right, outer.top),
-        "left": box(outer.left, outer.bottom, inner.left, outer.top),
-        "right": box(inner.right, outer.bottom, outer.right, outer.top),
-    }
-    margin = (RING - CONT_SIZE) / 2
-    for name, side in sides.items():
-        if name == open_side:
-            continue
-        rect(cell, METAL[1], side)
-        if name in ("left", "right"):
-            side = box(side.left, inner.bottom + 0.2, side.right, inner.top - 0.2)
-        grid(cell, CONT, side.enlarged(-margin, -margin), CONT_SIZE, CONT_SPACE)
-
-
-def stack(cell, area, low, high):
-    counts = {}
-    for level in range(low, high + 1):
-        rect(cell, METAL[level], area)
-        if level < high:
-            counts[level] = vias(cell, level, area)
-    return counts
+# TopMetal1 islands keep TM1_EDGE from a row's edges for the 1.64 um TopMetal1 space
+TM1_EDGE = 0.82
 
 
 def vddc_landing(cell, x0, height):
@@ -188,10 +57,7 @@ def vddc_landing(cell, x0, height):
 
 
 def rb1_segment():
-    # the kit's model counts a bend as 2/kappa squares of the effective width plus the space
-    kappa, narrowing = 1.85, 0.04
-    bend = 2 / kappa * (RB1_W - narrowing) + RB1_SPACE
-    return snap((RB1_L - RB1_BENDS * bend) / (RB1_BENDS + 1))
+    return bent_segment(RB1_L, RB1_W, RB1_BENDS, RB1_SPACE)
 
 
 def draw_unit():
@@ -430,20 +296,6 @@ def draw_array(unit, unit_found, drive, drive_found):
                   "base_pin": base_pin}
 
 
-def interconnect():
-    """Typical sheet resistance of each metal and resistance of each cut, from the kit's ITF."""
-    with open(ITF) as stream:
-        text = stream.read()
-    sheets = dict(re.findall(r"CONDUCTOR\s+(\w+)\s*\{[^}]*RPSQ=([0-9.eE+-]+)", text))
-    cuts = dict(re.findall(r"VIA\s+(\w+)\s*\{[^}]*RPV=([0-9.eE+-]+)", text))
-    missing = [name for name in METAL_NAMES if name not in sheets]
-    missing += [name for name in CUT_NAMES if name not in cuts]
-    if missing:
-        raise RuntimeError(f"{ITF} gives no resistance for {', '.join(missing)}")
-    return ({level: float(sheets[name]) for level, name in enumerate(METAL_NAMES, 1)},
-            {level: float(cuts[name]) for level, name in enumerate(CUT_NAMES, 1)})
-
-
 def check_schematics():
     """The hand-written leaves must carry the sizes drawn here."""
     expected = {
@@ -453,20 +305,7 @@ def check_schematics():
         ("katydid_drive", "XRB1"): {"w": RB1_W, "l": rb1_segment(), "b": RB1_BENDS, "ps": RB1_SPACE},
         ("katydid_drive", "XRB2"): {"w": RB2_W, "l": RB2_L},
     }
-    for (name, device), sizes in expected.items():
-        with open(f"netlist/{name}.spice") as stream:
-            lines = [line.split() for line in stream if line.split()[:1] == [device]]
-        if len(lines) != 1:
-            raise RuntimeError(f"netlist/{name}.spice has no single {device}")
-        given = {key.lower(): float(value.rstrip("u")) for key, value in
-                 (word.split("=") for word in lines[0] if "=" in word)}
-        for key, value in sizes.items():
-            if abs(given.get(key, math.nan) - value) > 1e-6:
-                raise RuntimeError(f"{device} in netlist/{name}.spice has {key}={given.get(key)}, drawn {value}")
-
-
-def ohms(value):
-    return f"{value:.4g}"
+    check_sizes(expected)
 
 
 def write_netlists(unit_found, drive_found, array_found):
@@ -593,25 +432,12 @@ def write_netlists(unit_found, drive_found, array_found):
             "RBASE": base_line, "RRAIL": rail, "RGND": ground}
 
 
-def write_cell(cell, name):
-    options = pya.SaveLayoutOptions()
-    options.select_cell(cell.cell_index())
-    layout.write(os.path.join(GDS, f"{name}.gds"), options)
-
-
-def main():
+def draw():
+    """Draws the array and types out its netlists; returns the three cells and what the top cell needs."""
     check_schematics()
-    os.makedirs(GDS, exist_ok=True)
     unit, unit_found = draw_unit()
     width = 2 * unit_found["width"] + SPINE_GAP
     drive, drive_found = draw_drive(width, width / 2)
     array, array_found = draw_array(unit, unit_found, drive, drive_found)
-    for cell in (unit, drive, array):
-        write_cell(cell, cell.name)
-        size = cell.dbbox()
-        print(f"{cell.name}: {size.width():.2f} x {size.height():.2f} um")
-    for name, value in write_netlists(unit_found, drive_found, array_found).items():
-        print(f"{name} = {value:.4g} Ohm")
-
-
-main()
+    resistors = write_netlists(unit_found, drive_found, array_found)
+    return (unit, drive, array), dict(array_found, resistors=resistors, drive_found=drive_found)

@@ -103,7 +103,7 @@ CI runs `.ci/run`, which checks for the tools above and runs `make test`.
 | Folder | Contents |
 |---|---|
 | `netlist/` | one subcircuit a file: `katydid` (top level), `katydid_detector`, `katydid_trigger`, `katydid_outdiode`, `katydid_reverse`, the drawn leaves `katydid_unit` and `katydid_drive`, and the generated `katydid_array` and `katydid_metal` |
-| `layout/` | the script that draws the array and types out its netlists, its plot script, and the rule check |
+| `layout/` | `build.py`, which draws the macro with the helpers of `drawing.py` and one module a part (`katydid_array.py` for the clamp array), types out the generated netlists, the plot script, and the rule check |
 | `benches/` | ngspice decks: threshold, leakage, discharge (unpowered and powered), negative discharge, human-body model, power-up, stability scan, held source, holding branch, and the array alone |
 | `model/` | the Verilog-A model of the macro |
 | `python/katydid/` | raw-file reader, the bench figures, the loop-gain scan, sizing, the model bench and its fit |
