@@ -4,7 +4,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all bench test pytest signoff sizing layout array-plot rules model records clean plots leakage-temp crossings
+.PHONY: all bench test pytest signoff sizing layout views macro-netlist layout-plots rules density model records clean plots \
+	leakage-temp crossings
 
 all: bench
 
@@ -27,7 +28,7 @@ test: pytest rules signoff
 pytest: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
 
-signoff: build/requirements.stamp layout model
+signoff: build/requirements.stamp layout model macro-netlist
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 # behavioural model, compiled for ngspice
@@ -50,17 +51,49 @@ records: build/requirements.stamp layout model
 sizing: build/requirements.stamp
 	$(PYTHON) python/katydid/sizing.py
 
-# drawn cells: GDS under build/gds, and the generated netlists typed out into netlist/
+# drawn cells: GDS under build/gds, and the generated netlists, LEF and Verilog under build/generated,
+# which [[rebuilt]] compares with the committed copies
 layout: | build
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -b -r layout/build.py
 
-# picture of the drawn array for the datasheet
-array-plot: layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_array.py
+# the committed copies of the generated views, after a change to the layout
+views: layout
+	cp build/generated/netlist/katydid_array.spice build/generated/netlist/katydid_metal.spice \
+		build/generated/netlist/katydid_lvs.spice netlist/
+	cp build/generated/netlist/extracted/katydid_reverse.spice netlist/extracted/
+	cp build/generated/lef/katydid.lef lef/
+	cp build/generated/verilog/katydid.v verilog/
 
-# the latch-up tie distance and wide-metal spacing, measured on the assembled array
+# the whole macro's own extraction: Magic's extractions of the leaves that it can read, the reverse
+# diode's netlist, the generated array and metal, and the hand-written top level
+MACRO_PARTS := netlist/extracted/katydid_reverse.spice netlist/katydid_array.spice netlist/katydid_metal.spice \
+	netlist/katydid.spice
+macro-netlist: layout
+	signoff extract signoff/katydid.toml katydid_detector katydid_trigger katydid_outdiode katydid_unit katydid_drive
+	mkdir -p build/extracted
+	{ echo "* katydid: put together by make macro-netlist from the leaves' extractions and the generated metal"; \
+	  for part in detector trigger outdiode unit drive; do cat build/extracted/katydid_$$part.spice; done; \
+	  cat $(MACRO_PARTS); } > build/extracted/katydid.spice
+
+# pictures of the drawn array and macro for the datasheet
+layout-plots: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py \
+		-rd gds=build/gds/katydid_array.gds -rd image=doc/array.png -rd width=520 -rd height=760
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py \
+		-rd gds=build/gds/katydid.gds -rd image=doc/macro.png -rd width=560 -rd height=700
+
+# the latch-up tie distance and wide-metal spacing, measured on the whole macro
 rules: build/requirements.stamp layout
-	$(PYTHON) layout/rules.py build/gds/katydid_array.gds
+	$(PYTHON) layout/rules.py build/gds/katydid.gds
+
+# the kit's DRC deck with its density rules on the whole macro, outside CI. The deck exits 1
+# whenever the global minimum densities are missed, which the chip's fill makes up, so
+# layout/density.py reads its logs and fails on any other violation.
+density: layout
+	rm -rf build/density
+	-$(PYTHON) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/gds/katydid.gds \
+		--topcell=katydid --run_dir=build/density --mp=1 --density_thr=1 > build/density.log 2>&1
+	$(PYTHON) layout/density.py build/density
 
 clean:
 	rm -rf build

@@ -12,7 +12,7 @@ ICLAMP 0 VDDC PWL(0 0 10n 0.5 200n 0.5)
 VDRIVE DRIVE 0 PWL(0 0 10n 3.3 200n 3.3)
 RDRIVE DRIVE BASE 1k
 
-XDUT VDDC BASE 0 katydid_array
+XDUT VDDC BASE 0 VDDF_L VDDF_R katydid_array
 
 .control
 save v(vddc) v(base)

@@ -11,12 +11,12 @@ CDEC VDD 0 100p
 XDUT VDD 0 katydid
 
 .control
-* devices of the split
-set rdet = n.xdut.xdet.xrdet.nr1
+* devices and supply routes of the split
+* Magic renumbers the drawn leaves' MOS and resistors, so the detector and the trigger are taken
+* whole, from the currents in their supply routes; npn13G2 and the reverse diode keep their names
+set detector = r.xdut.xmetal.rvdd_det
+set trigger = r.xdut.xmetal.rvdd_trig
 set string = q.xdut.xdet.xqs1.qnpn13g2
-set driver = ( n.xdut.xtrig.xmp1.nsg13_lv_pmos n.xdut.xtrig.xmp2.nsg13_lv_pmos n.xdut.xtrig.xmp3.nsg13_lv_pmos
-+ n.xdut.xtrig.xmp4.nsg13_lv_pmos )
-set keeper = n.xdut.xtrig.xmn.nsg13_lv_nmos
 set array = ( q.xdut.xarray.xdrive.xq1.qnpn13g2 q.xdut.xarray.xq2_1.xq.qnpn13g2 q.xdut.xarray.xq2_2.xq.qnpn13g2 
 + q.xdut.xarray.xq2_3.xq.qnpn13g2 q.xdut.xarray.xq2_4.xq.qnpn13g2 q.xdut.xarray.xq2_5.xq.qnpn13g2 
 + q.xdut.xarray.xq2_6.xq.qnpn13g2 q.xdut.xarray.xq2_7.xq.qnpn13g2 q.xdut.xarray.xq2_8.xq.qnpn13g2 
@@ -26,10 +26,7 @@ set array = ( q.xdut.xarray.xdrive.xq1.qnpn13g2 q.xdut.xarray.xq2_1.xq.qnpn13g2 
 + q.xdut.xarray.xq2_18.xq.qnpn13g2 q.xdut.xarray.xq2_19.xq.qnpn13g2 q.xdut.xarray.xq2_20.xq.qnpn13g2 )
 set reverse = ( d.xdut.xrev.xdr.diodevss_2kv d.xdut.xrev.xdr.dsub_2kv )
 
-save i(vsup) @{$rdet}[ibody] @{$string}[ie] @{$string}[is] @{$keeper}[ige]
-foreach device $driver
-  save @{$device}[ids] @{$device}[ige]
-end
+save i(vsup) @{$detector}[i] @{$trigger}[i] @{$string}[ie] @{$string}[is]
 foreach device $array
   save @{$device}[ib] @{$device}[ie] @{$device}[is]
 end
@@ -44,15 +41,9 @@ let isupply = -i(vsup)
 * The card's [ic] leaves out the collector-substrate junction, which is most of an idle npn13G2's
 * collector current, so each collector (and the string's diode-connected top) is taken from the
 * other three terminals instead. [is] counts the current out of the substrate node.
-let irdet = -@{$rdet}[ibody]
+let idetector = @{$detector}[i]
+let itrigger = @{$trigger}[i]
 let istring = @{$string}[is] - @{$string}[ie]
-* the driver's stack carries one drain current, taken at DRIVE
-let imp = @n.xdut.xtrig.xmp1.nsg13_lv_pmos[ids]
-let imp_gate = 0
-foreach device $driver
-  let imp_gate = imp_gate + @{$device}[ige]
-end
-let imn_gate = @{$keeper}[ige]
 let iarray = 0
 foreach device $array
   let iarray = iarray + @{$device}[is] - @{$device}[ib] - @{$device}[ie]
@@ -61,7 +52,7 @@ let ireverse = 0
 foreach device $reverse
   let ireverse = ireverse - @{$device}[id]
 end
-write leakage.raw isupply irdet istring imp imp_gate imn_gate iarray ireverse
+write leakage.raw isupply idetector itrigger istring iarray ireverse
 .endc
 
 .end

@@ -19,6 +19,8 @@ RING = 0.5  # substrate rings and their ties
 EDGE = 0.12
 
 GDS = "build/gds"
+# generated views, which make views copies over the committed ones
+GENERATED = "build/generated"
 GRID = 0.005
 ITF = os.path.join(PDK, "libs.tech", "parasitics", "itf", "sg13g2_typ.itf")
 

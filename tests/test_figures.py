@@ -100,11 +100,9 @@ def test_leakage_of_settled_hold(cases):
 def test_leakage_split_of_settled_hold(cases):
     values = benches.leakage(str(cases / "leakage_hold"))
     split = make_cases.LEAKAGE_SPLIT_NA
-    assert values["rdet_na"] == pytest.approx(split["irdet"], rel=1e-6)
+    assert values["detector_na"] == pytest.approx(split["idetector"], rel=1e-6)
+    assert values["trigger_na"] == pytest.approx(split["itrigger"], rel=1e-6)
     assert values["string_na"] == pytest.approx(split["istring"], rel=1e-6)
-    assert values["mn_gate_na"] == pytest.approx(split["imn_gate"], rel=1e-6)
-    assert values["mp_gate_na"] == pytest.approx(split["imp_gate"], rel=1e-6)
-    assert values["mp_drain_na"] == pytest.approx(split["imp"], rel=1e-6)
     assert values["array_na"] == pytest.approx(split["iarray"], rel=1e-6)
     assert values["reverse_na"] == pytest.approx(split["ireverse"], rel=1e-6)
     assert values["rest_na"] == pytest.approx(make_cases.LEAKAGE_REST_NA, abs=0.05)
@@ -112,7 +110,7 @@ def test_leakage_split_of_settled_hold(cases):
 
 def test_leakage_without_its_split_fails(cases, capsys):
     assert benches.main(["post.py", "leakage", str(cases / "leakage_no_split")]) == 1
-    assert "irdet" in capsys.readouterr().err
+    assert "idetector" in capsys.readouterr().err
 
 
 def test_leakage_keeps_its_sign():

@@ -41,8 +41,8 @@ def threshold(folder):
 
 
 # split of the supply current, each averaged over the same window as the supply's
-LEAKAGE_SPLIT = {"rdet_na": "irdet", "string_na": "istring", "mn_gate_na": "imn_gate", "mp_gate_na": "imp_gate",
-                 "mp_drain_na": "imp", "array_na": "iarray", "reverse_na": "ireverse"}
+LEAKAGE_SPLIT = {"detector_na": "idetector", "trigger_na": "itrigger", "string_na": "istring",
+                 "array_na": "iarray", "reverse_na": "ireverse"}
 
 
 def leakage(folder):
@@ -55,9 +55,9 @@ def leakage(folder):
 
     values = {"supply_na": mean("isupply")}
     values.update({name: mean(vector) for name, vector in LEAKAGE_SPLIT.items()})
-    # what the supply carries beyond R_det, MP, the array and the reverse diode: the output diode,
-    # the bleeds' junctions and what is left of the settling
-    parts = ("rdet_na", "mp_drain_na", "array_na", "reverse_na")
+    # what the supply carries beyond the detector, the trigger, the array and the reverse diode:
+    # what is left of the settling
+    parts = ("detector_na", "trigger_na", "array_na", "reverse_na")
     values["rest_na"] = values["supply_na"] - sum(values[name] for name in parts)
     return values
 

@@ -17,8 +17,7 @@ CURRENT = 1e-3 * 10 ** ((SUPPLY - THRESHOLD_V) / DECADE_V)
 
 # leakage hold: 40 nA with a settling tail, 0.3 ms of transient, split into unequal parts
 LEAKAGE_NA = 40.0
-LEAKAGE_SPLIT_NA = {"irdet": 25.0, "istring": 18.0, "imn_gate": 6.5, "imp_gate": -0.5, "imp": 7.0,
-                    "iarray": 5.0, "ireverse": 2.0}
+LEAKAGE_SPLIT_NA = {"idetector": 20.0, "itrigger": 12.0, "istring": 18.0, "iarray": 5.0, "ireverse": 2.0}
 LEAKAGE_REST_NA = 1.0
 
 

@@ -1,22 +1,20 @@
-# Draws doc/array.png from build/gds/katydid_array.gds; run after make layout with
-# KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_array.py
+# Draws a PNG of a drawn cell for the datasheet; run after make layout with
+# klayout -zz -r layout/plot.py -rd gds=GDS -rd image=PNG -rd width=W -rd height=H
 
 import os
 
 import pya
 
-GDS = "build/gds/katydid_array.gds"
-IMAGE = "doc/array.png"
 LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
-# Activ, GatPoly, PolyRes, Metal1 and Metal2 filled; the top-metal plates as outlines over them
-FILLED = {(1, 0), (5, 0), (128, 0), (8, 0), (10, 0)}
+# Activ, GatPoly, PolyRes, Metal1 to Metal3 filled; the top-metal plates as outlines over them
+FILLED = {(1, 0), (5, 0), (128, 0), (8, 0), (10, 0), (30, 0)}
 OUTLINED = {(126, 0), (134, 0)}
 
-if not os.path.exists(GDS):
-    raise SystemExit(f"{GDS} is missing: run make layout first")
+if not os.path.exists(gds):  # noqa: F821 (given with -rd)
+    raise SystemExit(f"{gds} is missing: run make layout first")  # noqa: F821
 view = pya.LayoutView()
-view.load_layout(GDS, "sg13g2")
+view.load_layout(gds, "sg13g2")  # noqa: F821
 view.load_layer_props(LAYER_PROPERTIES)
 view.max_hier()
 
@@ -34,5 +32,5 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image(IMAGE, 520, 760)
-print(f"{IMAGE}: {os.path.getsize(IMAGE)} bytes")
+view.save_image(image, int(width), int(height))  # noqa: F821
+print(f"{image}: {os.path.getsize(image)} bytes")  # noqa: F821

@@ -88,7 +88,7 @@ The project needs ngspice 45, OpenVAF, KLayout 0.30 with the kit's PCell library
 | `make test` | runs the pytest tests, the rule check on the drawn array, then `signoff run` on each configuration in `signoff/` |
 | `make layout` | draws the array into `build/gds/` and types out `netlist/katydid_array.spice` and `netlist/katydid_metal.spice` |
 | `make rules` | measures LU.b and the wide-metal spacing on the assembled array |
-| `make array-plot` | redraws `doc/array.png` |
+| `make layout-plots` | redraws `doc/array.png` and `doc/macro.png` from the drawn layout |
 | `make sizing` | sweeps the kit's devices and prints the sizes that the netlists use |
 | `make model` | compiles `model/katydid.va` with OpenVAF into `build/model/` |
 | `make records` | fits the model at each corner and runs it to 2 A and from -40 to 125 C in 5 K steps (about 6 minutes) |
