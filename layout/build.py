@@ -9,12 +9,14 @@ sys.path.insert(0, os.path.join(os.getcwd(), "layout"))
 
 from drawing import GDS, write_cell  # noqa: E402
 import katydid_array  # noqa: E402
+import katydid_sense  # noqa: E402
 
 
 def main():
     os.makedirs(GDS, exist_ok=True)
     cells, array_found = katydid_array.draw()
-    for cell in cells:
+    leaves, _ = katydid_sense.draw()
+    for cell in list(cells) + leaves:
         write_cell(cell, cell.name)
         size = cell.dbbox()
         print(f"{cell.name}: {size.width():.2f} x {size.height():.2f} um")

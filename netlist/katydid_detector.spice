@@ -4,21 +4,15 @@
 
 * sense resistor
 * 5.5 MOhm typical (1700 um) holds the 125 C string current near 40 nA in its worst corner; longer
-* would keep MP on too long after a power-up step at the hot crossing (873 ns to release there); drawn folded
-XRDET VDD GATE VSS rhigh w=0.5u l=1700u
+* would keep MP on too long after a power-up step at the hot crossing (873 ns to release there).
+* It is drawn folded, so it carries the PCell's segment length and bends, which the kit's model
+* adds up to the same 1700 um
+XRDET VDD GATE VSS rhigh w=0.5u l=37.975u b=43 ps=0.18u
 
 * junction string
 * three junctions: two leak about 0.2 uA at 125 C, four put the 27 C slow-corner threshold above 3 V
 XQS1 GATE GATE S1 VSS npn13G2 Nx=1
 XQS2 S1 S1 TAP VSS npn13G2 Nx=1
 XQS3 TAP TAP VSS VSS npn13G2 Nx=1
-
-* estimated wire loads
-* GATE runs about 60 um on Metal2 from the string's top to MP's gate beside the drive cell;
-* taken high, because GATE's load sets how long MP stays on after a power-up step
-CWGATE GATE VSS 8f
-CWS1 S1 VSS 1f
-* TAP runs beside GATE to the keeper's gate
-CWTAP TAP VSS 8f
 
 .ends katydid_detector

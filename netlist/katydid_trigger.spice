@@ -18,7 +18,4 @@ XMP4 STACK3 GATE VDD VDD sg13_lv_pmos w=1.3u l=0.3u ng=1 as=0.442p ad=0.442p ps=
 * about 19 nA at 125 C; one V_BE still holds BASE in standby
 XMN BASE TAP VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* estimated wire loads
-CWDRIVE DRIVE VSS 2f
-
 .ends katydid_trigger

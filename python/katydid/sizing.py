@@ -58,6 +58,10 @@ W_STEP_UM = 0.05
 KEEPER_L_STEP_UM = 1.0
 RHIGH_W_UM = 0.5
 MAX_RHIGH_UM = 20000
+# the kit's rhigh model adds a bend of a folded resistor as 2/kappa squares of the narrowed width
+# plus the segment space (leff in resistors_mod.lib)
+RHIGH_KAPPA = 1.85
+RHIGH_NARROWING_UM = 0.04
 MAX_JUNCTIONS = 6
 MAX_RUNS = 3
 
@@ -460,6 +464,12 @@ def netlist_sizes():
     r_width, r_length = size(resistors["VDD", "GATE"])
     if r_width != RHIGH_W_UM:
         raise SizingError(f"R_det is {r_width} um wide; the resistor table is for {RHIGH_W_UM} um")
+
+    # a folded R_det gives its segment length, so we add up the straight length that the model sees
+    bends = int(spice_number(resistors["VDD", "GATE"].get("b", "0")))
+    space = spice_number(resistors["VDD", "GATE"].get("ps", "0.18u")) * 1e6
+    bend = 2 / RHIGH_KAPPA * (r_width - RHIGH_NARROWING_UM) + space
+    r_length = round((bends + 1) * r_length + bends * bend, 3)
 
     # the driver as equal devices in series
     if len({size(params) for params in drivers}) != 1:

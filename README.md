@@ -86,7 +86,7 @@ The project needs ngspice 45, OpenVAF, KLayout 0.30 with the kit's PCell library
 |---|---|
 | `make` | installs the Python packages, draws the array, runs every bench at every corner (about 6 minutes on eight cores, the spec stage of the CI run) and prints the table of rows; it fails when a row misses that `signoff/pending` does not list |
 | `make test` | runs the pytest tests, the rule check on the drawn array, then `signoff run` on each configuration in `signoff/` |
-| `make layout` | draws the array into `build/gds/` and types out `netlist/katydid_array.spice` and `netlist/katydid_metal.spice` |
+| `make layout` | draws the array and the four sense leaves (detector, trigger, output diode and reverse diode) into `build/gds/` and types out `netlist/katydid_array.spice` and `netlist/katydid_metal.spice` |
 | `make rules` | measures LU.b and the wide-metal spacing on the assembled array |
 | `make array-plot` | redraws `doc/array.png` |
 | `make sizing` | sweeps the kit's devices and prints the sizes that the netlists use |
@@ -103,7 +103,7 @@ CI runs `.ci/run`, which checks for the tools above and runs `make test`.
 | Folder | Contents |
 |---|---|
 | `netlist/` | one subcircuit a file: `katydid` (top level), `katydid_detector`, `katydid_trigger`, `katydid_outdiode`, `katydid_reverse`, the drawn leaves `katydid_unit` and `katydid_drive`, and the generated `katydid_array` and `katydid_metal` |
-| `layout/` | `build.py`, which draws the macro with the helpers of `drawing.py` and one module a part (`katydid_array.py` for the clamp array), types out the generated netlists, the plot script, and the rule check |
+| `layout/` | `build.py`, which draws the macro with the helpers of `drawing.py` and one module a part (`katydid_array.py` for the clamp array, `katydid_sense.py` for the sense leaves), types out the generated netlists, the plot script, and the rule check |
 | `benches/` | ngspice decks: threshold, leakage, discharge (unpowered and powered), negative discharge, human-body model, power-up, stability scan, held source, holding branch, and the array alone |
 | `model/` | the Verilog-A model of the macro |
 | `python/katydid/` | raw-file reader, the bench figures, the loop-gain scan, sizing, the model bench and its fit |
