@@ -17,10 +17,12 @@ DHOLD HOLD VDD hold_diode temp=27
 
 * macro, wired as katydid and katydid_array with two loop breaks
 * The array's bus metal is left out here, because a break inside the generated parent
-* would need a second copy of it; the rail and ground metal stay in.
-XDET VDD GATE TAP 0 katydid_detector
-XTRIG VDD GATE TAP DRIVE BACK 0 katydid_trigger
-XOUT DRIVE BACK 0 katydid_outdiode
+* would need a second copy of it; the top cell's metal stays in, with the plates' bottoms
+* (VDDF_L, VDDF_R) on VDDC.
+XDET VDD_DET GATE_DET TAP_DET VSS_DET katydid_detector
+XTRIG VDD_TRIG GATE TAP DRIVE BASE_TRIG VSS_TRIG katydid_trigger
+XOUT DRIVE_OUT BASE_OUT VSS_OUT katydid_outdiode
+XREV VDD_REV VSS_REV katydid_reverse
 VINJ FWD BACK DC 0 AC 0
 IINJ 0 BACK DC 0 AC 0
 XDRIVE VDDC FWD B2BACK VSSC katydid_drive
@@ -46,7 +48,8 @@ XQ2_17 VDDC B2FWD VSSC katydid_unit
 XQ2_18 VDDC B2FWD VSSC katydid_unit
 XQ2_19 VDDC B2FWD VSSC katydid_unit
 XQ2_20 VDDC B2FWD VSSC katydid_unit
-XMETAL VDD VDDC VSSC 0 katydid_metal
+XMETAL VDD 0 VDDC VSSC VDDC VDDC VDD_DET VSS_DET VDD_TRIG VSS_TRIG VSS_OUT VDD_REV VSS_REV
++ GATE_DET GATE TAP_DET TAP DRIVE DRIVE_OUT BASE_TRIG BASE_OUT BACK katydid_metal
 
 .control
 save v(vdd) i(vsrc) v(fwd) v(back) i(vinj) v(b2fwd) v(b2back) i(vinjb2)

@@ -152,17 +152,19 @@ def driven_iv(run):
     """The clamp's DC characteristic through 50 Ohm with GATE held at VSS, as it lags in a discharge.
 
     The leaves are wired as in katydid, less the detector. The keeper's TAP lags with GATE, so it is
-    held at VSS too.
+    held at VSS too, and both routes' detector ends float.
     """
     body = f"""
 VSUP SUP 0 0
 RSUP SUP VDD 50
 CDEC VDD 0 100p
 VGATE GATE 0 0
-XTRIG VDD GATE GATE DRIVE BASE 0 katydid_trigger
-XOUT DRIVE BASE 0 katydid_outdiode
-XARRAY VDDC BASE VSSC katydid_array
-XMETAL VDD VDDC VSSC 0 katydid_metal
+XTRIG VDD_TRIG GATE GATE DRIVE BASE_TRIG VSS_TRIG katydid_trigger
+XOUT DRIVE_OUT BASE_OUT VSS_OUT katydid_outdiode
+XREV VDD_REV VSS_REV katydid_reverse
+XARRAY VDDC BASE VSSC VDDF_L VDDF_R katydid_array
+XMETAL VDD 0 VDDC VSSC VDDF_L VDDF_R VDD_DET VSS_DET VDD_TRIG VSS_TRIG VSS_OUT VDD_REV VSS_REV
++ GATE_DET GATE TAP_DET GATE DRIVE DRIVE_OUT BASE_TRIG BASE_OUT BASE katydid_metal
 .control
 save v(vdd) i(vsup)
 dc VSUP 0 30 0.01
