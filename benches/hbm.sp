@@ -4,6 +4,10 @@ katydid hbm: {hbm} kV human-body model into an unpowered rail, then held at {vdd
 .include ../netlist/katydid.spice
 
 .option num_threads=1
+* A -4 kV event into the drawn macro stopped at 4.4 ns at the slow corner on the default charge
+* tolerance, with the rail near -1.1 V. With 0.1 fC, or with gmin at 3 pS, it finishes, and the
+* two give the same figures (rail -1.287 V, 10.2 K).
+.option chgtol=1e-13
 
 * human-body model network
 CHBM HBM 0 100p IC={hbm*1000}

@@ -116,7 +116,7 @@ Before design work the plan was checked against the requirements alone, later on
      - A negative discharge had no designed path. The card puts 300 + 100·Nx Ohm behind each npn13G2's substrate node, about 85 Ohm for the array, so -0.5 A from 50 Ohm pulled VDD past -4.3 V within 2.8 ns and the run stopped at Q1.
      - serious
      - Reverse diode leaf ``katydid_reverse``, the kit's ``diodevss_2kv`` with VDD and PAD on VDD.
-     - negative bench, project rows ``negative_rail`` (at least -1.0 V) and ``negative_recovery`` at every corner; fault ``reverse_diode_open``
+     - negative bench, project rows ``negative_rail`` (at least -1.0 V) and ``negative_recovery`` at every corner; fault ``reverse_diode_open``, caught by the whole macro's LVS since the leaf is drawn
    * - 22
      - On a powered rail GATE starts near VDD, MP's overdrive during the edge is about 1.3 V smaller, and the rail peaks near 4.3 V in the first 3 ns against about 3.5 V unpowered. The specification's window starts at 10 ns and never sees it.
      - moderate
@@ -155,8 +155,8 @@ Before design work the plan was checked against the requirements alone, later on
    * - 29
      - Magic cannot extract the whole macro, because signoff refuses any cell whose flattened schematic holds a kit ESD device.
      - moderate
-     - The drawn macro will sign off on its own extracted netlist. The macro is not drawn yet.
-     - not built yet
+     - The reverse diode leaf and the top cell sign off on their own extractions. The leaf's is the kit's device with its metal's capacitance (``netlist/extracted/katydid_reverse.spice``, typed out by the layout script), and the macro's is put together by ``make macro-netlist`` from Magic's extractions of the other leaves, that netlist, and the generated array and top-cell metal. signoff holds both against the schematic and against half of Magic's capacitance.
+     - ``signoff/katydid_macro.toml`` checks ``pex`` and ``lvs`` and its row ``macro_rail``; ``katydid_reverse`` in ``signoff/katydid.toml``
 
 Crossing runs
 -------------

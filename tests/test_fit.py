@@ -288,3 +288,35 @@ def test_reverse_fit_refuses_unequal_vectors():
     voltages, currents = forward_curve(REVERSE, 27.0)
     with pytest.raises(fit.FitError):
         fit.fit_reverse(voltages[:-1], currents, 27.0)
+
+
+# metal in series with the reverse diode
+
+def test_series_fit_returns_the_added_metal():
+    macro = fit.Reverse(**{**REVERSE.__dict__, "r_rev": REVERSE.r_rev + 0.15})
+    voltages, currents = forward_curve(macro, 27.0)
+    fitted, rms = fit.fit_series(REVERSE, voltages, currents, 27.0)
+    assert rms < 1e-4
+    assert fitted.r_rev == pytest.approx(REVERSE.r_rev + 0.15, rel=1e-3)
+    assert (fitted.is_rev, fitted.n_rev) == (REVERSE.is_rev, REVERSE.n_rev)
+
+
+def test_series_fit_is_the_same_in_both_orders():
+    macro = fit.Reverse(**{**REVERSE.__dict__, "r_rev": REVERSE.r_rev + 0.15})
+    voltages, currents = forward_curve(macro, 27.0)
+    rising, _ = fit.fit_series(REVERSE, voltages, currents, 27.0)
+    falling, _ = fit.fit_series(REVERSE, voltages[::-1], currents[::-1], 27.0)
+    assert falling.r_rev == pytest.approx(rising.r_rev, rel=1e-9)
+
+
+def test_series_fit_of_a_short_sweep_fails():
+    voltages, currents = forward_curve(REVERSE, 27.0)
+    short = currents < 0.1
+    with pytest.raises(fit.FitError, match="short of"):
+        fit.fit_series(REVERSE, voltages[short], currents[short], 27.0)
+
+
+def test_series_fit_below_the_leaf_fails():
+    voltages, currents = forward_curve(REVERSE, 27.0)
+    with pytest.raises(fit.FitError, match="drops less"):
+        fit.fit_series(REVERSE, voltages - 0.05 * currents, currents, 27.0)

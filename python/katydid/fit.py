@@ -170,6 +170,27 @@ class Reverse:
         return -self.saturation(temp) * np.expm1(-np.asarray(rail, dtype=float) / slope)
 
 
+def fit_series(diode, voltages, currents, temp, low=0.05, reach=0.3):
+    """The diode with the series resistance that the macro's negative branch adds to it.
+
+    The macro's drop is the leaf's law plus the metal to it. Below tens of milliamperes the array's
+    collector-substrate junctions share the current, so only the points above low enter, where
+    the reverse diode carries it. A least-squares slope through the origin gives the extra
+    resistance, which must not be negative."""
+    currents, voltages = _ordered(currents, voltages)
+    if currents[-1] < reach:
+        raise FitError(f"the macro's negative sweep ends at {currents[-1]:.3g} A, short of {reach:g} A")
+    used = currents >= low
+    if used.sum() < 10:
+        raise FitError(f"the macro's negative sweep has {used.sum()} points above {low:g} A")
+    current, excess = currents[used], voltages[used] - diode.voltage(currents[used], temp)
+    extra = float(np.dot(current, excess) / np.dot(current, current))
+    if extra < 0:
+        raise FitError(f"the macro's negative branch drops less than its reverse diode ({1000 * extra:.1f} mOhm)")
+    rms = float(np.sqrt(np.mean((excess - extra * current) ** 2)))
+    return replace(diode, r_rev=diode.r_rev + extra), rms
+
+
 def fit_reverse(voltages, currents, temp, low=1e-6, reach=0.3, points=80):
     """The reverse diode's law and series resistance from its forward drop at each current.
 

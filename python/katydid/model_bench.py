@@ -80,13 +80,16 @@ def rail_lowest(plot):
 
 
 def reverse_fit(plots, temp):
-    """The reverse diode's law from its forward sweep, and its measured leakage at 125 C."""
-    forward, hot = plots
+    """The reverse diode's law from its forward sweep, the macro's metal in series with it from the
+    macro's negative sweep, and the diode's measured leakage at 125 C."""
+    forward, negative, hot = plots
     diode, rms = fit.fit_reverse(forward["v(a)"], forward["iforward"], temp)
+    leaf_ohms = diode.r_rev
+    diode, series_rms = fit.fit_series(diode, negative["v(m)"], negative["inegative"], temp)
     leakage = hot["ileak"][0]
     if not leakage > 0:
         raise fit.FitError(f"the reverse diode leaks {leakage:g} A at {sweeps.LEAKAGE_V} V")
-    return diode, rms, leakage
+    return diode, rms, leakage, diode.r_rev - leaf_ohms, series_rms
 
 
 def iv_deck(instance, name, top, step):
@@ -160,7 +163,7 @@ def main():
 
     # detector law and reverse diode
     detector, string_rms = detector_fit(detector_plots)
-    reverse, reverse_rms, reverse_leakage = reverse_fit(reverse_plots, temp)
+    reverse, reverse_rms, reverse_leakage, reverse_metal, series_rms = reverse_fit(reverse_plots, temp)
 
     # clamp branches
     rail = joined(iv_plots, "v(vdd)")
@@ -219,6 +222,8 @@ def main():
     print(f"neg_rail_transistor_v = {negative_transistors:.5g}")
     print(f"neg_rail_error_pct = {100 * abs(negative_model - negative_transistors) / abs(negative_transistors):.4g}")
     print(f"reverse_rms_mv = {1000 * reverse_rms:.4g}")
+    print(f"reverse_metal_mohm = {1000 * reverse_metal:.4g}")
+    print(f"reverse_series_rms_mv = {1000 * series_rms:.4g}")
     print(f"reverse_leak_model_na = {1e9 * reverse.leakage(sweeps.LEAKAGE_V, sweeps.LEAKAGE_TEMP):.4g}")
     print(f"reverse_leak_transistor_na = {1e9 * reverse_leakage:.4g}")
     print(f"compiled_rail_gap_mv = {1000 * rail_gap:.4g}")

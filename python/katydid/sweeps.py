@@ -229,8 +229,9 @@ write pulse.raw v(vdd) itrigger
 
 
 def reverse(run):
-    """The reverse diode alone: forward from VSS to VDD through 1 Ohm up to about 1 A at the corner,
-    then its leakage at 1.32 V and 125 C.
+    """The reverse diode alone, forward from VSS to VDD through 1 Ohm up to about 1 A at the corner,
+    the whole macro the same way, for the metal that the drawn macro puts in series with the diode,
+    and the diode's leakage at 1.32 V and 125 C.
 
     The ESD library has no corners, and at 27 C and below the leakage is mostly ngspice's gmin
     across the junctions, so we take it hot, where it adds to the macro's standby current.
@@ -239,23 +240,29 @@ def reverse(run):
 VFWD SOURCE 0 0
 RFWD SOURCE A 1
 XFWD 0 A katydid_reverse
+VNEG SUPPLY 0 0
+RNEG SUPPLY M 1
+XNEG 0 M katydid
 VLEAK L 0 {LEAKAGE_V}
 XLEAK L 0 katydid_reverse
 .control
 set appendwrite
-save v(a) i(vfwd) i(vleak)
+save v(a) i(vfwd) v(m) i(vneg) i(vleak)
 dc VFWD 0 {REVERSE_TOP} 0.002
 let iforward = -i(vfwd)
 write reverse.raw v(a) iforward
+dc VNEG 0 {REVERSE_TOP} 0.002
+let inegative = -i(vneg)
+write reverse.raw v(m) inegative
 option temp={LEAKAGE_TEMP}
 dc VLEAK {LEAKAGE_V} {LEAKAGE_V} 0.01
 let ileak = -i(vleak)
 write reverse.raw ileak
 .endc
 """
-    plots = run.simulate("reverse", "reverse diode forward and reverse", body, macro=False)
-    if len(plots) != 2:
-        raise SimulationError(f"reverse: {len(plots)} sweeps written, 2 expected")
+    plots = run.simulate("reverse", "reverse diode and negative branch", body)
+    if len(plots) != 3:
+        raise SimulationError(f"reverse: {len(plots)} sweeps written, 3 expected")
     return plots
 
 
