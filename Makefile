@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all bench test pytest signoff sizing layout views macro-netlist layout-plots rules density model records clean plots \
+.PHONY: all bench test pytest signoff sizing layout views macro-netlist layout-plots rules density compare model records clean plots \
 	leakage-temp crossings
 
 all: bench
@@ -81,6 +81,18 @@ layout-plots: layout
 		-rd gds=build/gds/katydid_array.gds -rd image=doc/array.png -rd width=520 -rd height=760
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py \
 		-rd gds=build/gds/katydid.gds -rd image=doc/macro.png -rd width=560 -rd height=700
+
+# the threshold, discharge and power-up benches at every corner on the leaves' schematics and on
+# their extractions, without mismatch samples, and the table of what extraction moves; outside CI.
+# signoff sim exits 1 whenever a row misses, so only an exit above 1 stops the target.
+compare: build/requirements.stamp layout model
+	@set -e; for view in schematic extracted; do \
+		flag=$$( [ $$view = schematic ] && echo --schematic || true ); status=0; \
+		signoff sim signoff/katydid.toml threshold discharge powerup --corner slow,typical,fast --samples 0 \
+			$$flag --out build/compare/$$view -j 4 || status=$$?; \
+		if [ $$status -gt 1 ]; then echo "compare: signoff sim stopped on the $$view (exit $$status)"; exit 1; fi; \
+	done
+	$(PYTHON) python/compare.py build/compare/schematic build/compare/extracted
 
 # the latch-up tie distance and wide-metal spacing, measured on the whole macro
 rules: build/requirements.stamp layout

@@ -14,10 +14,12 @@ katydid-guard is a power-rail ESD clamp hard macro for the always-on 1.2 V domai
  VSS ─────┴─────────────────────────────┴────────────── Rgnd ───┘
 ```
 
-| Port | Direction | Description |
-|---|---|---|
-| VDD | inout | protected always-on rail, 1.08 to 1.32 V |
-| VSS | inout | ground and substrate |
+| Port | Direction | Layer | Description |
+|---|---|---|---|
+| VDD | inout | TopMetal2, along the top edge | protected always-on rail, 1.08 to 1.32 V |
+| VSS | inout | TopMetal1, along the bottom edge | ground and substrate |
+
+The drawn macro is 124.24 x 155.28 um (19,292 um2). Its abstract is `lef/katydid.lef` and its black-box module `verilog/katydid.v`, and `make layout` writes the GDS to `build/gds/katydid.gds`.
 
 ```
 make         # every bench at every corner, then the table of rows

@@ -147,3 +147,15 @@ With the driver stack, the keeper on TAP and Q1 at Nx = 8, the DC sweep through 
 ## Planted rdet_in_kilohms no longer caught by the model
 
 With R_det at 1700 um the slip writes it as 5.5 kOhm. The model bench then fitted a card whose compiled rail lay 269 mV from its own fitted equations along the conducting branch, and the bench stopped on its internal check before it printed the threshold, so the fault stage saw a crash and no catch (fault stage of a sign-off run, 2026-12-24). The gaps between the compiled model and the fitted equations on the rail, the threshold and the standby current are now printed figures with rows of their own, at most 20 mV, 20 mV and 5 %, as the internal check had them. The faulty copy now prints a fitted threshold of 2.988 V at the slow corner and 27 C, which the model's threshold row catches, and the clean macro's gaps are at most 10.5 mV, 4.1 mV and 0.014 % (signoff sim of the model bench, 2026-12-24).
+
+## Negative rail of the drawn macro
+
+The first top cell stacked Via2 to TopVia2 only over the reverse diode's two Metal2 bars, and the negative rail at the slow corner fell from -0.89 V (schematic leaf, pins on the diode) to -0.988 V (signoff sim of the negative bench on the drawn leaves, 2026-12-24), 12 mV inside the project's -1.0 V bound. The path runs from the VSS band through the stack to the diode, then through the VDD stack and a TopMetal2 foot to the bottom of the VDDC plates, up the plates and along the header to the VDD pin. The cuts alone came to 0.16 Ohm on VDD and 0.08 Ohm on VSS, because Via2 to Via4 carry 9 Ohm each. The stacks now fill each of the PCell's Metal2 combs, fingers included, and a Metal2 apron outside the diode on each side takes more cuts, which halves both (0.069 and 0.031 Ohm). The rail is now -0.961 V at the slow corner. The next lever would be a second diode, which the 65 nA standby row cannot pay for (3.5 nA each at 125 C).
+
+## The -4 kV HBM event stopped on the drawn macro
+
+With the reverse diode behind the top cell's metal, the rail in a -4 kV event reaches -1.29 V, and the run at the slow corner stopped at 4.4 ns with 'timestep too small' in the first array unit (signoff sim of the HBM bench, 2026-12-24). Neither a looser reltol, trapezoidal integration, a larger itl4 nor xmu helped. A charge tolerance of 0.1 fC and a gmin of 3 pS each let it finish, with the same figures (rail -1.287 V, 10.2 K rise), so the HBM deck sets chgtol=1e-13.
+
+## Model of the negative branch without the macro's metal
+
+The model's reverse diode was fitted to the diode leaf alone. On the drawn macro the transistors' negative rail took in the top cell's metal, and the model missed it by 10.66 % at the fast corner against the 10 % row (spec stage of a sign-off run, 2026-12-24). The model bench now also sweeps the whole macro from VSS to VDD and fits the extra series resistance above 50 mA, where the reverse diode carries the current, on top of the leaf's law. It finds 150 to 157 mOhm at the fast corner, and the row reads 0.15 %. A fit of the whole law to the macro's sweep was tried first. It matched the rail too, but it took the array's collector-substrate junctions into the diode's saturation current and put the reverse diode's 125 C leakage at 37 nA against the leaf's 3.5 nA.
