@@ -61,7 +61,7 @@ Before design work the plan was checked against the requirements alone, later on
      - The planned fault array_half_open could not be caught, and an open-base npn13G2 conducts at 1.32 V and 125 C.
      - moderate
      - Fault replaced by rdet_in_kilohms, which writes R_det a thousand times too small. Rb2 holds B2, now at 330 Ohm.
-     - faults in the sign-off configuration: ``rdet_in_kilohms`` caught by ``threshold_cold`` (2.915 V against 2.6 V), and the same patch caught by the model's fitted threshold, ``model_threshold_cold`` (2.988 V against 2.6 V)
+     - fault ``rdet_in_kilohms``, caught by the drawn detector's LVS since the detector is drawn (before that by ``threshold_cold`` at 2.915 V and by the model's ``model_threshold_cold`` at 2.988 V)
    * - 11
      - Between the 1 mA point and the snap the trigger loop had 11 to 20 dB of gain at BASE, flat to 10 MHz, and crossed unity past the rail's 32 MHz pole with margins down to -58 degrees. A held 2.70 V source made the clamp oscillate at 77 MHz. A gear run with 2 ns steps looked quiet.
      - serious

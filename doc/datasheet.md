@@ -33,7 +33,7 @@ katydid-guard is a power-rail ESD clamp for the always-on 1.2 V domain of an IHP
 | | Rb2, rppd 330 Ohm | B2 bleed, stiff enough to keep the trigger in control up to about 120 mA |
 | Array | 20 units of npn13G2 Nx = 14, each with 20 Ohm of rppd in its emitter | 25 mA a unit at 0.5 A, 1.8 mA an emitter; the ballast shares the current and steadies the fold |
 | Reverse diode | the kit's `diodevss_2kv`, VDD and PAD on VDD | carries a negative discharge from VSS to VDD, about 3.5 nA at 125 C |
-| Metal | Rrail 0.040 Ohm, Rgnd 0.048 Ohm | computed by the layout script from the drawn widths |
+| Metal | Rrail 0.040 Ohm, Rgnd 0.048 Ohm, the reverse diode's cuts 0.10 Ohm, the sense routes 0.4 to 13 Ohm | computed by the layout script from the drawn widths and cuts, with the capacitance of the top cell's and the array's own metal |
 
 The detector follows V_T = n·V_BE(I_T, T) + |V_TP| with I_T = |V_TP|/R_det. Below the threshold GATE sits within about 0.12 V of VDD, so MP is off, and MN, gated from the string's lowest junction, holds BASE at VSS. Once the string conducts, the drop across R_det reaches MP's threshold, MP feeds BASE through the output diode, and Q1 drives the array.
 
@@ -246,10 +246,43 @@ At 125 C the slow and typical cards draw about a third less than the transistors
 
 ## Layout
 
+![The drawn macro](macro.png)
+
+The macro is 124.24 x 155.28 um (19,292 um2) inside its substrate-tie ring (`make layout`, plotted by `make layout-plots`). The clamp array takes the right-hand 76 um. The sense leaves stand in a column on its left, with the trigger level with the array's BASE pin, the detector above it and the output diode below it, so that BASE runs about 15 um. The reverse diode lies on its side under the array. The chip connects to two pins:
+
+| Pin | Layer | Shape |
+|---|---|---|
+| VDD | TopMetal2 | the array's collector header along the top edge, carried over the sense column, 120.7 x 3.0 um |
+| VSS | TopMetal1 | a band along the bottom edge over the reverse diode, joined to the array's emitter header, 114.6 x 10.9 um and 60.9 x 3.0 um |
+
+`lef/katydid.lef` gives the outline, the two pins and every other shape on Metal1 to TopMetal2 as an obstruction, and `verilog/katydid.v` is the black box with the two inout ports. Both are typed out by the layout script, and CI checks that the committed copies equal what it draws.
+
+| Leaf | Size | Drawn |
+|---|---|---|
+| `katydid_detector` | 30.1 x 48.9 um | R_det folded with 43 bends of 37.975 um, which the kit's model adds up to 1700 um, over the three string junctions in a row |
+| `katydid_trigger` | 22.9 x 8.2 um | the four driver devices on one diffusion in an NWell tied to VDD, the keeper over a ptap |
+| `katydid_outdiode` | 6.7 x 7.1 um | one npn13G2 in its tied ring |
+| `katydid_reverse` | 13.1 x 37.1 um | the kit's `esd` PCell (`diodevss_2kv`) with PAD joined to its VDD ring |
+| `katydid_unit`, `katydid_drive` | 36.5 x 9.9 um, 73.6 x 24.0 um | the array's unit and drive cell, described below |
+
+GATE, TAP, DRIVE and BASE run on Metal3 tracks between the sense leaves and the array, with Metal2 stubs to the pins. VDD and VSS reach the sense leaves on Metal4 trunks at the column's left edge. The negative discharge's 0.5 A runs from the VSS band through Via2 to TopVia1 stacks that fill the reverse diode's Metal2 combs, and from the diode through a TopMetal1 island and a TopMetal2 foot to the bottom of the array's two VDDC plates. The layout script gives each new route a resistor from its drawn width and cuts and a capacitance from the kit's nominal area, fringe and overlap values (`netlist/katydid_metal.spice`). The diode's path comes to 0.10 Ohm of cuts, and the model bench measures 150 to 157 mOhm between the pins and the diode in all.
+
+Every leaf passes the kit's DRC and matches its schematic in LVS on its own (`signoff run signoff/katydid_array.toml`), and so does the whole macro against the hand-written leaves with the array as its plain connectivity (`signoff run signoff/katydid_macro.toml`). Both runs are part of CI, and the project's own rule check on the whole macro counts no LU.b and no wide-metal spacing violation. Magic cannot read the kit's ESD diode, so the reverse diode leaf signs off on the layout script's netlist of it (the device and 23 fF of its metal), and the macro on its own extraction, put together by `make macro-netlist` from Magic's extractions of the other leaves, that netlist, and the generated array and top-cell metal. signoff holds both against their schematics and against half of Magic's capacitance, and the macro's comes to 1098 fF.
+
+The kit's DRC deck with its density rules, run on the whole macro outside CI (`make density`, 2026-12-24, one part and one thread), found no violation but the global minimum densities, which the chip's fill must make up:
+
+| Layer | Density | Kit's bounds |
+|---|---|---|
+| Activ | 13.1 % | 35 to 55 % |
+| GatPoly | 1.3 % | at least 15 % |
+| Metal1 to Metal5 | 13.5, 15.9, 21.2, 19.9, 18.6 % | 35 to 60 % |
+| TopMetal1 | 49.6 % | 25 to 70 % |
+| TopMetal2 | 48.3 % | 25 to 70 % |
+
 ![The drawn clamp array](array.png)
 
-The array is two mirrored columns of ten units on either side of the Metal2 B2 spine, with the drive cell (Q1, Rb1 folded and Rb2) across the middle, in 76.3 x 130.1 um including its substrate-tie ring (`make layout`). The drive row is 24 um high since Q1 grew to Nx = 8. Collectors rise to a TopMetal2 plate over each column and a header along the top, and emitters run through their ballast to a TopMetal1 plate and a header along the bottom. The drawn cells pass the kit's DRC and match their schematics in LVS (`signoff run signoff/katydid_array.toml` in the CI run). The kit's DRC deck run on the assembled array outside CI (the kit's run_drc.py with its default rules, density left out, one part, 2026-12-24) reported no violation before the drive row grew, and it was not rerun on the assembled array after that. The grown drive cell itself passes the kit's DRC in the CI run, and the project's own rule check of the assembled array counts no LU.b and no wide-metal spacing violation. The density rules are judged on the whole chip, so they were run on the array alone only as a guide (density only, one thread, 2026-12-24). TopMetal1 covers 83 % and TopMetal2 76 % against a maximum of 70 %, and Activ, GatPoly and Metal1 to Metal5 lie below their minimum densities, so the integrator must count the array's plates and gaps in the chip's fill.
+The array is two mirrored columns of ten units on either side of the Metal2 B2 spine, with the drive cell (Q1, Rb1 folded and Rb2) across the middle, in 76.3 x 130.1 um including its own substrate-tie ring. The drive row is 24 um high since Q1 grew to Nx = 8. Collectors rise to a TopMetal2 plate over each column and a header along the top, and emitters run through their ballast to a TopMetal1 plate and a header along the bottom. The array's own metal now carries its capacitance too (101 fF between the plates, 9.3 fF on the B2 spine), in `netlist/katydid_array.spice`.
 
 ## Open items
 
-The array overheats in a 4 kV HBM event, so the macro is rated 1 kV (see Human-body model). The 125 C leakage misses the 20 nA stretch goal, and it meets the project's 65 nA bound with only 0.3 nA to spare at the fast corner. The discharge bench's VCE figure on a powered rail at the fast corner reads above the rail itself and is not resolved. The detector, the trigger and the output diode are not drawn yet, so GATE's wiring is an estimate. Charged-device events rise far faster than the 2 ns edges studied here, and a later macro would add a transient-triggered path for them beside this level-triggered clamp.
+The array overheats in a 4 kV HBM event, so the macro is rated 1 kV (see Human-body model). The 125 C leakage misses the 20 nA stretch goal, and it meets the project's 65 nA bound with only 0.3 nA to spare at the fast corner. The discharge bench's VCE figure on a powered rail at the fast corner reads above the rail itself and is not resolved. The drawn macro leaves the global minimum densities to the chip's fill, and its sense column has room to spare, so a later layout could be smaller. Charged-device events rise far faster than the 2 ns edges studied here, and a later macro would add a transient-triggered path for them beside this level-triggered clamp.

@@ -159,3 +159,7 @@ With the reverse diode behind the top cell's metal, the rail in a -4 kV event re
 ## Model of the negative branch without the macro's metal
 
 The model's reverse diode was fitted to the diode leaf alone. On the drawn macro the transistors' negative rail took in the top cell's metal, and the model missed it by 10.66 % at the fast corner against the 10 % row (spec stage of a sign-off run, 2026-12-24). The model bench now also sweeps the whole macro from VSS to VDD and fits the extra series resistance above 50 mA, where the reverse diode carries the current, on top of the leaf's law. It finds 150 to 157 mOhm at the fast corner, and the row reads 0.15 %. A fit of the whole law to the macro's sweep was tried first. It matched the rail too, but it took the array's collector-substrate junctions into the diode's saturation current and put the reverse diode's 125 C leakage at 37 nA against the leaf's 3.5 nA.
+
+## Planted detector faults on a drawn detector
+
+The faults string_two_junctions and rdet_in_kilohms patched the detector's hand-written schematic. With the detector drawn, every row simulates its extraction, so the first CI run of the drawn macro caught neither (faults stage, 2026-12-24). The shorted string gave no value, because its schematic no longer matched the layout, and the R_det slip changed nothing that the rows see. The shorted junction is now planted in the layout script and the schematic alike, a Metal2 strap across the middle junction, and the 125 C leakage catches it at 96 uA (faults stage of `signoff run signoff/katydid.toml`, 2026-12-24). R_det at 1.7 um cannot be drawn in the folded detector, whose drawing needs both ends at the bottom, so that slip stays in the schematic alone, and the detector's own LVS now catches it (`signoff/katydid_array.toml`). The same patch was also planted against the model's fitted threshold, which cannot see a schematic that the rows do not simulate, so that fault was removed. The model gets a fault of its own with its temperature laws.
