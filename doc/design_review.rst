@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked against the requirements alone, later once more from the plan and the specification, then the landed first cut was read as a designer would and the revised plan checked again, and last the landed clamp was run through events that the specification does not name and the plan for them checked once more. Each case below was found by working a concrete example through the plan or the first cut. The last column names the bench, row or run that covers it, and says where that is not built yet. Its figures come from the sign-off run of the CI run on commit 800de52 (2026-12-24) with the array cells extracted and the other leaves schematic, unless it names another run.
+Before design work the plan was checked against the requirements alone, later once more from the plan and the specification, then the landed first cut was read as a designer would and the revised plan checked again, and last the landed clamp was run through events that the specification does not name and the plan for them checked once more. Each case below was found by working a concrete example through the plan or the first cut. The last column names the bench, row or run that covers it, and says where that is not built yet. Its figures come from the sign-off run of the CI run on commit 800de52 (2026-12-24) with the array cells extracted and the other leaves schematic, unless it names another run. The CI run on commit 558b870, with every leaf drawn, meets the same rows, and the README and the datasheet give its figures.
 
 .. list-table::
    :header-rows: 1

@@ -13,7 +13,7 @@ FIGURES = [
     ("discharge", "rail_peak_v", "whole-pulse peak, unpowered", "V"),
     ("discharge", "powered_rail_max_v", "rail from 10 ns, powered", "V"),
     ("discharge", "powered_rail_peak_v", "whole-pulse peak, powered", "V"),
-    ("discharge", "gate_v", "GATE at 10 ns, unpowered", "V"),
+    ("discharge", "gate_v", "GATE at 90 ns, unpowered", "V"),
     ("powerup", "step_ic_ua", "clamp current 1 us after a step", "uA"),
     ("powerup", "step_release_ns", "release after a step", "ns"),
     ("powerup", "step_wcs_release_ns", "release after a step, hot crossing", "ns"),

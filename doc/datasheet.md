@@ -53,41 +53,41 @@ A negative discharge, VSS zapped positive against VDD, finds no low-resistance p
 
 ### Normal use
 
-At 1.2 V and 27 C the macro draws 0.14 nA at the typical corner. At 1.32 V and 125 C it draws up to 64.7 nA (fast corner), under the project's own bound of 65 nA and the specification's 100 nA. The leakage bench splits that current into its parts from the same transient, each averaged over the last 50 us of the hold. The figures in this section come from the CI run named under Results, with the detector and trigger as schematics and the array cells extracted.
+At 1.2 V and 27 C the macro draws 0.14 nA at the typical corner. At 1.32 V and 125 C it draws up to 64.7 nA (fast corner), under the project's own bound of 65 nA and the specification's 100 nA. The leakage bench splits that current into its parts from the same transient, each averaged over the last 50 us of the hold. Magic renumbers a drawn leaf's MOS and resistors, so the detector and the trigger are taken whole, from the currents in their supply routes, while the npn13G2 devices and the reverse diode keep their names. The figures in this section come from the CI run named under Results, on the extracted leaves.
 
 | Part at 1.32 V, 125 C | fast | typical | slow |
 |---|---|---|---|
-| string, through R_det | 38.7 nA | 29.8 nA | 23.1 nA |
-| MN's gate, drawn from TAP within the string's current | 0.19 nA | 0.05 nA | 0.01 nA |
-| MP's drain, the stack's off current | 10.0 nA | 3.2 nA | 0.9 nA |
+| detector (the string through R_det, and R_det's own leakage) | 38.7 nA | 29.8 nA | 23.1 nA |
+| of which the string | 38.7 nA | 29.8 nA | 23.1 nA |
+| trigger (MP's stack, the gates and junctions) | 10.1 nA | 3.4 nA | 1.0 nA |
 | array collectors, 20 units and Q1 | 12.4 nA | 12.3 nA | 12.3 nA |
 | reverse diode | 3.5 nA | 3.5 nA | 3.5 nA |
-| rest (output diode, bleeds) | 0.14 nA | 0.13 nA | 0.13 nA |
+| rest | under 0.001 nA | under 0.001 nA | under 0.001 nA |
 | supply | 64.7 nA | 49.0 nA | 39.8 nA |
 
 The string's junction current through R_det is the largest share. The array's collector-substrate junctions come next and cost about 0.6 nA a unit at every corner, so a larger array for a higher HBM rating costs standby current at that rate. The keeper's gate sits one junction above VSS (TAP), where its thin oxide tunnels almost nothing, and MP's four short devices in series leak less at R_det's standby drop than one 1/1 um device of the same drive. The specification's stretch goal of 20 nA is not reached.
 
-During a 0.5 A pulse at 27 C and the typical corner, GATE is still at 0.81 V at 90 ns, charging through R_det, while DRIVE follows the rail at 2.91 V (discharge bench of the same run).
+During a 0.5 A pulse at 27 C and the typical corner, GATE is still at 0.79 V at 90 ns, charging through R_det, while DRIVE follows the rail at 2.91 V (discharge bench of the same run).
 
 ### Discharge
 
-A discharge lifts VDD within 2 ns. GATE is held back by the capacitance of MN's and MP's gates and recharges through R_det over a few hundred nanoseconds, so MP turns on hard at once and the array conducts within the pulse's rise. Q1 puts up to 8.9 mA into B2 in the first 2 ns (model bench, slow corner). The rail then settles near 2.95 V at 0.5 A (typical, 27 C). After the pulse the rail falls to 1.32 V, GATE follows, and the bleeds turn the Darlington off. From 1 us after the pulse the clamp draws at most 0.28 nA at every corner and temperature.
+A discharge lifts VDD within 2 ns. GATE is held back by the capacitance of MN's and MP's gates and recharges through R_det over a few hundred nanoseconds, so MP turns on hard at once and the array conducts within the pulse's rise. Q1 puts up to 9.6 mA into B2 in the first 2 ns (model bench, slow corner). The rail then settles near 2.95 V at 0.5 A (typical, 27 C). After the pulse the rail falls to 1.32 V, GATE follows, and the bleeds turn the Darlington off. From 1 us after the pulse the clamp draws at most 0.27 nA at every corner and temperature.
 
 ![Rail and clamp current during a 0.5 A pulse](discharge.png)
 
 ### Power-up
 
-A power-up step looks to the detector like the start of a discharge. GATE lags the rail behind R_det, so a 10 ns step from 0 to 1.32 V lets the clamp conduct for a few hundred nanoseconds. The power-up bench prints when the clamp current last falls below 1 uA: 505 ns at the typical corner and 470 ns at the fast corner (CI run named under Results, schematic leaves with the array cells extracted). GATE's time constant grows with the square of R_det's length, so the bench runs the step a second time with the resistors at the kit's worst-case sheet, which at the fast corner is the hot crossing (ff MOS, bcs HBT, wcs resistors, 125 C). There the clamp lets go at 873 ns and draws 5.2 nA at 1 us, against the 1 uA that the specification allows from 1 us, and this is a row of the project's own. GATE's wiring is an estimate of 8 fF until the sense leaves are drawn. During a 0.1 ms ramp the clamp current stays at 0.22 nA.
+A power-up step looks to the detector like the start of a discharge. GATE lags the rail behind R_det, so a 10 ns step from 0 to 1.32 V lets the clamp conduct for a few hundred nanoseconds. The power-up bench prints when the clamp current last falls below 1 uA: 492 ns at the typical corner and 458 ns at the fast corner (CI run named under Results, extracted leaves). At the slow corner, which runs at -40 C, the step barely fires and the clamp lets go after 11 ns. GATE's time constant grows with the square of R_det's length, so the bench runs the step a second time with the resistors at the kit's worst-case sheet, which at the fast corner is the hot crossing (ff MOS, bcs HBT, wcs resistors, 125 C). There the clamp lets go at 853 ns and draws 4.0 nA at 1 us, against the 1 uA that the specification allows from 1 us, and this is a row of the project's own. During a 0.1 ms ramp the clamp current stays at 0.22 nA.
 
 ### Discharge on a powered rail
 
-The specification's discharge starts from an unpowered rail, where GATE sits at 0 V and MP gets the whole rail as overdrive at once. On a powered rail GATE has settled next to VDD (at 27 C R_det carries well under 1 nA), so during the pulse's edge MP's overdrive is about 1.3 V smaller and the array fires later. The discharge bench therefore runs a second condition in the same run: the supply at 1.32 V behind a diode that sources but cannot sink, 3 us for GATE to settle, then the same 0.5 A pulse. From 10 ns on both conditions give the same rail to within 20 mV. In the first 3 ns the powered rail peaks higher, at 4.21 V typical and 4.33 V at the slow corner against 3.48 V and 3.57 V unpowered (27 C, discharge bench of the CI run named under Results, schematic leaves with the array cells extracted). The worst powered peak is 4.33 V (slow corner, -40 and 27 C).
+The specification's discharge starts from an unpowered rail, where GATE sits at 0 V and MP gets the whole rail as overdrive at once. On a powered rail GATE has settled next to VDD (at 27 C R_det carries well under 1 nA), so during the pulse's edge MP's overdrive is about 1.3 V smaller and the array fires later. The discharge bench therefore runs a second condition in the same run: the supply at 1.32 V behind a diode that sources but cannot sink, 3 us for GATE to settle, then the same 0.5 A pulse. From 10 ns on both conditions give the same rail to within 20 mV. In the first 3 ns the powered rail peaks higher, at 4.34 V typical and 4.46 V at the slow corner against 3.58 V and 3.67 V unpowered (27 C, discharge bench of the CI run named under Results, extracted leaves). The worst powered peak is 4.46 V (slow corner, 27 C), 36 mV under the bound. It rose by about 0.23 V when the sense leaves were drawn (see What extraction changes).
 
 The whole-pulse peak, edge included, is held below 4.5 V in both conditions at every corner and at -40, 27 and 125 C. The kit gives no transient breakdown for its thin gate oxide. Altolaguirre and Ker measured about 5 V under 100 ns pulses for the comparable thin oxide of their 40 nm process (section IV), and the kit's lv MOS cards give an oxide of 2.24 nm, so we keep 10 % below that. A capacitor at BASE would make the powered peak much worse (0.8 pF gave 11.7 V), which is one more reason the trigger has none. A MIM capacitor from GATE to VSS lowers it a little, but it slows GATE after a power-up step and a pulse, and it was not kept (see the design failures).
 
 ### Negative polarity
 
-When VSS is zapped positive against VDD, the reverse diode carries the current. A -0.5 A, 100 ns pulse from 50 Ohm into the unpowered rail holds VDD at -0.80 V (typical), -0.89 V (slow) and -0.67 V (fast) from 10 ns to the pulse's end, against a project limit of -1.0 V. Below about -1 V the domain's own n-wells and N+ regions on VDD would start to share the current. From 1 us after the pulse, with the rail back at 1.32 V, the clamp draws well under 1 nA.
+When VSS is zapped positive against VDD, the reverse diode carries the current. A -0.5 A, 100 ns pulse from 50 Ohm into the unpowered rail holds VDD at -0.88 V (typical), -0.96 V (slow) and -0.75 V (fast) from 10 ns to the pulse's end, against a project limit of -1.0 V (CI run named under Results, extracted leaves). About 75 mV of that is the top cell's metal between the pins and the diode, which the model bench puts at 150 to 157 mOhm in all. Below about -1 V the domain's own n-wells and N+ regions on VDD would start to share the current. From 1 us after the pulse, with the rail back at 1.32 V, the clamp draws well under 1 nA.
 
 ### Human-body model
 
@@ -95,10 +95,10 @@ The HBM bench discharges 100 pF, charged to the test voltage, through 1.5 kOhm a
 
 | Level | Rail peak | Peak current | Hottest array device | Clamp current after release |
 |---|---|---|---|---|
-| +1 kV | 3.16 V (3.23 V slow) | 0.61 A | 73 K (76 K slow) | under 1 nA |
-| -1 kV | -0.81 V | 0.61 A | 1.2 K | under 1 nA |
+| +1 kV | 3.22 V (3.30 V slow) | 0.61 A | 73 K (76 K slow) | under 1 nA |
+| -1 kV | -0.90 V | 0.61 A | 3.0 K | under 1 nA |
 | +4 kV | 5.68 V (6.09 V slow) | 2.45 A | 338 K (362 K slow) | under 1 nA |
-| -4 kV | -0.90 V | 2.45 A | 3.3 K | under 1 nA |
+| -4 kV | -1.29 V | 2.45 A | 11 K (12 K fast) | under 1 nA |
 
 The macro is rated 1 kV HBM in both polarities. The criterion is the one that holds the 0.5 A pulse: the hottest array device rises at most 100 K from 27 C, which keeps it at the card's 125 C, and the rail stays below the 4.5 V oxide bound above. At 1 kV each emitter carries about 2.2 mA, inside the card's 3 mA. The array rises about 155 K at 2 kV (design review, finding 27) and meets the thermal bound only up to about 1.3 kV. The 4 kV figures lie far outside the models: 2.45 A is about 8.7 mA an emitter, and a rise of 338 K puts the junction near 365 C, so they are extrapolations and say only that the array would be overstressed. The negative events pass through the reverse diode, which the kit names for 2 kV, so the -4 kV run is an extrapolation of that device as well.
 
@@ -116,54 +116,73 @@ The threshold falls by about 5 mV per kelvin. The 1 mA point is 1.805 V at 125 C
 
 ## Results
 
-All figures in this table come from `signoff run signoff/katydid.toml` in the last CI run, `.ci/run` on a clean clone of commit 3f0a2b8 (2026-12-24), whose figures are identical to those of the CI runs on commits 3f682fe and 800de52 before it. The records and plots come from the clone of that earlier run, on the same netlists. In the column "View", "schematic" means that the detector, trigger and output diode are their schematics with estimated wire capacitance and the reverse diode is the kit's device model, while the array's two drawn leaves (`katydid_unit` and `katydid_drive`) are extracted netlists and the metal between them is the computed resistance. signoff prints these rows as met on the schematic. "Model" means the Verilog-A model fitted at the corner from the same leaves. Extraction gives capacitance only, so every metal resistance in these runs is the layout script's estimate from the drawn widths and the kit's typical sheet and via resistances.
+All figures in this table come from `signoff run signoff/katydid.toml` in the last CI run, `.ci/run` on a clean clone of commit 558b870 (2026-12-24). Every leaf is drawn, so "extracted" in the column "View" means Magic's extractions of the detector, trigger, output diode, unit and drive cells, the layout script's own netlist of the reverse diode leaf, and the array's and the top cell's metal as the resistors and capacitors that the layout script computes from the drawn shapes with the kit's typical sheet and via resistances and nominal capacitances. Magic's extraction gives capacitance only. "Model" means the Verilog-A model fitted at the corner from the same netlists. The records and plots further down come from the clone of the earlier CI run on commit 3f0a2b8, with the sense leaves as schematics, and were not made again for the drawn macro.
 
 | Parameter | Condition | Worst | Limit | View |
 |---|---|---|---|---|
-| Supply leakage | 1.2 V, 27 C, typical | 0.14 nA | at most 10 nA | schematic |
-| Supply leakage | 1.32 V, 125 C, every corner | 64.7 nA (fast) | at most 100 nA | schematic |
-| Supply leakage, project bound | 1.32 V, 125 C, every corner | 64.7 nA (fast) | at most 65 nA | schematic |
-| Supply leakage, stretch | 1.32 V, 125 C | 64.7 nA (fast), missed | at most 20 nA | schematic |
-| 1 mA threshold | 125 C, fast | 1.805 V | at least 1.45 V | schematic |
-| 1 mA threshold | 125 C, fast, 20 mismatch samples | 1.798 V | at least 1.45 V | schematic |
-| 1 mA threshold | 27 C, slow | 2.341 V | at most 2.6 V | schematic |
-| 1 mA threshold | 27 C, slow, 20 mismatch samples | 2.349 V | at most 2.6 V | schematic |
-| Rail, 10 ns to the pulse's end | 0.5 A, 27 C, every corner | 3.05 V (slow) | at most 3.5 V | schematic |
-| Rail, 10 ns to the pulse's end | 0.5 A, 27 C, 8 mismatch samples | 2.95 V (typical) | at most 3.5 V | schematic |
-| Rail, 10 ns to the pulse's end | 0.5 A, -40 C | 3.16 V (slow) | reported | schematic |
-| Rail, 10 ns to the pulse's end, stretch | 1 A, 27 C | 3.81 V (slow) | at most 4 V | schematic |
-| Clamp current from 1 us after the pulse | rail at 1.32 V, -40, 27 and 125 C | 0.28 nA | at most 1 uA | schematic |
-| Clamp current from 1 us after a 10 ns power-up step | every corner | 2.0 nA (slow) | at most 1 uA | schematic |
-| The same with worst-case resistors (hot crossing) | fast MOS and HBT, 125 C | 5.2 nA | at most 1 uA | schematic |
-| Peak clamp current during a 0.1 ms ramp | every corner | 0.22 nA | at most 1 uA | schematic |
-| Phase margin at BASE | scan from below the threshold to 0.5 A | 75.0 deg (fast) | at least 45 deg | schematic |
-| Phase margin at B2 | the same scan | 52.5 deg (typical) | at least 45 deg | schematic |
-| Rail swing with a held 50 Ohm source | 20 levels, 27 and 125 C | 5.0 mV | at most 50 mV | schematic |
-| Lowest rail of the fired clamp | 125 C, DC through 50 Ohm | 1.805 V (fast) | at least 1.6 V | schematic |
-| Self-heating of an array device | 0.5 A, 27 C | 65 K (slow) | at most 100 K | schematic |
-| Self-heating of an array device | 0.5 A, 27 C, 8 mismatch samples | 93 K (typical) | at most 100 K | schematic |
-| Emitter current of an array device | 0.5 A, 27 C, 8 mismatch samples | 35.2 mA (typical) | at most 42 mA | schematic |
-| Collector of the array alone | 0.5 A forced in | 1.36 to 1.62 V | at most 1.85 V | extracted array |
-| Whole-pulse peak, 0.5 A, unpowered rail | -40, 27 and 125 C, every corner | 3.66 V (slow, -40 C) | at most 4.5 V | schematic |
-| Whole-pulse peak, 0.5 A, rail powered at 1.32 V | -40, 27 and 125 C, every corner | 4.33 V (slow, -40 C) | at most 4.5 V | schematic |
-| Lowest rail, 10 ns to the end of a -0.5 A pulse | every corner | -0.89 V (slow) | at least -1.0 V | schematic |
-| Clamp current from 1 us after the negative pulse | rail at 1.32 V | 3.5 nA (slow) | at most 1 uA | schematic |
-| HBM network current at release | 1 and 4 kV, both polarities, 27 C | 0.012 mA (slow, -4 kV) | at most 1 mA | schematic |
-| Clamp current from 1 us after an HBM release | the same | 8.1 nA (slow, -4 kV) | at most 1 uA | schematic |
-| Self-heating in an HBM event | 1 kV, both polarities, 27 C | 76 K (slow) | at most 100 K | schematic |
-| Self-heating in an HBM event | 4 kV, both polarities, 27 C | 362 K (slow), missed | at most 100 K | schematic |
-| Rail at 0.5 A, model against transistors | every corner | 0.99 % (typical) | at most 10 % | model |
-| Rail in a -0.5 A pulse, model against transistors | every corner | 0.21 % (slow) | at most 10 % | model |
-| The model's 1 mA threshold | 27 C, slow | 2.392 V | at most 2.6 V | model |
-| Compiled model against its fitted equations | rail, threshold and standby, every corner | 10.5 mV, 4.1 mV, 0.014 % | at most 20 mV, 20 mV, 5 % | model |
+| Supply leakage | 1.2 V, 27 C, typical | 0.14 nA | at most 10 nA | extracted |
+| Supply leakage | 1.32 V, 125 C, every corner | 64.7 nA (fast) | at most 100 nA | extracted |
+| Supply leakage, project bound | 1.32 V, 125 C, every corner | 64.7 nA (fast) | at most 65 nA | extracted |
+| Supply leakage, stretch | 1.32 V, 125 C | 64.7 nA (fast), missed | at most 20 nA | extracted |
+| 1 mA threshold | 125 C, fast | 1.805 V | at least 1.45 V | extracted |
+| 1 mA threshold | 125 C, fast, 20 mismatch samples | 1.798 V | at least 1.45 V | extracted |
+| 1 mA threshold | 27 C, slow | 2.341 V | at most 2.6 V | extracted |
+| 1 mA threshold | 27 C, slow, 20 mismatch samples | 2.349 V | at most 2.6 V | extracted |
+| Rail, 10 ns to the pulse's end | 0.5 A, 27 C, every corner | 3.05 V (slow) | at most 3.5 V | extracted |
+| Rail, 10 ns to the pulse's end | 0.5 A, 27 C, 8 mismatch samples | 2.95 V (typical) | at most 3.5 V | extracted |
+| Rail, 10 ns to the pulse's end | 0.5 A, -40 C | 3.16 V (slow) | reported | extracted |
+| Rail, 10 ns to the pulse's end, stretch | 1 A, 27 C | 3.81 V (slow) | at most 4 V | extracted |
+| Clamp current from 1 us after the pulse | rail at 1.32 V, -40, 27 and 125 C | 0.27 nA | at most 1 uA | extracted |
+| Clamp current from 1 us after a 10 ns power-up step | every corner | 1.8 nA (slow) | at most 1 uA | extracted |
+| The same with worst-case resistors (hot crossing) | fast MOS and HBT, 125 C | 4.0 nA | at most 1 uA | extracted |
+| Peak clamp current during a 0.1 ms ramp | every corner | 0.22 nA | at most 1 uA | extracted |
+| Phase margin at BASE | scan from below the threshold to 0.5 A | 72.8 deg (fast) | at least 45 deg | extracted |
+| Phase margin at B2 | the same scan | 50.9 deg (typical) | at least 45 deg | extracted |
+| Rail swing with a held 50 Ohm source | 20 levels, 27 and 125 C | 5.2 mV | at most 50 mV | extracted |
+| Lowest rail of the fired clamp | 125 C, DC through 50 Ohm | 1.805 V (fast) | at least 1.6 V | extracted |
+| Self-heating of an array device | 0.5 A, 27 C | 65 K (slow) | at most 100 K | extracted |
+| Self-heating of an array device | 0.5 A, 27 C, 8 mismatch samples | 93 K (typical) | at most 100 K | extracted |
+| Emitter current of an array device | 0.5 A, 27 C, 8 mismatch samples | 37.8 mA (typical) | at most 42 mA | extracted |
+| Collector of the array alone | 0.5 A forced in | 1.36 to 1.62 V | at most 1.85 V | extracted leaves |
+| Whole-pulse peak, 0.5 A, unpowered rail | -40, 27 and 125 C, every corner | 3.75 V (slow, -40 C) | at most 4.5 V | extracted |
+| Whole-pulse peak, 0.5 A, rail powered at 1.32 V | -40, 27 and 125 C, every corner | 4.46 V (slow, 27 C) | at most 4.5 V | extracted |
+| Lowest rail, 10 ns to the end of a -0.5 A pulse | every corner | -0.96 V (slow) | at least -1.0 V | extracted |
+| Clamp current from 1 us after the negative pulse | rail at 1.32 V | 3.2 nA (slow) | at most 1 uA | extracted |
+| HBM network current at release | 1 and 4 kV, both polarities, 27 C | 0.012 mA (slow, -4 kV) | at most 1 mA | extracted |
+| Clamp current from 1 us after an HBM release | the same | 7.1 nA (slow, -4 kV) | at most 1 uA | extracted |
+| Self-heating in an HBM event | 1 kV, both polarities, 27 C | 76 K (slow) | at most 100 K | extracted |
+| Self-heating in an HBM event | 4 kV, both polarities, 27 C | 362 K (slow), missed | at most 100 K | extracted |
+| Rail at 0.5 A, model against transistors | every corner | 1.05 % (slow) | at most 10 % | model |
+| Rail in a -0.5 A pulse, model against transistors | every corner | 0.20 % (slow) | at most 10 % | model |
+| The model's 1 mA threshold | 27 C, slow | 2.389 V | at most 2.6 V | model |
+| Compiled model against its fitted equations | rail, threshold and standby, every corner | 5.6 mV, 4.9 mV, 0.0025 % | at most 20 mV, 20 mV, 5 % | model |
 
 The rows for the 65 nA leakage bound, the power-up step at the hot crossing, the cold threshold over mismatch, the held source, the fired clamp's lowest rail, self-heating, emitter current, the margin at B2, the array alone and the model's threshold and compiled gaps are the project's own. The 1 A figure asks each emitter for about 3.6 mA, above the 3 mA range of the kit's model card, so it extrapolates the card.
 
 The 125 C leakage misses the 20 nA stretch goal. The split under Normal use shows why: the string alone carries 38.7 nA at the fast corner, and the array's collectors another 12.4 nA, so the stretch goal would need both a longer R_det, which the power-up step at the hot crossing does not allow, and a smaller array, which the 0.5 A pulse does not allow.
 
-The margin at B2 is smallest on the trigger branch near 10 mA, where that loop crosses unity near 200 MHz. Past the rail's pole the phase is set by two paths from the rail into BASE: through MP, which lags, and through Q1's own collector-base capacitance and avalanche current, which does not. Q1 is therefore Nx = 8, twice what its current needs, and the margin is 52.5 degrees at the typical corner, 59.4 at the slow corner and 58.6 at the fast corner. Capacitance at BASE or B2 lowers the margin or delays the turn-on, as recorded in the design failures.
+The margin at B2 is smallest on the trigger branch near 10 mA, where that loop crosses unity near 200 MHz. Past the rail's pole the phase is set by two paths from the rail into BASE: through MP, which lags, and through Q1's own collector-base capacitance and avalanche current, which does not. Q1 is therefore Nx = 8, twice what its current needs, and the margin is 50.9 degrees at the typical corner, 57.7 at the slow corner and 56.7 at the fast corner on the extracted leaves. Capacitance at BASE or B2 lowers the margin or delays the turn-on, as recorded in the design failures.
 
 ![Loop gain and phase at the worst scan points](loop.png)
+
+## What extraction changes
+
+With the sense leaves drawn, GATE carries 6.9 fF of wiring: 2.8 fF in the detector, 2.6 fF in the trigger (0.4 fF of it to VDD and 0.5 fF to DRIVE) and 1.6 fF on its route, against the 8 fF to VSS that was estimated before. `make compare` runs the threshold, discharge and power-up benches at every corner once on the leaves' schematics and once on their extractions, with the same generated metal in both, and prints the change. The figures below are from that target on the clone of the CI run named under Results (2026-12-24), at 27 C and 0.5 A unless stated.
+
+| Figure | Corner | Schematic leaves | Extracted leaves |
+|---|---|---|---|
+| 1 mA threshold, 27 C | slow, typical, fast | 2.341, 2.301, 2.273 V | the same |
+| 1 mA threshold, 125 C | slow, typical, fast | 2.003, 1.888, 1.805 V | the same |
+| Rail from 10 ns, unpowered | slow, typical, fast | 3.048, 2.947, 2.867 V | 3.047, 2.947, 2.866 V |
+| Rail from 10 ns, powered | slow, typical, fast | 3.054, 2.953, 2.873 V | 3.053, 2.952, 2.872 V |
+| Whole-pulse peak, unpowered | slow, typical, fast | 3.49, 3.40, 3.31 V | 3.67, 3.58, 3.47 V |
+| Whole-pulse peak, powered | slow, typical, fast | 4.23, 4.11, 3.97 V | 4.46, 4.34, 4.19 V |
+| GATE at 90 ns, unpowered | slow, typical, fast | 0.80, 0.85, 0.95 V | 0.74, 0.79, 0.88 V |
+| Release after a 10 ns power-up step | typical, fast | 468, 431 ns | 492, 458 ns |
+| The same at the hot crossing | typical, fast | 625, 797 ns | 656, 853 ns |
+| Clamp current 1 us after the step | slow, typical, fast | 1.1, 0.12, 0.27 nA | 1.8, 0.25, 0.31 nA |
+
+The threshold and the rail from 10 ns do not move, because they are set by DC currents and by the array. GATE's extra capacitance makes it lag more, so it sits about 60 mV lower at 90 ns, and the clamp holds on for 23 to 56 ns longer after a power-up step. The whole-pulse peaks, which fall in the first 2 ns of the edge, rise by 0.15 to 0.20 V unpowered and by 0.22 to 0.24 V powered. We have not separated which of the extracted couplings between GATE, DRIVE and VDD sets that rise. The powered peak is now 36 mV under its 4.5 V bound at the slow corner. Compared with the earlier CI run, whose sense leaves carried the 8 fF estimate to VSS, the worst powered peak rose from 4.33 to 4.46 V and the hot-crossing release fell from 873 to 853 ns.
 
 ## The low collector breakdown
 
@@ -173,14 +192,14 @@ During a discharge the devices run past the card's range, and the figures below 
 
 | Quantity | 0.5 A, 27 C, typical | Worst case |
 |---|---|---|
-| Largest VCE of an array device, in the first nanoseconds | 3.38 V | 3.77 V (slow, 27 C) |
-| Largest emitter current of a device | 33.7 mA, 2.4 mA an emitter | 35.2 mA over 8 mismatch samples |
+| Largest VCE of an array device, in the first nanoseconds | at most the rail's peak, 3.58 V | at most 3.75 V (slow, -40 C), see below |
+| Largest emitter current of a device | 36.2 mA, 2.6 mA an emitter | 37.8 mA over 8 mismatch samples |
 | Self-heating of a device | 63.3 K | 65 K (slow, 27 C), 67 K (slow, -40 C), 93 K over 8 mismatch samples at 27 C |
-| Largest voltage across MP's gate oxide | 2.98 V | 3.13 V (slow, -40 C) |
-| Largest VCE of an array device, rail powered at 1.32 V | 4.16 V | 4.38 V (typical, -40 C), and see below for the fast corner |
-| Largest voltage across MP's gate oxide, rail powered | 2.52 V | 2.63 V (slow, 27 C) |
+| Largest voltage across MP's gate oxide | 3.10 V | 3.25 V (slow, -40 C) |
+| Largest VCE of an array device, rail powered at 1.32 V | at most the rail's peak, 4.34 V | at most 4.46 V (slow, 27 C), see below |
+| Largest voltage across MP's gate oxide, rail powered | 2.65 V | 2.78 V (slow, 27 C) |
 
-On the powered rail at the fast corner the bench's VCE figure reads 6.09 V at 27 C and 5.46 V at -40 C, above the rail's own peak of 4.07 V in the same runs. The figure is taken from each device's static power during the edge, and charge currents can mislead it there, so these two values are not a device voltage. They were not resolved in this round and are left as printed.
+The bench's own VCE figure is taken from each device's static power during the edge, where charge currents can mislead it. On the drawn macro it reads above the rail's own peak in most runs, for example 4.02 V against a 3.58 V peak (typical, 27 C) and 9.71 V against 4.46 V on the powered rail (slow, -40 C). With the sense leaves as schematics it did so only on the powered rail at the fast corner (6.09 V at 27 C). These readings are not a device voltage, and the table above gives the rail's peak instead, which bounds every VCE because each collector sits below VDD and each emitter above VSS. The figure was not mended and is left as printed.
 
 The self-heating is the rise of each device's own thermal node. Heat spreads about 3 um in 100 ns in silicon, while the units sit 9.9 um apart, so a unit warms its neighbours by well under 1 K during the pulse. That is an estimate from the diffusion length, not a simulation.
 
@@ -202,7 +221,7 @@ The model has four inner nodes, GATE, the array's lumped base B, its collector C
 | Avalanche feed, CI to B | a_av exp(-b_av/V_CI) I_C | the same |
 | Series drop, VDD to CI | r_on I (1 + I/i_heat), the second term standing for self-heating | the same |
 | Leakage, VDD to VSS | i_leak (V/1.2) exp(ea_leak (T/T_0 - 1)/V_t), T_0 = 300.15 K | standby current with the gate tunnelling |
-| Reverse diode, VSS to A to VDD | V(VSS, A)/r_rev and is_rev(T) (exp(V(A, VDD)/(n_rev V_t)) - 1), is_rev(T) with eg_rev = 1.11 eV and xti_rev = 3 | `katydid_reverse` alone, forward to about 1 A, and its leakage at 1.32 V and 125 C |
+| Reverse diode, VSS to A to VDD | V(VSS, A)/r_rev and is_rev(T) (exp(V(A, VDD)/(n_rev V_t)) - 1), is_rev(T) with eg_rev = 1.11 eV and xti_rev = 3 | `katydid_reverse` alone, forward to about 1 A, and its leakage at 1.32 V and 125 C; r_rev then takes the top cell's metal from the whole macro's forward sweep above 50 mA |
 
 MN's gate sits on TAP, the string's lowest junction, which carries a third of GATE while the string conducts. The keeper's law still reads GATE, and the fitted i_keep takes up the factor, while the tunnelling term now stands for MP's stack alone, because from TAP the keeper's gate draws almost nothing. No single function of the rail gives both the trigger branch and the holding branch, so the snap comes from the base node, its bleed and the avalanche feed. The model uses continuous constructs only.
 
@@ -212,15 +231,15 @@ The bench then runs the compiled model in the discharge bench's conditions and c
 
 | Corner | Rail at 0.5 A, model | Transistors | Error | Threshold, model | Transistors | Standby, model | Transistors | Branch rms error |
 |---|---|---|---|---|---|---|---|---|
-| slow, -40 C, 1.08 V | 3.127 V | 3.158 V | 0.97 % | 2.659 V | 2.694 V | 0.073 nA | 0.073 nA | 43 mV |
-| typical, 27 C, 1.2 V | 2.918 V | 2.947 V | 0.99 % | 2.333 V | 2.301 V | 0.145 nA | 0.139 nA | 36 mV |
-| fast, 125 C, 1.32 V | 2.633 V | 2.648 V | 0.56 % | 1.802 V | 1.805 V | 61.1 nA | 64.7 nA | 47 mV |
+| slow, -40 C, 1.08 V | 3.124 V | 3.157 V | 1.05 % | 2.659 V | 2.694 V | 0.072 nA | 0.073 nA | 46 mV |
+| typical, 27 C, 1.2 V | 2.970 V | 2.947 V | 0.79 % | 2.332 V | 2.301 V | 0.144 nA | 0.138 nA | 52 mV |
+| fast, 125 C, 1.32 V | 2.664 V | 2.648 V | 0.61 % | 1.798 V | 1.805 V | 61.4 nA | 64.7 nA | 56 mV |
 
 | Corner | Lowest rail in a -0.5 A pulse, model | Transistors | Error | Reverse diode leakage at 1.32 V, 125 C, model | Transistors |
 |---|---|---|---|---|---|
-| slow, -40 C | -0.889 V | -0.887 V | 0.21 % | 3.89 nA | 3.46 nA |
-| typical, 27 C | -0.803 V | -0.802 V | 0.09 % | 3.89 nA | 3.46 nA |
-| fast, 125 C | -0.670 V | -0.670 V | 0.04 % | 3.89 nA | 3.46 nA |
+| slow, -40 C | -0.963 V | -0.961 V | 0.20 % | 3.88 nA | 3.46 nA |
+| typical, 27 C | -0.879 V | -0.879 V | 0.03 % | 3.89 nA | 3.46 nA |
+| fast, 125 C | -0.749 V | -0.750 V | 0.15 % | 3.91 nA | 3.46 nA |
 
 The model follows the conducting branch within a few tens of millivolts rms but does not reproduce the transistors' fold between the trigger and holding branches, which it smooths over. Its standby current at 1.32 V is within about 35 % of the transistors' from -40 to 125 C at every corner (records below and the leakage plot above).
 
