@@ -17,6 +17,8 @@ katydid discharge: {ipulse} A for 100 ns from 50 Ohm into an unpowered and a pow
 VPULSE PULSE 0 PULSE({powered * vdd} {ipulse*50+3.5} {settle} 2n 2n 100n 10u)
 RPULSE PULSE VDD 50
 CDEC VDD 0 100p
+* the pulse current, for the firing time
+VLEVEL LEVEL 0 {ipulse}
 
 * rail supply
 * the supply behind a near-ideal diode, so that it sources but cannot sink: on a powered rail from
@@ -56,7 +58,7 @@ foreach powered 0 1
   alterparam powered = $powered
   reset
   * a reset drops the save list, so it is given again for each condition
-  save v(vdd) v(xdut.gate) v(xdut.drive)
+  save v(vdd) v(xdut.gate) v(xdut.drive) v(level)
   foreach device $driver $units
     save @{$device}[ic] @{$device}[ib] @{$device}[vbe] @{$device}[vbc] @{$device}[p]
   end
@@ -99,7 +101,7 @@ foreach powered 0 1
     let iemax = iemax + ((emitter - iemax) * (emitter gt iemax))
   end
 
-  write discharge_{$powered}.raw v(vdd) v(xdut.gate) v(xdut.drive) iclamp tjrise vcemax iemax
+  write discharge_{$powered}.raw v(vdd) v(xdut.gate) v(xdut.drive) v(level) iclamp tjrise vcemax iemax
 end
 .endc
 

@@ -39,6 +39,25 @@ def test_whole_pulse_peak_in_both_conditions(cases):
     assert values["powered_tj_rise_k"] == pytest.approx(80)
 
 
+def test_firing_time_in_both_conditions(cases):
+    values = benches.discharge(str(cases / "discharge_stress"))
+    assert values["fire_ns"] == pytest.approx(make_cases.FIRE_NS, abs=1e-3)
+    assert values["powered_fire_ns"] == pytest.approx(make_cases.FIRE_NS, abs=1e-3)
+    assert values["rail_at_fire_v"] == pytest.approx(2.3 * make_cases.FIRE_NS / 2, rel=1e-6)
+
+
+def test_clamp_that_never_carries_half_the_pulse_fails():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(figures.MeasureError, match="never reaches"):
+        figures.first_reach(time, np.full(101, 0.2), 0.25, 0)
+
+
+def test_first_reach_counts_from_its_start():
+    time = np.linspace(0, 10e-9, 101)
+    value = np.where((time > 1e-9) & (time < 2e-9), 1.0, 0.0) + np.where(time > 5.05e-9, 1.0, 0.0)
+    assert figures.first_reach(time, value, 0.5, 3e-9) == pytest.approx(5.05e-9, rel=1e-6)
+
+
 def test_powered_settle_matches_the_deck():
     assert benches.POWERED_SETTLE == make_cases.POWERED_SETTLE
     with open(os.path.join(os.path.dirname(benches.__file__), "..", "..", "benches", "discharge.sp")) as deck:

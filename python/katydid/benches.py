@@ -20,7 +20,8 @@ SNAPSHOT = 90e-9
 
 # powered condition: the rail settles on the supply for 3 us before the same pulse
 POWERED_SETTLE = 3e-6
-POWERED_FIGURES = ("rail_max_v", "rail_peak_v", "recovery_ic_ua", "tj_rise_k", "vce_max_v", "mp_gox_max_v")
+POWERED_FIGURES = ("rail_max_v", "rail_peak_v", "recovery_ic_ua", "tj_rise_k", "vce_max_v", "mp_gox_max_v", "fire_ns",
+                   "rail_at_fire_v", "drive_at_fire_v")
 
 # power-up: 10 ns step, then a 0.1 ms ramp in a second run
 STEP_FROM = 1e-6
@@ -66,7 +67,11 @@ def _discharge(plot, start):
     time = plot["time"] - start
     # device stress over the pulse alone, from its start at 0 to its end, so the turn-on overshoot counts
     stress = (0, PULSE_END)
+    fire = figures.first_reach(time, plot["iclamp"], figures.value_at(time, plot["v(level)"], 0) / 2, 0)
     return {
+        "fire_ns": 1e9 * fire,
+        "rail_at_fire_v": figures.value_at(time, plot["v(vdd)"], fire),
+        "drive_at_fire_v": figures.value_at(time, plot["v(xdut.drive)"], fire),
         "rail_max_v": figures.window_max(time, plot["v(vdd)"], RAIL_FROM, PULSE_END),
         "rail_peak_v": figures.window_max(time, plot["v(vdd)"], *stress),
         "recovery_ic_ua": 1e6 * figures.window_max(time, plot["iclamp"], RECOVERY_FROM, RECOVERY_TO),

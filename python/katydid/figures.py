@@ -85,6 +85,23 @@ def release_time(time, value, level, start=None):
     return float(time[last] + share * (time[last + 1] - time[last]))
 
 
+def first_reach(time, value, level, start):
+    """Time at which a transient first reaches level from start on, interpolated; one that never
+    reaches it fails."""
+    time, value = curve(time, value)
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time does not increase")
+    after = time >= start
+    reached = np.nonzero(after & (value >= level))[0]
+    if len(reached) == 0:
+        raise MeasureError(f"never reaches {level:g} from {start:g} s on")
+    first = reached[0]
+    if first == 0 or time[first - 1] < start:
+        return float(time[first])
+    share = (level - value[first - 1]) / (value[first] - value[first - 1])
+    return float(time[first - 1] + share * (time[first] - time[first - 1]))
+
+
 def value_at(time, value, moment):
     time, value = curve(time, value)
     if moment < time[0] or moment > time[-1]:

@@ -99,6 +99,11 @@ STRESS_GOX_V = 2.0
 POWERED_SETTLE = 3e-6
 POWERED_PEAK_V = 4.2
 
+# the clamp carries the whole 0.5 A pulse once the rail passes 2 V, which it does at 1.739 ns; the
+# samples are 0.1 ns apart there, so the half-current point interpolates to 1.75 ns
+PULSE_A = 0.5
+FIRE_NS = 1.75
+
 # holding sweep through 50 Ohm: snap at 2.512 V and 7 mA, lowest 2.000 V at 0.12 A, 2.3 V at 0.5 A
 SNAP_V = 2.512
 SNAP_A = 7e-3
@@ -123,14 +128,15 @@ def discharge_curves():
     iemax = (25e-3 * (rail > 2.0) + bump(50e-9, 1e-9, STRESS_IE_A - 25e-3) + bump(500e-9, 1e-9, 40e-3))
     # the drain falls below the gate after the pulse, which the window leaves out
     drive = drive - 3.0 * np.exp(-(((time - 300e-9) / 5e-9) ** 2))
-    return time, [rail, gate, drive, iclamp, tjrise, vcemax, iemax]
+    level = np.full_like(time, PULSE_A)
+    return time, [rail, gate, drive, iclamp, tjrise, vcemax, iemax, level]
 
 
 def powered_curves():
     time, columns = discharge_curves()
     settle = np.linspace(0, POWERED_SETTLE, 301)[:-1]
     rail = 1.32 + (5.0 - 1.32) * np.exp(-(((settle - 1e-6) / 5e-9) ** 2))
-    resting = [rail, rail - 0.014, rail - 0.02] + [np.zeros_like(settle)] * 4
+    resting = [rail, rail - 0.014, rail - 0.02] + [np.zeros_like(settle)] * 4 + [np.full_like(settle, PULSE_A)]
     pulse_rail = np.maximum(columns[0], POWERED_PEAK_V * np.exp(-(((time - 1.5e-9) / 0.2e-9) ** 2)))
     columns = [pulse_rail] + columns[1:]
     return [np.concatenate((settle, time + POWERED_SETTLE))] + [
@@ -167,8 +173,8 @@ def holding_curves():
 
 def write_stress(folder):
     time, columns = discharge_curves()
-    names = ["time", "v(vdd)", "v(xdut.gate)", "v(xdut.drive)", "i(iclamp)", "tjrise", "vcemax", "i(iemax)"]
-    kinds = ["time", "voltage", "voltage", "voltage", "current", "voltage", "voltage", "current"]
+    names = ["time", "v(vdd)", "v(xdut.gate)", "v(xdut.drive)", "i(iclamp)", "tjrise", "vcemax", "i(iemax)", "v(level)"]
+    kinds = ["time", "voltage", "voltage", "voltage", "current", "voltage", "voltage", "current", "voltage"]
     write_ascii(f"{folder}/discharge_stress/discharge_0.raw", "Transient Analysis", names, kinds, [time] + columns)
     write_ascii(f"{folder}/discharge_stress/discharge_1.raw", "Transient Analysis", names, kinds, powered_curves())
     write_ascii(f"{folder}/discharge_no_vce/discharge_0.raw", "Transient Analysis", names[:6] + names[7:],
@@ -178,7 +184,7 @@ def write_stress(folder):
     lines = text.split("\n")
     values = lines.index("Values:")
     # the sixth value after the time of point 20 is vcemax
-    lines[values + 1 + 20 * 8 + 6] = "\t2.4#00000000000000e+00"
+    lines[values + 1 + 20 * 9 + 6] = "\t2.4#00000000000000e+00"
     os.makedirs(f"{folder}/discharge_garbled", exist_ok=True)
     with open(f"{folder}/discharge_garbled/discharge_0.raw", "w") as stream:
         stream.write("\n".join(lines))

@@ -83,6 +83,8 @@ A power-up step looks to the detector like the start of a discharge. GATE lags t
 
 The specification's discharge starts from an unpowered rail, where GATE sits at 0 V and MP gets the whole rail as overdrive at once. On a powered rail GATE has settled next to VDD (at 27 C R_det carries well under 1 nA), so during the pulse's edge MP's overdrive is about 1.3 V smaller and the array fires later. The discharge bench therefore runs a second condition in the same run: the supply at 1.32 V behind a diode that sources but cannot sink, 3 us for GATE to settle, then the same 0.5 A pulse. From 10 ns on both conditions give the same rail to within 20 mV. In the first 3 ns the powered rail peaks higher, at 4.34 V typical and 4.46 V at the slow corner against 3.58 V and 3.67 V unpowered (27 C, discharge bench of the CI run named under Results, extracted leaves). The worst powered peak is 4.46 V (slow corner, 27 C), 36 mV under the bound. It rose by about 0.23 V when the sense leaves were drawn (see What extraction changes).
 
+The discharge bench also prints when the array first carries half the pulse current, in both conditions. At the slow corner and 27 C the unpowered rail fires at 1.71 ns and the powered one at 1.61 ns, both within the 2 ns edge and both with DRIVE near 2.7 V, and the rail then stands at 3.66 V and 4.46 V, which is each condition's peak (signoff sim of the discharge bench, 2026-12-25, extracted leaves). The powered peak is therefore not a later firing. The pulse source starts from the rail's 1.32 V and has lifted the rail further by the time DRIVE has charged, and DRIVE's rise is set by MP's current into the capacitance of DRIVE and BASE. A lower powered peak needs more current from MP during the edge or less capacitance on DRIVE and BASE, and MP's width trades against its off current at 125 C.
+
 The whole-pulse peak, edge included, is held below 4.5 V in both conditions at every corner and at -40, 27 and 125 C. The kit gives no transient breakdown for its thin gate oxide. Altolaguirre and Ker measured about 5 V under 100 ns pulses for the comparable thin oxide of their 40 nm process (section IV), and the kit's lv MOS cards give an oxide of 2.24 nm, so we keep 10 % below that. A capacitor at BASE would make the powered peak much worse (0.8 pF gave 11.7 V), which is one more reason the trigger has none. A MIM capacitor from GATE to VSS lowers it a little, but it slows GATE after a power-up step and a pulse, and it was not kept (see the design failures).
 
 ### Negative polarity
