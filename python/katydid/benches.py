@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 from . import figures, loop, raw
+from . import fast_edge as fast_edge_figures
 from . import hbm as hbm_figures
 
 # discharge pulse: 2 ns rise, 100 ns flat, held at 1.32 V afterwards
@@ -141,7 +142,8 @@ def hold(folder):
 
 BENCHES = {"threshold": threshold, "leakage": leakage, "discharge": discharge,
            "powerup": powerup, "negative": negative, "stability": stability, "hold": hold,
-           "holding": holding, "hbm": hbm_figures.hbm}
+           "holding": holding, "hbm": hbm_figures.hbm,
+           "fast_edge": fast_edge_figures.fast_edge}
 
 
 def main(argv):

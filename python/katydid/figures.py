@@ -85,6 +85,29 @@ def release_time(time, value, level, start=None):
     return float(time[last] + share * (time[last + 1] - time[last]))
 
 
+def first_reach(time, value, level, start):
+    """First time from start at which a transient reaches level, interpolated between points.
+
+    A transient already at the level at start reaches it there, and one that never does fails.
+    """
+    time, value = curve(time, value)
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time does not increase")
+    if start < time[0] or start > time[-1]:
+        raise MeasureError(f"{start:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    later = time > start
+    time, value = (np.concatenate(([start], time[later])),
+                   np.concatenate(([np.interp(start, time, value)], value[later])))
+    above = np.nonzero(value >= level)[0]
+    if len(above) == 0:
+        raise MeasureError(f"never reaches {level:.4g} from {start:g} s on (largest {value.max():.4g})")
+    index = above[0]
+    if index == 0:
+        return float(start)
+    share = (level - value[index - 1]) / (value[index] - value[index - 1])
+    return float(time[index - 1] + share * (time[index] - time[index - 1]))
+
+
 def value_at(time, value, moment):
     time, value = curve(time, value)
     if moment < time[0] or moment > time[-1]:

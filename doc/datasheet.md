@@ -114,6 +114,40 @@ The threshold falls by about 5 mV per kelvin. The 1 mA point is 1.805 V at 125 C
 
 ![Leakage over temperature](leakage.png)
 
+### Fast edges
+
+The discharge rows use 2 ns edges, while a charged-device event is over in about 1 ns. The fast-edge bench (`benches/fast_edge.sp`) therefore fires a pulse in the manner of very-fast TLP, 5 ns long with 200 ps edges, from 50 Ohm into the unpowered rail. Its open-circuit level is set so that about 1 or 2 A flows into the conducting clamp, and each level runs once into the bare macro and once with the domain's 100 pF. Besides the peak rail and the rail 1 and 2 ns after the pulse starts, the bench prints two times, both counted from the start of the pulse:
+
+| Time | The moment at which |
+|---|---|
+| Half the line current | the array's collectors (Q1 and the 20 units) first carry half the current in the 50 Ohm line |
+| Trigger | Q1's emitter current into B2 first reaches half its mean over the pulse's last nanosecond (4 to 5 ns), where Q1 holds the array on |
+
+The figures below come from signoff sim of the fast-edge bench on 2026-12-25, extracted leaves, each corner at its own temperature. The line current is the mean from 4 to 5 ns.
+
+| Corner | Level, rail | Line current | Peak rail | Rail at 1 ns | Rail at 2 ns | Half the line current | Trigger |
+|---|---|---|---|---|---|---|---|
+| slow, -40 C | 1 A, bare | 0.99 A | 4.15 V | 4.07 V | 3.93 V | 38 ps | 1396 ps |
+| slow, -40 C | 1 A, 100 pF | 0.99 A | 4.08 V | 4.07 V | 3.99 V | 469 ps | 1741 ps |
+| slow, -40 C | 2 A, bare | 1.96 A | 5.98 V | 5.52 V | 5.46 V | 26 ps | 812 ps |
+| slow, -40 C | 2 A, 100 pF | 1.96 A | 5.85 V | 5.85 V | 5.45 V | 336 ps | 1123 ps |
+| typical, 27 C | 1 A, bare | 1.00 A | 3.88 V | 3.82 V | 3.68 V | 35 ps | 1524 ps |
+| typical, 27 C | 1 A, 100 pF | 1.00 A | 3.83 V | 3.82 V | 3.75 V | 442 ps | 1847 ps |
+| typical, 27 C | 2 A, bare | 1.97 A | 5.55 V | 5.28 V | 5.11 V | 25 ps | 967 ps |
+| typical, 27 C | 2 A, 100 pF | 1.97 A | 5.46 V | 5.45 V | 5.10 V | 321 ps | 1247 ps |
+| fast, 125 C | 1 A, bare | 1.00 A | 3.55 V | 3.50 V | 3.34 V | 32 ps | 1531 ps |
+| fast, 125 C | 1 A, 100 pF | 1.00 A | 3.50 V | 3.50 V | 3.42 V | 407 ps | 1833 ps |
+| fast, 125 C | 2 A, bare | 1.98 A | 5.07 V | 4.94 V | 4.68 V | 23 ps | 1054 ps |
+| fast, 125 C | 2 A, 100 pF | 1.98 A | 5.00 V | 5.00 V | 4.67 V | 303 ps | 1306 ps |
+
+The two times are far apart because the array does not wait for the trigger. Into the bare macro the edge pushes current through the array's collector-base capacitance into its bases, and once the rail is above about 2 V, well past the card's 1.6 V, the units' base current reverses, which marks avalanche multiplication in their collector-base junctions. The array then holds itself on and carries half the line current 23 to 38 ps after the start. With 100 pF the capacitor takes the edge, and the same point comes at 300 to 470 ps, once the capacitor has charged to the array's avalanche level. These figures extrapolate the card's avalanche term, as the discharge figures do.
+
+The trigger is slower. GATE lags the rail as in a discharge, so MP is on at once and pulls DRIVE up, but Q1 can feed B2 only when BASE stands one V_BE above B2, and the emitter ballast holds B2 about 2 V up at 1 A. DRIVE therefore has to climb through MP's stack to within a few tenths of a volt of the rail, and Q1 conducts 0.8 to 1.05 ns after the start at 2 A and 1.4 to 1.55 ns at 1 A into the bare macro. The 100 pF adds about 0.3 ns. Once Q1 conducts, the rail falls from the level at which the array holds itself on towards the level at which Q1 drives it, for example from a 5.55 V peak to 5.11 V at 2 ns (2 A, bare, typical).
+
+For a charged-device event the clamp is therefore an avalanche-held array, not a triggered one. It conducts within the edge and holds the rail at 3.5 to 4.15 V at 1 A and 4.9 to 6.0 V at 2 A through the first nanosecond. At 2 A that is above the 4.5 V that the discharge rows allow the thin oxide under 100 ns pulses. The oxide is expected to stand more under a 1 ns pulse, but the kit gives no figure for it, so we give the macro no CDM rating. The domain's 100 pF lowers the peak by only 0.05 to 0.13 V, and mostly delays the moment at which the array takes over.
+
+A later transient-triggered path has to drive B2 within the edge, about a nanosecond sooner than the level trigger, so that the array is driven before the rail reaches its avalanche level. What it can gain is the step between the two levels, 0.2 to 0.5 V between the peak and the rail at 2 ns in the bare runs, and an array that no longer rests on the card's extrapolated avalanche term. It has to do so without the standby current or gate leakage that made us avoid an RC timer (see Why a junction string and a resistor).
+
 ## Results
 
 All figures in this table come from `signoff run signoff/katydid.toml` in the last CI run, `.ci/run` on a clean clone of commit 558b870 (2026-12-24). Every leaf is drawn, so "extracted" in the column "View" means Magic's extractions of the detector, trigger, output diode, unit and drive cells, the layout script's own netlist of the reverse diode leaf, and the array's and the top cell's metal as the resistors and capacitors that the layout script computes from the drawn shapes with the kit's typical sheet and via resistances and nominal capacitances. Magic's extraction gives capacitance only. "Model" means the Verilog-A model fitted at the corner from the same netlists. The records and plots further down come from the clone of the earlier CI run on commit 3f0a2b8, with the sense leaves as schematics, and were not made again for the drawn macro.
@@ -304,4 +338,4 @@ The array is two mirrored columns of ten units on either side of the Metal2 B2 s
 
 ## Open items
 
-The array overheats in a 4 kV HBM event, so the macro is rated 1 kV (see Human-body model). The 125 C leakage misses the 20 nA stretch goal, and it meets the project's 65 nA bound with only 0.3 nA to spare at the fast corner. The discharge bench's VCE figure on a powered rail at the fast corner reads above the rail itself and is not resolved. The drawn macro leaves the global minimum densities to the chip's fill, and its sense column has room to spare, so a later layout could be smaller. Charged-device events rise far faster than the 2 ns edges studied here, and a later macro would add a transient-triggered path for them beside this level-triggered clamp.
+The array overheats in a 4 kV HBM event, so the macro is rated 1 kV (see Human-body model). The 125 C leakage misses the 20 nA stretch goal, and it meets the project's 65 nA bound with only 0.3 nA to spare at the fast corner. The discharge bench's VCE figure on a powered rail at the fast corner reads above the rail itself and is not resolved. The drawn macro leaves the global minimum densities to the chip's fill, and its sense column has room to spare, so a later layout could be smaller. Under 200 ps edges the array conducts by its own avalanche long before the level trigger acts (see Fast edges), so the macro has no CDM rating, and a later macro would add a transient-triggered path beside this level-triggered clamp.
