@@ -157,6 +157,46 @@ Before design work the plan was checked against the requirements alone, later on
      - moderate
      - The reverse diode leaf and the top cell sign off on their own extractions. The leaf's is the kit's device with its metal's capacitance (``netlist/extracted/katydid_reverse.spice``, typed out by the layout script), and the macro's is put together by ``make macro-netlist`` from Magic's extractions of the other leaves, that netlist, and the generated array and top-cell metal. signoff holds both against the schematic and against half of Magic's capacitance.
      - ``signoff/katydid_macro.toml`` checks ``pex`` and ``lvs`` and its row ``macro_rail``; ``katydid_reverse`` in ``signoff/katydid.toml``
+   * - 30
+     - The powered peak is set by DRIVE's slew, not by GATE. Both conditions fire within the 2 ns edge with DRIVE at the same level, and the powered rail is simply higher by then, so a capacitor at GATE gained little.
+     - moderate
+     - The discharge bench prints the firing time (the array carrying half the pulse current) and the rail and DRIVE at that moment, in both conditions, and the datasheet's powered-rail section gives the cause from them.
+     - discharge bench figures ``fire_ns``, ``rail_at_fire_v``, ``drive_at_fire_v`` and their ``powered_`` twins; whole-pulse peak rows
+   * - 31
+     - The 125 C leakage rose with the reverse diode, and its split by ammeters in each leaf's supply pin showed MN's gate tunnelling as the second share.
+     - moderate
+     - The standby work (finding 28) took the tunnelling out. The leakage bench prints the split by leaf from the same transient, since a drawn leaf's MOS are renumbered by Magic.
+     - the leakage bench's split figures; project row ``leakage_standby``
+   * - 32
+     - The negative bench was suspected of running at a loose reltol so that the planted open diode would run through.
+     - checked, no fault
+     - none. The bench still runs at reltol 3e-3, which the review's reruns at 1e-4 matched to the printed digit with the sense leaves as schematics; it was not rerun at 1e-4 on the drawn macro. The open diode is now caught by the whole macro's LVS.
+     - negative rows
+   * - 33
+     - The held-out 2 kV HBM event completes in both polarities at every corner, with the positive rise over the 100 K bound, so the 1 kV rating stands.
+     - checked
+     - none. On the drawn macro the -4 kV event needed a charge tolerance of 0.1 fC to finish (see the design failures).
+     - HBM rows; the pending 4 kV row
+   * - 34
+     - The planned model fault was never caught, because a slip in the Verilog-A file tripped the bench's own check of the compiled model and crashed it before any figure was printed.
+     - serious
+     - The compiled-against-equations gaps are printed figures with project rows, the bench prints every figure before it judges any, and the planted slip inverts the temperature ratio, which stays finite.
+     - rows ``model_compiled_rail``, ``model_compiled_threshold``, ``model_compiled_standby``; fault ``model_temperature_inverted``
+   * - 35
+     - A TLP ladder of 100 ns pulses has no snap to measure, because GATE's time constant keeps MP on through every pulse, so the points lie on the driven characteristic.
+     - serious
+     - The TLP bench is the pulsed I-V from about 0.1 mA to 2 A and prints the rail at 1 and 10 mA, the on-resistance, the current at a 100 K rise and the release current; the trigger and holding voltages stay with the DC benches, and the datasheet plots both curves together.
+     - TLP bench figures and its release row; the measurement tests
+   * - 36
+     - One card per corner cannot hold the rail over temperature, because the conducting branch had no temperature law.
+     - serious
+     - The conducting branch has laws of its own, and the model bench fits one card per corner from sweeps at -40, 27 and 125 C and prints its figures at all three.
+     - model threshold and rail rows at -40, 27 and 125 C
+   * - 37
+     - Into the bare macro a 200 ps edge turns the array on through its own collector-base coupling before the trigger acts, so one turn-on time would mix the two paths.
+     - minor
+     - The fast-edge bench prints the edge-coupled time (the array carrying half the line current) and the trigger's time (Q1's emitter current reaching half its settled value) apart.
+     - fast-edge bench figures ``half_current_ps`` and ``trigger_ps``
 
 Crossing runs
 -------------
