@@ -2,8 +2,9 @@
 """Draws the datasheet plots from the run folders of the last `signoff run signoff/katydid.toml`,
 `make leakage-temp` and `make records`.
 
-Writes doc/iv.png, doc/threshold_temp.png (from `make records`), doc/discharge.png, doc/loop.png and
-doc/leakage.png, which are generated and committed beside this script.
+Writes doc/iv.png, doc/threshold_temp.png (from `make records`), doc/discharge.png, doc/loop.png,
+doc/leakage.png and doc/tlp.png, which are generated and committed beside this script. Names on the
+command line (iv, threshold_temp, discharge, loop, leakage, tlp) draw only those plots.
 """
 
 import os
@@ -18,7 +19,7 @@ import numpy as np  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 
-from katydid import benches, loop, raw  # noqa: E402
+from katydid import benches, loop, raw, tlp  # noqa: E402
 
 RUNS = os.path.join(ROOT, "build", "signoff", "katydid", "spec")
 RECORDS = os.path.join(ROOT, "build", "records")
@@ -228,9 +229,46 @@ def leakage_plot():
     save(figure, "leakage.png")
 
 
+def tlp_plot():
+    figure, axes = plt.subplots(figsize=(5.5, 5.0))
+    heat_axes = axes.twiny()
+    for (corner, label), colour in zip(CORNERS, ["C0", "C1", "C2"]):
+        folder = run_folder(RUNS, "tlp", f"{corner}_vdd_1.32")
+        levels = tlp.read_csv(os.path.join(folder, tlp.CSV))
+        current = [level.current_a for level in levels]
+        axes.semilogy([level.rail_v for level in levels], current, "o-", color=colour, markersize=3, linewidth=1,
+                      label=f"{label}, TLP")
+        heat_axes.semilogx([level.rise_k for level in levels], current, "^:", color=colour, markersize=3.5,
+                           markerfacecolor="none", linewidth=0.8, label=f"{label}, rise")
+
+        # the model bench's DC sweep through 50 Ohm, from the same run
+        plots = raw.read(os.path.join(run_folder(RUNS, "model", corner), "iv.raw"))
+        rail = np.concatenate([plot["v(vdd)"] for plot in plots])
+        supply = np.concatenate([plot["isupply"] for plot in plots])
+        axes.semilogy(rail, np.maximum(supply, 1e-12), "--", color=colour, linewidth=0.8, label=f"{label}, DC")
+
+    heat_axes.axvline(tlp.RISE_LIMIT_K, color="grey", linestyle="--", linewidth=0.8)
+    heat_axes.annotate(f"{tlp.RISE_LIMIT_K:.0f} K", (tlp.RISE_LIMIT_K, 1e-4), xytext=(3, 0),
+                       textcoords="offset points", fontsize=7, ha="left")
+    axes.set_xlim(1.0, 5.5)
+    axes.set_ylim(5e-5, 3)
+    heat_axes.set_xlim(0.01, 1000)
+    axes.set_xlabel("VDD, quasi-static or DC (V)")
+    axes.set_ylabel("current (A)")
+    heat_axes.set_xlabel("rise of the hottest array device (K)", fontsize=8)
+    axes.grid(True, which="major", alpha=0.3)
+    lines, labels = axes.get_legend_handles_labels()
+    heat_lines, heat_labels = heat_axes.get_legend_handles_labels()
+    axes.legend(lines + heat_lines, labels + heat_labels, fontsize=6, loc="upper center", bbox_to_anchor=(0.5, -0.13),
+                ncol=3)
+    figure.suptitle("TLP ladder, 100 ns from 50 Ohm averaged over 70 to 90 ns, and DC through 50 Ohm,\n"
+                    "each corner at its own temperature (-40, 27, 125 C), extracted leaves", fontsize=7)
+    save(figure, "tlp.png")
+
+
+PLOTS = {"iv": iv_plot, "threshold_temp": threshold_temp_plot, "discharge": discharge_plot, "loop": loop_plot,
+         "leakage": leakage_plot, "tlp": tlp_plot}
+
 if __name__ == "__main__":
-    iv_plot()
-    threshold_temp_plot()
-    discharge_plot()
-    loop_plot()
-    leakage_plot()
+    for name in sys.argv[1:] or PLOTS:
+        PLOTS[name]()

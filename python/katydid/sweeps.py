@@ -39,18 +39,19 @@ class SimulationError(RuntimeError):
 class Run:
     """One folder, one kit header and one netlist of cells, shared by every deck of the bench."""
 
-    def __init__(self, folder, header, netlist, root):
+    def __init__(self, folder, header, netlist, root, bench="model"):
         self.folder = folder
         self.header = header
         self.netlist = netlist
         self.root = root
+        self.bench = bench
 
     def macro_includes(self):
         return "\n".join(f".include {os.path.join(self.root, 'netlist', name)}"
                          for name in ("katydid_metal.spice", "katydid_array.spice", "katydid.spice"))
 
     def deck(self, name, title, body, macro=True):
-        lines = [f"katydid model bench: {title}", f".include {self.header}", f".include {self.netlist}"]
+        lines = [f"katydid {self.bench} bench: {title}", f".include {self.header}", f".include {self.netlist}"]
         if macro:
             lines.append(self.macro_includes())
         lines += [".option num_threads=1", body.strip(), ".end", ""]

@@ -113,7 +113,7 @@ CI runs `.ci/run`, which checks for the tools above and runs `make test`.
 | `layout/` | `build.py`, which draws the macro with the helpers of `drawing.py` and `wiring.py` (the metal's capacitance) and one module a part (`katydid_array.py` for the clamp array, `katydid_sense.py` for the sense leaves, `katydid_top.py` for the top cell, its routes, LEF and Verilog), the plot script, the rule check and the density report |
 | `benches/` | ngspice decks: threshold, leakage, discharge (unpowered and powered), negative discharge, human-body model, power-up, stability scan, held source, holding branch, the array alone, and the drawn macro's own row |
 | `model/` | the Verilog-A model of the macro |
-| `python/katydid/` | raw-file reader, the bench figures, the loop-gain scan, sizing, the model bench and its fit |
+| `python/katydid/` | raw-file reader, the bench figures, the loop-gain scan, sizing, the model bench and its fit, the TLP ladder |
 | `python/` | the benches' entry points, the model records and the extraction comparison |
 | `signoff/` | the three configurations (`katydid` for the rows, `katydid_array` for the drawn leaves and the array, `katydid_macro` for the whole drawn macro), the locked limits, the pending list, and under `crossings/` the macro's configuration with the crossings of the corners, for `make crossings` |
 | `tests/` | pytest tests, `cases/` with the generators of synthetic inputs, `faults/` with the planted faults |

@@ -114,6 +114,27 @@ The threshold falls by about 5 mV per kelvin. The 1 mA point is 1.805 V at 125 C
 
 ![Leakage over temperature](leakage.png)
 
+### Transmission-line pulse
+
+ESD engineers read a clamp first from its TLP curve. The TLP bench fires a ladder of 18 pulses into the unpowered rail with the domain's 100 pF, each 100 ns long with 2 ns edges from a 50 Ohm source, and resets the circuit to the unpowered state before each one. The quasi-static rail and current of a level are their averages from 70 to 90 ns, as in the TLP test method standard (ANSI/ESD STM5.5.1). After each pulse a supply that can sink holds the rail at 1.32 V, and the clamp current from 1 to 1.1 us after the pulse's end stands in for the spot leakage that a tester reads between pulses. The whole ladder runs in one ngspice run for each corner, at the corner's temperature.
+
+The target currents are evenly spaced on a log scale from 0.1 mA to 2 A, twice as densely above 0.5 A. Below a few milliamperes the rail moves far more than the drop across the source's 50 Ohm, so no fixed table of open-circuit levels reaches 0.1 mA at every corner. The bench therefore sets each level from the two levels above it, and the currents it measures, not the targets, are the points of the curve. They run from 0.12 to 0.14 mA up to 2 A.
+
+The pulsed curve is not the DC curve. GATE's time constant is about 240 ns, so within a pulse GATE stays far below the rail and MP is fully on at every level, whatever the detector would decide in DC. The points therefore lie on the driven characteristic, which rises monotonically with no snap. At 1 mA the pulsed rail is 0.2 to 0.55 V below the DC curve through 50 Ohm, and the two meet near 0.5 A, where the array's series resistance sets the rail. At the lowest levels the array is still off and Q1 alone carries the current into Rb2. The rail is then MP's small drop, the output diode, Q1's base-emitter junction and the drop across Rb2's 330 Ohm, and the array takes over once B2 reaches its turn-on. For example, at 0.25 mA and the typical corner the rail is 1.52 V with B2 at 81 mV. The trigger and holding voltages belong to the DC curve and stay with the threshold and holding benches.
+
+![TLP and DC curves at the three corners, with the hottest array device's rise](tlp.png)
+
+| Figure | slow, -40 C | typical, 27 C | fast, 125 C |
+|---|---|---|---|
+| Quasi-static rail at 1 mA | 2.059 V | 1.861 V | 1.585 V |
+| Quasi-static rail at 10 mA | 2.524 V | 2.309 V | 1.970 V |
+| On-resistance, least-squares slope from 0.5 to 1.5 A | 1.460 Ohm | 1.388 Ohm | 1.298 Ohm |
+| Current at which the hottest array device rises 100 K | 0.743 A | 0.793 A | 0.879 A |
+| Clamp current from 1 us after a pulse, largest over the ladder | 0.68 nA | 0.091 nA | 0.26 nA |
+| Lowest and highest quasi-static current | 0.118 mA and 1.993 A | 0.126 mA and 2.000 A | 0.139 mA and 2.009 A |
+
+These figures come from signoff sim of the tlp bench on 2026-12-25, extracted leaves, and the DC curves in the plot from the model bench of the same signoff sim. The clamp current after a pulse has a project row of at most 1 uA at every corner, and the other figures are reported without a limit. The rails at 1 and 10 mA are interpolated along log current between the two levels that bracket them, and the 100 K point on log-log axes. The 100 K is the bound that the 0.5 A pulse is held to at 27 C. From about 0.6 A the busiest emitters carry more than the HBT card's 3 mA (2.6 mA at 0.5 A in the discharge bench), so the on-resistance and the top levels extrapolate the card. The bench writes its ladder into its run folder as `tlp.csv`, with the open-circuit level, the quasi-static rail and current, the hottest rise and the release current of each level, and `make plots` draws it from there.
+
 ## Results
 
 All figures in this table come from `signoff run signoff/katydid.toml` in the last CI run, `.ci/run` on a clean clone of commit 558b870 (2026-12-24). Every leaf is drawn, so "extracted" in the column "View" means Magic's extractions of the detector, trigger, output diode, unit and drive cells, the layout script's own netlist of the reverse diode leaf, and the array's and the top cell's metal as the resistors and capacitors that the layout script computes from the drawn shapes with the kit's typical sheet and via resistances and nominal capacitances. Magic's extraction gives capacitance only. "Model" means the Verilog-A model fitted at the corner from the same netlists. The records and plots further down come from the clone of the earlier CI run on commit 3f0a2b8, with the sense leaves as schematics, and were not made again for the drawn macro.
