@@ -2,7 +2,7 @@
 """Draws the datasheet plots from the run folders of the last `signoff run signoff/katydid.toml`,
 `make leakage-temp` and `make records`.
 
-Writes doc/iv.png, doc/threshold_temp.png (from `make records`), doc/discharge.png, doc/loop.png and
+Writes doc/iv.png, doc/model_temp.png (from `make records`), doc/discharge.png, doc/loop.png and
 doc/leakage.png, which are generated and committed beside this script.
 """
 
@@ -18,7 +18,8 @@ import numpy as np  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 
-from katydid import benches, loop, raw  # noqa: E402
+from katydid import benches, loop, raw, sweeps  # noqa: E402
+from records import corner_temperature  # noqa: E402
 
 RUNS = os.path.join(ROOT, "build", "signoff", "katydid", "spec")
 RECORDS = os.path.join(ROOT, "build", "records")
@@ -47,8 +48,10 @@ def iv_plot():
     colours = dict(zip([corner for corner, _ in CORNERS], ["C0", "C1", "C2"]))
     for corner, label in CORNERS:
         folder = run_folder(RUNS, "model", corner)
+        # the bench sweeps both at -40, 27 and 125 C, a pair of sweeps for each
+        index = sweeps.FIT_TEMPS.index(corner_temperature(folder))
         for name, style, source in (("iv.raw", "-", "transistors"), ("model_iv.raw", "--", "model")):
-            plots = raw.read(os.path.join(folder, name))
+            plots = raw.read(os.path.join(folder, name))[2 * index:2 * index + 2]
             rail = np.concatenate([plot["v(vdd)"] for plot in plots])
             current = np.concatenate([plot["isupply"] for plot in plots])
             shown = f"{label}, {source}"
@@ -70,31 +73,40 @@ def iv_plot():
     save(figure, "iv.png")
 
 
-def threshold_temp_plot():
-    path = os.path.join(RECORDS, "threshold_temp.csv")
+def model_rows():
+    path = os.path.join(RECORDS, "model_temp.csv")
     if not os.path.isfile(path):
         raise FileNotFoundError(f"record {os.path.relpath(path, ROOT)} is missing (make records)")
-    rows = [line.split(",") for line in open(path).read().split()[1:]]
-    figure, axes = plt.subplots(figsize=(5.5, 3.6))
+    with open(path) as stream:
+        return [line.split(",") for line in stream.read().split()[1:]]
+
+
+def model_temp_plot():
+    rows = model_rows()
+    figure, (threshold_axes, rail_axes) = plt.subplots(1, 2, figsize=(7.6, 3.6))
     for (corner, label), colour in zip(CORNERS, ["C0", "C1", "C2"]):
         mine = [row for row in rows if row[0] == corner]
         temps = [float(row[1]) for row in mine]
-        axes.plot(temps, [float(row[2]) for row in mine], "-", color=colour, linewidth=1, label=f"{label}, model")
-        measured = [(float(row[1]), float(row[3])) for row in mine if row[3]]
-        axes.plot(*zip(*measured), "o", color=colour, markersize=4, label=f"{label}, transistors")
-    axes.plot([125], [1.45], "kv", markersize=6)
-    axes.annotate("at least 1.45 V at 125 C, fast", (125, 1.45), xytext=(-4, 0), textcoords="offset points",
-                  fontsize=7, ha="right", va="center")
-    axes.plot([27], [2.6], "k^", markersize=6)
-    axes.annotate("at most 2.6 V at 27 C, slow", (27, 2.6), xytext=(6, 0), textcoords="offset points",
-                  fontsize=7, ha="left", va="center")
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("1 mA threshold (V)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=6, loc="lower left")
-    axes.set_title("Threshold over temperature, each corner's fitted model in 5 K steps (make records),\n"
-                   "and the transistors' DC sweeps of the same fit run", fontsize=8)
-    save(figure, "threshold_temp.png")
+        for axes, model_column, measured_column in ((threshold_axes, 2, 3), (rail_axes, 5, 6)):
+            axes.plot(temps, [float(row[model_column]) for row in mine], "-", color=colour, linewidth=1,
+                      label=f"{label}, model")
+            measured = [(float(row[1]), float(row[measured_column])) for row in mine if row[measured_column]]
+            axes.plot(*zip(*measured), "o", color=colour, markersize=4, label=f"{label}, transistors")
+    threshold_axes.plot([125], [1.45], "kv", markersize=6)
+    threshold_axes.annotate("at least 1.45 V at 125 C, fast", (125, 1.45), xytext=(-4, 0), textcoords="offset points",
+                            fontsize=7, ha="right", va="center")
+    threshold_axes.plot([27], [2.6], "k^", markersize=6)
+    threshold_axes.annotate("at most 2.6 V at 27 C, slow", (27, 2.6), xytext=(6, 0), textcoords="offset points",
+                            fontsize=7, ha="left", va="center")
+    threshold_axes.set_ylabel("1 mA threshold, DC (V)")
+    rail_axes.set_ylabel("peak rail, 0.5 A pulse from 50 Ohm (V)")
+    for axes in (threshold_axes, rail_axes):
+        axes.set_xlabel("temperature (C)")
+        axes.grid(True, alpha=0.3)
+    threshold_axes.legend(fontsize=6, loc="lower left")
+    figure.suptitle("One card for each corner in 5 K steps (make records), and the transistors at -40, 27 and 125 C\n"
+                    "from the model bench run that fitted the card", fontsize=8)
+    save(figure, "model_temp.png")
 
 
 def discharge_plot():
@@ -197,10 +209,7 @@ def leakage_plot():
         axes.semilogy(LEAKAGE_TEMPERATURES, leakage, "o-", markersize=3, linewidth=1, label=f"{label}, 1.32 V")
 
     # each corner's fitted model at 1.32 V (make records)
-    path = os.path.join(RECORDS, "threshold_temp.csv")
-    if not os.path.isfile(path):
-        raise FileNotFoundError(f"record {os.path.relpath(path, ROOT)} is missing (make records)")
-    rows = [line.split(",") for line in open(path).read().split()[1:]]
+    rows = model_rows()
     for (corner, label), colour in zip(CORNERS, ["C0", "C1", "C2"]):
         mine = [row for row in rows if row[0] == corner]
         axes.semilogy([float(row[1]) for row in mine], [float(row[4]) for row in mine], "--", color=colour,
@@ -230,7 +239,7 @@ def leakage_plot():
 
 if __name__ == "__main__":
     iv_plot()
-    threshold_temp_plot()
+    model_temp_plot()
     discharge_plot()
     loop_plot()
     leakage_plot()

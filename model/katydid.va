@@ -27,6 +27,7 @@ module katydid(vdd, vss);
     // MN, gated by GATE, sinks part of it
     parameter real vtp = 0.45;                         // V at t_fit
     parameter real tc_vtp = -1e-3;                     // V/K
+    parameter real tc2_vtp = 0;                        // V/K^2
     parameter real k_trig = 0.3 from (0:inf);          // A/V^2
     parameter real s_trig = 0.04 from (0:inf);         // V at t_fit, in proportion to absolute temperature
     parameter real i_trig_max = 0.02 from (0:inf);     // A
@@ -34,20 +35,24 @@ module katydid(vdd, vss);
     parameter real v_keep = 0.1 from (0:inf);          // V, base at which that sink is three quarters full
 
     // array: lumped base with its bleed, recombination, high injection and avalanche feed
-    parameter real is_arr = 1e-5 from (0:inf);         // A
+    parameter real is_arr = 1e-5 from (0:inf);         // A at 27 C
     parameter real nf_arr = 4.0 from (0:inf);
+    parameter real eg_arr = 1.11 from (0:inf);         // eV
+    parameter real xti_arr = 3.0;
     parameter real beta = 300 from (0:inf);
     parameter real ise = 1e-16 from [0:inf);           // A
     parameter real ne = 2.0 from (0:inf);
     parameter real ikf = 0.01 from (0:inf);            // A
     parameter real r_b = 10 from (0:inf);              // Ohm
     parameter real a_av = 3.0 from [0:inf);
-    parameter real b_av = 6.0 from (0:inf);            // V
+    parameter real b_av = 6.0 from (0:inf);            // V at 27 C
+    parameter real tc_bav = 0;                         // 1/K
     parameter real c_b = 2e-12 from [0:inf);           // F
     parameter real tf = 1e-12 from [0:inf);            // s
 
     // series path: array straps and buses, the drop grows as the array heats
-    parameter real r_on = 2.0 from (0:inf);            // Ohm
+    parameter real r_on = 2.0 from (0:inf);            // Ohm at 27 C
+    parameter real tc_ron = 0;                         // 1/K
     parameter real i_heat = 3.0 from (0:inf);          // A
 
     // standby leakage besides the string, activated in temperature
@@ -62,8 +67,8 @@ module katydid(vdd, vss);
     parameter real eg_rev = 1.11 from (0:inf);         // eV
     parameter real xti_rev = 3.0;
 
-    real vt, celsius, ratio, resistance, is_string, is_reverse;
-    real overdrive, width, drive, square_law, ic, multiplication, drop, series, leak_scale;
+    real vt, celsius, ratio, resistance, is_string, is_array, is_reverse;
+    real overdrive, width, drive, square_law, ic, multiplication, drop, series, on_resistance, leak_scale;
 
     analog begin
         vt = $vt;
@@ -79,7 +84,7 @@ module katydid(vdd, vss);
         I(gate, vss) <+ c_gate * ddt(V(gate, vss));
 
         // trigger branch
-        overdrive = V(vdd, gate) - (vtp + tc_vtp * (celsius - t_fit));
+        overdrive = V(vdd, gate) - (vtp + tc_vtp * (celsius - t_fit) + tc2_vtp * (celsius - t_fit) * (celsius - t_fit));
         width = s_trig * $temperature / (t_fit + `P_CELSIUS0);
         if (overdrive > 0)
             drive = overdrive + width * ln(1 + exp(-overdrive / width));
@@ -90,22 +95,26 @@ module katydid(vdd, vss);
         I(base, vss) <+ i_keep * V(gate, vss) * V(gate, vss) / 1.44 * tanh(V(base, vss) / v_keep);
 
         // array and its base
-        ic = is_arr * (limexp(V(base, vss) / (nf_arr * vt)) - 1);
+        is_array = is_arr * pow(ratio, xti_arr / nf_arr) * exp((ratio - 1) * eg_arr / (nf_arr * vt));
+        ic = is_array * (limexp(V(base, vss) / (nf_arr * vt)) - 1);
         I(collector, vss) <+ ic;
         I(base, vss) <+ ic * (1 + ic / ikf) / beta + ise * (limexp(V(base, vss) / (ne * vt)) - 1);
         I(base, vss) <+ V(base, vss) / r_b;
         I(base, vss) <+ ddt(c_b * V(base, vss) + tf * ic);
 
-        // avalanche feed into the base, the snap and the holding branch
-        multiplication = a_av * exp(-b_av / max(V(collector, vss), 1e-3));
-        I(collector, base) <+ multiplication * ic;
+        // avalanche feed into the base, the snap and the holding branch. Only a forward collector
+        // current is multiplied, because a multiplied reverse current let the model drive VDD above
+        // its source in DC
+        multiplication = a_av * exp(-b_av * (1 + tc_bav * (celsius - 27)) / max(V(collector, vss), 1e-3));
+        I(collector, base) <+ multiplication * max(ic, 0);
 
         // series drop r_on * i * (1 + i / i_heat), solved for the current
+        on_resistance = r_on * (1 + tc_ron * (celsius - 27));
         drop = V(vdd, collector);
         if (drop > 0)
-            series = 0.5 * i_heat * (sqrt(1 + 4 * drop / (r_on * i_heat)) - 1);
+            series = 0.5 * i_heat * (sqrt(1 + 4 * drop / (on_resistance * i_heat)) - 1);
         else
-            series = drop / r_on;
+            series = drop / on_resistance;
         I(vdd, collector) <+ series;
 
         // leakage

@@ -10,7 +10,8 @@ DETECTOR = fit.Detector(r_det=3.0e6, tc1_det=-2.3e-3, tc2_det=2.1e-6, is_str=1.7
 GATED = fit.Detector(**{**DETECTOR.__dict__, "i_gox": 1.6e-9, "v_gox": 0.31})
 CLAMP = fit.Clamp(vtp=0.62, tc_vtp=1.6e-4, k_trig=1.0, s_trig=0.039, i_trig_max=7.3e-3, i_keep=7.5e-7, is_arr=8.5e-6,
                   nf_arr=4.23, beta=5.06, ise=3.5e-20, ikf=0.77, r_b=88.0, a_av=1.48e4, b_av=26.0, r_on=1.21,
-                  i_heat=9.4, t_fit=27.0)
+                  i_heat=9.4, t_fit=27.0, eg_arr=1.2, xti_arr=-2.0, tc_bav=-1.0e-3, tc_ron=2.2e-3, tc2_vtp=1.0e-5)
+JUNCTION = {name: getattr(CLAMP, name) for name in ("is_arr", "nf_arr", "eg_arr", "xti_arr")}
 
 
 def detector_file(tmp_path, falling=False):
@@ -90,25 +91,36 @@ def synthetic_clamp():
     model = fit.Model(GATED, CLAMP, **LEAKAGE)
     branch_current = np.geomspace(2e-3, 0.8, 60)
     driven_current = np.geomspace(1e-2, 0.4, 60)
-    branch = (branch_current, model.rail(branch_current, 27.0))
-    driven = (driven_current, model.rail(driven_current, 27.0, fit.held_gate))
-    thresholds = {temp: model.threshold(temp) for temp in sweeps.TRIGGER_TEMPS}
-    standby = {temp: standby_curve(model, temp) for temp in sweeps.TRIGGER_TEMPS}
+    branch = {temp: (branch_current, model.rail(branch_current, temp)) for temp in sweeps.FIT_TEMPS}
+    driven = {temp: (driven_current, model.rail(driven_current, temp, fit.held_gate)) for temp in sweeps.FIT_TEMPS}
+    thresholds = {temp: model.threshold(temp) for temp in sweeps.FIT_TEMPS}
+    standby = {temp: standby_curve(model, temp) for temp in sweeps.FIT_TEMPS}
     return branch, driven, thresholds, standby
+
+
+def reversed_points(points):
+    """The same points with each sweep backwards and the temperatures in the other order."""
+    return {temp: tuple(vector[::-1] for vector in points[temp]) for temp in sorted(points, reverse=True)}
 
 
 @pytest.fixture(scope="module")
 def clamp_fit():
     branch, driven, thresholds, standby = synthetic_clamp()
-    fitted, _ = fit.fit_clamp(DETECTOR, branch, driven, 27.0, thresholds, standby, CLAMP.is_arr, CLAMP.nf_arr,
-                              TRIGGER_PEAK)
+    fitted, _ = fit.fit_clamp(DETECTOR, branch, driven, thresholds, standby, JUNCTION, TRIGGER_PEAK)
     return fitted, branch, driven, thresholds, standby
 
 
 def test_clamp_fit_gives_back_the_curves(clamp_fit):
     fitted, branch, driven, thresholds, standby = clamp_fit
-    assert np.max(np.abs(fitted.rail(branch[0], 27.0) - branch[1])) < 0.015
-    assert np.max(np.abs(fitted.rail(driven[0], 27.0, fit.held_gate) - driven[1])) < 0.015
+    for temp in sweeps.FIT_TEMPS:
+        current, rail = branch[temp]
+        assert np.max(np.abs(fitted.rail(current, temp) - rail)) < 0.015
+        # at 27 C the driven branch's first point sits on the knee where the array takes over from
+        # the trigger, 0.1 V below the next one, and the fit places that knee within about 30 mV
+        current, rail = driven[temp]
+        error = np.abs(fitted.rail(current, temp, fit.held_gate) - rail)
+        assert error[0] < 0.03
+        assert np.max(error[1:]) < 0.015
     for temp, threshold in thresholds.items():
         assert fitted.threshold(temp) == pytest.approx(threshold, abs=0.01)
 
@@ -139,12 +151,23 @@ def test_clamp_fit_gives_back_the_gate_tunnelling(clamp_fit):
     assert fitted.detector.gate_leakage(1.32) == pytest.approx(GATED.gate_leakage(1.32), rel=0.3)
 
 
+def test_clamp_fit_gives_back_the_rail_over_temperature(clamp_fit):
+    fitted = clamp_fit[0]
+    truth = fit.Model(GATED, CLAMP, **LEAKAGE)
+    for temp in sweeps.FIT_TEMPS + [0, 75]:
+        assert fitted.rail(0.5, temp, fit.held_gate) == pytest.approx(truth.rail(0.5, temp, fit.held_gate), abs=0.015)
+
+
+def test_clamp_fit_gives_back_the_avalanche_drift(clamp_fit):
+    # the drift of the critical voltage sets the holding rail's and comes back within a fifth
+    assert clamp_fit[0].clamp.tc_bav == pytest.approx(CLAMP.tc_bav, rel=0.2)
+
+
 def test_clamp_fit_is_the_same_in_both_orders(clamp_fit):
     fitted, branch, driven, thresholds, standby = clamp_fit
-    reverse = tuple(vector[::-1] for vector in branch)
-    backward = {temp: tuple(vector[::-1] for vector in points) for temp, points in standby.items()}
-    again, _ = fit.fit_clamp(DETECTOR, reverse, tuple(v[::-1] for v in driven), 27.0, thresholds, backward,
-                             CLAMP.is_arr, CLAMP.nf_arr, TRIGGER_PEAK)
+    again, _ = fit.fit_clamp(DETECTOR, reversed_points(branch), reversed_points(driven),
+                             dict(sorted(thresholds.items(), reverse=True)), reversed_points(standby), JUNCTION,
+                             TRIGGER_PEAK)
     for name in fit.CLAMP_FITTED:
         assert getattr(again.clamp, name) == pytest.approx(getattr(fitted.clamp, name), rel=1e-6)
     for name in ("i_leak", "ea_leak"):
@@ -162,32 +185,113 @@ def test_standby_of_a_hundredfold_trigger_is_caught(clamp_fit):
 def test_clamp_fit_refuses_a_trigger_that_gave_no_current():
     branch, driven, thresholds, standby = synthetic_clamp()
     with pytest.raises(fit.FitError):
-        fit.fit_clamp(DETECTOR, branch, driven, 27.0, thresholds, standby, CLAMP.is_arr, CLAMP.nf_arr, 0.0)
+        fit.fit_clamp(DETECTOR, branch, driven, thresholds, standby, JUNCTION, 0.0)
 
 
 def test_clamp_fit_refuses_standby_at_other_temperatures():
     branch, driven, thresholds, standby = synthetic_clamp()
     del standby[125]
     with pytest.raises(fit.FitError):
-        fit.fit_clamp(DETECTOR, branch, driven, 27.0, thresholds, standby, CLAMP.is_arr, CLAMP.nf_arr,
-                              TRIGGER_PEAK)
+        fit.fit_clamp(DETECTOR, branch, driven, thresholds, standby, JUNCTION, TRIGGER_PEAK)
+
+
+def test_clamp_fit_refuses_a_branch_at_one_temperature():
+    branch, driven, thresholds, standby = synthetic_clamp()
+    with pytest.raises(fit.FitError, match="two temperatures"):
+        fit.fit_clamp(DETECTOR, {27: branch[27]}, {27: driven[27]}, thresholds, standby, JUNCTION, TRIGGER_PEAK)
+
+
+def test_clamp_fit_refuses_a_driven_branch_missing_a_temperature():
+    branch, driven, thresholds, standby = synthetic_clamp()
+    del driven[-40]
+    with pytest.raises(fit.FitError, match="both branches"):
+        fit.fit_clamp(DETECTOR, branch, driven, thresholds, standby, JUNCTION, TRIGGER_PEAK)
+
+
+def test_clamp_fit_refuses_a_short_branch():
+    branch, driven, thresholds, standby = synthetic_clamp()
+    current, rail = branch[125]
+    branch[125] = (current[:8], rail[:8])
+    with pytest.raises(fit.FitError, match="fewer than 10 points"):
+        fit.fit_clamp(DETECTOR, branch, driven, thresholds, standby, JUNCTION, TRIGGER_PEAK)
 
 
 def test_clamp_rail_of_a_doubled_series_resistance_is_caught(clamp_fit):
     fitted, branch, _, _, _ = clamp_fit
     doubled = fit.Model(fitted.detector, fit.Clamp(**{**fitted.clamp.__dict__, "r_on": 2 * fitted.clamp.r_on}))
-    assert np.max(np.abs(doubled.rail(branch[0], 27.0) - branch[1])) > 0.1
+    assert np.max(np.abs(doubled.rail(branch[27][0], 27.0) - branch[27][1])) > 0.1
+
+
+def test_clamp_rail_without_its_temperature_laws_is_caught(clamp_fit):
+    fitted, branch, _, _, _ = clamp_fit
+    flat = fit.Model(fitted.detector, fit.Clamp(**{**fitted.clamp.__dict__, "tc_bav": 0.0, "tc_ron": 0.0}))
+    assert np.max(np.abs(flat.rail(branch[-40][0], -40.0) - branch[-40][1])) > 0.05
+
+
+# temperature laws of the conducting branch
+
+def test_branch_laws_hold_their_values_at_27_c():
+    assert CLAMP.saturation(27.0) == pytest.approx(CLAMP.is_arr, rel=1e-12)
+    assert CLAMP.avalanche_voltage(27.0) == pytest.approx(CLAMP.b_av, rel=1e-12)
+    assert CLAMP.on_resistance(27.0) == pytest.approx(CLAMP.r_on, rel=1e-12)
+    assert CLAMP.trigger_threshold(27.0) == pytest.approx(CLAMP.vtp, rel=1e-12)
+
+
+def test_branch_laws_follow_their_coefficients():
+    assert CLAMP.avalanche_voltage(127.0) == pytest.approx(CLAMP.b_av * (1 + 100 * CLAMP.tc_bav), rel=1e-12)
+    assert CLAMP.on_resistance(-73.0) == pytest.approx(CLAMP.r_on * (1 - 100 * CLAMP.tc_ron), rel=1e-12)
+    assert CLAMP.trigger_threshold(127.0) == pytest.approx(CLAMP.vtp + 100 * CLAMP.tc_vtp + 1e4 * CLAMP.tc2_vtp,
+                                                           rel=1e-12)
+    ratio = (125.0 + fit.KELVIN) / (27.0 + fit.KELVIN)
+    expected = (CLAMP.is_arr * ratio ** (CLAMP.xti_arr / CLAMP.nf_arr)
+                * np.exp((ratio - 1) * CLAMP.eg_arr / (CLAMP.nf_arr * fit.thermal_voltage(125.0))))
+    assert CLAMP.saturation(125.0) == pytest.approx(expected, rel=1e-12)
 
 
 # junction and leakage
 
+def junction_sweeps(temps=sweeps.FIT_TEMPS):
+    """B2 and the clamp current of a known junction law at each temperature, 0.1 to 20 mA."""
+    sweeps_by_temp = {}
+    for temp in temps:
+        current = np.geomspace(1e-4, 2e-2, 50)
+        base = CLAMP.nf_arr * fit.thermal_voltage(temp) * np.log(current / CLAMP.saturation(temp))
+        sweeps_by_temp[temp] = (base, current)
+    return sweeps_by_temp
+
+
 def test_junction_fit_returns_known_law():
-    temp = 27.0
-    base = np.linspace(0.4, 1.0, 200)
-    current = 8e-6 * np.exp(base / (4.1 * fit.thermal_voltage(temp)))
-    is_arr, nf_arr = fit.fit_junction(base[::-1], current[::-1], temp)
-    assert is_arr == pytest.approx(8e-6, rel=1e-6)
-    assert nf_arr == pytest.approx(4.1, rel=1e-6)
+    law, rms = fit.fit_junction(junction_sweeps())
+    assert rms < 1e-9
+    for name, value in JUNCTION.items():
+        assert law[name] == pytest.approx(value, rel=1e-6)
+
+
+def test_junction_fit_is_the_same_in_both_orders():
+    forward, _ = fit.fit_junction(junction_sweeps())
+    backward, _ = fit.fit_junction(reversed_points(junction_sweeps()))
+    for name in JUNCTION:
+        assert backward[name] == pytest.approx(forward[name], rel=1e-9)
+
+
+def test_junction_fit_needs_three_temperatures():
+    with pytest.raises(fit.FitError, match="three temperatures"):
+        fit.fit_junction(junction_sweeps([-40, 125]))
+
+
+def test_junction_fit_refuses_a_short_sweep():
+    short = junction_sweeps()
+    base, current = short[-40]
+    short[-40] = (base[:4], current[:4])
+    with pytest.raises(fit.FitError, match="fewer than 5 points"):
+        fit.fit_junction(short)
+
+
+def test_junction_fit_refuses_a_garbled_point():
+    garbled = junction_sweeps()
+    garbled[27][0][10] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.fit_junction(garbled)
 
 
 def test_leakage_fit_returns_known_law():

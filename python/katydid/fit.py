@@ -238,31 +238,49 @@ class Clamp:
     s_trig: float         # V, width of the trigger's turn-on at t_fit, in proportion to absolute temperature
     i_trig_max: float     # A, largest current that the trigger can put into B
     i_keep: float         # A, keeper's sink from B with GATE at 1.2 V
-    is_arr: float         # A, array saturation current
+    is_arr: float         # A, array saturation current at 27 C
     nf_arr: float         # emission coefficient
     beta: float           # forward current gain at low injection
     ise: float            # A, base recombination saturation current
     ikf: float            # A, high-injection knee
     r_b: float            # Ohm, base bleed
     a_av: float           # avalanche multiplication prefactor
-    b_av: float           # V, avalanche critical voltage
-    r_on: float           # Ohm, series resistance of the array and its metal
+    b_av: float           # V, avalanche critical voltage at 27 C
+    r_on: float           # Ohm, series resistance of the array and its metal at 27 C
     i_heat: float         # A, current at which self-heating doubles the series drop
-    t_fit: float = TNOM   # C, temperature of the fit
+    t_fit: float = TNOM   # C, temperature of the trigger's vtp and s_trig
     ne: float = 2.0       # emission coefficient of recombination
     v_keep: float = 0.1   # V, B at which the keeper's sink is three quarters of its full value
+    eg_arr: float = 1.11  # eV
+    xti_arr: float = 3.0
+    tc_bav: float = 0.0   # 1/K
+    tc_ron: float = 0.0   # 1/K
+    tc2_vtp: float = 0.0  # V/K^2
 
     def trigger_current(self, drop, temp):
-        overdrive = np.asarray(drop, dtype=float) - (self.vtp + self.tc_vtp * (np.asarray(temp) - self.t_fit))
+        overdrive = np.asarray(drop, dtype=float) - self.trigger_threshold(temp)
         width = self.s_trig * (np.asarray(temp, dtype=float) + KELVIN) / (self.t_fit + KELVIN)
         square_law = self.k_trig * softplus(overdrive, width) ** 2
         return square_law / (1 + square_law / self.i_trig_max)
 
-    def multiplication(self, collector):
-        return self.a_av * np.exp(-self.b_av / np.maximum(collector, 1e-3))
+    def trigger_threshold(self, temp):
+        delta = np.asarray(temp, dtype=float) - self.t_fit
+        return self.vtp + self.tc_vtp * delta + self.tc2_vtp * delta ** 2
+
+    def saturation(self, temp):
+        return junction_saturation(self.is_arr, self.nf_arr, self.eg_arr, self.xti_arr, temp)
+
+    def avalanche_voltage(self, temp):
+        return self.b_av * (1 + self.tc_bav * (np.asarray(temp, dtype=float) - TNOM))
+
+    def on_resistance(self, temp):
+        return self.r_on * (1 + self.tc_ron * (np.asarray(temp, dtype=float) - TNOM))
+
+    def multiplication(self, collector, temp):
+        return self.a_av * np.exp(-self.avalanche_voltage(temp) / np.maximum(collector, 1e-3))
 
     def base_voltage(self, current, temp):
-        return self.nf_arr * thermal_voltage(temp) * np.log1p(current / self.is_arr)
+        return self.nf_arr * thermal_voltage(temp) * np.log1p(current / self.saturation(temp))
 
     def keeper(self, base, gate):
         """MN's sink from B: square in GATE, full once B is a few tenths of a volt up."""
@@ -274,8 +292,8 @@ class Clamp:
         return (current * (1 + current / self.ikf) / self.beta + recombination + base / self.r_b
                 + self.keeper(base, gate))
 
-    def series_drop(self, current):
-        return self.r_on * current * (1 + current / self.i_heat)
+    def series_drop(self, current, temp):
+        return self.on_resistance(temp) * current * (1 + current / self.i_heat)
 
 
 @dataclass
@@ -301,44 +319,67 @@ class Model:
             def gate(rail):
                 return self.detector.gate(rail, temp)
 
-        def rail_at(collector):
-            return collector + clamp.series_drop(current * (1 + clamp.multiplication(collector)))
+        # what does not move with the collector's voltage, out of the bisection's loop
+        base = clamp.base_voltage(current, temp)
+        bled = clamp.base_current(current, temp)
+        avalanche = clamp.avalanche_voltage(temp)
+        resistance = clamp.on_resistance(temp)
+        threshold = clamp.trigger_threshold(temp)
+        width = clamp.s_trig * (np.asarray(temp, dtype=float) + KELVIN) / (clamp.t_fit + KELVIN)
+
+        def trigger(drop):
+            square_law = clamp.k_trig * softplus(drop - threshold, width) ** 2
+            return square_law / (1 + square_law / clamp.i_trig_max)
+
+        def operating(collector):
+            multiplication = clamp.a_av * np.exp(-avalanche / np.maximum(collector, 1e-3))
+            total = current * (1 + multiplication)
+            rail = collector + resistance * total * (1 + total / clamp.i_heat)
+            return multiplication, rail
 
         def balance(collector):
-            rail = rail_at(collector)
+            multiplication, rail = operating(collector)
             held = gate(rail)
-            return (clamp.trigger_current(rail - held, temp) + clamp.multiplication(collector) * current
-                    - clamp.base_current(current, temp, held))
+            return trigger(rail - held) + multiplication * current - bled - clamp.keeper(base, held)
 
         collector = bisect(balance, np.zeros_like(current), np.full_like(current, 30.0), iterations=40)
-        rail = rail_at(collector)
-        total = clamp.trigger_current(rail - gate(rail), temp) + current * (1 + clamp.multiplication(collector))
-        return rail, total
+        multiplication, rail = operating(collector)
+        return rail, trigger(rail - gate(rail)) + current * (1 + multiplication)
 
     def curve(self, temp, gate=None, low=1e-12, high=2.0, points=241):
         """The whole branch on a grid of collector currents."""
         return self.branch(np.logspace(np.log10(low), np.log10(high), points), temp, gate)
 
-    def rail(self, clamp_current, temp, gate=None):
-        """Rail at each clamp current, read off the branch past its last fold below that current."""
-        rails, totals = self.curve(temp, gate)
-        clamp_current = np.asarray(clamp_current, dtype=float)
-        answer = np.empty_like(clamp_current)
-        for index, level in np.ndenumerate(clamp_current):
-            above = np.nonzero(totals >= level)[0]
-            if len(above) == 0:
-                raise FitError(f"the model's branch ends below {level:g} A")
-            upper = above[0]
-            if upper == 0:
-                answer[index] = rails[0]
-                continue
-            share = (np.log(level) - np.log(totals[upper - 1])) / (np.log(totals[upper]) - np.log(totals[upper - 1]))
-            answer[index] = rails[upper - 1] + share * (rails[upper] - rails[upper - 1])
-        return answer
+    def curves(self, temps, gate, highs, low=1e-12, points=241):
+        """Several branches in one pass, row k at temps[k] up to the collector current highs[k].
 
-    def rising(self, temp, gate=None, level=1e-3):
+        gate takes the rails as rows, as stacked_gates gives it. The fit calls this thousands of
+        times, and one pass over all rows costs little more than one row.
+        """
+        temps = np.asarray(temps, dtype=float)[:, None]
+        steps = np.linspace(0.0, 1.0, points)[None, :]
+        bottom = np.log10(low)
+        grid = 10 ** (bottom + (np.log10(np.asarray(highs, dtype=float))[:, None] - bottom) * steps)
+        return self.branch(grid, temps, gate)
+
+    def rail(self, clamp_current, temp, gate=None, curve=None):
+        """Rail at each clamp current, read off the branch past its last fold below that current."""
+        rails, totals = curve if curve is not None else self.curve(temp, gate)
+        clamp_current = np.asarray(clamp_current, dtype=float)
+        levels = clamp_current.reshape(-1, 1)
+        reached = totals[None, :] >= levels
+        if not reached.any(axis=1).all():
+            raise FitError(f"the model's branch ends below {clamp_current.max():g} A")
+        upper = np.argmax(reached, axis=1)
+        lower = np.maximum(upper - 1, 0)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            share = ((np.log(levels[:, 0]) - np.log(totals[lower])) / (np.log(totals[upper]) - np.log(totals[lower])))
+        answer = np.where(upper == 0, rails[0], rails[lower] + share * (rails[upper] - rails[lower]))
+        return answer.reshape(clamp_current.shape)
+
+    def rising(self, temp, gate=None, level=1e-3, curve=None):
         """The branch from the lowest collector current up to level or to its first fold."""
-        rails, totals = self.curve(temp, gate, high=level)
+        rails, totals = curve if curve is not None else self.curve(temp, gate, high=level)
         above = np.nonzero(totals >= level)[0]
         end = above[0] + 1 if len(above) else len(rails)
         return rails[:end], totals[:end]
@@ -354,13 +395,22 @@ class Model:
 
     def supply(self, rail, temp, gate=None, rising=None):
         """Standby supply current at each rail below the threshold: string, clamp, leakage and reverse diode."""
-        rail = np.asarray(rail, dtype=float)
-        rails, totals = rising if rising is not None else self.rising(temp, gate)
+        rising = rising if rising is not None else self.rising(temp, gate)
+        return self.clamp_standby(rail, rising) + self.other_standby(rail, temp)
+
+    def clamp_standby(self, rail, rising):
+        """The clamp's share of the standby current, read off the rising branch below its first fold."""
+        rails, totals = rising
         fold = np.nonzero(np.diff(rails) <= 0)[0]
         end = fold[0] + 1 if len(fold) else len(rails)
         log_clamp = np.interp(rail, rails[:end], np.log(np.maximum(totals[:end], 1e-300)), left=-np.inf)
+        return np.exp(log_clamp)
+
+    def other_standby(self, rail, temp):
+        """The string's, the leakage's and the reverse diode's share of the standby current."""
+        rail = np.asarray(rail, dtype=float)
         string = (rail - self.detector.gate(rail, temp)) / self.detector.resistance(temp)
-        return string + np.exp(log_clamp) + self.leakage(rail, temp) + self.reverse.leakage(rail, temp)
+        return string + self.leakage(rail, temp) + self.reverse.leakage(rail, temp)
 
     def parameters(self):
         values = asdict(self.detector) | asdict(self.clamp) | asdict(self.reverse)
@@ -368,22 +418,47 @@ class Model:
         return values
 
 
+class GateTable:
+    """GATE against the rail on a uniform grid, for fits that hold the detector fixed."""
+
+    def __init__(self, detector, temp, low=0.0, high=12.0, points=1201):
+        self.rails = np.linspace(low, high, points)
+        self.gates = detector.gate(self.rails, temp)
+
+    def __call__(self, rail):
+        return np.interp(rail, self.rails, self.gates)
+
+
 def gate_table(detector, temp, low=0.0, high=12.0, points=1201):
-    """GATE against the rail on a grid, for fits that hold the detector fixed."""
-    rails = np.linspace(low, high, points)
-    gates = detector.gate(rails, temp)
-    return lambda rail: np.interp(rail, rails, gates)
+    return GateTable(detector, temp, low, high, points)
 
 
-CLAMP_FITTED = ["vtp", "tc_vtp", "k_trig", "s_trig", "i_trig_max", "i_keep", "beta", "ise", "ikf", "r_b", "a_av",
-                "b_av", "r_on", "i_heat"]
+def stacked_gates(tables):
+    """One GATE look-up for rails in rows, row k through tables[k], or held at VSS where that is None."""
+    grid = next(table.rails for table in tables if table is not None)
+    gates = np.array([np.zeros_like(grid) if table is None else table.gates for table in tables])
+    rows = np.arange(len(tables))[:, None]
+    step = grid[1] - grid[0]
+
+    def gate(rail):
+        position = np.clip((rail - grid[0]) / step, 0, len(grid) - 1)
+        lower = np.minimum(position.astype(int), len(grid) - 2)
+        share = position - lower
+        return gates[rows, lower] * (1 - share) + gates[rows, lower + 1] * share
+
+    return gate
+
+
+CLAMP_FITTED = ["vtp", "tc_vtp", "tc2_vtp", "k_trig", "s_trig", "i_trig_max", "i_keep", "beta", "ise", "ikf", "r_b",
+                "a_av", "b_av", "tc_bav", "r_on", "tc_ron", "i_heat"]
 _LOGARITHMIC = {"k_trig", "s_trig", "i_trig_max", "i_keep", "beta", "ise", "ikf", "r_b", "a_av", "b_av", "r_on",
                 "i_heat"}
-_START = dict(vtp=0.45, tc_vtp=-1.5e-3, k_trig=2e-2, s_trig=0.04, i_trig_max=2e-2, i_keep=1e-6, beta=300.0,
-              ise=1e-16, ikf=0.5, r_b=1e4, a_av=50.0, b_av=15.0, r_on=1.0, i_heat=1.0)
-_BOUNDS = dict(vtp=(0.05, 1.2), tc_vtp=(-6e-3, 3e-3), k_trig=(1e-6, 10.0), s_trig=(5e-3, 0.5), i_trig_max=(1e-4, 10.0),
-               i_keep=(1e-10, 1e-3), beta=(5.0, 1e5), ise=(1e-24, 1e-9), ikf=(1e-3, 100.0), r_b=(10.0, 1e8),
-               a_av=(1e-3, 1e6), b_av=(0.5, 200.0), r_on=(1e-3, 20.0), i_heat=(1e-2, 1e3))
+_START = dict(vtp=0.45, tc_vtp=-1.5e-3, tc2_vtp=0.0, k_trig=2e-2, s_trig=0.04, i_trig_max=2e-2, i_keep=1e-6, beta=300.0,
+              ise=1e-16, ikf=0.5, r_b=1e4, a_av=50.0, b_av=15.0, tc_bav=0.0, r_on=1.0, tc_ron=0.0, i_heat=1.0)
+_BOUNDS = dict(vtp=(0.05, 1.2), tc_vtp=(-6e-3, 3e-3), tc2_vtp=(-5e-5, 5e-5), k_trig=(1e-6, 10.0), s_trig=(5e-3, 0.5),
+               i_trig_max=(1e-4, 10.0), i_keep=(1e-10, 1e-3), beta=(5.0, 1e5), ise=(1e-24, 1e-9), ikf=(1e-3, 100.0),
+               r_b=(10.0, 1e8), a_av=(1e-3, 1e6), b_av=(0.5, 200.0), tc_bav=(-5e-3, 1e-2), r_on=(1e-3, 20.0),
+               tc_ron=(-5e-3, 1e-2), i_heat=(1e-2, 1e3))
 
 # the leakage and the gates' tunnelling are fitted first, on the standby points this far below each
 # threshold, where the clamp draws almost nothing
@@ -397,30 +472,38 @@ ONE_VBE = 0.85
 THRESHOLD_WEIGHT = 10.0
 STANDBY_VOLTS = 0.05
 
+# the clamp fit stops once a step gains less than this share of its cost. With scipy's 1e-8 it
+# takes ten times as long over three temperatures, and the model's figures move by a few mV at most
+CLAMP_FTOL = 1e-5
+
 
 def held_gate(rail):
     return np.zeros_like(rail)
 
 
-def fit_clamp(detector, branch, driven, temp, thresholds, standby, is_arr, nf_arr, trigger_peak, reverse=None):
-    """The trigger, snap, holding branch and standby current from the macro's DC characteristic.
+def fit_clamp(detector, branch, driven, thresholds, standby, junction, trigger_peak, reverse=None):
+    """The trigger, snap, holding branch and standby current from the macro's DC characteristics.
 
-    branch and driven are (clamp current, rail) points of the conducting branch at temp, the first
-    of the macro and the second with GATE held at VSS; thresholds maps a temperature to the 1 mA
-    point of a direct supply sweep there, and standby maps a temperature to (rail, supply current)
-    points of the same sweep below the threshold. trigger_peak is the largest current that the
-    trigger put into the array's bases during the transistors' discharge: the DC curves set only the
-    trigger's current less the bleed's, so the pulse sets how much current the trigger can give, and
-    the bleed starts at the one that sinks that current at one V_BE. reverse is the fitted reverse
-    diode, whose leakage is part of the standby current. Returns the fitted Model and the fit's result.
+    branch and driven map a temperature to (clamp current, rail) points of the conducting branch
+    there, the first of the macro and the second with GATE held at VSS. thresholds maps a temperature
+    to the 1 mA point of a direct supply sweep there, and standby maps it to (rail, supply current)
+    points of the same sweep below the threshold. junction holds the array's fitted is_arr, nf_arr,
+    eg_arr and xti_arr. trigger_peak is the largest current that the trigger put into the array's
+    bases during the transistors' discharge: the DC curves set only the trigger's current less the
+    bleed's, so the pulse sets how much current the trigger can give, and the bleed starts at the
+    one that sinks that current at one V_BE. reverse is the fitted reverse diode, whose leakage is
+    part of the standby current. Returns the fitted Model and the fit's result.
     """
     reverse = reverse or Reverse()
     if not trigger_peak > 0:
         raise FitError("the trigger put no current into the array's bases during the discharge")
-    branch_current, branch_rail = _ordered(*branch)
-    driven_current, driven_rail = _ordered(*driven)
-    if len(branch_current) < 10:
-        raise FitError("the conducting branch has fewer than 10 points")
+    if len(branch) < 2 or set(driven) != set(branch):
+        raise FitError("the conducting branch's temperature laws need both branches at two temperatures or more")
+    branch = {t: _ordered(*points) for t, points in branch.items()}
+    driven = {t: _ordered(*points) for t, points in driven.items()}
+    for t in branch:
+        if len(branch[t][0]) < 10 or len(driven[t][0]) < 10:
+            raise FitError(f"a conducting branch at {t:g} C has fewer than 10 points")
     if len(thresholds) < 2:
         raise FitError("the threshold's drift needs two temperatures or more")
     if set(standby) != set(thresholds):
@@ -430,56 +513,92 @@ def fit_clamp(detector, branch, driven, temp, thresholds, standby, is_arr, nf_ar
         if len(rails) < 5 or np.any(currents <= 0):
             raise FitError(f"the standby current at {t:g} C needs 5 positive points or more")
     detector, i_leak, ea_leak = fit_standby(detector, standby, thresholds, reverse)
-    tables = {t: gate_table(detector, t) for t in set(thresholds) | {temp}}
+    tables = {t: gate_table(detector, t) for t in set(thresholds) | set(branch)}
 
     def model_of(x, names, fixed):
         values = {name: (np.exp(value) if name in _LOGARITHMIC else value) for name, value in zip(names, x)}
-        clamp = Clamp(is_arr=is_arr, nf_arr=nf_arr, t_fit=temp, **(fixed | values))
+        clamp = Clamp(**junction, **(fixed | values))
         return Model(detector, clamp, i_leak, ea_leak, reverse)
 
-    def residual(model, with_standby):
-        branch = model.rail(branch_current, temp, tables[temp]) - branch_rail
-        held = model.rail(driven_current, temp, held_gate) - driven_rail
-        drift, below = [], []
-        for t in sorted(thresholds):
-            rising = model.rising(t, tables[t])
-            drift.append(THRESHOLD_WEIGHT * (model.threshold(t, rising=rising) - thresholds[t]))
-            if with_standby:
-                rails, currents = standby[t]
-                below.append(STANDBY_VOLTS * np.log(model.supply(rails, t, tables[t], rising) / currents))
-        return np.concatenate([branch, held, drift, *below])
+    # the standby current besides the clamp's does not move in this fit
+    others = {t: Model(detector, None, i_leak, ea_leak, reverse).other_standby(standby[t][0], t) for t in thresholds}
+
+    def residual_of(with_standby):
+        """The residual, with every curve of one evaluation worked out in one pass: both branches at
+        each temperature, then the rise to the threshold at each temperature."""
+        temps = sorted(branch)
+        rows = ([(t, tables[t], 2.0) for t in temps] + [(t, None, 2.0) for t in temps]
+                + [(t, tables[t], 1e-3) for t in sorted(thresholds)])
+        gates = stacked_gates([row[1] for row in rows])
+
+        def residual(model):
+            rails, totals = model.curves([row[0] for row in rows], gates, [row[2] for row in rows])
+            curves = iter(zip(rails, totals))
+            parts = [model.rail(branch[t][0], t, curve=next(curves)) - branch[t][1] for t in temps]
+            parts += [model.rail(driven[t][0], t, curve=next(curves)) - driven[t][1] for t in temps]
+            for t in sorted(thresholds):
+                rising = model.rising(t, curve=next(curves))
+                parts.append([THRESHOLD_WEIGHT * (model.threshold(t, rising=rising) - thresholds[t])])
+                if with_standby:
+                    rail, current = standby[t]
+                    parts.append(STANDBY_VOLTS * np.log((model.clamp_standby(rail, rising) + others[t]) / current))
+            return np.concatenate(parts)
+
+        return residual
 
     limits = _BOUNDS | {"i_trig_max": (trigger_peak, _BOUNDS["i_trig_max"][1])}
     start = _START | {"i_trig_max": 2 * trigger_peak, "r_b": ONE_VBE / (2 * trigger_peak)}
 
-    def solve(names, start, fixed, with_standby):
+    def solve(names, start, fixed, residual):
         def packed(values):
             return np.array([np.log(values[n]) if n in _LOGARITHMIC else values[n] for n in names])
 
         bounds = (packed({n: limits[n][0] for n in names}), packed({n: limits[n][1] for n in names}))
-        result = least_squares(lambda x: residual(model_of(x, names, fixed), with_standby), packed(start),
-                               bounds=bounds, x_scale="jac", max_nfev=400)
+        result = least_squares(lambda x: residual(model_of(x, names, fixed)), packed(start),
+                               bounds=bounds, x_scale="jac", ftol=CLAMP_FTOL, max_nfev=400)
         if not np.all(np.isfinite(result.fun)):
             raise FitError("clamp fit ends on a point that is not finite")
         return model_of(result.x, names, fixed), result
 
     # first the conducting branches and the thresholds, with the trigger's turn-on width held and no
     # keeper; then everything again from there, with the standby current too
-    first_names = [name for name in CLAMP_FITTED if name not in ("s_trig", "i_keep")]
-    first, _ = solve(first_names, start, {"s_trig": start["s_trig"], "i_keep": 0.0}, False)
-    return solve(CLAMP_FITTED, asdict(first.clamp) | {"i_keep": start["i_keep"]}, {}, True)
+    held = {"s_trig": start["s_trig"], "i_keep": 0.0}
+    first, _ = solve([name for name in CLAMP_FITTED if name not in held], start, held, residual_of(False))
+    again = {name: getattr(first.clamp, name) for name in CLAMP_FITTED} | {"i_keep": start["i_keep"]}
+    return solve(CLAMP_FITTED, again, {}, residual_of(True))
 
 
-def fit_junction(base, current, temp, low=1e-4, high=2e-2):
-    """The array's lumped junction law from B2 against the clamp current."""
-    base, current = _vectors(base, current)
-    used = (current >= low) & (current <= high)
-    if used.sum() < 5:
-        raise FitError("the array's junction has fewer than 5 points in its fitted range")
-    slope, intercept = np.polyfit(base[used], np.log(current[used]), 1)
-    if not slope > 0:
+def fit_junction(sweeps, low=1e-4, high=2e-2):
+    """The array's lumped junction law from B2 against the clamp current at three temperatures or more.
+
+    sweeps maps a temperature to (B2, clamp current). With nf_arr shared, the logarithm of the
+    current is linear in ln is_arr, xti_arr/nf_arr, eg_arr/nf_arr and 1/nf_arr, so one linear least
+    squares gives all four. Returns the law as Clamp's keywords, and the rms error in B2.
+    """
+    if len(sweeps) < 3:
+        raise FitError("the array's junction law needs three temperatures or more")
+    temps, bases, currents = [], [], []
+    for temp, (base, current) in sweeps.items():
+        base, current = _vectors(base, current)
+        used = (current >= low) & (current <= high)
+        if used.sum() < 5:
+            raise FitError(f"the array's junction has fewer than 5 points in its fitted range at {temp:g} C")
+        temps.append(np.full(used.sum(), float(temp)))
+        bases.append(base[used])
+        currents.append(current[used])
+    temps, bases, currents = np.concatenate(temps), np.concatenate(bases), np.concatenate(currents)
+    voltage = thermal_voltage(temps)
+    ratio = (temps + KELVIN) / (TNOM + KELVIN)
+    matrix = np.column_stack([np.ones_like(temps), np.log(ratio), (ratio - 1) / voltage, bases / voltage])
+    (log_is, xti_share, eg_share, inverse), *_ = np.linalg.lstsq(matrix, np.log(currents), rcond=None)
+    if not inverse > 0:
         raise FitError("the array's current does not rise with its base voltage")
-    return float(np.exp(intercept)), float(1 / (slope * thermal_voltage(temp)))
+    nf_arr = 1 / inverse
+    rms = float(np.sqrt(np.mean(((matrix @ [log_is, xti_share, eg_share, inverse] - np.log(currents))
+                                 * nf_arr * voltage) ** 2)))
+    law = dict(is_arr=float(np.exp(log_is)), nf_arr=float(nf_arr), eg_arr=float(eg_share * nf_arr),
+               xti_arr=float(xti_share * nf_arr))
+    return law, rms
 
 
 def fit_leakage(temps, rails, currents, detector, reverse=None):
@@ -511,7 +630,7 @@ def fit_standby(detector, standby, thresholds, reverse=None):
     """
     reverse = reverse or Reverse()
     temps, rails, currents = [], [], []
-    for t, (rail, current) in standby.items():
+    for t, (rail, current) in sorted(standby.items()):
         below = rail <= thresholds[t] - STANDBY_MARGIN
         if below.sum() < 3:
             raise FitError(f"the standby current at {t:g} C has fewer than 3 points "
@@ -520,7 +639,7 @@ def fit_standby(detector, standby, thresholds, reverse=None):
         rails += list(rail[below])
         currents += list(current[below])
     temps, rails, currents = np.array(temps), np.array(rails), np.array(currents)
-    lowest = [np.nonzero(temps == t)[0][0] for t in standby]
+    lowest = [np.nonzero(temps == t)[0][0] for t in sorted(standby)]
     try:
         i_leak, ea_leak = fit_leakage(temps[lowest], rails[lowest], currents[lowest], detector, reverse)
     except FitError:

@@ -19,6 +19,10 @@ STANDBY_FROM = 0.8
 STANDBY_GAP = 0.2
 STANDBY_POINTS = 16
 
+# points of the fitted equations' branch when the compiled model is held against them; the fit's
+# 241 are up to 15 mV off near 1 A, where the self-heating term bends the rail
+FINE_POINTS = 2001
+
 
 def detector_fit(plots):
     resistor_currents = [plot["iresistor"][0] for plot in plots]
@@ -92,8 +96,16 @@ def reverse_fit(plots, temp):
     return diode, rms, leakage, diode.r_rev - leaf_ohms, series_rms
 
 
-def iv_deck(instance, name, top, step):
-    """The model's DC characteristic through 50 Ohm: 2 mV source steps to 4 V, then coarser to top."""
+def iv_deck(instance, name, top, step, temps):
+    """The model's DC characteristic through 50 Ohm at each of temps: 2 mV source steps to 4 V, then
+    coarser to top."""
+    loops = "\n".join(f"""option temp={temp}
+dc VSUP 0 4 0.002
+let isupply = -i(vsup)
+write {name}.raw v(vdd) isupply
+dc VSUP 4 {top} {step}
+let isupply = -i(vsup)
+write {name}.raw v(vdd) isupply""" for temp in temps)
     return f"""
 VSUP SUP 0 0
 RSUP SUP VDD 50
@@ -102,40 +114,61 @@ CDEC VDD 0 100p
 .control
 set appendwrite
 save v(vdd) i(vsup)
-dc VSUP 0 4 0.002
-let isupply = -i(vsup)
-write {name}.raw v(vdd) isupply
-dc VSUP 4 {top} {step}
-let isupply = -i(vsup)
-write {name}.raw v(vdd) isupply
+{loops}
 .endc
 """
 
 
-def model_decks(run, card):
-    """The compiled model in the macro's place: DC through 50 Ohm, the threshold sweep, both pulses."""
-    instance = card + "NDUT VDD 0 katydid_card\n"
-    iv = run.simulate("model_iv", "model DC characteristic through 50 Ohm", iv_deck(instance, "model_iv", 56, 0.02),
-                      macro=False)
-    threshold = run.simulate("model_threshold", "model supply swept directly", f"""
+def threshold_deck(instance, name, temps):
+    """The model's supply swept directly to 4 V in 1 mV steps at each of temps."""
+    loops = "\n".join(f"""option temp={temp}
+dc VSUP 0 4 0.001
+let isupply = -i(vsup)
+write {name}.raw v(vdd) isupply""" for temp in temps)
+    return f"""
 VSUP SUP 0 0
 RSUP SUP VDD 1
 CDEC VDD 0 100p
 {instance}
 .control
+set appendwrite
 save v(vdd) i(vsup)
-dc VSUP 0 4 0.001
-let isupply = -i(vsup)
-write model_threshold.raw v(vdd) isupply
+{loops}
 .endc
-""", macro=False)[-1]
-    pulse = run.simulate("model_pulse", "0.5 A pulse on the model", sweeps.pulse_stimulus() + instance + """
-.control
-save v(vdd)
+"""
+
+
+def pulse_deck(instance, name, temps):
+    """The 0.5 A pulse on the model at each of temps."""
+    loops = "\n".join(f"""option temp={temp}
 tran 0.1n 110n 0 0.2n
-write model_pulse.raw v(vdd)
+write {name}.raw v(vdd)""" for temp in temps)
+    return sweeps.pulse_stimulus() + instance + f"""
+.control
+set appendwrite
+save v(vdd)
+{loops}
 .endc
-""", macro=False)[-1]
+"""
+
+
+def counted(plots, name, count):
+    if len(plots) != count:
+        raise sweeps.SimulationError(f"{name}: {len(plots)} runs written, {count} expected")
+    return plots
+
+
+def model_decks(run, card, temps):
+    """The compiled model in the macro's place: DC through 50 Ohm, the threshold sweep and the 0.5 A
+    pulse at each of temps, and the negative pulse at the run's temperature."""
+    instance = card + "NDUT VDD 0 katydid_card\n"
+    iv = run.simulate("model_iv", "model DC characteristic through 50 Ohm",
+                      iv_deck(instance, "model_iv", 56, 0.02, temps), macro=False)
+    iv = counted(iv, "model_iv", 2 * len(temps))
+    threshold = run.simulate("model_threshold", "model supply swept directly",
+                             threshold_deck(instance, "model_threshold", temps), macro=False)
+    pulse = run.simulate("model_pulse", "0.5 A pulse on the model", pulse_deck(instance, "model_pulse", temps),
+                         macro=False)
     negative_deck = sweeps.negative_stimulus() + instance + """
 .control
 save v(vdd)
@@ -144,39 +177,73 @@ write model_negative.raw v(vdd)
 .endc
 """
     negative = run.simulate("model_negative", "negative pulse on the model", negative_deck, macro=False)[-1]
-    return iv, threshold, pulse, negative
+    return ([iv[2 * index:2 * index + 2] for index in range(len(temps))],
+            counted(threshold, "model_threshold", len(temps)), counted(pulse, "model_pulse", len(temps)),
+            negative)
+
+
+def label(temp):
+    """A temperature as it stands in a figure's name: m40, 27, 125."""
+    return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+
+
+def error_pct(model, transistors):
+    return 100 * abs(model - transistors) / abs(transistors)
 
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     temp = float(os.environ["SIGNOFF_TEMP"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
     run = sweeps.Run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.getcwd())
+
+    # the fit's sweeps are at FIT_TEMPS whatever the run's temperature; the pulse and the standby
+    # figures are at the run's temperature as well, where that is another one
+    temps = list(sweeps.FIT_TEMPS)
+    run_temps = temps + ([temp] if temp not in temps else [])
 
     # transistor sweeps
     detector_plots = sweeps.detector(run)
     iv_plots = sweeps.macro_iv(run)
-    driven = sweeps.driven_iv(run)
+    driven_plots = sweeps.driven_iv(run)
     trigger_plots = sweeps.trigger(run)
-    pulse = sweeps.pulse(run)
+    pulses = dict(zip(run_temps, sweeps.pulse(run, run_temps)))
     reverse_plots = sweeps.reverse(run)
     negative = sweeps.negative_pulse(run)
 
     # detector law and reverse diode
     detector, string_rms = detector_fit(detector_plots)
-    reverse, reverse_rms, reverse_leakage, reverse_metal, series_rms = reverse_fit(reverse_plots, temp)
+    reverse, reverse_rms, reverse_leakage, reverse_metal, series_rms = reverse_fit(reverse_plots, sweeps.TNOM)
 
     # clamp branches
-    rail = joined(iv_plots, "v(vdd)")
-    clamp_current = joined(iv_plots, "iclamp")
-    is_arr, nf_arr = fit.fit_junction(joined(iv_plots, "v(xdut.xarray.b2)"), clamp_current, temp)
-    branch_current, branch_rail = conducting_branch(rail, clamp_current)
+    rails = {t: joined(pair, "v(vdd)") for t, pair in zip(temps, iv_plots)}
+    clamp_currents = {t: joined(pair, "iclamp") for t, pair in zip(temps, iv_plots)}
+    junction, junction_rms = fit.fit_junction({t: (joined(pair, "v(xdut.xarray.b2)"), clamp_currents[t])
+                                               for t, pair in zip(temps, iv_plots)})
+    branches = {t: conducting_branch(rails[t], clamp_currents[t]) for t in temps}
+    driven = {t: conducting_branch(plot["v(vdd)"], plot["isupply"], low=DRIVEN_FROM)
+              for t, plot in zip(temps, driven_plots)}
     thresholds = {t: figures.threshold(plot.scale, plot["v(vdd)"], plot["iclamp"])
-                  for t, plot in zip(sweeps.TRIGGER_TEMPS, trigger_plots)}
-    driven_branch = conducting_branch(driven["v(vdd)"], driven["isupply"], low=DRIVEN_FROM)
-    standby = {t: standby_points(plot, thresholds[t]) for t, plot in zip(sweeps.TRIGGER_TEMPS, trigger_plots)}
-    trigger_peak = figures.window_max(pulse.scale, pulse["itrigger"], 0.0, sweeps.PULSE_END)
-    model, result = fit.fit_clamp(detector, (branch_current, branch_rail), driven_branch, temp, thresholds, standby,
-                                  is_arr, nf_arr, trigger_peak, reverse)
+                  for t, plot in zip(temps, trigger_plots)}
+    standby = {t: standby_points(plot, thresholds[t]) for t, plot in zip(temps, trigger_plots)}
+    trigger_peak = max(figures.window_max(pulses[t].scale, pulses[t]["itrigger"], 0.0, sweeps.PULSE_END)
+                       for t in temps)
+    model, _ = fit.fit_clamp(detector, branches, driven, thresholds, standby, junction, trigger_peak, reverse)
+    branch_error = np.concatenate([model.rail(current, t, fit.gate_table(detector, t)) - rail
+                                   for t, (current, rail) in branches.items()])
+
+    # the fit's figures, out before any simulation of the compiled model
+    print(f"trigger_peak_ma = {1000 * trigger_peak:.4g}")
+    print(f"branch_rms_mv = {1000 * np.sqrt(np.mean(branch_error ** 2)):.4g}")
+    print(f"junction_rms_mv = {1000 * junction_rms:.4g}")
+    print(f"string_rms_mv = {1000 * string_rms:.4g}")
+    print(f"r_det_mohm = {detector.r_det / 1e6:.5g}")
+    print(f"reverse_rms_mv = {1000 * reverse_rms:.4g}")
+    print(f"reverse_metal_mohm = {1000 * reverse_metal:.4g}")
+    print(f"reverse_series_rms_mv = {1000 * series_rms:.4g}")
+    print(f"reverse_leak_model_na = {1e9 * reverse.leakage(sweeps.LEAKAGE_V, sweeps.LEAKAGE_TEMP):.4g}")
+    print(f"reverse_leak_transistor_na = {1e9 * reverse_leakage:.4g}")
+    sys.stdout.flush()
 
     # compiled model
     card = fit.card(model)
@@ -184,51 +251,69 @@ def main():
         stream.write("* fitted by python/katydid/model_bench.py; generated\n" + card)
     with open(os.path.join(folder, "fit.json"), "w") as stream:
         json.dump({key: float(value) for key, value in model.parameters().items()}, stream, indent=1)
-    model_iv, model_threshold, model_pulse, model_negative = model_decks(run, card)
+    model_iv, model_threshold, model_pulse, model_negative = model_decks(run, card, run_temps)
 
-    # the compiled model against the fitted equations, printed as figures with the others, so that
-    # a slip in the model file still leaves every figure to judge
-    model_rail = joined(model_iv, "v(vdd)")
-    model_current = joined(model_iv, "isupply")
-    check = (branch_current > 5e-3) & (branch_current < 0.9)
-    compiled = np.interp(branch_current[check], *_rising(model_current, model_rail))
-    rail_gap = float(np.max(np.abs(compiled - model.rail(branch_current[check], temp))))
-    vt_fit = figures.threshold(model_threshold.scale, model_threshold["v(vdd)"], model_threshold["isupply"])
-    threshold_gap = abs(vt_fit - model.threshold(temp))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    standby_compiled = supply_at(model_threshold, vdd)
-    standby_gap = abs(standby_compiled / float(model.supply(vdd, temp)) - 1)
-    nearest = min(sweeps.TRIGGER_TEMPS, key=lambda t: abs(t - temp))
-    standby_transistors = supply_at(trigger_plots[sweeps.TRIGGER_TEMPS.index(nearest)], vdd)
+    # the compiled model's figures, each on its own, so that one it cannot give leaves the others
+    # printed and the bench fails only once they are out
+    missing = []
 
-    # figures
-    transistor_rail = rail_peak(pulse)
-    model_peak = rail_peak(model_pulse)
-    branch_error = result.fun[:len(branch_current)]
-    negative_transistors = rail_lowest(negative)
-    negative_model = rail_lowest(model_negative)
-    print(f"rail_error_pct = {100 * abs(model_peak - transistor_rail) / transistor_rail:.4g}")
-    print(f"vt_fit_v = {vt_fit:.5g}")
-    print(f"rail_model_v = {model_peak:.5g}")
-    print(f"rail_transistors_v = {transistor_rail:.5g}")
-    print(f"vt_transistors_v = {thresholds[min(thresholds, key=lambda t: abs(t - temp))]:.5g}")
-    print(f"standby_model_na = {1e9 * standby_compiled:.4g}")
-    print(f"standby_transistors_na = {1e9 * standby_transistors:.4g}")
-    print(f"trigger_peak_ma = {1000 * trigger_peak:.4g}")
-    print(f"branch_rms_mv = {1000 * np.sqrt(np.mean(branch_error ** 2)):.4g}")
-    print(f"string_rms_mv = {1000 * string_rms:.4g}")
-    print(f"r_det_mohm = {detector.r_det / 1e6:.5g}")
-    print(f"neg_rail_model_v = {negative_model:.5g}")
-    print(f"neg_rail_transistor_v = {negative_transistors:.5g}")
-    print(f"neg_rail_error_pct = {100 * abs(negative_model - negative_transistors) / abs(negative_transistors):.4g}")
-    print(f"reverse_rms_mv = {1000 * reverse_rms:.4g}")
-    print(f"reverse_metal_mohm = {1000 * reverse_metal:.4g}")
-    print(f"reverse_series_rms_mv = {1000 * series_rms:.4g}")
-    print(f"reverse_leak_model_na = {1e9 * reverse.leakage(sweeps.LEAKAGE_V, sweeps.LEAKAGE_TEMP):.4g}")
-    print(f"reverse_leak_transistor_na = {1e9 * reverse_leakage:.4g}")
-    print(f"compiled_rail_gap_mv = {1000 * rail_gap:.4g}")
-    print(f"compiled_threshold_gap_mv = {1000 * threshold_gap:.4g}")
-    print(f"compiled_standby_gap_pct = {100 * standby_gap:.4g}")
+    def show(name, measure, digits=5):
+        try:
+            print(f"{name} = {measure():.{digits}g}")
+        except (figures.MeasureError, fit.FitError) as error:
+            missing.append(f"{name}: {error}")
+
+    def compiled_threshold(sweep):
+        return figures.threshold(sweep.scale, sweep["v(vdd)"], sweep["isupply"])
+
+    # the model against the transistors at each temperature
+    for t, sweep in zip(temps, model_threshold):
+        name = label(t)
+        pulse = model_pulse[run_temps.index(t)]
+        show(f"vt_fit_{name}_v", lambda: compiled_threshold(sweep))
+        print(f"vt_transistors_{name}_v = {thresholds[t]:.5g}")
+        show(f"vt_error_{name}_pct", lambda: error_pct(compiled_threshold(sweep), thresholds[t]), 4)
+        show(f"rail_model_{name}_v", lambda: rail_peak(pulse))
+        print(f"rail_transistors_{name}_v = {rail_peak(pulses[t]):.5g}")
+        show(f"rail_error_{name}_pct", lambda: error_pct(rail_peak(pulse), rail_peak(pulses[t])), 4)
+
+    # the model against the transistors at the run's own temperature
+    pulse = model_pulse[run_temps.index(temp)]
+    nearest = min(temps, key=lambda t: abs(t - temp))
+    show("rail_error_pct", lambda: error_pct(rail_peak(pulse), rail_peak(pulses[temp])), 4)
+    show("rail_model_v", lambda: rail_peak(pulse))
+    print(f"rail_transistors_v = {rail_peak(pulses[temp]):.5g}")
+    show("standby_model_na", lambda: 1e9 * supply_at(model_threshold[run_temps.index(temp)], vdd), 4)
+    print(f"standby_transistors_na = {1e9 * supply_at(trigger_plots[temps.index(nearest)], vdd):.4g}")
+    show("neg_rail_model_v", lambda: rail_lowest(model_negative))
+    print(f"neg_rail_transistor_v = {rail_lowest(negative):.5g}")
+    show("neg_rail_error_pct", lambda: error_pct(rail_lowest(model_negative), rail_lowest(negative)), 4)
+
+    # the compiled model against the fitted equations, the largest gap over the fit's temperatures,
+    # with the equations on a grid fine enough that its own error stays under a millivolt
+    def rail_gap(t, pair):
+        current, _ = branches[t]
+        check = (current > 5e-3) & (current < 0.9)
+        compiled = np.interp(current[check], *_rising(joined(pair, "isupply"), joined(pair, "v(vdd)")))
+        return np.max(np.abs(compiled - model.rail(current[check], t, curve=model.curve(t, points=FINE_POINTS))))
+
+    def rising(t):
+        return model.rising(t, curve=model.curve(t, high=1e-3, points=FINE_POINTS))
+
+    def threshold_gap(t, sweep):
+        return abs(compiled_threshold(sweep) - model.threshold(t, rising=rising(t)))
+
+    def standby_gap(t, sweep):
+        return abs(supply_at(sweep, vdd) / float(model.supply(vdd, t, rising=rising(t))) - 1)
+
+    show("compiled_rail_gap_mv", lambda: 1000 * max(rail_gap(t, pair) for t, pair in zip(temps, model_iv)), 4)
+    show("compiled_threshold_gap_mv",
+         lambda: 1000 * max(threshold_gap(t, sweep) for t, sweep in zip(temps, model_threshold)), 4)
+    show("compiled_standby_gap_pct",
+         lambda: 100 * max(standby_gap(t, sweep) for t, sweep in zip(temps, model_threshold)), 4)
+    if missing:
+        print("model bench: no figure for " + "; ".join(missing), file=sys.stderr)
+        return 1
     return 0
 
 

@@ -13,8 +13,9 @@ DEVICES = ["q.xdut.xarray.xdrive.xq1.qnpn13g2"] + [f"q.xdut.xarray.xq2_{unit}.xq
 DETECTOR_TEMPS = [-40, -15, 10, 27, 50, 75, 100, 125]
 RDET_VOLTAGE = 0.5
 
-# trigger sweeps, besides the macro's own I-V at the corner
-TRIGGER_TEMPS = [-40, 27, 125]
+# temperatures of the clamp's sweeps, whatever the run's own
+FIT_TEMPS = [-40, 27, 125]
+TNOM = 27
 
 # discharge conditions
 PULSE_AMPS = 0.5
@@ -118,11 +119,21 @@ save v(s) i(vstr) i(vres)
 
 
 def macro_iv(run):
-    """The macro's DC characteristic through 50 Ohm, from below the threshold to 1 A.
+    """The macro's DC characteristic through 50 Ohm, from below the threshold to 1 A, at each of FIT_TEMPS.
 
     50 Ohm is more than the negative slope past the snap, so every source level has one operating
-    point. 2 mV of source resolves the trigger branch and 20 mV the holding branch.
+    point. 2 mV of source resolves the trigger branch and 20 mV the holding branch. Returns one
+    pair of sweeps for each temperature.
     """
+    loops = "\n".join(f"""option temp={temp}
+dc VSUP 0 4 0.002
+{_clamp_current()}
+let isupply = -i(vsup)
+write iv.raw v(vdd) isupply iclamp v(xdut.xarray.b2)
+dc VSUP 4 56 0.02
+{_clamp_current()}
+let isupply = -i(vsup)
+write iv.raw v(vdd) isupply iclamp v(xdut.xarray.b2)""" for temp in FIT_TEMPS)
     body = f"""
 VSUP SUP 0 0
 RSUP SUP VDD 50
@@ -132,28 +143,25 @@ XDUT VDD 0 katydid
 set appendwrite
 save v(vdd) i(vsup) v(xdut.xarray.b2)
 {_save_devices()}
-dc VSUP 0 4 0.002
-{_clamp_current()}
-let isupply = -i(vsup)
-write iv.raw v(vdd) isupply iclamp v(xdut.xarray.b2)
-dc VSUP 4 56 0.02
-{_clamp_current()}
-let isupply = -i(vsup)
-write iv.raw v(vdd) isupply iclamp v(xdut.xarray.b2)
+{loops}
 .endc
 """
-    plots = run.simulate("iv", "macro DC characteristic through 50 Ohm", body)
-    if len(plots) != 2:
-        raise SimulationError(f"iv: {len(plots)} sweeps written, 2 expected")
-    return plots
+    plots = run.simulate("iv", "macro DC characteristic through 50 Ohm at three temperatures", body)
+    if len(plots) != 2 * len(FIT_TEMPS):
+        raise SimulationError(f"iv: {len(plots)} sweeps written, {2 * len(FIT_TEMPS)} expected")
+    return [plots[2 * index:2 * index + 2] for index in range(len(FIT_TEMPS))]
 
 
 def driven_iv(run):
     """The clamp's DC characteristic through 50 Ohm with GATE held at VSS, as it lags in a discharge.
 
     The leaves are wired as in katydid, less the detector. The keeper's TAP lags with GATE, so it is
-    held at VSS too, and both routes' detector ends float.
+    held at VSS too, and both routes' detector ends float. One sweep for each of FIT_TEMPS.
     """
+    loops = "\n".join(f"""option temp={temp}
+dc VSUP 0 30 0.01
+let isupply = -i(vsup)
+write driven.raw v(vdd) isupply""" for temp in FIT_TEMPS)
     body = f"""
 VSUP SUP 0 0
 RSUP SUP VDD 50
@@ -166,13 +174,15 @@ XARRAY VDDC BASE VSSC VDDF_L VDDF_R katydid_array
 XMETAL VDD 0 VDDC VSSC VDDF_L VDDF_R VDD_DET VSS_DET VDD_TRIG VSS_TRIG VSS_OUT VDD_REV VSS_REV
 + GATE_DET GATE TAP_DET GATE DRIVE DRIVE_OUT BASE_TRIG BASE_OUT BASE katydid_metal
 .control
+set appendwrite
 save v(vdd) i(vsup)
-dc VSUP 0 30 0.01
-let isupply = -i(vsup)
-write driven.raw v(vdd) isupply
+{loops}
 .endc
 """
-    return run.simulate("driven", "clamp with GATE held at VSS, through 50 Ohm", body)[-1]
+    plots = run.simulate("driven", "clamp with GATE held at VSS, through 50 Ohm, at three temperatures", body)
+    if len(plots) != len(FIT_TEMPS):
+        raise SimulationError(f"driven: {len(plots)} sweeps written, {len(FIT_TEMPS)} expected")
+    return plots
 
 
 def trigger(run):
@@ -181,7 +191,7 @@ def trigger(run):
 dc VSUP 0 4 0.001
 {_clamp_current()}
 let isupply = -i(vsup)
-write trigger.raw v(vdd) isupply iclamp""" for temp in TRIGGER_TEMPS)
+write trigger.raw v(vdd) isupply iclamp""" for temp in FIT_TEMPS)
     body = f"""
 VSUP SUP 0 0
 RSUP SUP VDD 1
@@ -196,8 +206,8 @@ save v(vdd) i(vsup)
 .endc
 """
     plots = run.simulate("trigger", "macro supply swept at three temperatures", body)
-    if len(plots) != len(TRIGGER_TEMPS):
-        raise SimulationError(f"trigger: {len(plots)} sweeps written, {len(TRIGGER_TEMPS)} expected")
+    if len(plots) != len(FIT_TEMPS):
+        raise SimulationError(f"trigger: {len(plots)} sweeps written, {len(FIT_TEMPS)} expected")
     return plots
 
 
@@ -212,25 +222,31 @@ RGRID GRID 0 1k
 """
 
 
-def pulse(run):
+def pulse(run, temps):
     """The discharge bench's pulse on the transistors, up to the pulse's end, with the current that
-    the trigger's Q1 puts into the array's bases."""
+    the trigger's Q1 puts into the array's bases, one run at each of temps."""
     q1 = DEVICES[0]
+    loops = "\n".join(f"""option temp={temp}
+tran 0.1n 110n 0 0.2n
+let itrigger = @{q1}[ic] + @{q1}[ib]
+write pulse.raw v(vdd) itrigger""" for temp in temps)
     body = pulse_stimulus() + f"""
 XDUT VDD 0 katydid
 .control
+set appendwrite
 save v(vdd) @{q1}[ic] @{q1}[ib]
-tran 0.1n 110n 0 0.2n
-let itrigger = @{q1}[ic] + @{q1}[ib]
-write pulse.raw v(vdd) itrigger
+{loops}
 .endc
 """
-    return run.simulate("pulse", "0.5 A pulse on the transistors", body)[-1]
+    plots = run.simulate("pulse", "0.5 A pulse on the transistors", body)
+    if len(plots) != len(temps):
+        raise SimulationError(f"pulse: {len(plots)} runs written, {len(temps)} expected")
+    return plots
 
 
 def reverse(run):
-    """The reverse diode alone, forward from VSS to VDD through 1 Ohm up to about 1 A at the corner,
-    the whole macro the same way, for the metal that the drawn macro puts in series with the diode,
+    """The reverse diode alone, forward from VSS to VDD through 1 Ohm up to about 1 A at 27 C, the
+    whole macro the same way, for the metal that the drawn macro puts in series with the diode,
     and the diode's leakage at 1.32 V and 125 C.
 
     The ESD library has no corners, and at 27 C and below the leakage is mostly ngspice's gmin
@@ -248,6 +264,7 @@ XLEAK L 0 katydid_reverse
 .control
 set appendwrite
 save v(a) i(vfwd) v(m) i(vneg) i(vleak)
+option temp={TNOM}
 dc VFWD 0 {REVERSE_TOP} 0.002
 let iforward = -i(vfwd)
 write reverse.raw v(a) iforward

@@ -207,20 +207,20 @@ The self-heating is the rise of each device's own thermal node. Heat spreads abo
 
 `model/katydid.va` is a Verilog-A model of the macro between VDD and VSS for OpenVAF and ngspice. `make model` compiles it into `build/model/katydid.osdi`. The model bench fits one card for each corner from the leaves of the sign-off run and writes it as `katydid_card.spice` in its run folder, and `make records` leaves the three cards in `build/records/model_<corner>/spec/model/<corner>/`. A card is placed with `NCLAMP VDD VSS katydid_card` after `pre_osdi build/model/katydid.osdi`.
 
-The model has four inner nodes, GATE, the array's lumped base B, its collector CI behind the series resistance, and the reverse diode's anode A behind its own. Its currents are these, with V_t the thermal voltage and T the temperature.
+The model has four inner nodes, GATE, the array's lumped base B, its collector CI behind the series resistance, and the reverse diode's anode A behind its own. Its currents are these, with V_t the thermal voltage, T the temperature, T_0 = 300.15 K and ΔT = T - 27 C. Every parameter is given at 27 C.
 
 | Branch | Law | Fitted from |
 |---|---|---|
 | R_det, VDD to GATE | V(VDD, GATE)/R(T), R(T) = r_det (1 + tc1_det ΔT + tc2_det ΔT²) | R_det alone at 0.5 V, eight temperatures |
 | String, GATE to VSS | is_str(T) (exp(V_G/(n_str nf_str V_t)) - 1) | the string alone, 1 nA to 0.1 mA, eight temperatures |
 | Gate tunnelling, GATE to VSS | i_gox (V_G/1.2) exp((V_G - 1.2)/v_gox) | standby current at least 0.4 V below each threshold, at -40, 27 and 125 C |
-| Trigger, VDD to B | I = k_trig s², s = w ln(1 + exp(x/w)), x = V(VDD, GATE) - vtp - tc_vtp (T - t_fit), w = s_trig T/T_fit, limited as I/(1 + I/i_trig_max) | the macro's I-V and its thresholds |
+| Trigger, VDD to B | I = k_trig s², s = w ln(1 + exp(x/w)), x = V(VDD, GATE) - vtp - tc_vtp ΔT - tc2_vtp ΔT², w = s_trig T/T_0, limited as I/(1 + I/i_trig_max) | the macro's I-V and its thresholds |
 | Keeper, B to VSS | i_keep (V_G/1.2)² tanh(V_B/v_keep) | the same |
-| Array, CI to VSS | I_C = is_arr (exp(V_B/(nf_arr V_t)) - 1) | B2 against the clamp current, 0.1 to 20 mA |
+| Array, CI to VSS | I_C = is_arr(T) (exp(V_B/(nf_arr V_t)) - 1), is_arr(T) with eg_arr and xti_arr | B2 against the clamp current, 0.1 to 20 mA, at -40, 27 and 125 C together |
 | Base, B to VSS | I_C (1 + I_C/ikf)/beta + ise (exp(V_B/(ne V_t)) - 1) + V_B/r_b, and the charge c_b V_B + tf I_C | the macro's I-V |
-| Avalanche feed, CI to B | a_av exp(-b_av/V_CI) I_C | the same |
-| Series drop, VDD to CI | r_on I (1 + I/i_heat), the second term standing for self-heating | the same |
-| Leakage, VDD to VSS | i_leak (V/1.2) exp(ea_leak (T/T_0 - 1)/V_t), T_0 = 300.15 K | standby current with the gate tunnelling |
+| Avalanche feed, CI to B | a_av exp(-b_av (1 + tc_bav ΔT)/V_CI) I_C, for I_C > 0 only | the same |
+| Series drop, VDD to CI | r_on (1 + tc_ron ΔT) I (1 + I/i_heat), the last term standing for self-heating | the same |
+| Leakage, VDD to VSS | i_leak (V/1.2) exp(ea_leak (T/T_0 - 1)/V_t) | standby current with the gate tunnelling |
 | Reverse diode, VSS to A to VDD | V(VSS, A)/r_rev and is_rev(T) (exp(V(A, VDD)/(n_rev V_t)) - 1), is_rev(T) with eg_rev = 1.11 eV and xti_rev = 3 | `katydid_reverse` alone, forward to about 1 A, and its leakage at 1.32 V and 125 C; r_rev then takes the top cell's metal from the whole macro's forward sweep above 50 mA |
 
 MN's gate sits on TAP, the string's lowest junction, which carries a third of GATE while the string conducts. The keeper's law still reads GATE, and the fitted i_keep takes up the factor, while the tunnelling term now stands for MP's stack alone, because from TAP the keeper's gate draws almost nothing. No single function of the rail gives both the trigger branch and the holding branch, so the snap comes from the base node, its bleed and the avalanche feed. The model uses continuous constructs only.

@@ -163,3 +163,17 @@ The model's reverse diode was fitted to the diode leaf alone. On the drawn macro
 ## Planted detector faults on a drawn detector
 
 The faults string_two_junctions and rdet_in_kilohms patched the detector's hand-written schematic. With the detector drawn, every row simulates its extraction, so the first CI run of the drawn macro caught neither (faults stage, 2026-12-24). The shorted string gave no value, because its schematic no longer matched the layout, and the R_det slip changed nothing that the rows see. The shorted junction is now planted in the layout script and the schematic alike, a Metal2 strap across the middle junction, and the 125 C leakage catches it at 96 uA (faults stage of `signoff run signoff/katydid.toml`, 2026-12-24). R_det at 1.7 um cannot be drawn in the folded detector, whose drawing needs both ends at the bottom, so that slip stays in the schematic alone, and the detector's own LVS now catches it (`signoff/katydid_array.toml`). The same patch was also planted against the model's fitted threshold, which cannot see a schematic that the rows do not simulate, so that fault was removed. The model gets a fault of its own with its temperature laws.
+
+## Model over temperature: the threshold's curvature
+
+With one card for each corner fitted at -40, 27 and 125 C and the conducting branch's new laws (is_arr with eg_arr and xti_arr, tc_bav on b_av, tc_ron on r_on), the slow corner's card missed the transistors' 1 mA threshold by 1.98 % at -40 C and 1.84 % at 27 C against the 2 % rows (model bench on saved transistor sweeps, 2026-12-25). The transistors' threshold falls by 5.3 mV/K from -40 to 27 C and by 3.4 mV/K from 27 to 125 C, and the model's drift was nearly straight. Weighting the thresholds twice and three times as heavily in the fit moved the error to 27 C (2.03 % and 2.02 %). The trigger's |V_TP| law now has a second-order coefficient, tc2_vtp, and the slow card holds 0.92, 0.21 and 0.38 % at -40, 27 and 125 C.
+
+## Model over temperature: a second DC state in the compiled model
+
+The compiled model's I-V through 50 Ohm restarts at 4 V of source for its coarse part. At 27 and 125 C that restart found an operating point with VDD at 6.53 V, above the source, and the model delivering 51 mA, so the compiled rail lay 955 mV from the fitted equations (fast card, signoff sim of the model bench, 2026-12-25). The earlier model had the same state: the slow card's extra run at 27 C printed a gap of 1048 mV, which no row judged. In that state B sits below VSS, the array's current is its reverse saturation current, and the avalanche feed multiplied it into a current from the base into the collector. The feed now multiplies only a forward collector current, the restart lands on the trigger branch, and the gap is 14 mV.
+
+Of those 14 mV, 13 were the fitted equations' own error. They interpolate the branch in the logarithm of the current on 241 points, and near 1 A the self-heating term bends the rail between two points. The bench now evaluates the equations on 2001 points for the compiled-model figures, and the largest gap is 0.94 mV (slow corner). The fit keeps its 241 points, which cost it a few millivolts near 1 A.
+
+## Model over temperature: fit time
+
+Three temperatures triple the branches that the clamp fit reads, and with scipy's default tolerance the fast card took 73 to 92 s and stopped on its 400 evaluations in both stages. The fit now works out all nine curves of one evaluation in one vectorised pass and stops once a step gains less than 1e-5 of its cost. It takes 3 to 32 s, and the figures moved by a few millivolts at most (saved transistor sweeps of each corner, 2026-12-25).
