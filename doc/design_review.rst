@@ -191,7 +191,7 @@ Before design work the plan was checked against the requirements alone, later on
      - One card per corner cannot hold the rail over temperature, because the conducting branch had no temperature law.
      - serious
      - The conducting branch has laws of its own, and the model bench fits one card per corner from sweeps at -40, 27 and 125 C and prints its figures at all three.
-     - model threshold and rail rows at -40, 27 and 125 C
+     - rows ``model_threshold_m40``, ``model_threshold_27``, ``model_threshold_125``, ``model_rail_m40``, ``model_rail_27`` and ``model_rail_125`` at every corner; the model bench figures at the three temperatures
    * - 37
      - Into the bare macro a 200 ps edge turns the array on through its own collector-base coupling before the trigger acts, so one turn-on time would mix the two paths.
      - minor
