@@ -104,7 +104,7 @@ def model_temp_plot():
     for axes in (threshold_axes, rail_axes):
         axes.set_xlabel("temperature (C)")
         axes.grid(True, alpha=0.3)
-    threshold_axes.legend(fontsize=6, loc="lower left")
+    threshold_axes.legend(fontsize=6, loc="lower left", bbox_to_anchor=(0.0, 0.1))
     figure.suptitle("One card for each corner in 5 K steps (make records), and the transistors at -40, 27 and 125 C\n"
                     "from the model bench run that fitted the card", fontsize=8)
     save(figure, "model_temp.png")

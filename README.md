@@ -30,7 +30,7 @@ make test    # pytest, the layout rule check, then signoff run of each configura
 
 ## Results
 
-All figures below come from `signoff run signoff/katydid.toml` in the last whole CI run, `.ci/run` on a clean clone of commit 558b870 (2026-12-24, signoff 1.6c). Every leaf of the macro is drawn, so every transistor row runs on extracted leaves, and signoff marks those rows "(extracted)". In the column "View", "extracted" means Magic's extractions of the detector, trigger, output diode and the array's unit and drive cells (capacitance only), the layout script's own netlist of the reverse diode leaf, whose ESD device Magic cannot read, and the array's and top cell's metal as resistors and capacitors computed from the drawn shapes. "Model" means the Verilog-A model fitted at the corner from the same netlists.
+All figures below come from `signoff run signoff/katydid.toml` in the last whole CI run, `.ci/run` on a clean clone of commit 094f8f9 (2026-12-25, signoff 1.6c). Every leaf of the macro is drawn, so every transistor row runs on extracted leaves, and signoff marks those rows "(extracted)". In the column "View", "extracted" means Magic's extractions of the detector, trigger, output diode and the array's unit and drive cells (capacitance only), the layout script's own netlist of the reverse diode leaf, whose ESD device Magic cannot read, and the array's and top cell's metal as resistors and capacitors computed from the drawn shapes. "Model" means the Verilog-A model, one card for each corner fitted from the same netlists at -40, 27 and 125 C.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
@@ -63,22 +63,27 @@ All figures below come from `signoff run signoff/katydid.toml` in the last whole
 | Clamp current 1 us after an HBM release, same levels (project row) | at most 1 uA | 7.1 nA | slow, -4 kV | extracted |
 | Self-heating in a 1 kV HBM event, both polarities (project row) | at most 100 K | 76 K | slow, +1 kV | extracted |
 | Self-heating in a 4 kV HBM event, both polarities (project row) | at most 100 K | 362 K, missed | slow, +4 kV | extracted |
-| Rail at 0.5 A, model against transistors | at most 10 % | 1.05 % | slow | model |
-| Rail in a -0.5 A pulse, model against transistors (project row) | at most 10 % | 0.20 % | slow | model |
-| The model's 1 mA threshold at 27 C (project row) | at most 2.6 V | 2.389 V | slow | model |
-| Compiled model against its fitted equations: rail, threshold, standby (project rows) | at most 20 mV, 20 mV, 5 % | 5.6 mV, 4.9 mV, 0.0025 % | typical, fast, typical | model |
+| Clamp current 1 us after any pulse of the TLP ladder, 0.1 mA to 2 A (project row) | at most 1 uA | 0.68 nA | slow | extracted |
+| Rail at 0.5 A, model against transistors, at the corner's temperature | at most 10 % | 2.02 % | typical | model |
+| The same at -40, 27 and 125 C, one card a corner (project rows) | at most 10 % | 0.65, 2.02, 1.67 % | slow, typical, slow | model |
+| The model's 1 mA threshold against the transistors' at -40, 27 and 125 C (project rows) | at most 2 % | 1.02, 0.22, 1.05 % | typical, slow, fast | model |
+| Rail in a -0.5 A pulse, model against transistors (project row) | at most 10 % | 0.81 % | fast | model |
+| The model's 1 mA threshold at 27 C (project row) | at most 2.6 V | 2.346 V | slow | model |
+| Compiled model against its fitted equations at -40, 27 and 125 C: rail, threshold, standby (project rows) | at most 20 mV, 20 mV, 5 % | 1.0 mV, 0.57 mV, 0.018 % | slow, slow, fast | model |
 | Leakage at 1.32 V, 125 C (stretch) | at most 20 nA | 64.7 nA, missed | fast | extracted |
 | Rail at 1 A (stretch) | at most 4 V | 3.81 V | slow, 27 C | extracted |
 
 The leakage bench also prints the split of the supply current from the same transient, by leaf, because Magic renumbers a drawn leaf's MOS and resistors. At the fast corner and 125 C the detector draws 38.7 nA (nearly all of it through the string), the trigger 10.1 nA, the array's collectors 12.4 nA and the reverse diode 3.5 nA.
 
+The same run characterises the clamp as ESD engineers read it, with reported figures that have no bound. The TLP ladder (100 ns from 50 Ohm, 0.12 mA to 2 A) puts the quasi-static rail at 1.59 to 2.06 V at 1 mA and the on-resistance at 1.30 to 1.46 Ohm, and the hottest array device rises 100 K at 0.74 to 0.88 A. Under 5 ns pulses with 200 ps edges the array carries half the line current 23 to 38 ps after the start into the bare macro, by its own avalanche, while the trigger's Q1 conducts only after 0.8 to 1.5 ns, so the macro has no CDM rating. The datasheet's sections Transmission-line pulse and Fast edges give the tables and the plot.
+
 The whole macro has a configuration of its own, `signoff/katydid_macro.toml`, which lists only the top cell `katydid` with its GDS, LEF and Verilog. In the same CI run it passed the kit's DRC with no violation, matched the hand-written leaves in LVS, passed the LEF check, and held the rail at 3.16 V (slow corner, -40 C) at most from 10 ns of a 0.5 A pulse on its own extraction, against the project's 3.5 V bound. `signoff/katydid_array.toml` checks each drawn leaf on its own (DRC and LVS clean, all six) and holds the array's collector at 1.36 to 1.62 V with 0.5 A forced into it, against 1.85 V. The layout script's own rule check (`make rules`) counts no LU.b and no wide-metal spacing violation on the whole macro.
 
-The planted faults are caught in the same run: `string_two_junctions`, a shorted junction drawn and written alike, by the 125 C leakage, `rdet_in_kilohms`, R_det written a thousand times too small in the detector's schematic, by the detector's LVS, `layout_bleed_via` by the drive cell's LVS, `pin_wrong_metal`, VDD's pin on TopMetal1, by the LEF check, and `reverse_diode_open` by the whole macro's LVS.
+The planted faults are caught in the same run: `string_two_junctions`, a shorted junction drawn and written alike, by the 125 C leakage, `rdet_in_kilohms`, R_det written a thousand times too small in the detector's schematic, by the detector's LVS, `layout_bleed_via` by the drive cell's LVS, `pin_wrong_metal`, VDD's pin on TopMetal1, by the LEF check, `reverse_diode_open` by the whole macro's LVS, and `model_temperature_inverted`, the model's temperature ratio written upside down, by the model's threshold row at 125 C (94.5 to 106.5 % off).
 
 One project row is open in `signoff/pending`: the 4 kV HBM event heats the array far past the 100 K bound, so the macro is rated 1 kV. The datasheet, `doc/datasheet.md`, explains the operation, the layout, the behavioural model and its records, and shows the main curves, and `doc/failures.md` records every design failure met on the way.
 
-That CI run ended in `SIGNOFF OPEN` for `katydid`, with that row as the only open one, and in `SIGNOFF PASS` for `katydid_array` and `katydid_macro`. From the clone to the last verdict it took 5 minutes 33 seconds of wall time on eight cores.
+That CI run ended in `SIGNOFF OPEN` for `katydid`, with that row as the only open one, and in `SIGNOFF PASS` for `katydid_array` and `katydid_macro`. From the clone to the last verdict it took 22 minutes 43 seconds of wall time on eight cores, 17 minutes 37 seconds of it in the spec stage of `katydid`, where the held-source bench's 60 runs take the largest share.
 
 ## Tools and commands
 
@@ -86,7 +91,7 @@ The project needs ngspice 45, OpenVAF, KLayout 0.30 with the kit's PCell library
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages, draws the macro, runs every bench at every corner (about 6 minutes on eight cores, the spec stage of the CI run) and prints the table of rows; it fails when a row misses that `signoff/pending` does not list |
+| `make` | installs the Python packages, draws the macro, runs every bench at every corner (about 18 minutes on eight cores, the spec stage of the CI run) and prints the table of rows; it fails when a row misses that `signoff/pending` does not list |
 | `make test` | runs the pytest tests, the rule check on the whole macro, puts together the macro's own extraction, then runs `signoff run` on each configuration in `signoff/` |
 | `make layout` | draws every leaf, the array and the top cell `katydid` into `build/gds/`, and types out the generated netlists, the LEF and the Verilog module under `build/generated/` |
 | `make views` | copies the generated views over the committed ones after a change to the layout (CI checks that they are equal) |
@@ -97,7 +102,7 @@ The project needs ngspice 45, OpenVAF, KLayout 0.30 with the kit's PCell library
 | `make layout-plots` | redraws `doc/array.png` and `doc/macro.png` from the drawn layout |
 | `make sizing` | sweeps the kit's devices and prints the sizes that the netlists use |
 | `make model` | compiles `model/katydid.va` with OpenVAF into `build/model/` |
-| `make records` | fits the model at each corner and runs it to 2 A and from -40 to 125 C in 5 K steps (about 6 minutes) |
+| `make records` | fits the model at each corner and runs it to 2 A and from -40 to 125 C in 5 K steps (about 8 minutes) |
 | `make leakage-temp` | runs the leakage bench from -40 to 125 C at 1.32 V at each corner |
 | `make crossings` | runs the threshold, leakage, power-up, discharge, stability and negative benches at the hot, cold and fast low-supply crossings of the locked corners (`signoff/crossings/katydid.toml`), outside CI |
 | `make plots` | redraws the datasheet plots from the last `signoff run`, `make records` and `make leakage-temp` |

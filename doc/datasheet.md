@@ -83,7 +83,21 @@ A power-up step looks to the detector like the start of a discharge. GATE lags t
 
 The specification's discharge starts from an unpowered rail, where GATE sits at 0 V and MP gets the whole rail as overdrive at once. On a powered rail GATE has settled next to VDD (at 27 C R_det carries well under 1 nA), so during the pulse's edge MP's overdrive is about 1.3 V smaller and the array fires later. The discharge bench therefore runs a second condition in the same run: the supply at 1.32 V behind a diode that sources but cannot sink, 3 us for GATE to settle, then the same 0.5 A pulse. From 10 ns on both conditions give the same rail to within 20 mV. In the first 3 ns the powered rail peaks higher, at 4.34 V typical and 4.46 V at the slow corner against 3.58 V and 3.67 V unpowered (27 C, discharge bench of the CI run named under Results, extracted leaves). The worst powered peak is 4.46 V (slow corner, 27 C), 36 mV under the bound. It rose by about 0.23 V when the sense leaves were drawn (see What extraction changes).
 
-The discharge bench also prints when the array first carries half the pulse current, in both conditions. At the slow corner and 27 C the unpowered rail fires at 1.71 ns and the powered one at 1.61 ns, both within the 2 ns edge and both with DRIVE near 2.7 V, and the rail then stands at 3.66 V and 4.46 V, which is each condition's peak (signoff sim of the discharge bench, 2026-12-25, extracted leaves). The powered peak is therefore not a later firing. The pulse source starts from the rail's 1.32 V and has lifted the rail further by the time DRIVE has charged, and DRIVE's rise is set by MP's current into the capacitance of DRIVE and BASE. A lower powered peak needs more current from MP during the edge or less capacitance on DRIVE and BASE, and MP's width trades against its off current at 125 C.
+The discharge bench also prints when the array first carries half the pulse current, counted from the start of the pulse, with the rail and DRIVE at that moment, in both conditions. The figures below come from the discharge bench of the CI run named under Results, extracted leaves, 0.5 A.
+
+| Corner, temperature | Fires, unpowered | Rail, DRIVE then | Fires, powered | Rail, DRIVE then |
+|---|---|---|---|---|
+| slow, -40 C | 1.73 ns | 3.73 V, 2.88 V | 1.61 ns | 4.46 V, 2.94 V |
+| slow, 27 C | 1.71 ns | 3.66 V, 2.69 V | 1.61 ns | 4.46 V, 2.71 V |
+| slow, 125 C | 1.67 ns | 3.49 V, 2.37 V | 1.55 ns | 4.24 V, 2.37 V |
+| typical, -40 C | 1.71 ns | 3.66 V, 2.83 V | 1.58 ns | 4.35 V, 2.84 V |
+| typical, 27 C | 1.69 ns | 3.57 V, 2.63 V | 1.58 ns | 4.33 V, 2.61 V |
+| typical, 125 C | 1.64 ns | 3.38 V, 2.31 V | 1.51 ns | 4.10 V, 2.28 V |
+| fast, -40 C | 1.69 ns | 3.58 V, 2.77 V | 1.54 ns | 4.19 V, 2.75 V |
+| fast, 27 C | 1.66 ns | 3.46 V, 2.58 V | 1.54 ns | 4.19 V, 2.52 V |
+| fast, 125 C | 1.61 ns | 3.25 V, 2.26 V | 1.47 ns | 3.95 V, 2.19 V |
+
+In every run both conditions fire within the 2 ns edge, the powered rail 0.1 to 0.14 ns sooner, with DRIVE at the same level to within 0.07 V, and the rail at the firing moment is each condition's peak to within 12 mV. The powered peak is therefore not a later firing. The pulse source starts from the rail's 1.32 V and has lifted the rail further by the time DRIVE has charged, and DRIVE's rise is set by MP's current into the capacitance of DRIVE and BASE. A lower powered peak needs more current from MP during the edge or less capacitance on DRIVE and BASE, and MP's width trades against its off current at 125 C.
 
 The whole-pulse peak, edge included, is held below 4.5 V in both conditions at every corner and at -40, 27 and 125 C. The kit gives no transient breakdown for its thin gate oxide. Altolaguirre and Ker measured about 5 V under 100 ns pulses for the comparable thin oxide of their 40 nm process (section IV), and the kit's lv MOS cards give an oxide of 2.24 nm, so we keep 10 % below that. A capacitor at BASE would make the powered peak much worse (0.8 pF gave 11.7 V), which is one more reason the trigger has none. A MIM capacitor from GATE to VSS lowers it a little, but it slows GATE after a power-up step and a pulse, and it was not kept (see the design failures).
 
@@ -110,9 +124,7 @@ If the supply itself rises past the threshold, the clamp works as a shunt regula
 
 ![DC characteristic through 50 Ohm at the three corners](iv.png)
 
-The threshold falls by about 5 mV per kelvin. The 1 mA point is 1.805 V at 125 C and the fast corner, and 2.341 V at 27 C and the slow corner.
-
-![Threshold over temperature](threshold_temp.png)
+The threshold falls by about 5 mV per kelvin from -40 to 27 C and by about 3.5 mV per kelvin above. The 1 mA point is 1.805 V at 125 C and the fast corner, and 2.341 V at 27 C and the slow corner. The plot under Behavioural model gives it from -40 to 125 C.
 
 ![Leakage over temperature](leakage.png)
 
@@ -125,7 +137,7 @@ The discharge rows use 2 ns edges, while a charged-device event is over in about
 | Half the line current | the array's collectors (Q1 and the 20 units) first carry half the current in the 50 Ohm line |
 | Trigger | Q1's emitter current into B2 first reaches half its mean over the pulse's last nanosecond (4 to 5 ns), where Q1 holds the array on |
 
-The figures below come from signoff sim of the fast-edge bench on 2026-12-25, extracted leaves, each corner at its own temperature. The line current is the mean from 4 to 5 ns.
+The figures below come from the fast-edge bench of the CI run named under Results, extracted leaves, each corner at its own temperature. The line current is the mean from 4 to 5 ns.
 
 | Corner | Level, rail | Line current | Peak rail | Rail at 1 ns | Rail at 2 ns | Half the line current | Trigger |
 |---|---|---|---|---|---|---|---|
@@ -169,11 +181,11 @@ The pulsed curve is not the DC curve. GATE's time constant is about 240 ns, so w
 | Clamp current from 1 us after a pulse, largest over the ladder | 0.68 nA | 0.091 nA | 0.26 nA |
 | Lowest and highest quasi-static current | 0.118 mA and 1.993 A | 0.126 mA and 2.000 A | 0.139 mA and 2.009 A |
 
-These figures come from signoff sim of the tlp bench on 2026-12-25, extracted leaves, and the DC curves in the plot from the model bench of the same signoff sim. The clamp current after a pulse has a project row of at most 1 uA at every corner, and the other figures are reported without a limit. The rails at 1 and 10 mA are interpolated along log current between the two levels that bracket them, and the 100 K point on log-log axes. The 100 K is the bound that the 0.5 A pulse is held to at 27 C. From about 0.6 A the busiest emitters carry more than the HBT card's 3 mA (2.6 mA at 0.5 A in the discharge bench), so the on-resistance and the top levels extrapolate the card. The bench writes its ladder into its run folder as `tlp.csv`, with the open-circuit level, the quasi-static rail and current, the hottest rise and the release current of each level, and `make plots` draws it from there.
+These figures come from the TLP bench of the CI run named under Results, extracted leaves, and the DC curves in the plot from the model bench of the same run, each at the corner's own temperature. The clamp current after a pulse has a project row of at most 1 uA at every corner, and the other figures are reported without a limit. The rails at 1 and 10 mA are interpolated along log current between the two levels that bracket them, and the 100 K point on log-log axes. The 100 K is the bound that the 0.5 A pulse is held to at 27 C. From about 0.6 A the busiest emitters carry more than the HBT card's 3 mA (2.6 mA at 0.5 A in the discharge bench), so the on-resistance and the top levels extrapolate the card. The bench writes its ladder into its run folder as `tlp.csv`, with the open-circuit level, the quasi-static rail and current, the hottest rise and the release current of each level, and `make plots` draws it from there.
 
 ## Results
 
-All figures in this table come from `signoff run signoff/katydid.toml` in the last CI run, `.ci/run` on a clean clone of commit 558b870 (2026-12-24). Every leaf is drawn, so "extracted" in the column "View" means Magic's extractions of the detector, trigger, output diode, unit and drive cells, the layout script's own netlist of the reverse diode leaf, and the array's and the top cell's metal as the resistors and capacitors that the layout script computes from the drawn shapes with the kit's typical sheet and via resistances and nominal capacitances. Magic's extraction gives capacitance only. "Model" means the Verilog-A model fitted at the corner from the same netlists. The records and plots further down come from the clone of the earlier CI run on commit 3f0a2b8, with the sense leaves as schematics, and were not made again for the drawn macro.
+All figures in this table come from `signoff run signoff/katydid.toml` in the last CI run, `.ci/run` on a clean clone of commit 094f8f9 (2026-12-25). Every leaf is drawn, so "extracted" in the column "View" means Magic's extractions of the detector, trigger, output diode, unit and drive cells, the layout script's own netlist of the reverse diode leaf, and the array's and the top cell's metal as the resistors and capacitors that the layout script computes from the drawn shapes with the kit's typical sheet and via resistances and nominal capacitances. Magic's extraction gives capacitance only. "Model" means the Verilog-A model, one card for each corner fitted from the same netlists at -40, 27 and 125 C. The records and the plots come from `make records`, `make leakage-temp` and `make plots`, run on the clone of the same CI run after it, except for the layout plots, which `make layout-plots` draws from the layout alone.
 
 | Parameter | Condition | Worst | Limit | View |
 |---|---|---|---|---|
@@ -209,12 +221,15 @@ All figures in this table come from `signoff run signoff/katydid.toml` in the la
 | Clamp current from 1 us after an HBM release | the same | 7.1 nA (slow, -4 kV) | at most 1 uA | extracted |
 | Self-heating in an HBM event | 1 kV, both polarities, 27 C | 76 K (slow) | at most 100 K | extracted |
 | Self-heating in an HBM event | 4 kV, both polarities, 27 C | 362 K (slow), missed | at most 100 K | extracted |
-| Rail at 0.5 A, model against transistors | every corner | 1.05 % (slow) | at most 10 % | model |
-| Rail in a -0.5 A pulse, model against transistors | every corner | 0.20 % (slow) | at most 10 % | model |
-| The model's 1 mA threshold | 27 C, slow | 2.389 V | at most 2.6 V | model |
-| Compiled model against its fitted equations | rail, threshold and standby, every corner | 5.6 mV, 4.9 mV, 0.0025 % | at most 20 mV, 20 mV, 5 % | model |
+| Clamp current from 1 us after any TLP pulse | 0.1 mA to 2 A, rail at 1.32 V | 0.68 nA (slow) | at most 1 uA | extracted |
+| Rail at 0.5 A, model against transistors | every corner at its own temperature | 2.02 % (typical) | at most 10 % | model |
+| The same at -40, 27 and 125 C | one card a corner | 0.65, 2.02 and 1.67 % | at most 10 % | model |
+| The model's 1 mA threshold against the transistors' | -40, 27 and 125 C, one card a corner | 1.02, 0.22 and 1.05 % | at most 2 % | model |
+| Rail in a -0.5 A pulse, model against transistors | every corner | 0.81 % (fast) | at most 10 % | model |
+| The model's 1 mA threshold | 27 C, slow | 2.346 V | at most 2.6 V | model |
+| Compiled model against its fitted equations | rail, threshold and standby, -40, 27 and 125 C, every corner | 1.0 mV, 0.57 mV, 0.018 % | at most 20 mV, 20 mV, 5 % | model |
 
-The rows for the 65 nA leakage bound, the power-up step at the hot crossing, the cold threshold over mismatch, the held source, the fired clamp's lowest rail, self-heating, emitter current, the margin at B2, the array alone and the model's threshold and compiled gaps are the project's own. The 1 A figure asks each emitter for about 3.6 mA, above the 3 mA range of the kit's model card, so it extrapolates the card.
+The rows for the 65 nA leakage bound, the power-up step at the hot crossing, the cold threshold over mismatch, the held source, the fired clamp's lowest rail, self-heating, emitter current, the margin at B2, the array alone, the TLP release and the model's rows are the project's own. The 1 A figure asks each emitter for about 3.6 mA, above the 3 mA range of the kit's model card, so it extrapolates the card.
 
 The 125 C leakage misses the 20 nA stretch goal. The split under Normal use shows why: the string alone carries 38.7 nA at the fast corner, and the array's collectors another 12.4 nA, so the stretch goal would need both a longer R_det, which the power-up step at the hot crossing does not allow, and a smaller array, which the 0.5 A pulse does not allow.
 
@@ -224,7 +239,7 @@ The margin at B2 is smallest on the trigger branch near 10 mA, where that loop c
 
 ## What extraction changes
 
-With the sense leaves drawn, GATE carries 6.9 fF of wiring: 2.8 fF in the detector, 2.6 fF in the trigger (0.4 fF of it to VDD and 0.5 fF to DRIVE) and 1.6 fF on its route, against the 8 fF to VSS that was estimated before. `make compare` runs the threshold, discharge and power-up benches at every corner once on the leaves' schematics and once on their extractions, with the same generated metal in both, and prints the change. The figures below are from that target on the clone of the CI run named under Results (2026-12-24), at 27 C and 0.5 A unless stated.
+With the sense leaves drawn, GATE carries 6.9 fF of wiring: 2.8 fF in the detector, 2.6 fF in the trigger (0.4 fF of it to VDD and 0.5 fF to DRIVE) and 1.6 fF on its route, against the 8 fF to VSS that was estimated before. `make compare` runs the threshold, discharge and power-up benches at every corner once on the leaves' schematics and once on their extractions, with the same generated metal in both, and prints the change. The figures below are from that target on the clone of the CI run on commit 558b870 (2026-12-24), whose leaves and metal are those of the run named under Results, at 27 C and 0.5 A unless stated.
 
 | Figure | Corner | Schematic leaves | Extracted leaves |
 |---|---|---|---|
@@ -282,43 +297,55 @@ The model has four inner nodes, GATE, the array's lumped base B, its collector C
 
 MN's gate sits on TAP, the string's lowest junction, which carries a third of GATE while the string conducts. The keeper's law still reads GATE, and the fitted i_keep takes up the factor, while the tunnelling term now stands for MP's stack alone, because from TAP the keeper's gate draws almost nothing. No single function of the rail gives both the trigger branch and the holding branch, so the snap comes from the base node, its bleed and the avalanche feed. The model uses continuous constructs only.
 
-The fit runs in the model bench, one corner at a time, with scipy's least squares. It reads the macro's DC characteristic through 50 Ohm from below the threshold to 1 A, the clamp's characteristic with GATE held at VSS (as in a discharge, when GATE lags), direct supply sweeps at -40, 27 and 125 C for the thresholds and the standby current, and the transistors' 0.5 A pulse. The DC curves fix only the trigger's current less the bleed's, so the largest current that Q1 put into B2 during that pulse is the floor of i_trig_max. The clamp's parameters are lumped and effective. They need not match any single device, and at the slow corner, for example, r_b comes out near 100 Ohm and beta near 25. The remaining parameters are set, not fitted: c_gate 80 fF, c_b 2 pF and tf 1 ps are estimates, and n_str = 3, xti_str = 3, ne = 2 and v_keep = 0.1 V are fixed by the circuit's form.
+The fit runs in the model bench, one corner at a time, with scipy's least squares, and gives one card for the corner at every temperature. Whatever temperature signoff sets for the run, it reads sweeps at -40, 27 and 125 C at the corner's process: the macro's DC characteristic through 50 Ohm from below the threshold to 1 A, the clamp's characteristic with GATE held at VSS (as in a discharge, when GATE lags), direct supply sweeps for the thresholds and the standby current, and the transistors' 0.5 A pulse. The array's junction law (is_arr, nf_arr, eg_arr, xti_arr) comes first, from B2 against the clamp current at the three temperatures in one linear least-squares fit, and the clamp's other parameters, the temperature coefficients tc_vtp, tc2_vtp, tc_bav and tc_ron among them, are then fitted to all three temperatures together. The DC curves fix only the trigger's current less the bleed's, so the largest current that Q1 put into B2 during the three pulses is the floor of i_trig_max. The clamp's parameters are lumped and effective. They need not match any single device: r_b comes out near 50 Ohm at every corner, and beta sits on its lower bound of 5, so the bleed and the keeper carry the base current that a larger beta would leave to the collectors. The fitted tc_ron is 2.0e-3 per kelvin at every corner and tc_bav -0.8e-3 to -1.0e-3 per kelvin. The remaining parameters are set, not fitted: c_gate 80 fF, c_b 2 pF and tf 1 ps are estimates, and n_str = 3, xti_str = 3, ne = 2 and v_keep = 0.1 V are fixed by the circuit's form.
 
-The bench then runs the compiled model in the discharge bench's conditions and compares its rail with the transistors', and does the same for a -0.5 A pulse, where the rail is set by the reverse diode. The diode's leakage is fitted at 125 C only, because at 27 C the transistors' 2.7 pA is mostly ngspice's default gmin across the two junctions.
+The bench then runs the compiled model in the discharge bench's conditions and in direct supply sweeps at -40, 27 and 125 C and compares its rail and threshold with the transistors' at each, and does the same for a -0.5 A pulse at the corner's own temperature, where the rail is set by the reverse diode. The diode is fitted at 27 C and carries its own gap law, and its leakage is fitted at 125 C only, because at 27 C the transistors' 2.7 pA is mostly ngspice's default gmin across the two junctions. It also holds the compiled model against its own fitted equations, the rail along the conducting branch, the threshold and the standby current, at each of the three temperatures. The bench prints every figure before it judges any, so a slip in the model file still leaves the figures to read. The figures below come from the model bench of the CI run named under Results, one card a corner.
 
-| Corner | Rail at 0.5 A, model | Transistors | Error | Threshold, model | Transistors | Standby, model | Transistors | Branch rms error |
+![The model's threshold and rail from -40 to 125 C against the transistors](model_temp.png)
+
+| Corner | Temperature | Threshold, model | Transistors | Error | Rail at 0.5 A, model | Transistors | Error |
+|---|---|---|---|---|---|---|---|
+| slow | -40 C | 2.668 V | 2.694 V | 0.96 % | 3.137 V | 3.157 V | 0.65 % |
+| slow | 27 C | 2.346 V | 2.341 V | 0.22 % | 2.988 V | 3.047 V | 1.94 % |
+| slow | 125 C | 2.012 V | 2.003 V | 0.40 % | 2.845 V | 2.893 V | 1.67 % |
+| typical | -40 C | 2.630 V | 2.657 V | 1.02 % | 3.063 V | 3.071 V | 0.25 % |
+| typical | 27 C | 2.298 V | 2.301 V | 0.12 % | 2.887 V | 2.947 V | 2.02 % |
+| typical | 125 C | 1.902 V | 1.888 V | 0.75 % | 2.718 V | 2.755 V | 1.34 % |
+| fast | -40 C | 2.612 V | 2.630 V | 0.70 % | 2.992 V | 2.995 V | 0.11 % |
+| fast | 27 C | 2.276 V | 2.273 V | 0.13 % | 2.812 V | 2.866 V | 1.89 % |
+| fast | 125 C | 1.824 V | 1.805 V | 1.05 % | 2.619 V | 2.648 V | 1.10 % |
+
+The project's rows hold the threshold within 2 % and the rail within 10 % at each of the three temperatures at every corner, and the locked row the rail at the corner's own temperature. The threshold is the DC 1 mA point of a direct supply sweep, and the rail the peak from 10 ns to the end of the 0.5 A pulse.
+
+| Corner | Standby at the corner's supply and temperature, model | Transistors | Branch rms error | Lowest rail in a -0.5 A pulse, model | Transistors | Error | Reverse diode leakage at 1.32 V, 125 C, model | Transistors |
 |---|---|---|---|---|---|---|---|---|
-| slow, -40 C, 1.08 V | 3.124 V | 3.157 V | 1.05 % | 2.659 V | 2.694 V | 0.072 nA | 0.073 nA | 46 mV |
-| typical, 27 C, 1.2 V | 2.970 V | 2.947 V | 0.79 % | 2.332 V | 2.301 V | 0.144 nA | 0.138 nA | 52 mV |
-| fast, 125 C, 1.32 V | 2.664 V | 2.648 V | 0.61 % | 1.798 V | 1.805 V | 61.4 nA | 64.7 nA | 56 mV |
+| slow, -40 C, 1.08 V | 0.072 nA | 0.073 nA | 85 mV | -0.967 V | -0.961 V | 0.62 % | 3.89 nA | 3.46 nA |
+| typical, 27 C, 1.2 V | 0.144 nA | 0.138 nA | 86 mV | -0.879 V | -0.879 V | 0.03 % | 3.89 nA | 3.46 nA |
+| fast, 125 C, 1.32 V | 63.0 nA | 64.7 nA | 64 mV | -0.744 V | -0.750 V | 0.81 % | 3.89 nA | 3.46 nA |
 
-| Corner | Lowest rail in a -0.5 A pulse, model | Transistors | Error | Reverse diode leakage at 1.32 V, 125 C, model | Transistors |
-|---|---|---|---|---|---|
-| slow, -40 C | -0.963 V | -0.961 V | 0.20 % | 3.88 nA | 3.46 nA |
-| typical, 27 C | -0.879 V | -0.879 V | 0.03 % | 3.89 nA | 3.46 nA |
-| fast, 125 C | -0.749 V | -0.750 V | 0.15 % | 3.91 nA | 3.46 nA |
+The branch rms error is taken over the conducting branch at all three temperatures. It was 46 to 56 mV when each card was fitted at one temperature, and one card for three temperatures costs some of that. The compiled model lies within 1.0 mV of its equations on the rail, 0.57 mV on the threshold and 0.018 % on the standby current, the largest over the three temperatures and the three corners.
 
-The model follows the conducting branch within a few tens of millivolts rms but does not reproduce the transistors' fold between the trigger and holding branches, which it smooths over. Its standby current at 1.32 V is within about 35 % of the transistors' from -40 to 125 C at every corner (records below and the leakage plot above).
+The model follows the conducting branch within a few tens of millivolts rms but does not reproduce the transistors' fold between the trigger and holding branches, which it smooths over. Its rail at 0.5 A bends up below about -20 C. The transistors' pulse was run only at -40, 27 and 125 C, so whether they bend the same way between those points was not run, and between them the plot gives the model alone.
 
 ### Records
 
-`make records` runs the model beyond what CI runs, from each corner's card of a fresh model bench run. The I-V through 50 Ohm runs to 2 A, and these are DC points, so at 1.5 and 2 A they include the steady-state self-heating that `i_heat` carries, which a 100 ns pulse does not reach. The threshold and the standby current at 1.32 V run from -40 to 125 C in 5 K steps. The figures below are from `make records` and `make leakage-temp`, run on the clean clone of the CI run on commit 800de52 after that run, on the same netlists as the run named under Results (2026-12-24). No record missed its check (the model's threshold at least 1.45 V at 125 C and the fast corner, at most 2.6 V at 27 C and the slow corner).
+`make records` runs the model beyond what CI runs, from each corner's card of a fresh model bench run. The I-V through 50 Ohm runs to 2 A at the corner's own temperature, and these are DC points, so at 1.5 and 2 A they include the steady-state self-heating that `i_heat` carries, which a 100 ns pulse does not reach. The threshold, the rail at 0.5 A and the standby current at 1.32 V run from -40 to 125 C in 5 K steps, each from the one card of its corner. The figures below are from `make records` and `make leakage-temp`, run on the clone of the CI run named under Results after that run (2026-12-25). No record missed its check (the model's threshold at least 1.45 V at 125 C and the fast corner, at most 2.6 V at 27 C and the slow corner).
 
-| Corner | Rail at 0.5 A, DC | 1 A | 1 A, transistors | 1.5 A | 2 A | Threshold at -40 and 125 C, model | Transistors |
+| Corner | Rail at 0.5 A, DC | 1 A | 1 A, transistors | 1.5 A | 2 A | Threshold from -40 to 125 C, model | Rail at 0.5 A, pulse, -40 to 125 C, model |
 |---|---|---|---|---|---|---|---|
-| slow | 3.118 V | 3.872 V | 3.850 V | 4.937 V | 6.324 V | 2.659 and 1.980 V | 2.694 and 2.003 V |
-| typical | 2.904 V | 3.617 V | 3.601 V | 4.653 V | 6.034 V | 2.637 and 1.874 V | 2.657 and 1.888 V |
-| fast | 2.613 V | 3.283 V | 3.273 V | 4.169 V | 5.299 V | 2.612 and 1.802 V | 2.630 and 1.805 V |
+| slow, -40 C | 3.131 V | 3.872 V | 3.850 V | 4.948 V | 6.379 V | 2.668 to 2.012 V | 3.137 to 2.845 V |
+| typical, 27 C | 2.875 V | 3.592 V | 3.601 V | 4.643 V | 6.043 V | 2.630 to 1.902 V | 3.063 to 2.718 V |
+| fast, 125 C | 2.599 V | 3.317 V | 3.273 V | 4.377 V | 5.794 V | 2.612 to 1.824 V | 2.992 to 2.619 V |
 
-Each card runs at its own corner's temperature, and the transistors' 1 A point comes from the same fit run. The DC rail at 0.5 A differs from the pulse figures because the pulse's first nanoseconds are absent. The conducting branch's terms carry no temperature dependence of their own, so a card is meant for the temperature it was fitted at, and the model bench fits a new card at each temperature it runs.
+The transistors' 1 A point comes from the same fit run at the corner's own temperature. The DC rail at 0.5 A differs from the pulse figures because the pulse's first nanoseconds are absent.
 
 | Corner | Standby at 1.32 V, -40 C, model and transistors | 27 C | 125 C |
 |---|---|---|---|
 | slow | 0.089 and 0.096 nA | 0.26 and 0.24 nA | 26.7 and 39.8 nA |
-| typical | 0.094 and 0.100 nA | 0.33 and 0.30 nA | 33.4 and 49.0 nA |
-| fast | 0.117 and 0.108 nA | 0.43 and 0.40 nA | 61.1 and 64.7 nA |
+| typical | 0.093 and 0.100 nA | 0.33 and 0.30 nA | 33.4 and 49.0 nA |
+| fast | 0.117 and 0.108 nA | 0.43 and 0.40 nA | 63.0 and 64.7 nA |
 
-At 125 C the slow and typical cards draw about a third less than the transistors, because each card's standby terms are fitted at its own corner's temperature and extrapolated from there.
+At 125 C the slow and typical cards draw about a third less than the transistors, as the cards fitted at one temperature did before. The standby terms are fitted to standby points at least 0.4 V below each threshold at the three temperatures together, and the cause of that gap was not traced.
 
 ## Layout
 
@@ -361,4 +388,4 @@ The array is two mirrored columns of ten units on either side of the Metal2 B2 s
 
 ## Open items
 
-The array overheats in a 4 kV HBM event, so the macro is rated 1 kV (see Human-body model). The 125 C leakage misses the 20 nA stretch goal, and it meets the project's 65 nA bound with only 0.3 nA to spare at the fast corner. The discharge bench's VCE figure on a powered rail at the fast corner reads above the rail itself and is not resolved. The drawn macro leaves the global minimum densities to the chip's fill, and its sense column has room to spare, so a later layout could be smaller. Under 200 ps edges the array conducts by its own avalanche long before the level trigger acts (see Fast edges), so the macro has no CDM rating, and a later macro would add a transient-triggered path beside this level-triggered clamp.
+The array overheats in a 4 kV HBM event, so the macro is rated 1 kV (see Human-body model). The 125 C leakage misses the 20 nA stretch goal, and it meets the project's 65 nA bound with only 0.3 nA to spare at the fast corner. The discharge bench's VCE figure reads above the rail itself in most runs on the drawn macro and is not resolved. The model's one card a corner meets its rows at -40, 27 and 125 C, but its branch rms error rose to 64 to 86 mV and its beta sits on the fit's lower bound. The drawn macro leaves the global minimum densities to the chip's fill, and its sense column has room to spare, so a later layout could be smaller. Under 200 ps edges the array conducts by its own avalanche long before the level trigger acts (see Fast edges), so the macro has no CDM rating, and a later macro would add a transient-triggered path beside this level-triggered clamp.
