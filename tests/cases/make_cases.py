@@ -62,17 +62,37 @@ def write_text(path, text):
         stream.write(text)
 
 
+def write_run(path, names, kinds, columns, binary=False):
+    """One transient run's raw file, ASCII or binary. Returns its path."""
+    if binary:
+        write_binary(path, "Transient Analysis", names, kinds, columns)
+    else:
+        write_ascii(path, "Transient Analysis", names, kinds, columns)
+    return path
+
+
+def write_cut_text(path, text, numerator=2, denominator=3):
+    """An ASCII raw file cut off at the last line end before that share of its text, as a crashed
+    run leaves it."""
+    write_text(path, text[: len(text) * numerator // denominator].rsplit("\n", 1)[0] + "\n")
+
+
+def write_cut_binary(source, path, dropped=100):
+    """A binary raw file without its last bytes."""
+    with open(source, "rb") as stream:
+        data = stream.read()
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "wb") as stream:
+        stream.write(data[:-dropped])
+
+
 def write_all(folder):
     text = write_orders(folder, "threshold", ["v-sweep", "v(vdd)", "iclamp"], ["voltage", "voltage", "current"],
                         [SUPPLY, SUPPLY, CURRENT])
 
     # a raw file cut off in its data, as a crashed run leaves it
-    write_text(f"{folder}/threshold_truncated/threshold.raw", text[: len(text) * 2 // 3].rsplit("\n", 1)[0] + "\n")
-    with open(f"{folder}/threshold_binary/threshold.raw", "rb") as stream:
-        data = stream.read()
-    os.makedirs(f"{folder}/threshold_binary_truncated", exist_ok=True)
-    with open(f"{folder}/threshold_binary_truncated/threshold.raw", "wb") as stream:
-        stream.write(data[:-100])
+    write_cut_text(f"{folder}/threshold_truncated/threshold.raw", text)
+    write_cut_binary(f"{folder}/threshold_binary/threshold.raw", f"{folder}/threshold_binary_truncated/threshold.raw")
 
     # a value that is not a number
     write_text(f"{folder}/threshold_garbled/threshold.raw",
@@ -199,7 +219,7 @@ def write_stress(folder):
     sweep, rail, current = holding_curves()
     text = write_orders(folder, "holding", ["v-sweep", "v(vdd)", "i(isupply)"], ["voltage", "voltage", "current"],
                         [sweep, rail, current])
-    write_text(f"{folder}/holding_truncated/holding.raw", text[: len(text) // 2].rsplit("\n", 1)[0] + "\n")
+    write_cut_text(f"{folder}/holding_truncated/holding.raw", text, 1, 2)
     lines = text.split("\n")
     values = lines.index("Values:")
     lines[values + 1 + 1200 * 3 + 1] = "\t2.0x0000000000000e+00"

@@ -6,7 +6,8 @@ import sys
 
 import numpy as np
 
-from make_cases import write_ascii, write_binary, write_text
+import make_cases
+from make_cases import write_cut_binary, write_cut_text
 
 NAMES = ["time", "v(vdd)", "iline", "iclamp", "itrigger"]
 KINDS = ["time", "voltage", "notype", "notype", "notype"]
@@ -58,12 +59,7 @@ def fast_edge_curves(level=1.0, stop=8e-9, trigger=True):
 
 
 def write_run(folder, name, columns, binary=False):
-    path = f"{folder}/{name}/fast_edge.raw"
-    if binary:
-        write_binary(path, "Transient Analysis", NAMES, KINDS, columns)
-    else:
-        write_ascii(path, "Transient Analysis", NAMES, KINDS, columns)
-    return path
+    return make_cases.write_run(f"{folder}/{name}/fast_edge.raw", NAMES, KINDS, columns, binary)
 
 
 def write_all(folder):
@@ -85,12 +81,8 @@ def write_all(folder):
     path = write_run(folder, "fast_edge_whole", fast_edge_curves())
     with open(path) as stream:
         text = stream.read()
-    write_text(f"{folder}/fast_edge_truncated/fast_edge.raw", text[: len(text) * 2 // 3].rsplit("\n", 1)[0] + "\n")
-    with open(f"{folder}/fast_edge_binary/fast_edge.raw", "rb") as stream:
-        data = stream.read()
-    os.makedirs(f"{folder}/fast_edge_binary_truncated", exist_ok=True)
-    with open(f"{folder}/fast_edge_binary_truncated/fast_edge.raw", "wb") as stream:
-        stream.write(data[:-100])
+    write_cut_text(f"{folder}/fast_edge_truncated/fast_edge.raw", text)
+    write_cut_binary(f"{folder}/fast_edge_binary/fast_edge.raw", f"{folder}/fast_edge_binary_truncated/fast_edge.raw")
 
 
 if __name__ == "__main__":

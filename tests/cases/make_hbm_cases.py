@@ -6,7 +6,8 @@ import sys
 
 import numpy as np
 
-from make_cases import write_ascii, write_binary, write_text
+import make_cases
+from make_cases import write_cut_text
 
 NAMES = ["time", "v(vdd)", "v(level)", "i(inetwork)", "iclamp", "tjrise"]
 KINDS = ["time", "voltage", "voltage", "current", "notype", "notype"]
@@ -51,12 +52,7 @@ def hbm_curves(level, late_worst=False, stop=4e-6):
 
 
 def write_run(folder, name, columns, binary=False):
-    path = f"{folder}/{name}/hbm.raw"
-    if binary:
-        write_binary(path, "Transient Analysis", NAMES, KINDS, columns)
-    else:
-        write_ascii(path, "Transient Analysis", NAMES, KINDS, columns)
-    return path
+    return make_cases.write_run(f"{folder}/{name}/hbm.raw", NAMES, KINDS, columns, binary)
 
 
 def write_all(folder):
@@ -86,7 +82,7 @@ def write_all(folder):
     path = write_run(folder, "hbm_whole", hbm_curves(4))
     with open(path) as stream:
         text = stream.read()
-    write_text(f"{folder}/hbm_truncated/hbm.raw", text[: len(text) * 2 // 3].rsplit("\n", 1)[0] + "\n")
+    write_cut_text(f"{folder}/hbm_truncated/hbm.raw", text)
 
 
 if __name__ == "__main__":
