@@ -20,7 +20,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 
 from katydid import benches, loop, raw, sweeps, tlp  # noqa: E402
-from records import corner_temperature  # noqa: E402
 
 RUNS = os.path.join(ROOT, "build", "signoff", "katydid", "spec")
 RECORDS = os.path.join(ROOT, "build", "records")
@@ -49,10 +48,9 @@ def iv_plot():
     colours = dict(zip([corner for corner, _ in CORNERS], ["C0", "C1", "C2"]))
     for corner, label in CORNERS:
         folder = run_folder(RUNS, "model", corner)
-        # the bench sweeps both at -40, 27 and 125 C, a pair of sweeps for each
-        index = sweeps.FIT_TEMPS.index(corner_temperature(folder))
+        # the bench sweeps both at -40, 27 and 125 C; the plot shows the corner's own temperature
         for name, style, source in (("iv.raw", "-", "transistors"), ("model_iv.raw", "--", "model")):
-            plots = raw.read(os.path.join(folder, name))[2 * index:2 * index + 2]
+            plots = sweeps.iv_at_run_temperature(folder, name)
             rail = np.concatenate([plot["v(vdd)"] for plot in plots])
             current = np.concatenate([plot["isupply"] for plot in plots])
             shown = f"{label}, {source}"
@@ -251,9 +249,7 @@ def tlp_plot():
                            markerfacecolor="none", linewidth=0.8, label=f"{label}, rise")
 
         # the model bench's DC sweep through 50 Ohm at the corner's temperature, from the same run
-        model_folder = run_folder(RUNS, "model", corner)
-        index = sweeps.FIT_TEMPS.index(corner_temperature(model_folder))
-        plots = raw.read(os.path.join(model_folder, "iv.raw"))[2 * index:2 * index + 2]
+        plots = sweeps.iv_at_run_temperature(run_folder(RUNS, "model", corner), "iv.raw")
         rail = np.concatenate([plot["v(vdd)"] for plot in plots])
         supply = np.concatenate([plot["isupply"] for plot in plots])
         axes.semilogy(rail, np.maximum(supply, 1e-12), "--", color=colour, linewidth=0.8, label=f"{label}, DC")

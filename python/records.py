@@ -45,7 +45,7 @@ def corner_records(records, corner):
     with open(os.path.join(folder, ".spiceinit"), "w") as stream:
         stream.write(f"set num_threads=1\nosdi '{os.path.join(ROOT, 'build', 'model', 'katydid.osdi')}'\n")
     instance = card + "NDUT VDD 0 katydid_card\n"
-    temp = corner_temperature(fitted)
+    temp = sweeps.run_temperature(fitted)
 
     # I-V through 50 Ohm to 2 A at the corner's temperature
     iv = simulate(folder, "iv_2a", model_bench.iv_deck(instance, "iv_2a", 110, 0.05, [temp]))
@@ -55,8 +55,7 @@ def corner_records(records, corner):
     rails = {level: float(np.interp(level, current[order], rail[order])) for level in LEVELS}
 
     # the transistors' I-V at the same temperature from the fit run, which ends near 1 A
-    index = sweeps.FIT_TEMPS.index(temp)
-    transistors = raw.read(os.path.join(fitted, "iv.raw"))[2 * index:2 * index + 2]
+    transistors = sweeps.iv_at_run_temperature(fitted, "iv.raw")
     t_rail = np.concatenate([plot["v(vdd)"] for plot in transistors])
     t_current = np.concatenate([plot["isupply"] for plot in transistors])
     t_order = np.argsort(t_current, kind="stable")
@@ -83,16 +82,6 @@ def corner_records(records, corner):
                       for t, plot in zip(sweeps.FIT_TEMPS, raw.read(os.path.join(fitted, "pulse.raw")))}
     return dict(rails=rails, rail_1a_transistors=rail_1a_transistors, thresholds=thresholds, standby=standby,
                 peaks=peaks, measured=measured, measured_peaks=measured_peaks)
-
-
-def corner_temperature(fitted):
-    """The .temp line of the fit run's kit header."""
-    with open(os.path.join(fitted, "header.spice")) as stream:
-        for line in stream:
-            words = line.split()
-            if len(words) == 2 and words[0].lower() == ".temp":
-                return float(words[1])
-    raise sweeps.SimulationError(f"no .temp line in {os.path.join(fitted, 'header.spice')}")
 
 
 def main(records):

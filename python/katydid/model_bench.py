@@ -177,7 +177,7 @@ write model_negative.raw v(vdd)
 .endc
 """
     negative = run.simulate("model_negative", "negative pulse on the model", negative_deck, macro=False)[-1]
-    return ([iv[2 * index:2 * index + 2] for index in range(len(temps))],
+    return (sweeps.pairs(iv),
             counted(threshold, "model_threshold", len(temps)), counted(pulse, "model_pulse", len(temps)),
             negative)
 

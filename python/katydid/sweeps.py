@@ -37,6 +37,28 @@ class SimulationError(RuntimeError):
     pass
 
 
+def pairs(plots):
+    """DC sweeps written two to a temperature, the fine part to 4 V and then the coarse part, as pairs."""
+    return [plots[index:index + 2] for index in range(0, len(plots), 2)]
+
+
+def run_temperature(folder):
+    """The .temp line of a run folder's kit header, which signoff writes for the run."""
+    path = os.path.join(folder, "header.spice")
+    with open(path) as stream:
+        for line in stream:
+            words = line.split()
+            if len(words) == 2 and words[0].lower() == ".temp":
+                return float(words[1])
+    raise SimulationError(f"no .temp line in {path}")
+
+
+def iv_at_run_temperature(folder, name):
+    """The pair of DC sweeps through 50 Ohm that a model bench run wrote into name (iv.raw for the
+    transistors, model_iv.raw for the model) at the run's own temperature, one of FIT_TEMPS."""
+    return pairs(raw.read(os.path.join(folder, name)))[FIT_TEMPS.index(run_temperature(folder))]
+
+
 class Run:
     """One folder, one kit header and one netlist of cells, shared by every deck of the bench."""
 
@@ -150,7 +172,7 @@ save v(vdd) i(vsup) v(xdut.xarray.b2)
     plots = run.simulate("iv", "macro DC characteristic through 50 Ohm at three temperatures", body)
     if len(plots) != 2 * len(FIT_TEMPS):
         raise SimulationError(f"iv: {len(plots)} sweeps written, {2 * len(FIT_TEMPS)} expected")
-    return [plots[2 * index:2 * index + 2] for index in range(len(FIT_TEMPS))]
+    return pairs(plots)
 
 
 def driven_iv(run):
