@@ -31,7 +31,7 @@ set units = ( q.xdut.xarray.xq2_1.xq.qnpn13g2 q.xdut.xarray.xq2_2.xq.qnpn13g2 q.
 + q.xdut.xarray.xq2_16.xq.qnpn13g2 q.xdut.xarray.xq2_17.xq.qnpn13g2 q.xdut.xarray.xq2_18.xq.qnpn13g2 
 + q.xdut.xarray.xq2_19.xq.qnpn13g2 q.xdut.xarray.xq2_20.xq.qnpn13g2 )
 
-save v(vdd) v(pulse) @{$driver}[ie]
+save v(vdd) v(pulse) v(xdut.xarray.b2) @{$driver}[ie]
 foreach device $driver $units
   save @{$device}[ic]
 end
@@ -46,7 +46,7 @@ foreach device $driver $units
 end
 let itrigger = -@{$driver}[ie]
 
-write fast_edge.raw v(vdd) iline iclamp itrigger
+write fast_edge.raw v(vdd) v(xdut.xarray.b2) iline iclamp itrigger
 .endc
 
 .end

@@ -42,7 +42,7 @@ set devices = ( @q.xdut.xarray.xdrive.xq1.qnpn13g2[ic] @q.xdut.xarray.xq2_1.xq.q
 + @q.xdut.xarray.xq2_16.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_17.xq.qnpn13g2[ic] 
 + @q.xdut.xarray.xq2_18.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_19.xq.qnpn13g2[ic] 
 + @q.xdut.xarray.xq2_20.xq.qnpn13g2[ic] )
-save v(vdd) i(vpulse)
+save v(vdd) v(xdut.xarray.b2) i(vpulse)
 foreach device $devices
   save $device
 end
@@ -54,7 +54,7 @@ foreach device $devices
   let iclamp = iclamp + $device
 end
 let ipulse = i(vpulse)
-write negative.raw v(vdd) ipulse iclamp
+write negative.raw v(vdd) v(xdut.xarray.b2) ipulse iclamp
 .endc
 
 .end

@@ -27,6 +27,7 @@ def test_known_pulse(cases, level):
     assert values["half_current_ps"] == pytest.approx(cases_module.HALF_CURRENT_PS, abs=0.01)
     assert values["trigger_ps"] == pytest.approx(cases_module.TRIGGER_PS, abs=0.01)
     assert values["line_a"] == pytest.approx(level, rel=1e-9)
+    assert values["b2_min_v"] == pytest.approx(cases_module.B2_MIN_V, rel=1e-9)
 
 
 def test_binary_file_reads_the_same(cases):

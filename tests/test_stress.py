@@ -119,6 +119,7 @@ def test_negative_figures_of_known_curves(cases):
     assert values["rail_min_v"] == pytest.approx(make_cases.NEGATIVE_RAIL_V, abs=1e-9)
     assert values["rail_floor_v"] == pytest.approx(make_cases.NEGATIVE_FLOOR_V, abs=0.01)
     assert values["pulse_a"] == pytest.approx(0.5)
+    assert values["b2_min_v"] == pytest.approx(make_cases.NEGATIVE_B2_V, abs=1e-3)
     # the recovery current is taken by magnitude, so a negative clamp current counts
     assert values["recovery_ic_ua"] == pytest.approx(1e6 * abs(make_cases.NEGATIVE_RECOVERY_A), rel=1e-3)
 

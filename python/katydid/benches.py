@@ -101,6 +101,8 @@ def negative(folder):
         "rail_min_v": figures.window_min(time, rail, RAIL_FROM, PULSE_END),
         "rail_floor_v": figures.window_min(time, rail, 0, PULSE_END),
         "pulse_a": figures.value_at(time, plot["ipulse"], SNAPSHOT),
+        # the array's emitter junctions in reverse, over the whole run
+        "b2_min_v": figures.window_min(time, plot["v(xdut.xarray.b2)"], 0, time[-1]),
         "recovery_ic_ua": 1e6 * figures.window_max(time, np.abs(plot["iclamp"]), RECOVERY_FROM, RECOVERY_TO),
     }
 

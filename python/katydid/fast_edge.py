@@ -46,7 +46,7 @@ def trigger_time(time, trigger):
     return figures.first_reach(*_before_fall(time, trigger), settled / 2, 0)
 
 
-def figures_of(time, rail, line, clamp, trigger):
+def figures_of(time, rail, line, clamp, trigger, b2):
     time = np.asarray(time, dtype=float)
     if len(time) < 2 or time[-1] * (1 + 1e-9) < RUN_END:
         raise figures.MeasureError(f"the run ends at {time[-1]:g} s, before its stop at {RUN_END:g} s")
@@ -55,9 +55,12 @@ def figures_of(time, rail, line, clamp, trigger):
     values["half_current_ps"] = 1e12 * edge_coupled_time(time, line, clamp)
     values["trigger_ps"] = 1e12 * trigger_time(time, trigger)
     values["line_a"] = figures.window_mean(time, line, *SETTLED)
+    # the falling edge pulls B2 below VSS through the array's collector-base coupling
+    values["b2_min_v"] = figures.window_min(time, b2, 0, RUN_END)
     return values
 
 
 def fast_edge(folder):
     plot = raw.last_plot(folder, "fast_edge.raw")
-    return figures_of(plot["time"], plot["v(vdd)"], plot["iline"], plot["iclamp"], plot["itrigger"])
+    return figures_of(plot["time"], plot["v(vdd)"], plot["iline"], plot["iclamp"], plot["itrigger"],
+                      plot["v(xdut.xarray.b2)"])

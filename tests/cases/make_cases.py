@@ -168,6 +168,7 @@ def powered_curves():
 NEGATIVE_RAIL_V = -0.8
 NEGATIVE_FLOOR_V = -2.0
 NEGATIVE_RECOVERY_A = -0.3e-6
+NEGATIVE_B2_V = -0.53
 
 
 def negative_curves():
@@ -178,7 +179,9 @@ def negative_curves():
     # a larger spike inside the pulse, before the recovery window, must not count
     iclamp = (NEGATIVE_RECOVERY_A * np.exp(-(((time - 1.5e-6) / 5e-9) ** 2))
               - 1e-3 * np.exp(-(((time - 50e-9) / 1e-9) ** 2)))
-    return time, [rail, ipulse, iclamp]
+    # B2 follows the rail's edge down and rises back to VSS within a few nanoseconds
+    b2 = NEGATIVE_B2_V * np.exp(-(((time - 1.8e-9) / 1e-9) ** 2)) + 0.2 * np.exp(-(((time - 103e-9) / 1e-9) ** 2))
+    return time, [rail, b2, ipulse, iclamp]
 
 
 def holding_curves():
@@ -210,10 +213,10 @@ def write_stress(folder):
         stream.write("\n".join(lines))
 
     time, columns = negative_curves()
-    write_ascii(f"{folder}/negative/negative.raw", "Transient Analysis", ["time", "v(vdd)", "i(ipulse)", "i(iclamp)"],
-                ["time", "voltage", "current", "current"], [time] + columns)
-    write_ascii(f"{folder}/negative_short/negative.raw", "Transient Analysis",
-                ["time", "v(vdd)", "i(ipulse)", "i(iclamp)"], ["time", "voltage", "current", "current"],
+    names = ["time", "v(vdd)", "v(xdut.xarray.b2)", "i(ipulse)", "i(iclamp)"]
+    kinds = ["time", "voltage", "voltage", "current", "current"]
+    write_ascii(f"{folder}/negative/negative.raw", "Transient Analysis", names, kinds, [time] + columns)
+    write_ascii(f"{folder}/negative_short/negative.raw", "Transient Analysis", names, kinds,
                 [time[time < 1e-6]] + [column[time < 1e-6] for column in columns])
 
     sweep, rail, current = holding_curves()

@@ -9,8 +9,8 @@ import numpy as np
 import make_cases
 from make_cases import write_cut_binary, write_cut_text
 
-NAMES = ["time", "v(vdd)", "iline", "iclamp", "itrigger"]
-KINDS = ["time", "voltage", "notype", "notype", "notype"]
+NAMES = ["time", "v(vdd)", "iline", "iclamp", "itrigger", "v(xdut.xarray.b2)"]
+KINDS = ["time", "voltage", "notype", "notype", "notype", "voltage"]
 
 # known answers
 RAIL_PEAK_V = 3.9
@@ -19,6 +19,8 @@ RAIL_2NS_V = 3.65
 HALF_CURRENT_PS = 35.0
 TRIGGER_PS = 1500.0
 TRIGGER_SETTLED_A = 3.6e-3
+# B2 dips a little on the rising edge and most on the falling one
+B2_MIN_V = -0.42
 
 # decoys
 # a clamp blip before the line carries 1 % of its peak, a late dip of the clamp under half the
@@ -55,7 +57,8 @@ def fast_edge_curves(level=1.0, stop=8e-9, trigger=True):
                         (5, TRIGGER_SETTLED_A), (5.2, 0), (8, 0))
     else:
         current = knots((0, 20e-6), (0.1, TRIGGER_BUMP_A), (0.2, 20e-6), (8, 20e-6))
-    return [time, rail, line, clamp, current]
+    b2 = knots((0, 0), (0.1, -0.05), (0.2, 0.8), (5, 0.8), (5.2, B2_MIN_V), (5.6, 0), (8, 0))
+    return [time, rail, line, clamp, current, b2]
 
 
 def write_run(folder, name, columns, binary=False):
