@@ -49,6 +49,7 @@ module katydid(vdd, vss);
     parameter real tc_bav = 0;                         // 1/K
     parameter real c_b = 2e-12 from [0:inf);           // F
     parameter real tf = 1e-12 from [0:inf);            // s
+    parameter real c_fast = 0 from [0:inf);            // F, fast path from VDD to the base
 
     // series path: array straps and buses, the drop grows as the array heats
     parameter real r_on = 2.0 from (0:inf);            // Ohm at 27 C
@@ -101,6 +102,9 @@ module katydid(vdd, vss);
         I(base, vss) <+ ic * (1 + ic / ikf) / beta + ise * (limexp(V(base, vss) / (ne * vt)) - 1);
         I(base, vss) <+ V(base, vss) / r_b;
         I(base, vss) <+ ddt(c_b * V(base, vss) + tf * ic);
+
+        // fast path: the rail's edge coupled into the base
+        I(vdd, base) <+ c_fast * ddt(V(vdd, base));
 
         // avalanche feed into the base, the snap and the holding branch. Only a forward collector
         // current is multiplied, because a multiplied reverse current let the model drive VDD above

@@ -210,6 +210,7 @@ def main():
     pulses = dict(zip(run_temps, sweeps.pulse(run, run_temps)))
     reverse_plots = sweeps.reverse(run)
     negative = sweeps.negative_pulse(run)
+    c_fast = sweeps.coupling(run)
 
     # detector law and reverse diode
     detector, string_rms = detector_fit(detector_plots)
@@ -234,6 +235,7 @@ def main():
 
     # the fit's figures, out before any simulation of the compiled model
     print(f"trigger_peak_ma = {1000 * trigger_peak:.4g}")
+    print(f"c_fast_pf = {1e12 * c_fast:.4g}")
     print(f"branch_rms_mv = {1000 * np.sqrt(np.mean(branch_error ** 2)):.4g}")
     print(f"junction_rms_mv = {1000 * junction_rms:.4g}")
     print(f"string_rms_mv = {1000 * string_rms:.4g}")
@@ -246,11 +248,13 @@ def main():
     sys.stdout.flush()
 
     # compiled model
-    card = fit.card(model)
+    # the fast path is set from the drive cell's capacitance, not fitted
+    card = fit.card(model, extra={"c_fast": c_fast})
     with open(os.path.join(folder, "katydid_card.spice"), "w") as stream:
         stream.write("* fitted by python/katydid/model_bench.py; generated\n" + card)
     with open(os.path.join(folder, "fit.json"), "w") as stream:
-        json.dump({key: float(value) for key, value in model.parameters().items()}, stream, indent=1)
+        json.dump(dict({key: float(value) for key, value in model.parameters().items()}, c_fast=c_fast), stream,
+                  indent=1)
     model_iv, model_threshold, model_pulse, model_negative = model_decks(run, card, run_temps)
 
     # the compiled model's figures, each on its own, so that one it cannot give leaves the others

@@ -4,6 +4,8 @@ import os
 import re
 import subprocess
 
+import numpy as np
+
 from . import raw
 
 # the array's devices, whose collector currents add up to the clamp current
@@ -326,3 +328,32 @@ write negative.raw v(vdd)
 .endc
 """
     return run.simulate("negative", "negative pulse on the transistors", body)[-1]
+
+
+# the fast path's ramp on VDDC, 1 V/us, so that the current into B2 in microamperes is C in picofarads
+COUPLING_SLOPE = 1e6
+COUPLING_AT = 0.5e-6
+
+
+def coupling(run):
+    """Capacitance from VDDC to B2 in the drive cell: the fast path's capacitor with the cell's own
+    parasitics, from the charging current into B2 held at VSS under a slow ramp on VDDC."""
+    body = f"""
+VRAMP VDDC 0 PWL(0 0 {1 / COUPLING_SLOPE:g} 1)
+VB2 B2 0 0
+XDRV VDDC 0 B2 0 katydid_drive
+.control
+save i(vb2)
+tran 10n {1 / COUPLING_SLOPE:g} 0 10n
+let icouple = i(vb2)
+write coupling.raw icouple
+.endc
+"""
+    plot = run.simulate("coupling", "fast-path coupling from VDDC to B2", body, macro=False)[-1]
+    time, current = plot["time"], plot["icouple"]
+    if time[-1] < COUPLING_AT:
+        raise SimulationError(f"coupling: the ramp ends at {time[-1]:g} s, before {COUPLING_AT:g} s")
+    capacitance = float(np.interp(COUPLING_AT, time, current)) / COUPLING_SLOPE
+    if not capacitance > 0:
+        raise SimulationError(f"coupling: {capacitance:g} F from VDDC to B2")
+    return capacitance
