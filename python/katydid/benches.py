@@ -135,6 +135,44 @@ def powerup(folder):
     return values
 
 
+# glitch: each condition's supply moves at 0.1 us and its window ends 2 us later
+GLITCH_START = 0.1e-6
+GLITCH_SETTLED = GLITCH_START + 1e-6
+GLITCH_END = GLITCH_START + 2e-6
+# rail levels before the step, at its peak and at the window's end
+GLITCH_LEVELS = {"step_1ns": (1.08, 1.32, 1.32), "step_10ns": (1.08, 1.32, 1.32), "overshoot": (1.32, 1.5, 1.32)}
+GLITCH_RAIL_TOLERANCE = 0.01
+
+
+def _glitch(plot, levels):
+    time, rail, current = plot["time"], plot["v(vdd)"], plot["iclamp"]
+
+    # A deck that applied the wrong condition would still give small currents, so the rail
+    # must sit at the condition's levels before the step, at its peak and at the window's end.
+    measured = (figures.value_at(time, rail, GLITCH_START),
+                figures.window_max(time, rail, GLITCH_START, GLITCH_SETTLED),
+                figures.value_at(time, rail, GLITCH_END))
+    for label, value, level in zip(("before the step", "at the peak", "at the end"), measured, levels):
+        if abs(value - level) > GLITCH_RAIL_TOLERANCE:
+            raise figures.MeasureError(f"the rail is at {value:.4g} V {label}, not at {level:g} V")
+
+    base = plot["v(xdut.xarray.b2)"]
+    return {
+        "ic_ua": 1e6 * figures.window_max(time, current, GLITCH_SETTLED, GLITCH_END),
+        "charge_pc": 1e12 * figures.window_integral(time, current, GLITCH_START, GLITCH_SETTLED),
+        "b2_rise_mv": 1e3 * (figures.window_max(time, base, GLITCH_START, GLITCH_SETTLED)
+                             - figures.value_at(time, base, GLITCH_START)),
+    }
+
+
+def glitch(folder):
+    values = {}
+    for condition, levels in GLITCH_LEVELS.items():
+        figures_of = _glitch(raw.last_plot(folder, f"glitch_{condition}.raw"), levels)
+        values.update({f"{condition}_{name}": value for name, value in figures_of.items()})
+    return values
+
+
 def stability(folder):
     plots = raw.read(os.path.join(folder, "stability.raw"))
     return loop.scan_figures(loop.read_scan(plots))
@@ -148,7 +186,7 @@ def hold(folder):
 BENCHES = {"threshold": threshold, "leakage": leakage, "discharge": discharge,
            "powerup": powerup, "negative": negative, "stability": stability, "hold": hold,
            "holding": holding, "hbm": hbm_figures.hbm,
-           "fast_edge": fast_edge_figures.fast_edge}
+           "fast_edge": fast_edge_figures.fast_edge, "glitch": glitch}
 
 
 def main(argv):

@@ -51,8 +51,13 @@ def threshold(sweep, supply, current, level=1e-3):
 
 def window_mean(time, value, start, stop):
     """Time average of a transient between start and stop."""
+    return window_integral(time, value, start, stop) / (stop - start)
+
+
+def window_integral(time, value, start, stop):
+    """Integral of a transient over time between start and stop, the charge of a current."""
     time, value = _window(time, value, start, stop)
-    return np.trapezoid(value, time) / (time[-1] - time[0])
+    return np.trapezoid(value, time)
 
 
 def window_max(time, value, start, stop):
