@@ -139,22 +139,30 @@ def powerup(folder):
 GLITCH_START = 0.1e-6
 GLITCH_SETTLED = GLITCH_START + 1e-6
 GLITCH_END = GLITCH_START + 2e-6
-# rail levels before the step, at its peak and at the window's end
-GLITCH_LEVELS = {"step_1ns": (1.08, 1.32, 1.32), "step_10ns": (1.08, 1.32, 1.32), "overshoot": (1.32, 1.5, 1.32)}
+# the rail's level before the step, at its peak and at the window's end, and the edge
+GLITCH_CONDITIONS = {"step_1ns": (1.08, 1.32, 1.32, 1e-9), "step_10ns": (1.08, 1.32, 1.32, 10e-9),
+                     "overshoot": (1.32, 1.5, 1.32, 1e-9)}
 GLITCH_RAIL_TOLERANCE = 0.01
 
 
-def _glitch(plot, levels):
+def _glitch(plot, before, peak, after, edge):
     time, rail, current = plot["time"], plot["v(vdd)"], plot["iclamp"]
 
     # A deck that applied the wrong condition would still give small currents, so the rail
-    # must sit at the condition's levels before the step, at its peak and at the window's end.
+    # must sit at the condition's levels and rise over about its edge.
     measured = (figures.value_at(time, rail, GLITCH_START),
                 figures.window_max(time, rail, GLITCH_START, GLITCH_SETTLED),
                 figures.value_at(time, rail, GLITCH_END))
-    for label, value, level in zip(("before the step", "at the peak", "at the end"), measured, levels):
+    for label, value, level in zip(("before the step", "at the peak", "at the end"), measured, (before, peak, after)):
         if abs(value - level) > GLITCH_RAIL_TOLERANCE:
             raise figures.MeasureError(f"the rail is at {value:.4g} V {label}, not at {level:g} V")
+    low, high = (figures.first_reach(time, rail, before + share * (peak - before), GLITCH_START)
+                 for share in (0.1, 0.9))
+    rise = high - low
+    # a linear edge rises from 10 to 90 % in 0.8 of its length, and the source's 0.2 ns adds a little
+    if not 0.5 * edge <= rise <= 1.2 * edge:
+        raise figures.MeasureError(f"the rail rises from 10 to 90 % in {1e9 * rise:.3g} ns, "
+                                   f"not over an edge of {1e9 * edge:g} ns")
 
     base = plot["v(xdut.xarray.b2)"]
     return {
@@ -162,14 +170,15 @@ def _glitch(plot, levels):
         "charge_pc": 1e12 * figures.window_integral(time, current, GLITCH_START, GLITCH_SETTLED),
         "b2_rise_mv": 1e3 * (figures.window_max(time, base, GLITCH_START, GLITCH_SETTLED)
                              - figures.value_at(time, base, GLITCH_START)),
+        "rise_ns": 1e9 * rise,
     }
 
 
 def glitch(folder):
     values = {}
-    for condition, levels in GLITCH_LEVELS.items():
-        figures_of = _glitch(raw.last_plot(folder, f"glitch_{condition}.raw"), levels)
-        values.update({f"{condition}_{name}": value for name, value in figures_of.items()})
+    for condition, levels in GLITCH_CONDITIONS.items():
+        measured = _glitch(raw.last_plot(folder, f"glitch_{condition}.raw"), *levels)
+        values.update({f"{condition}_{name}": value for name, value in measured.items()})
     return values
 
 
