@@ -21,6 +21,8 @@ RB1_BENDS = 33
 RB1_SPACE = 0.18
 RB2_W = 2.0
 RB2_L = 2.3
+CAP_W = 45.4
+CAP_L = 29.4
 
 # floor plan
 UNITS_PER_COLUMN = 10
@@ -30,8 +32,14 @@ BALLAST_LEFT = 3.0   # from the npn13G2's left edge, which leaves room for the r
 BASE_PAD = 0.8
 SPINE_GAP = 0.6
 SPINE_W = 1.2
-# Q1 stands upright in the drive row, 19.65 um long at Nx = 8, clear of the VSSC strap below it
-DRIVE_H = 24.0
+# Q1 stands upright in the drive row's lower 24 um, 19.65 um long at Nx = 8, clear of the VSSC strap
+# below it; the fast-path capacitor sets the row's height
+DEVICE_ROW = 24.0
+DRIVE_H = 34.7
+# the capacitor's lower edge keeps a TopMetal1 space above the drive's own VSSC plate
+CAP_BOTTOM = 3.4
+# TopMetal1 space around the capacitor's upper plate (TM1.b is 1.64 um)
+TM1_SPACE = 1.7
 HEADER = 3.0
 RING_GAP = 0.6
 # column plates; the two TopMetal2 plates run 84 um side by side, so they stand more than 5 um
@@ -43,6 +51,13 @@ TM2_INSET = 2.7
 TM2_WIDE = 29.5
 # TopMetal1 islands keep TM1_EDGE from a row's edges for the 1.64 um TopMetal1 space
 TM1_EDGE = 0.82
+
+
+def vddc_columns(width):
+    """The two TopMetal2 VDDC plates' extents across the array."""
+    unit_width = (width - SPINE_GAP) / 2
+    left = box(0.3, 0, min(unit_width - TM2_INSET, 0.3 + TM2_WIDE), 1)
+    return left, box(width - left.right, 0, width - left.left, 1)
 
 
 def vddc_landing(cell, x0, height):
@@ -138,7 +153,8 @@ def draw_unit():
 
 
 def draw_drive(width, spine_x):
-    """Rb1 on the left, Q1 on the spine and Rb2 to its right, across the middle of the array."""
+    """Rb1 on the left, Q1 on the spine and Rb2 to its right, across the middle of the array, with the
+    fast-path capacitor over them."""
     cell = layout.create_cell("katydid_drive")
     height = DRIVE_H
     found = {}
@@ -148,7 +164,7 @@ def draw_drive(width, spine_x):
     turn = pya.DTrans(pya.DTrans.R270)
     turned = turn * npn.dbbox()
     trans = pya.DTrans(snap(spine_x - npn_parts(npn, turn)["emitter"].center().x),
-                       snap((height - turned.height()) / 2 - turned.bottom)) * turn
+                       snap((DEVICE_ROW - turned.height()) / 2 - turned.bottom)) * turn
     cell.insert(pya.DCellInstArray(npn.cell_index(), trans))
     q1 = npn_parts(npn, trans)
     emitter, collector, base = q1["emitter"], q1["collector"], q1["base"]
@@ -162,7 +178,7 @@ def draw_drive(width, spine_x):
     cell.insert(pya.DCellInstArray(rb1.cell_index(), place))
     rb1_ground, rb1_base = sorted((place * end.bbox() for end in shapes_of(rb1, PIN[1])), key=lambda end: end.left)
     drawn = place * frame
-    if drawn.right > outer.left - 1.5 or drawn.top > height - 0.5:
+    if drawn.right > outer.left - 1.5 or drawn.top > DEVICE_ROW - 0.5:
         raise RuntimeError(f"Rb1 ({drawn.width():.2f} x {drawn.height():.2f} um) does not fit beside Q1")
 
     # Rb2, upright: VSSC at the bottom, B2 at the top, just clear of Q1's collector bar
@@ -184,11 +200,11 @@ def draw_drive(width, spine_x):
     port(cell, 2, "B2", box(spine_x - SPINE_W / 2, height - 1.0, spine_x + SPINE_W / 2, height))
 
     # BASE from Rb1's right end to Q1's base bar, and a Metal2 line out to the left edge
-    riser = box(outer.left - 1.2, rb1_base.bottom, outer.left - 0.9, height - 0.3)
+    riser = box(outer.left - 1.2, rb1_base.bottom, outer.left - 0.9, DEVICE_ROW - 0.3)
     rect(cell, METAL[1], box(rb1_base.left, rb1_base.bottom, riser.right, rb1_base.top))
     rect(cell, METAL[1], riser)
     rect(cell, METAL[1], box(riser.left, base.center().y - 0.15, base.right, base.center().y + 0.15))
-    landing = rect(cell, METAL[1], box(riser.left - 0.05, height - 1.0, riser.right + 0.05, height - 0.3))
+    landing = rect(cell, METAL[1], box(riser.left - 0.05, DEVICE_ROW - 1.0, riser.right + 0.05, DEVICE_ROW - 0.3))
     found["base_via1"] = vias(cell, 1, landing)
     found["base_line"] = rect(cell, METAL[2], box(0, landing.bottom, landing.right, landing.top))
     port(cell, 2, "BASE", box(0, landing.bottom, 1.0, landing.top))
@@ -234,6 +250,26 @@ def draw_drive(width, spine_x):
     port(cell, 7, "VDDC", island)
     found.update(collector_strap=box(collector.center().x, collector.bottom, piece.center().x, collector.top),
                  collector_cuts=counts, collector_tap=island.center(), spine_tap=emitter.center())
+
+    # fast-path capacitor, centred on the spine over the whole row
+    cap = pcell("cmim", {"w": f"{CAP_W}u", "l": f"{CAP_L}u"})
+    place = pya.DTrans(snap(spine_x - CAP_W / 2), CAP_BOTTOM)
+    cell.insert(pya.DCellInstArray(cap.cell_index(), place))
+    upper = place * shapes_of(cap, METAL[6])[0].bbox()
+    lower = place * shapes_of(cap, METAL[5])[0].bbox()
+    if upper.top > height - TM1_SPACE or lower.bottom < strap.top + 0.6:
+        raise RuntimeError(f"the {CAP_W} x {CAP_L} um capacitor does not fit in the drive row")
+
+    # upper plate up to both columns' VDDC plates; the right one carries it to the VDDC island
+    left, right = vddc_columns(width)
+    for column in (left, right):
+        over = box(max(column.left, upper.left), upper.bottom, min(column.right, upper.right), upper.top)
+        grid(cell, VIA[6], over.enlarged(-0.5, -0.5), VIA_SIZE[6], VIA_SPACE[6])
+        rect(cell, METAL[7], box(over.left, over.bottom, right.right if column is right else over.right, over.top))
+
+    # lower plate down to the spine above Q1, clear of its collector strap
+    stack(cell, box(spine_x - SPINE_W / 2, collector.top + 1.0, spine_x + SPINE_W / 2, upper.top - 0.5), 2, 5)
+    found["keepout"] = box(upper.left - TM1_SPACE, upper.bottom - TM1_SPACE, upper.right + TM1_SPACE, height)
     return cell, found
 
 
@@ -270,11 +306,19 @@ def draw_array(unit, unit_found, drive, drive_found):
 
     # VDDC plates on TopMetal2 with their header along the top, VSSC plates on TopMetal1 with
     # their header along the bottom
-    vddc_plate = box(0.3, 0, min(unit_width - TM2_INSET, 0.3 + TM2_WIDE), top)
+    column = vddc_columns(width)[0]
+    vddc_plate = box(column.left, 0, column.right, top)
     vssc_plate = box(TM1_LEFT, 0, unit_width - TM1_INSET, top)
-    for plate, level, net in ((vddc_plate, 7, "VDDC"), (vssc_plate, 6, "VSSC")):
-        wire(level, plate, net)
-        wire(level, box(width - plate.left, plate.bottom, width - plate.right, plate.top), net)
+    wire(7, vddc_plate, "VDDC")
+    wire(7, box(width - vddc_plate.left, 0, width - vddc_plate.right, top), "VDDC")
+
+    # The VSSC plates narrow to strips along their outer edges beside the fast-path capacitor's
+    # upper plate, which takes the middle of the drive row on TopMetal1.
+    keepout = drive_found["keepout"].moved(0, drive_y)
+    hole = pya.Region(keepout.to_itype(layout.dbu))
+    for plate in (vssc_plate, box(width - vssc_plate.left, 0, width - vssc_plate.right, top)):
+        wire(6, pya.Region(plate.to_itype(layout.dbu)) - hole, "VSSC")
+    strip = keepout.left - vssc_plate.left
     vddc_header = wire(7, box(vddc_plate.left, top, width - vddc_plate.left, top + HEADER), "VDDC")
     vssc_header = wire(6, box(vssc_plate.left, -HEADER, width - vssc_plate.left, 0), "VSSC")
 
@@ -301,8 +345,8 @@ def draw_array(unit, unit_found, drive, drive_found):
     port(cell, 6, "VSSC", box(spine_x - 2, -HEADER, spine_x + 2, 0))
     port(cell, 2, "BASE", box(base_pin.left, base_pin.bottom, base_pin.left + 1.0, base_pin.top))
     return cell, {"top": top, "width": width, "outer": outer, "rows": rows, "drive_y": drive_y, "spine_x": spine_x, "vddc_plate": vddc_plate,
-                  "vssc_plate": vssc_plate, "vddc_header": vddc_header, "vssc_header": vssc_header,
-                  "base_pin": base_pin, "wiring": wiring}
+                  "vssc_plate": vssc_plate, "vssc_strip": (strip, keepout.bottom, keepout.top),
+                  "vddc_header": vddc_header, "vssc_header": vssc_header, "base_pin": base_pin, "wiring": wiring}
 
 
 def check_schematics():
@@ -313,6 +357,7 @@ def check_schematics():
         ("katydid_drive", "XQ1"): {"nx": Q1_NX},
         ("katydid_drive", "XRB1"): {"w": RB1_W, "l": rb1_segment(), "b": RB1_BENDS, "ps": RB1_SPACE},
         ("katydid_drive", "XRB2"): {"w": RB2_W, "l": RB2_L},
+        ("katydid_drive", "XCF"): {"w": CAP_W, "l": CAP_L},
     }
     check_sizes(expected)
 
@@ -349,10 +394,18 @@ def write_netlists(unit_found, drive_found, array_found):
     def tap(row, point):
         return (rows[row] * point).y
 
-    def chain(prefix, start, taps, per_um):
+    def chain(prefix, start, taps, span):
         nodes = [start] + taps
-        return [f"R{prefix}_{end.rsplit('_', 1)[1]} {begin} {end} {ohms(per_um * abs(end_y - begin_y))}"
+        return [f"R{prefix}_{end.rsplit('_', 1)[1]} {begin} {end} {ohms(span(begin_y, end_y))}"
                 for (begin, begin_y), (end, end_y) in zip(nodes, nodes[1:])]
+
+    def even(per_um):
+        return lambda begin_y, end_y: per_um * abs(end_y - begin_y)
+
+    def vssc_span(begin_y, end_y):
+        low, high = sorted((begin_y, end_y))
+        beside = max(0.0, min(high, narrow_top) - max(low, narrow_bottom))
+        return sheet[6] * ((high - low - beside) / array_found["vssc_plate"].width() + beside / strip)
 
     lines = [
         "* katydid_array: generated by layout/build.py from the drawn array, and committed beside it",
@@ -396,24 +449,25 @@ def write_netlists(unit_found, drive_found, array_found):
         if first:
             taps.append(("VDDC_TAP_D", drive_y + drive_found["collector_tap"].y))
         taps.sort(key=lambda item: -item[1])
-        lines += chain("VDDC", ("VDDC", top), taps, per_um)
+        lines += chain("VDDC", ("VDDC", top), taps, even(per_um))
         lowest, lowest_y = taps[-1]
         side = "R" if first else "L"
         lines.append(f"RVDDC_F{side} {lowest} VDDF_{side} {ohms(per_um * lowest_y)}")
 
-    lines += ["", "* VSSC plates on TopMetal1, from the header up each column"]
-    per_um = sheet[6] / array_found["vssc_plate"].width()
+    lines += ["", "* VSSC plates on TopMetal1, from the header up each column, narrowed to strips beside the fast-path",
+              "* capacitor"]
+    strip, narrow_bottom, narrow_top = array_found["vssc_strip"]
     for first in (0, count):
         taps = [(f"VSSC_TAP_{first + row}", tap(row, unit_found["emitter_tap"])) for row in range(1, count + 1)]
         if not first:
             taps.append(("VSSC_TAP_D", drive_y + drive_found["ground_tap"].y))
-        lines += chain("VSSC", ("VSSC", 0.0), sorted(taps, key=lambda item: item[1]), per_um)
+        lines += chain("VSSC", ("VSSC", 0.0), sorted(taps, key=lambda item: item[1]), vssc_span)
 
     lines += ["", "* B2 spine on Metal2, from Q1 out to either end"]
     centre = ("B2", drive_y + drive_found["spine_tap"].y)
     for order in (range(count // 2, 0, -1), range(count // 2 + 1, count + 1)):
         taps = [(f"B2_ROW_{row}", tap(row, unit_found["base_tap"])) for row in order]
-        lines += chain("SPINE", centre, taps, sheet[2] / SPINE_W)
+        lines += chain("SPINE", centre, taps, even(sheet[2] / SPINE_W))
 
     lines += ["", "* plates, headers, ring and spine, to the substrate (VSSC) and to each other"]
     for (first, second), value in sorted(capacitances(array_found["wiring"], "VSSC").items()):

@@ -19,4 +19,12 @@ XRB1 BASE VSSC VSSC rhigh w=0.5u l=9.345u b=33 ps=0.18u
 * by itself until well past 0.1 A, and the trigger keeps control through the steep part of the snap
 XRB2 B2 VSSC VSSC rppd w=2u l=2.3u
 
+* fast path
+* 2 pF from the rail turns the array on from the discharge's edge, before the level path has pulled
+* DRIVE up. The whole-pulse peak levels out at 3.16 V from 1.5 pF up (slow, 27 C), and 1 pF leaves
+* 3.31 V on a powered rail; the last 0.5 pF buys a little on the fast edges and at -40 C. Rb2 needs
+* 2.7 mA, so at 2 pF the array turns on only where the rail rises faster than 1.35 V/ns, and a larger
+* capacitor would bring that closer to the supply's own steps
+XCF VDDC B2 cap_cmim w=45.4u l=29.4u
+
 .ends katydid_drive
