@@ -11,8 +11,8 @@ RDET_L = 1700.0
 RDET_BENDS = 43
 RDET_SPACE = 0.18
 MP_W = "1.3u"
-MP_L = "0.3u"
-MP_COUNT = 4
+MP_L = "0.2u"
+MP_COUNT = 11
 MN_W = "0.15u"
 MN_L = "20u"
 

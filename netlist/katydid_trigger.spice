@@ -3,14 +3,22 @@
 .subckt katydid_trigger VDD GATE TAP DRIVE BASE VSS
 
 * driver
-* four 1.3/0.3 um devices in series: together they drive about as much as one 1/1 um device, which
-* the powered peak needs, and leak less at R_det's standby drop, because the stack's inner nodes
-* back-bias the upper devices. Two stacked 1/1 um devices halved the drive and lifted the powered
-* peak over 5 V.
-XMP1 DRIVE GATE STACK1 VDD sg13_lv_pmos w=1.3u l=0.3u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u
-XMP2 STACK1 GATE STACK2 VDD sg13_lv_pmos w=1.3u l=0.3u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u
-XMP3 STACK2 GATE STACK3 VDD sg13_lv_pmos w=1.3u l=0.3u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u
-XMP4 STACK3 GATE VDD VDD sg13_lv_pmos w=1.3u l=0.3u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u
+* eleven 1.3/0.2 um devices in series. The fast path from the rail to B2 sets the powered peak, so
+* the stack can give up drive for off current (about 5 nA at 125 C, against 10 nA for four 1.3/0.3 um
+* devices). The drive left is set by the BASE loop at the fast corner, whose gain must still cross
+* unity in the stability scan (3.8 dB at its peak). Short devices give the most loop gain for their
+* off current, and several stacks of 1 um and longer devices never reached unity there.
+XMP1 DRIVE GATE STACK1 VDD sg13_lv_pmos w=1.3u l=0.2u ng=1 as=0.247p ad=0.442p ps=1.68u pd=3.28u
+XMP2 STACK1 GATE STACK2 VDD sg13_lv_pmos w=1.3u l=0.2u ng=1 as=0.247p ad=0.247p ps=1.68u pd=1.68u
+XMP3 STACK2 GATE STACK3 VDD sg13_lv_pmos w=1.3u l=0.2u ng=1 as=0.247p ad=0.247p ps=1.68u pd=1.68u
+XMP4 STACK3 GATE STACK4 VDD sg13_lv_pmos w=1.3u l=0.2u ng=1 as=0.247p ad=0.247p ps=1.68u pd=1.68u
+XMP5 STACK4 GATE STACK5 VDD sg13_lv_pmos w=1.3u l=0.2u ng=1 as=0.247p ad=0.247p ps=1.68u pd=1.68u
+XMP6 STACK5 GATE STACK6 VDD sg13_lv_pmos w=1.3u l=0.2u ng=1 as=0.247p ad=0.247p ps=1.68u pd=1.68u
+XMP7 STACK6 GATE STACK7 VDD sg13_lv_pmos w=1.3u l=0.2u ng=1 as=0.247p ad=0.247p ps=1.68u pd=1.68u
+XMP8 STACK7 GATE STACK8 VDD sg13_lv_pmos w=1.3u l=0.2u ng=1 as=0.247p ad=0.247p ps=1.68u pd=1.68u
+XMP9 STACK8 GATE STACK9 VDD sg13_lv_pmos w=1.3u l=0.2u ng=1 as=0.247p ad=0.247p ps=1.68u pd=1.68u
+XMP10 STACK9 GATE STACK10 VDD sg13_lv_pmos w=1.3u l=0.2u ng=1 as=0.247p ad=0.247p ps=1.68u pd=1.68u
+XMP11 STACK10 GATE VDD VDD sg13_lv_pmos w=1.3u l=0.2u ng=1 as=0.442p ad=0.247p ps=3.28u pd=1.68u
 
 * keeper
 * long and narrow: under 4 uA at VGS = 2.3 V, so the 27 C threshold stays under 2.6 V.
