@@ -177,3 +177,50 @@ Of those 14 mV, 13 were the fitted equations' own error. They interpolate the br
 ## Model over temperature: fit time
 
 Three temperatures triple the branches that the clamp fit reads, and with scipy's default tolerance the fast card took 73 to 92 s and stopped on its 400 evaluations in both stages. The fit now works out all nine curves of one evaluation in one vectorised pass and stops once a step gains less than 1e-5 of its cost. It takes 3 to 32 s, and the figures moved by a few millivolts at most (saved transistor sweeps of each corner, 2026-12-25).
+
+## Standby current after the fast path: longer driver devices (attempt 6)
+
+With a 2 pF cmim from VDDC to B2 in the drive cell's schematic, the whole-pulse peak at the slow corner and -40 C is 3.25 V unpowered and 3.26 V powered, whatever MP is, so MP can give up drive for off current again. The four 1.3/0.3 um devices gave 64.69 nA at 1.32 V, 125 C and the fast corner, 10.12 nA of it in the trigger, and the aim was 60 nA. Each stack below was written into the trigger's schematic and run with every leaf as its schematic, the fast-path capacitor included (signoff sim of 2026-12-25). The supply and trigger currents come from `signoff sim signoff/katydid.toml leakage --corner fast --samples 0 --at temp=125 --at vdd=1.32 --schematic`, the threshold from the threshold bench at the slow corner and 27 C, and the loop gain from the stability bench at the fast corner, each with `--samples 0 --schematic`. These screening runs gave every device the diffusion areas of a lone device.
+
+| Stack (devices, W/L in um) | Supply (nA) | Trigger (nA) | Threshold, slow, 27 C (V) | Peak BASE loop gain, fast (dB) |
+|---|---|---|---|---|
+| 4, 1.3/0.3 (landed) | 64.69 | 10.12 | 2.341 | 8.93 |
+| 4, 1.3/0.5 | 62.00 | 7.43 | 2.363 | not run |
+| 4, 0.65/0.3 | 60.38 | 5.81 | 2.404 | not run |
+| 3, 1.3/1 | 60.68 | 6.11 | 2.386 | not run |
+| 4, 1.3/1 | 59.20 | 4.63 | 2.420 | no figure (next entry but one) |
+| 3, 1.3/1.5 | 59.01 | 4.44 | 2.428 | never crosses unity |
+| 1, 1.3/4 | 59.99 | 5.42 | 2.407 | never crosses unity |
+| 4, 2/2 | 58.42 | 3.85 | 2.450 | never crosses unity |
+| 4, 0.8/1 | 57.71 | 3.14 | 2.481 | never crosses unity |
+| 4, 1.3/2 | 57.24 | 2.68 | 2.510 | 1.09, at one point next to the snap |
+
+The cold threshold has room for all of them. The row that stopped them is the stability scan at the fast corner. On the trigger branch MP sits in triode with DRIVE held three V_BE above VSS, so its channel conductance sets the gain of the BASE loop, and the bench fails a scan in which that gain never reaches unity. Longer devices lose conductance faster than off current, so none of these was kept.
+
+## Standby current after the fast path: longer stacks of short devices (attempt 7, kept)
+
+Short devices in a longer stack hold more loop gain for their off current. The same runs as in attempt 6 gave:
+
+| Stack (devices, W/L in um) | Supply (nA) | Trigger (nA) | Threshold, slow, 27 C (V) | Peak BASE loop gain, fast (dB) |
+|---|---|---|---|---|
+| 8, 1.3/0.3 | 59.70 | 5.14 | 2.408 | 3.19 |
+| 10, 1.3/0.3 | 58.73 | 4.16 | 2.433 | 1.53 |
+| 8, 1.3/0.2 | 61.30 | 6.73 | 2.399 | 6.47 |
+| 10, 1.3/0.2 | 59.99 | 5.43 | 2.421 | 4.62 |
+| 11, 1.3/0.2 (kept) | 59.52 | 4.96 | 2.431 | 3.84 |
+| 12, 1.3/0.2 | 59.13 | 4.57 | 2.441 | 3.18, no figure at the slow corner (next entry) |
+| 12, 1.5/0.2 | 59.73 | 5.16 | 2.426 | 4.23 |
+| 12, 1.3/0.13 | 62.36 | 7.80 | 2.450 | 7.58 |
+| 16, 1.3/0.13 | 60.47 | 5.91 | 2.479 | 5.24 |
+| 9, 1.3/0.2 with the device at VDD at L = 1 um | 59.68 | 5.11 | 2.431 | 2.58 |
+| 9, 1.3/0.2 with the device at DRIVE at L = 1 um | 59.29 | 4.72 | 2.421 | 2.82 |
+
+At about 5 nA in the trigger, L = 0.2 um gives the most loop gain. At 0.13 um the threshold rises faster, and one long device anywhere in the stack costs loop gain without saving current. We kept eleven 1.3/0.2 um devices, with the inner nodes' diffusion areas written as drawn (shared between neighbours). On the schematic with the capacitor (signoff sim of 2026-12-25) the kept stack gives 59.52 nA at the fast corner (4.96 nA in the trigger), a cold threshold of 2.431 V and 2.441 V at worst over 20 mismatch samples, a hot threshold of 1.862 V at the fast corner, and power-up currents 1 us after the step of 0.26 nA (step), 1.09 nA (hot crossing, released at 686 ns) and a ramp peak of 0.22 nA at the fast corner. The phase margin is 108.8, 129.4 and 125.2 degrees at BASE and 65.8, 62.8 and 76.9 degrees at B2 at the fast, typical and slow corners, and the BASE loop peaks at 3.84, 3.45 and 26.1 dB. Over all three corners at -40, 27 and 125 C the whole-pulse peak is at most 3.25 V unpowered and 3.26 V powered, the unpowered rail from 10 ns at most 3.06 V at 27 C, and the recovery current at most 0.23 nA.
+
+## Stability scan without a figure on a weaker driver
+
+Three of the weaker stacks gave the stability bench no figure, because the operating point at one source level did not converge. With four 1.3/1 um devices the operating point at 2.515 V of source, next to the snap at the fast corner, failed after gmin and source stepping, and with twelve 1.3/0.2 um devices the one at 22.3 V of source, on the holding branch at the slow corner, failed in the same way. With six 1.3/0.2 um devices the scan at the fast corner had not finished one operating point after 11 minutes and was stopped. A run with an ngspice error gives no figure, so each of these counts as a failed row, and none of these stacks was kept. The kept stack converges at every level at all three corners, on the schematic and on the extracted trigger.
+
+## Kept driver without the drawn capacitor
+
+The drive cell is not yet drawn with the fast-path capacitor, and its schematic must match the layout for the extraction, so the extracted runs take the drive cell without it. With the kept stack drawn and extracted (signoff sim of 2026-12-25, extracted leaves, drive cell without the capacitor) the leakage is 59.52 nA at the fast corner, 125 C and 1.32 V, the cold threshold 2.431 V (2.438 V over 20 mismatch samples), the hot threshold 1.862 V, and the stability margins at least 107.8 degrees at BASE and 56.9 degrees at B2. The whole-pulse peak at the slow corner, however, is 4.38 V unpowered and 5.35 V powered at -40 C (4.31 and 5.33 V at 27 C), and the largest emitter current is 50.6 mA at 27 C, against the 4.5 V rows and the 42 mA sharing row. The weaker driver therefore lands only together with the drawn capacitor.
