@@ -160,7 +160,7 @@ def draw_trigger():
     rect(cell, METAL[2], box(top_end.left, top_end.bottom, top_end.right, level))
     right_pin(cell, pins, "TAP", level, top_end.left, width)
 
-    # driver: four pMOS in a row on one diffusion, VDD on the left and DRIVE on the right
+    # driver: the pMOS stack in a row on one diffusion, VDD on the left and DRIVE on the right
     driver = pcell("pmos", {"model": "sg13_lv_pmos", "w": MP_W, "l": MP_L, "ng": "1"})
     ends = sorted((end.bbox() for end in shapes_of(driver, METAL[1])), key=lambda end: end.left)
     pitch = ends[1].left - ends[0].left
