@@ -221,6 +221,6 @@ At about 5 nA in the trigger, L = 0.2 um gives the most loop gain. At 0.13 um th
 
 Three of the weaker stacks gave the stability bench no figure, because the operating point at one source level did not converge. With four 1.3/1 um devices the operating point at 2.515 V of source, next to the snap at the fast corner, failed after gmin and source stepping, and with twelve 1.3/0.2 um devices the one at 22.3 V of source, on the holding branch at the slow corner, failed in the same way. With six 1.3/0.2 um devices the scan at the fast corner had not finished one operating point after 11 minutes and was stopped. A run with an ngspice error gives no figure, so each of these counts as a failed row, and none of these stacks was kept. The kept stack converges at every level at all three corners, on the schematic and on the extracted trigger.
 
-## Kept driver without the drawn capacitor
+## Kept driver without the fast-path capacitor
 
-The drive cell is not yet drawn with the fast-path capacitor, and its schematic must match the layout for the extraction, so the extracted runs take the drive cell without it. With the kept stack drawn and extracted (signoff sim of 2026-12-25, extracted leaves, drive cell without the capacitor) the leakage is 59.52 nA at the fast corner, 125 C and 1.32 V, the cold threshold 2.431 V (2.438 V over 20 mismatch samples), the hot threshold 1.862 V, and the stability margins at least 107.8 degrees at BASE and 56.9 degrees at B2. The whole-pulse peak at the slow corner, however, is 4.38 V unpowered and 5.35 V powered at -40 C (4.31 and 5.33 V at 27 C), and the largest emitter current is 50.6 mA at 27 C, against the 4.5 V rows and the 42 mA sharing row. The weaker driver therefore lands only together with the drawn capacitor.
+The kept stack was also drawn and extracted with a drive cell that did not yet carry the capacitor (signoff sim of 2026-12-25, extracted leaves). The leakage is 59.52 nA at the fast corner, 125 C and 1.32 V, the cold threshold 2.431 V (2.438 V over 20 mismatch samples), the hot threshold 1.862 V, and the stability margins at least 107.8 degrees at BASE and 56.9 degrees at B2. The whole-pulse peak at the slow corner, however, is 4.38 V unpowered and 5.35 V powered at -40 C (4.31 and 5.33 V at 27 C), and the largest emitter current is 50.6 mA at 27 C, against the 4.5 V rows and the 42 mA sharing row. The weaker driver therefore stands only with the fast path in place, and it landed together with the drawn capacitor.
