@@ -3,6 +3,12 @@ katydid stability: loop gain at BASE and B2 over the operating points of a 50 Oh
 
 .option num_threads=1
 
+* convergence
+* A 1 TOhm shunt from every node to ground, a few picoamperes at most. At the slow corner and -40 C
+* the operating point on the holding branch near 22 V of source failed with gmin and source
+* stepping from the weaker driver on, and with the shunt it converges; the loop gains are unchanged.
+.option rshunt=1e12
+
 * bench load
 * the discharge bench's 50 Ohm source, held at DC levels from below the threshold to 0.5 A
 VSRC SRC 0 0

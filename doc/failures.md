@@ -224,3 +224,7 @@ Three of the weaker stacks gave the stability bench no figure, because the opera
 ## Kept driver without the fast-path capacitor
 
 The kept stack was also drawn and extracted with a drive cell that did not yet carry the capacitor (signoff sim of 2026-12-25, extracted leaves). The leakage is 59.52 nA at the fast corner, 125 C and 1.32 V, the cold threshold 2.431 V (2.438 V over 20 mismatch samples), the hot threshold 1.862 V, and the stability margins at least 107.8 degrees at BASE and 56.9 degrees at B2. The whole-pulse peak at the slow corner, however, is 4.38 V unpowered and 5.35 V powered at -40 C (4.31 and 5.33 V at 27 C), and the largest emitter current is 50.6 mA at 27 C, against the 4.5 V rows and the 42 mA sharing row. The weaker driver therefore stands only with the fast path in place, and it landed together with the drawn capacitor.
+
+## Stability scan at the slow corner on the drawn fast path
+
+The first sign-off run with the drawn capacitor and the eleven-device driver gave the stability bench no figure at the slow corner (spec stage of a clean-clone CI run, 2026-12-25). The operating point at 22.05 V of source, on the holding branch at -40 C, failed in gmin and source stepping and then in the transient operating point, and every later level of the scan failed with it. It failed the same way when the scan was started at that level alone. The typical and fast corners ran, and the twelve-device stack had stopped at a level nearby (see the scans without a figure above). The stability deck now sets rshunt to 1 TOhm, a few picoamperes at any node, and the slow corner's scan converges at all 50 levels. The typical and fast corners give the same margins to the fourth digit (127.44 and 104.17 degrees at BASE, 58.46 and 62.17 degrees at B2), and the slow corner 122.3 and 71.8 degrees (signoff sim of the stability bench, 2026-12-25). A gmin of 10 pS also let the failing level converge, but it puts ten times the default conductance across every junction, so the shunt was kept.
