@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked against the requirements alone, later once more from the plan and the specification, then the landed first cut was read as a designer would and the revised plan checked again, and last the landed clamp was run through events that the specification does not name and the plan for them checked once more. Each case below was found by working a concrete example through the plan or the first cut. The last column names the bench, row or run that covers it, and says where that is not built yet. Its figures come from the sign-off run of the CI run on commit 800de52 (2026-12-24) with the array cells extracted and the other leaves schematic, unless it names another run. The CI run on commit 558b870, with every leaf drawn, meets the same rows, and the README and the datasheet give its figures.
+Before design work the plan was checked against the requirements alone, later once more from the plan and the specification, then the landed first cut was read as a designer would and the revised plan checked again, then the landed clamp was run through events that the specification does not name and the plan for them checked once more, and last the drawn and characterised macro was read against the kit's device rules and the plan for the fast path and the kit's ranges checked again. Each case below was found by working a concrete example through the plan or the first cut. The last column names the bench, row or run that covers it, and says where that is not built yet. Its figures come from the sign-off run of the CI run on commit 800de52 (2026-12-24) with the array cells extracted and the other leaves schematic, unless it names another run. The CI run on commit 558b870, with every leaf drawn, meets the same rows. The figures of rows 38 to 49 come from the review's scratch runs on copies of the CI run folders of commit 92fa4a8, and those in their last column from the CI run on commit e9a0937 that the README names.
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +135,7 @@ Before design work the plan was checked against the requirements alone, later on
    * - 25
      - Two stacked 1/1 um MP devices act as one 1/2 um device. Alone, the stack moves the cold threshold over 2.6 V at the cold crossing and lifts the powered peak to 5.0 V.
      - serious
-     - MP is a stack of four 1.3/0.3 um devices, which drives about as much as the landed 1/1 um device, and MN's gate moved to TAP, so the cold threshold fell to 2.341 V and the powered peak stays at 4.33 V. Two stacked 1/1 um devices lifted the powered peak to 5.23 V and were dropped (see the design failures).
+     - MP is a stack of four 1.3/0.3 um devices, which drives about as much as the landed 1/1 um device, and MN's gate moved to TAP, so the cold threshold fell to 2.341 V and the powered peak stays at 4.33 V. Two stacked 1/1 um devices lifted the powered peak to 5.23 V and were dropped (see the design failures). Since the fast path (finding 43) MP is eleven 1.3/0.2 um devices.
      - ``threshold_cold`` and its mismatch row (2.349 V worst); ``rail_peak_powered`` (4.33 V worst, slow corner, -40 C)
    * - 26
      - An HBM event measured for 800 ns still carries milliamperes and leaves both capacitors at the trigger level, so its recovery cannot be read behind a supply that cannot sink.
@@ -197,6 +197,66 @@ Before design work the plan was checked against the requirements alone, later on
      - minor
      - The fast-edge bench prints the edge-coupled time (the array carrying half the line current) and the trigger's time (Q1's emitter current reaching half its settled value) apart.
      - fast-edge bench figures ``half_current_ps`` and ``trigger_ps``
+   * - 38
+     - Every array unit is an npn13G2 of Nx = 14, while the kit qualifies Nx = 1 to 10 (the PCell's range and the hbt check of its xschem rules). KLayout, Magic, LVS and DRC all pass it, so every array figure extrapolates the card's geometry scaling.
+     - serious
+     - Units of Nx = 10, about 28 of them, with the ballast settled for the new unit, and a range check of the project's own on every netlist. Not built yet: this is the step after the fast path, which it needs for the current in each unit during the edge and for the standby margin.
+     - not built yet
+   * - 39
+     - The keeper MN is an sg13_lv_nmos of 0.15/20 um, over the kit's 10 um length.
+     - serious
+     - Two 0.15/10 um devices in series on TAP, which sink 81 against 84 nA at V_GS = 0.35 V and 392 against 394 nA at 1 V (ff, 125 C, scratch operating points). Not built yet, with the in-range array.
+     - not built yet
+   * - 40
+     - No circuit fault is caught through the model any more. Since the detector was drawn, the R_det slip is caught by the detector's LVS and the model's own fault by its temperature rows.
+     - moderate
+     - A project row on the fitted model's 1 mA threshold at 125 C and the fast corner, at least 1.45 V, and a second entry for ``string_two_junctions`` aimed at it. Not built yet, with the in-range array.
+     - not built yet
+   * - 41
+     - The discharge bench's largest collector-emitter voltage reads above the rail in most runs, because it is derived from each device's power, which charge and avalanche currents upset on the edge.
+     - minor
+     - Take it from the terminal node voltages. Not built yet. The datasheet gives the rail's peak in its place, which bounds every VCE.
+     - discharge bench figure ``vce_max_v``, not mended yet
+   * - 42
+     - The model's standby current at 125 C is a third low at the slow and typical corners (26.7 against 39.8 nA and 33.4 against 49.0 nA), because one lumped law carries the string, MP, the array's substrate junctions and the diode.
+     - moderate
+     - One law each, fitted from the leakage bench's split, and a project row within 10 % at -40, 27 and 125 C. Not built yet.
+     - not built yet
+   * - 43
+     - The powered whole-pulse peak held with 36 mV to spare (4.46 V, slow corner, 27 C), set by DRIVE's slew through MP, so MP could not give up drive for standby current and the in-range array could not be paid for.
+     - serious
+     - A 2 pF cmim (45.4 x 29.4 um) from VDDC to B2 over the drive row drives the array from the edge. Rb2 needs 2.7 mA, so it fires the array only above about 1.35 V/ns, and the glitch bench holds the clamp current after supply steps inside the range. MP then became eleven 1.3/0.2 um devices in series, about half the off current.
+     - rows ``rail_peak_fast_path`` and ``rail_peak_fast_path_powered`` (3.26 V worst, slow corner, -40 C), ``glitch_step_1ns`` and ``glitch_step_10ns`` (0.22 nA worst, fast corner, 125 C), ``leakage_standby`` (59.5 nA, fast corner)
+   * - 44
+     - The benches do not follow the array's unit count. Seven decks list the 20 units by name, the model's sweeps and the TLP ladder count them in Python, and the stability bench wires its own array, so with 28 units the recovery, step and ramp currents would read 71 % of the truth and the mismatch rows would skip 8 devices without failing.
+     - serious
+     - Device lists generated from the unit count with the netlists, and a bench that fails when its list and the netlist disagree. Not built yet, with the in-range array. The glitch deck lists the 20 units in the same way as the others.
+     - not built yet
+   * - 45
+     - The fast path's slip is not caught by the 4.5 V rows. With the capacitor's upper plate on VSS the powered peak is 4.35 V, below the 4.46 V that the clamp gave without any capacitor.
+     - serious
+     - A project row holds the whole-pulse peak at most 3.6 V in both conditions at every corner and at -40, 27 and 125 C, and the planted fault ``fast_path_on_vss`` puts the upper plate on VSSC in the layout script and the schematic alike.
+     - ``rail_peak_fast_path_powered`` catches ``fast_path_on_vss`` (4.53 to 5.20 V powered in the faults stage)
+   * - 46
+     - Units of Nx = 10 would run past the card's 3 mA a finger at the edge (29.8 mA unpowered and 46.5 mA powered, 26 units, slow, 27 C), and the landed Nx = 14 units already carried 53.8 mA powered, while the sharing row reads only the unpowered condition.
+     - moderate
+     - The fast path lands first. With it the largest emitter current of an Nx = 14 unit on an unpowered rail is at most 26.3 mA (1.9 mA a finger). The bench does not print it for the powered condition yet. A row at 3 mA a finger in both conditions comes with the in-range array, and the 42 mA row stays.
+     - ``sharing_ie`` (26.5 mA over mismatch); the 3 mA a finger row is not built yet
+   * - 47
+     - Neither unit count clears both rows with margin. 26 units cost 0.21 nA but rise 68.3 K against 64.7 K (slow, 27 C), about 98 K over mismatch, and 28 units rise 63.3 K but cost 1.1 nA, 65.8 nA in all.
+     - moderate
+     - 28 units, paid for by MP's trade. The macro now draws 59.5 nA at 1.32 V, 125 C and the fast corner, which leaves room for the 1.1 nA under the 65 nA row.
+     - ``leakage_standby`` (59.5 nA); the count itself is not built yet
+   * - 48
+     - The held-out 2 kV HBM event on the drawn macro puts the negative rail at -1.035 V at every corner, past the -1.0 V at which the domain's own junctions would start to share the current, because the top cell's metal adds about 0.15 Ohm to the diode's path. The positive event rises 147 to 163 K.
+     - checked
+     - None: the macro is rated 1 kV, and the datasheet gives the negative rail at -1 and -4 kV.
+     - HBM rows; the held-out case
+   * - 49
+     - The stretch row of 20 nA at 125 C is out of reach for this detector. The string alone draws 38.7 nA at the fast corner, its current falls only with a longer R_det, and GATE's time constant grows with the square of R_det's length, which already takes most of the power-up row's 1 us at the hot crossing.
+     - checked
+     - None: the row stays printed as missed with its best figure.
+     - ``leakage_hot_stretch`` (59.5 nA, missed)
 
 Crossing runs
 -------------
@@ -294,3 +354,43 @@ The detector and the trigger changed for the standby current, and the drive cell
      - 470 ns
 
 The cold threshold is worst at the cold crossing, 2.419 V against 2.6 V, and the 125 C leakage at the fast corner, 64.7 nA against the project's 65 nA. At 1 A the hot crossing's powered peak reaches 4.55 V, which no row bounds (the whole-pulse rows are set at 0.5 A).
+
+The fast path and the weaker driver changed the drive cell and the trigger again, so ``make crossings`` was run once more on the clone of the CI run on commit e9a0937 after that run (2026-12-25, every leaf extracted). The crossings are the same three. No row misses at any crossing, so no row was added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Leakage at 1.32 V, 125 C
+     - 1 mA threshold, 27 / 125 C
+     - Margin at BASE and at B2
+     - Rail at 0.5 A, 27 C
+     - Unpowered and powered peak, worst of -40, 27 and 125 C
+     - Negative rail
+     - Power-up release
+   * - hot
+     - 53.9 nA
+     - 2.286 / 1.833 V
+     - 85.8 and 66.8 degrees
+     - 2.93 V
+     - 3.13 and 3.15 V
+     - -0.75 V
+     - 730 ns
+   * - cold
+     - 46.0 nA
+     - 2.519 / 2.057 V
+     - 133.2 and 70.8 degrees
+     - 3.01 V
+     - 3.23 and 3.34 V
+     - -0.97 V
+     - 12 ns
+   * - fast at 1.08 V
+     - 59.5 nA
+     - 2.368 / 1.862 V
+     - 104.2 and 62.2 degrees
+     - 2.88 V
+     - 3.11 and 3.24 V
+     - -0.75 V
+     - 383 ns
+
+The cold threshold is worst at the cold crossing, 2.519 V against 2.6 V, with 81 mV to spare, and it is the row with the least margin at any crossing. The powered peak stays under the fast path's 3.6 V at every crossing, 3.34 V at the cold one.

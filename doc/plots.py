@@ -24,7 +24,7 @@ from katydid import benches, loop, raw, sweeps, tlp  # noqa: E402
 RUNS = os.path.join(ROOT, "build", "signoff", "katydid", "spec")
 RECORDS = os.path.join(ROOT, "build", "records")
 CORNERS = [("slow", "slow (ss, wcs)"), ("typical", "typical"), ("fast", "fast (ff, bcs)")]
-VIEW = "schematic leaves, extracted unit and drive cells, metal from drawn widths"
+VIEW = "extracted leaves, metal from drawn widths"
 
 # same list as LEAKAGE_TEMPS in the Makefile
 LEAKAGE_TEMPERATURES = (-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125)
