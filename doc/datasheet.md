@@ -100,9 +100,9 @@ The bench prints when the array first carries half the pulse current, counted fr
 | fast, 27 C | 1.59 ns | 2.51 V, 1.50 V | 2.98 V | 1.24 ns | 3.05 V, 0.65 V | 3.06 V |
 | fast, 125 C | 1.55 ns | 2.31 V, 1.16 V | 2.79 V | 1.15 ns | 2.78 V, 0.60 V | 2.79 V |
 
-The powered peak now lies within 0.13 V of the unpowered one, and both stay at most 3.26 V (slow, -40 C). The unpowered rail reaches its peak after the firing moment, near the end of the edge, because the array shares the current with the 100 pF while the rail still rises. The whole-pulse peak, edge included, is held below 4.5 V in both conditions at every corner and at -40, 27 and 125 C, and below 3.6 V by a second pair of rows that the fast path sets. The 4.5 V bound protects the domain's thin gate oxide. The kit gives no transient breakdown for it. Altolaguirre and Ker measured about 5 V under 100 ns pulses for the comparable thin oxide of their 40 nm process (section IV), and the kit's lv MOS cards give an oxide of 2.24 nm, so we keep 10 % below that. The 3.6 V rows hold what the capacitor buys, and they catch a capacitor whose upper plate has slipped onto VSS (planted fault `fast_path_on_vss`). With the old four-device driver that slip gave 4.37 V powered and 3.65 V unpowered at the slow corner and 27 C, both under 4.5 V (signoff sim of the discharge bench on the patched layout, 2026-12-25), and with the present driver it gives 4.53 to 5.20 V powered (faults stage of the CI run named under Results).
+The powered peak now lies within 0.13 V of the unpowered one, and both stay at most 3.26 V (slow, -40 C). The unpowered rail reaches its peak after the firing moment, near the end of the edge. The whole-pulse peak, edge included, is held below 4.5 V in both conditions at every corner and at -40, 27 and 125 C, and below 3.6 V by a second pair of rows that the fast path sets. The 4.5 V bound protects the domain's thin gate oxide. The kit gives no transient breakdown for it. Altolaguirre and Ker measured about 5 V under 100 ns pulses for the comparable thin oxide of their 40 nm process (section IV), and the kit's lv MOS cards give an oxide of 2.24 nm, so we keep 10 % below that. The 3.6 V rows hold what the capacitor buys, and they catch a capacitor whose upper plate has slipped onto VSS (planted fault `fast_path_on_vss`). With the old four-device driver that slip gave 4.37 V powered and 3.65 V unpowered at the slow corner and 27 C, both under 4.5 V (signoff sim of the discharge bench on the patched layout, 2026-12-25), and with the present driver it gives 4.53 to 5.20 V powered (faults stage of the CI run named under Results).
 
-The capacitor's size was read from the schematic at the slow corner. The peak stops falling at about 1.5 pF (3.160 V unpowered and 3.159 V powered at 27 C, 3.254 and 3.280 V at -40 C), while 1 pF still left 3.31 V on the powered rail. 2 pF gives a little more on the fast edges and at -40 C (3.249 and 3.256 V), and a larger one would bring the slew at which it fires the array closer to that of the supply's own steps. The capacitor adds a Miller path from the rail around the array, which raised the margin at B2 from 50.9 to 53.1 degrees with the old driver (typical corner). A capacitor at BASE, by contrast, makes the powered peak much worse (0.8 pF gave 11.7 V), because it loads DRIVE, and a MIM capacitor from GATE to VSS slows GATE after a power-up step (see the design failures).
+The capacitor's size was read from the schematic at the slow corner. The peak stops falling at about 1.5 pF (3.160 V unpowered and 3.159 V powered at 27 C, 3.254 and 3.280 V at -40 C), while 1 pF still left 3.31 V on the powered rail. 2 pF gives a little more on the fast edges and at -40 C (3.249 and 3.256 V), and a larger one would bring the slew at which it fires the array closer to that of the supply's own steps. The capacitor adds a Miller path from the rail around the array, which raised the margin at B2 from 50.9 to 53.1 degrees with the old driver (typical corner). A capacitor at BASE, by contrast, makes the powered peak much worse (0.8 pF gave 11.7 V), and a MIM capacitor from GATE to VSS slows GATE after a power-up step (see the design failures).
 
 With the edge taken by CF, MP became eleven 1.3/0.2 um devices in series in place of four 1.3/0.3 um devices, and its share of the standby current at 125 C fell from 10.1 to 5.0 nA (fast corner). The drive that is left is set by the BASE loop, whose gain at the fast corner must still reach unity in the stability scan. Longer devices lose channel conductance faster than off current, and several stacks of 1 um devices never reached unity there (see the design failures).
 
@@ -116,7 +116,7 @@ CF couples the rail into B2 during ordinary supply changes too, so the glitch be
 | 1.08 to 1.32 V in 10 ns | 0.22 nA (fast, 125 C) | 0.026, 0.023, 0.020 pC | 24, 20, 17 mV |
 | 1.32 to 1.5 V for 100 ns, outside the range | 0.22 nA (fast, 125 C) | 0.00009, -0.00009, -0.00003 pC | 85, 79, 74 mV |
 
-A 1 ns step lifts B2 by about 0.1 V, far below the array's turn-on, so the clamp draws no more than the junctions' own charging current. The rail rises in 0.93 ns (10 to 90 %) behind the 2 Ohm, a little slower than the supply, and B2 rises less than the 0.16 V that C·dV/dt into Rb2 alone would give. The charge is almost all displacement current into the array's collector-substrate and collector-base capacitance during the edge, and it barely depends on the edge. The overshoot's rise and fall carry charges of opposite sign, so its total is near zero and can come out negative. At the slow corner the current from 1 us is ngspice's gmin across the array's junctions (about 21 pS in all), not a device leakage, which is why it is the same at -40 and 27 C.
+A 1 ns step lifts B2 by about 0.1 V, far below the array's turn-on. The rail rises in 0.93 ns (10 to 90 %) behind the 2 Ohm, a little slower than the supply, and B2 rises less than the 0.16 V that C·dV/dt into Rb2 alone would give. The charge barely depends on the edge's length. The overshoot's rise and fall carry charges of opposite sign, so its total is near zero and can come out negative. At the slow corner the current from 1 us is ngspice's gmin across the array's junctions (about 21 pS in all), not a device leakage, which is why it is the same at -40 and 27 C.
 
 ### Negative polarity
 
