@@ -57,24 +57,15 @@ def test_window_integral_of_a_known_current():
 
 # runs that must fail
 
-def test_swapped_edges_fail(cases):
-    with pytest.raises(figures.MeasureError, match="not over an edge of 1 ns"):
-        figures_of(cases, "glitch_swapped_edges")
-
-
-def test_overshoot_from_the_wrong_level_fails(cases):
-    with pytest.raises(figures.MeasureError, match="before the step"):
-        figures_of(cases, "glitch_overshoot_from_step")
-
-
-def test_rail_short_of_its_peak_fails(cases):
-    with pytest.raises(figures.MeasureError, match="at the peak"):
-        figures_of(cases, "glitch_low_rail")
-
-
-def test_run_that_ends_inside_the_window_fails(cases):
-    with pytest.raises(figures.MeasureError, match="outside the run"):
-        figures_of(cases, "glitch_short")
+@pytest.mark.parametrize("case, message", [
+    ("glitch_swapped_edges", "not over an edge of 1 ns"),
+    ("glitch_overshoot_from_step", "before the step"),
+    ("glitch_low_rail", "at the peak"),
+    ("glitch_short", "outside the run"),
+])
+def test_run_with_the_wrong_stimulus_or_length_fails(cases, case, message):
+    with pytest.raises(figures.MeasureError, match=message):
+        figures_of(cases, case)
 
 
 def test_missing_raw_file_fails(cases):
