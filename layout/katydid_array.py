@@ -306,11 +306,10 @@ def draw_array(unit, unit_found, drive, drive_found):
 
     # VDDC plates on TopMetal2 with their header along the top, VSSC plates on TopMetal1 with
     # their header along the bottom
-    column = vddc_columns(width)[0]
-    vddc_plate = box(column.left, 0, column.right, top)
+    vddc_plate, right_plate = (box(column.left, 0, column.right, top) for column in vddc_columns(width))
     vssc_plate = box(TM1_LEFT, 0, unit_width - TM1_INSET, top)
-    wire(7, vddc_plate, "VDDC")
-    wire(7, box(width - vddc_plate.left, 0, width - vddc_plate.right, top), "VDDC")
+    for plate in (vddc_plate, right_plate):
+        wire(7, plate, "VDDC")
 
     # The VSSC plates narrow to strips along their outer edges beside the fast-path capacitor's
     # upper plate, which takes the middle of the drive row on TopMetal1.
