@@ -59,7 +59,7 @@ layout: | build
 # the committed copies of the generated views, after a change to the layout
 views: layout
 	cp build/generated/netlist/katydid_array.spice build/generated/netlist/katydid_metal.spice \
-		build/generated/netlist/katydid_lvs.spice netlist/
+		build/generated/netlist/katydid_lvs.spice build/generated/netlist/katydid_devices.spice netlist/
 	cp build/generated/netlist/extracted/katydid_reverse.spice netlist/extracted/
 	cp build/generated/lef/katydid.lef lef/
 	cp build/generated/verilog/katydid.v verilog/

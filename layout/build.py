@@ -8,6 +8,7 @@ import sys
 sys.path.insert(0, os.path.join(os.getcwd(), "layout"))
 
 from drawing import GDS, GENERATED, write_cell  # noqa: E402
+import devices  # noqa: E402
 import katydid_array  # noqa: E402
 import katydid_sense  # noqa: E402
 import katydid_top  # noqa: E402
@@ -37,6 +38,7 @@ def main():
                                              os.path.join(GENERATED, "netlist", "katydid_metal.spice")))
     katydid_top.write_reverse(leaves["katydid_reverse"],
                               os.path.join(GENERATED, "netlist", "extracted", "katydid_reverse.spice"))
+    devices.write_devices(katydid_array.UNITS, katydid_array.Q2_NX)
     for name, value in resistors.items():
         print(f"{name} = {value:.4g} Ohm")
 

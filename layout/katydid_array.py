@@ -26,6 +26,7 @@ CAP_L = 29.4
 
 # floor plan
 UNITS_PER_COLUMN = 10
+UNITS = 2 * UNITS_PER_COLUMN
 BUS = 5.0
 BALLAST_STRIP = 2.9  # below each unit's npn13G2, for its emitter ballast
 BALLAST_LEFT = 3.0   # from the npn13G2's left edge, which leaves room for the ring's tie to E
