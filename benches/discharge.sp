@@ -1,6 +1,7 @@
 katydid discharge: {ipulse} A for 100 ns from 50 Ohm into an unpowered and a powered rail
 .include ../netlist/katydid_metal.spice
 .include ../netlist/katydid_array.spice
+.include ../netlist/katydid_devices.spice
 .include ../netlist/katydid.spice
 
 .option num_threads=1
@@ -37,21 +38,6 @@ VGRID GRID 0 PULSE(0 1 {settle} 10p 10p 10p 40p 125)
 RGRID GRID 0 1k
 
 .control
-set driver = q.xdut.xarray.xdrive.xq1.qnpn13g2
-set units = ( q.xdut.xarray.xq2_1.xq.qnpn13g2 q.xdut.xarray.xq2_2.xq.qnpn13g2 q.xdut.xarray.xq2_3.xq.qnpn13g2 
-+ q.xdut.xarray.xq2_4.xq.qnpn13g2 q.xdut.xarray.xq2_5.xq.qnpn13g2 q.xdut.xarray.xq2_6.xq.qnpn13g2 
-+ q.xdut.xarray.xq2_7.xq.qnpn13g2 q.xdut.xarray.xq2_8.xq.qnpn13g2 q.xdut.xarray.xq2_9.xq.qnpn13g2 
-+ q.xdut.xarray.xq2_10.xq.qnpn13g2 q.xdut.xarray.xq2_11.xq.qnpn13g2 q.xdut.xarray.xq2_12.xq.qnpn13g2 
-+ q.xdut.xarray.xq2_13.xq.qnpn13g2 q.xdut.xarray.xq2_14.xq.qnpn13g2 q.xdut.xarray.xq2_15.xq.qnpn13g2 
-+ q.xdut.xarray.xq2_16.xq.qnpn13g2 q.xdut.xarray.xq2_17.xq.qnpn13g2 q.xdut.xarray.xq2_18.xq.qnpn13g2 
-+ q.xdut.xarray.xq2_19.xq.qnpn13g2 q.xdut.xarray.xq2_20.xq.qnpn13g2 )
-set thermal = ( v(xdut.xarray.xdrive.xq1.t) v(xdut.xarray.xq2_1.xq.t) v(xdut.xarray.xq2_2.xq.t) 
-+ v(xdut.xarray.xq2_3.xq.t) v(xdut.xarray.xq2_4.xq.t) v(xdut.xarray.xq2_5.xq.t) 
-+ v(xdut.xarray.xq2_6.xq.t) v(xdut.xarray.xq2_7.xq.t) v(xdut.xarray.xq2_8.xq.t) 
-+ v(xdut.xarray.xq2_9.xq.t) v(xdut.xarray.xq2_10.xq.t) v(xdut.xarray.xq2_11.xq.t) 
-+ v(xdut.xarray.xq2_12.xq.t) v(xdut.xarray.xq2_13.xq.t) v(xdut.xarray.xq2_14.xq.t) 
-+ v(xdut.xarray.xq2_15.xq.t) v(xdut.xarray.xq2_16.xq.t) v(xdut.xarray.xq2_17.xq.t) 
-+ v(xdut.xarray.xq2_18.xq.t) v(xdut.xarray.xq2_19.xq.t) v(xdut.xarray.xq2_20.xq.t) )
 
 * both conditions in one run, so that they share one mismatch draw
 foreach powered 0 1
@@ -60,7 +46,10 @@ foreach powered 0 1
   * a reset drops the save list, so it is given again for each condition
   save v(vdd) v(xdut.gate) v(xdut.drive) v(level)
   foreach device $driver $units
-    save @{$device}[ic] @{$device}[ib] @{$device}[vbe] @{$device}[vbc] @{$device}[p]
+    save @{$device}[ic]
+  end
+  foreach node $collectors $emitters
+    save $node
   end
   foreach device $units
     save @{$device}[ie]
@@ -82,18 +71,15 @@ foreach powered 0 1
   end
 
   * device stress, the worst device at each time point
-  * VBIC gives vbe and vbc at its inner nodes, behind rbx, rbi, rcx, rci and re, and no terminal voltage.
-  * So the terminal VCE is taken from the static power, p = ic*vce + ib*vbe to within microvolts, while
-  * the device carries over 100 uA, and from the inner vbe - vbc below that, where the series drops stay
-  * under 7 mV. Charge currents make the power form read low on the 2 ns edge (6 mV at the peak in the
-  * corner runs), so it is never taken below the inner voltage.
+  * VCE from each device's own collector and emitter nodes: a unit's npn13G2 emits into EI, above
+  * its ballast, and Q1 into B2
   let vcemax = 0
-  foreach device $driver $units
-    let inner = @{$device}[vbe] - @{$device}[vbc]
-    let conducting = @{$device}[ic] gt 1e-4
-    let terminal = (@{$device}[p] - @{$device}[ib] * @{$device}[vbe]) / (@{$device}[ic] + 1 - conducting)
-    let vce = inner + conducting * ((terminal - inner) * (terminal gt inner))
+  let index = 1
+  let devices = $array_units + 1
+  while index le devices
+    let vce = $collectors[$&index] - $emitters[$&index]
     let vcemax = vcemax + ((vce - vcemax) * (vce gt vcemax))
+    let index = index + 1
   end
   let iemax = 0
   foreach device $units
@@ -101,7 +87,8 @@ foreach powered 0 1
     let iemax = iemax + ((emitter - iemax) * (emitter gt iemax))
   end
 
-  write discharge_{$powered}.raw v(vdd) v(xdut.gate) v(xdut.drive) v(level) iclamp tjrise vcemax iemax
+  let iefinger = iemax / $unit_nx
+  write discharge_{$powered}.raw v(vdd) v(xdut.gate) v(xdut.drive) v(level) iclamp tjrise vcemax iemax iefinger
 end
 .endc
 

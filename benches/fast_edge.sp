@@ -1,6 +1,7 @@
 katydid fast edge: {level} A for 5 ns with 200 ps edges from 50 Ohm into the unpowered rail, bare or with 100 pF
 .include ../netlist/katydid_metal.spice
 .include ../netlist/katydid_array.spice
+.include ../netlist/katydid_devices.spice
 .include ../netlist/katydid.spice
 
 .option num_threads=1
@@ -22,14 +23,6 @@ VGRID GRID 0 PULSE(0 1 0 10p 10p 10p 40p 200)
 RGRID GRID 0 1k
 
 .control
-set driver = q.xdut.xarray.xdrive.xq1.qnpn13g2
-set units = ( q.xdut.xarray.xq2_1.xq.qnpn13g2 q.xdut.xarray.xq2_2.xq.qnpn13g2 q.xdut.xarray.xq2_3.xq.qnpn13g2 
-+ q.xdut.xarray.xq2_4.xq.qnpn13g2 q.xdut.xarray.xq2_5.xq.qnpn13g2 q.xdut.xarray.xq2_6.xq.qnpn13g2 
-+ q.xdut.xarray.xq2_7.xq.qnpn13g2 q.xdut.xarray.xq2_8.xq.qnpn13g2 q.xdut.xarray.xq2_9.xq.qnpn13g2 
-+ q.xdut.xarray.xq2_10.xq.qnpn13g2 q.xdut.xarray.xq2_11.xq.qnpn13g2 q.xdut.xarray.xq2_12.xq.qnpn13g2 
-+ q.xdut.xarray.xq2_13.xq.qnpn13g2 q.xdut.xarray.xq2_14.xq.qnpn13g2 q.xdut.xarray.xq2_15.xq.qnpn13g2 
-+ q.xdut.xarray.xq2_16.xq.qnpn13g2 q.xdut.xarray.xq2_17.xq.qnpn13g2 q.xdut.xarray.xq2_18.xq.qnpn13g2 
-+ q.xdut.xarray.xq2_19.xq.qnpn13g2 q.xdut.xarray.xq2_20.xq.qnpn13g2 )
 
 save v(vdd) v(pulse) v(xdut.xarray.b2) @{$driver}[ie]
 foreach device $driver $units

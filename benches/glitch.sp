@@ -1,6 +1,7 @@
 katydid glitch: supply steps from 1.08 to 1.32 V in 1 and 10 ns, and an overshoot to 1.5 V
 .include ../netlist/katydid_metal.spice
 .include ../netlist/katydid_array.spice
+.include ../netlist/katydid_devices.spice
 .include ../netlist/katydid.spice
 
 .option num_threads=1
@@ -19,17 +20,6 @@ CDEC VDD 0 100p
 XDUT VDD 0 katydid
 
 .control
-set devices = ( @q.xdut.xarray.xdrive.xq1.qnpn13g2[ic] @q.xdut.xarray.xq2_1.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_2.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_3.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_4.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_5.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_6.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_7.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_8.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_9.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_10.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_11.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_12.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_13.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_14.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_15.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_16.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_17.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_18.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_19.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_20.xq.qnpn13g2[ic] )
 
 * conditions
 * the overshoot starts from a rail settled at 1.32 V and lies outside the operating range
@@ -45,14 +35,14 @@ foreach condition 1 2 3
   reset
   * a reset drops the save list, so it is given again for each condition
   save v(vdd) v(xdut.gate) v(xdut.xarray.b2)
-  foreach device $devices
-    save $device
+  foreach device $driver $units
+    save @{$device}[ic]
   end
   tran 1n 2.1u
 
   let iclamp = 0
-  foreach device $devices
-    let iclamp = iclamp + $device
+  foreach device $driver $units
+    let iclamp = iclamp + @{$device}[ic]
   end
   write glitch_{$names[$condition]}.raw v(vdd) v(xdut.gate) v(xdut.xarray.b2) iclamp
 end

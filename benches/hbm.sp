@@ -1,6 +1,7 @@
 katydid hbm: {hbm} kV human-body model into an unpowered rail, then held at {vdd}
 .include ../netlist/katydid_metal.spice
 .include ../netlist/katydid_array.spice
+.include ../netlist/katydid_devices.spice
 .include ../netlist/katydid.spice
 
 .option num_threads=1
@@ -38,22 +39,8 @@ VGRID GRID 0 PULSE(0 1 0 10p 10p 10p 40p 125)
 RGRID GRID 0 1k
 
 .control
-set devices = ( q.xdut.xarray.xdrive.xq1.qnpn13g2 q.xdut.xarray.xq2_1.xq.qnpn13g2 q.xdut.xarray.xq2_2.xq.qnpn13g2 
-+ q.xdut.xarray.xq2_3.xq.qnpn13g2 q.xdut.xarray.xq2_4.xq.qnpn13g2 q.xdut.xarray.xq2_5.xq.qnpn13g2 
-+ q.xdut.xarray.xq2_6.xq.qnpn13g2 q.xdut.xarray.xq2_7.xq.qnpn13g2 q.xdut.xarray.xq2_8.xq.qnpn13g2 
-+ q.xdut.xarray.xq2_9.xq.qnpn13g2 q.xdut.xarray.xq2_10.xq.qnpn13g2 q.xdut.xarray.xq2_11.xq.qnpn13g2 
-+ q.xdut.xarray.xq2_12.xq.qnpn13g2 q.xdut.xarray.xq2_13.xq.qnpn13g2 q.xdut.xarray.xq2_14.xq.qnpn13g2 
-+ q.xdut.xarray.xq2_15.xq.qnpn13g2 q.xdut.xarray.xq2_16.xq.qnpn13g2 q.xdut.xarray.xq2_17.xq.qnpn13g2 
-+ q.xdut.xarray.xq2_18.xq.qnpn13g2 q.xdut.xarray.xq2_19.xq.qnpn13g2 q.xdut.xarray.xq2_20.xq.qnpn13g2 )
-set thermal = ( v(xdut.xarray.xdrive.xq1.t) v(xdut.xarray.xq2_1.xq.t) v(xdut.xarray.xq2_2.xq.t) 
-+ v(xdut.xarray.xq2_3.xq.t) v(xdut.xarray.xq2_4.xq.t) v(xdut.xarray.xq2_5.xq.t) 
-+ v(xdut.xarray.xq2_6.xq.t) v(xdut.xarray.xq2_7.xq.t) v(xdut.xarray.xq2_8.xq.t) 
-+ v(xdut.xarray.xq2_9.xq.t) v(xdut.xarray.xq2_10.xq.t) v(xdut.xarray.xq2_11.xq.t) 
-+ v(xdut.xarray.xq2_12.xq.t) v(xdut.xarray.xq2_13.xq.t) v(xdut.xarray.xq2_14.xq.t) 
-+ v(xdut.xarray.xq2_15.xq.t) v(xdut.xarray.xq2_16.xq.t) v(xdut.xarray.xq2_17.xq.t) 
-+ v(xdut.xarray.xq2_18.xq.t) v(xdut.xarray.xq2_19.xq.t) v(xdut.xarray.xq2_20.xq.t) )
 save v(vdd) v(level) i(vnetwork)
-foreach device $devices
+foreach device $driver $units
   save @{$device}[ic]
 end
 foreach node $thermal
@@ -65,7 +52,7 @@ tran 0.2n 4u 0 2n uic
 * clamp current and self-heating
 let inetwork = i(vnetwork)
 let iclamp = 0
-foreach device $devices
+foreach device $driver $units
   let iclamp = iclamp + @{$device}[ic]
 end
 let tjrise = 0

@@ -1,6 +1,7 @@
 katydid leakage: 0.1 ms ramp to the supply, then hold
 .include ../netlist/katydid_metal.spice
 .include ../netlist/katydid_array.spice
+.include ../netlist/katydid_devices.spice
 .include ../netlist/katydid.spice
 
 .option num_threads=1
@@ -17,17 +18,10 @@ XDUT VDD 0 katydid
 set detector = r.xdut.xmetal.rvdd_det
 set trigger = r.xdut.xmetal.rvdd_trig
 set string = q.xdut.xdet.xqs1.qnpn13g2
-set array = ( q.xdut.xarray.xdrive.xq1.qnpn13g2 q.xdut.xarray.xq2_1.xq.qnpn13g2 q.xdut.xarray.xq2_2.xq.qnpn13g2 
-+ q.xdut.xarray.xq2_3.xq.qnpn13g2 q.xdut.xarray.xq2_4.xq.qnpn13g2 q.xdut.xarray.xq2_5.xq.qnpn13g2 
-+ q.xdut.xarray.xq2_6.xq.qnpn13g2 q.xdut.xarray.xq2_7.xq.qnpn13g2 q.xdut.xarray.xq2_8.xq.qnpn13g2 
-+ q.xdut.xarray.xq2_9.xq.qnpn13g2 q.xdut.xarray.xq2_10.xq.qnpn13g2 q.xdut.xarray.xq2_11.xq.qnpn13g2 
-+ q.xdut.xarray.xq2_12.xq.qnpn13g2 q.xdut.xarray.xq2_13.xq.qnpn13g2 q.xdut.xarray.xq2_14.xq.qnpn13g2 
-+ q.xdut.xarray.xq2_15.xq.qnpn13g2 q.xdut.xarray.xq2_16.xq.qnpn13g2 q.xdut.xarray.xq2_17.xq.qnpn13g2 
-+ q.xdut.xarray.xq2_18.xq.qnpn13g2 q.xdut.xarray.xq2_19.xq.qnpn13g2 q.xdut.xarray.xq2_20.xq.qnpn13g2 )
 set reverse = ( d.xdut.xrev.xdr.diodevss_2kv d.xdut.xrev.xdr.dsub_2kv )
 
 save i(vsup) @{$detector}[i] @{$trigger}[i] @{$string}[ie] @{$string}[is]
-foreach device $array
+foreach device $driver $units
   save @{$device}[ib] @{$device}[ie] @{$device}[is]
 end
 foreach device $reverse
@@ -45,7 +39,7 @@ let idetector = @{$detector}[i]
 let itrigger = @{$trigger}[i]
 let istring = @{$string}[is] - @{$string}[ie]
 let iarray = 0
-foreach device $array
+foreach device $driver $units
   let iarray = iarray + @{$device}[is] - @{$device}[ib] - @{$device}[ie]
 end
 let ireverse = 0

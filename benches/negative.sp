@@ -1,6 +1,7 @@
 katydid negative discharge: -0.5 A for 100 ns from 50 Ohm into an unpowered rail
 .include ../netlist/katydid_metal.spice
 .include ../netlist/katydid_array.spice
+.include ../netlist/katydid_devices.spice
 .include ../netlist/katydid.spice
 
 .option num_threads=1
@@ -31,27 +32,16 @@ VGRID GRID 0 PULSE(0 1 0 10p 10p 10p 40p 125)
 RGRID GRID 0 1k
 
 .control
-set devices = ( @q.xdut.xarray.xdrive.xq1.qnpn13g2[ic] @q.xdut.xarray.xq2_1.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_2.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_3.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_4.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_5.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_6.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_7.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_8.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_9.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_10.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_11.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_12.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_13.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_14.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_15.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_16.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_17.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_18.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_19.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_20.xq.qnpn13g2[ic] )
 save v(vdd) v(xdut.xarray.b2) i(vpulse)
-foreach device $devices
-  save $device
+foreach device $driver $units
+  save @{$device}[ic]
 end
 
 tran 0.1n 2.2u 0 0.2n
 
 let iclamp = 0
-foreach device $devices
-  let iclamp = iclamp + $device
+foreach device $driver $units
+  let iclamp = iclamp + @{$device}[ic]
 end
 let ipulse = i(vpulse)
 write negative.raw v(vdd) v(xdut.xarray.b2) ipulse iclamp

@@ -1,6 +1,7 @@
 katydid power-up: 10 ns step, then a 0.1 ms ramp, from an unpowered rail
 .include ../netlist/katydid_metal.spice
 .include ../netlist/katydid_array.spice
+.include ../netlist/katydid_devices.spice
 .include ../netlist/katydid.spice
 
 .option num_threads=1
@@ -14,25 +15,14 @@ CDEC VDD 0 100p
 XDUT VDD 0 katydid
 
 .control
-set devices = ( @q.xdut.xarray.xdrive.xq1.qnpn13g2[ic] @q.xdut.xarray.xq2_1.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_2.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_3.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_4.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_5.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_6.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_7.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_8.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_9.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_10.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_11.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_12.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_13.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_14.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_15.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_16.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_17.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_18.xq.qnpn13g2[ic] @q.xdut.xarray.xq2_19.xq.qnpn13g2[ic] 
-+ @q.xdut.xarray.xq2_20.xq.qnpn13g2[ic] )
-foreach device $devices
-  save $device
+foreach device $driver $units
+  save @{$device}[ic]
 end
 
 tran 1n 12u
 let iclamp = 0
-foreach device $devices
-  let iclamp = iclamp + $device
+foreach device $driver $units
+  let iclamp = iclamp + @{$device}[ic]
 end
 write powerup_step.raw iclamp
 
@@ -40,8 +30,8 @@ reset
 alter @vshape[pwl] = [ 0 0 100u 1 ]
 tran 0.2u 0.2m
 let iclamp = 0
-foreach device $devices
-  let iclamp = iclamp + $device
+foreach device $driver $units
+  let iclamp = iclamp + @{$device}[ic]
 end
 write powerup_ramp.raw iclamp
 
@@ -52,13 +42,13 @@ alterparam rsh_rhigh = 1700
 alterparam rsh_rppd = 286
 alterparam rsh_rsil = 7.98
 reset
-foreach device $devices
-  save $device
+foreach device $driver $units
+  save @{$device}[ic]
 end
 tran 1n 12u
 let iclamp = 0
-foreach device $devices
-  let iclamp = iclamp + $device
+foreach device $driver $units
+  let iclamp = iclamp + @{$device}[ic]
 end
 write powerup_step_wcs.raw iclamp
 .endc

@@ -1,5 +1,7 @@
 katydid stability: loop gain at BASE and B2 over the operating points of a 50 Ohm source
 .include ../netlist/katydid_metal.spice
+.include ../netlist/katydid_array.spice
+.include ../netlist/katydid_devices.spice
 
 .option num_threads=1
 
@@ -34,26 +36,7 @@ IINJ 0 BACK DC 0 AC 0
 XDRIVE VDDC FWD B2BACK VSSC katydid_drive
 VINJB2 B2FWD B2BACK DC 0 AC 0
 IINJB2 0 B2BACK DC 0 AC 0
-XQ2_1 VDDC B2FWD VSSC katydid_unit
-XQ2_2 VDDC B2FWD VSSC katydid_unit
-XQ2_3 VDDC B2FWD VSSC katydid_unit
-XQ2_4 VDDC B2FWD VSSC katydid_unit
-XQ2_5 VDDC B2FWD VSSC katydid_unit
-XQ2_6 VDDC B2FWD VSSC katydid_unit
-XQ2_7 VDDC B2FWD VSSC katydid_unit
-XQ2_8 VDDC B2FWD VSSC katydid_unit
-XQ2_9 VDDC B2FWD VSSC katydid_unit
-XQ2_10 VDDC B2FWD VSSC katydid_unit
-XQ2_11 VDDC B2FWD VSSC katydid_unit
-XQ2_12 VDDC B2FWD VSSC katydid_unit
-XQ2_13 VDDC B2FWD VSSC katydid_unit
-XQ2_14 VDDC B2FWD VSSC katydid_unit
-XQ2_15 VDDC B2FWD VSSC katydid_unit
-XQ2_16 VDDC B2FWD VSSC katydid_unit
-XQ2_17 VDDC B2FWD VSSC katydid_unit
-XQ2_18 VDDC B2FWD VSSC katydid_unit
-XQ2_19 VDDC B2FWD VSSC katydid_unit
-XQ2_20 VDDC B2FWD VSSC katydid_unit
+XUNITS VDDC B2FWD VSSC katydid_units
 XMETAL VDD 0 VDDC VSSC VDDC VDDC VDD_DET VSS_DET VDD_TRIG VSS_TRIG VSS_OUT VDD_REV VSS_REV
 + GATE_DET GATE TAP_DET TAP DRIVE DRIVE_OUT BASE_TRIG BASE_OUT BACK katydid_metal
 

@@ -38,7 +38,8 @@ def main():
                                              os.path.join(GENERATED, "netlist", "katydid_metal.spice")))
     katydid_top.write_reverse(leaves["katydid_reverse"],
                               os.path.join(GENERATED, "netlist", "extracted", "katydid_reverse.spice"))
-    devices.write_devices(katydid_array.UNITS, katydid_array.Q2_NX)
+    devices.write_devices(os.path.join(GENERATED, "netlist", "katydid_devices.spice"), katydid_array.UNITS,
+                          katydid_array.Q2_NX)
     for name, value in resistors.items():
         print(f"{name} = {value:.4g} Ohm")
 

@@ -20,6 +20,8 @@ def test_discharge_stress_of_known_curves(cases):
     values = benches.discharge(str(cases / "discharge_stress"))
     assert values["vce_max_v"] == pytest.approx(make_cases.STRESS_VCE_V, abs=1e-9)
     assert values["ie_max_ma"] == pytest.approx(1e3 * make_cases.STRESS_IE_A, abs=1e-6)
+    assert values["ie_finger_max_ma"] == pytest.approx(1e3 * make_cases.STRESS_IE_A / make_cases.STRESS_FINGERS,
+                                                       abs=1e-6)
     assert values["mp_gox_max_v"] == pytest.approx(make_cases.STRESS_GOX_V, abs=1e-9)
 
 
@@ -37,6 +39,8 @@ def test_whole_pulse_peak_in_both_conditions(cases):
     assert values["powered_rail_peak_v"] == pytest.approx(make_cases.POWERED_PEAK_V, abs=0.01)
     assert values["powered_rail_max_v"] == pytest.approx(2.3)
     assert values["powered_tj_rise_k"] == pytest.approx(80)
+    assert values["powered_ie_finger_max_ma"] == pytest.approx(1e3 * make_cases.STRESS_IE_A / make_cases.STRESS_FINGERS,
+                                                               abs=1e-6)
 
 
 def test_firing_time_in_both_conditions(cases):

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from . import figures, loop, raw
+from . import devices, figures, loop, raw
 from . import fast_edge as fast_edge_figures
 from . import hbm as hbm_figures
 
@@ -21,8 +21,8 @@ SNAPSHOT = 90e-9
 
 # powered condition: the rail settles on the supply for 3 us before the same pulse
 POWERED_SETTLE = 3e-6
-POWERED_FIGURES = ("rail_max_v", "rail_peak_v", "recovery_ic_ua", "tj_rise_k", "vce_max_v", "mp_gox_max_v", "fire_ns",
-                   "rail_at_fire_v", "drive_at_fire_v")
+POWERED_FIGURES = ("rail_max_v", "rail_peak_v", "recovery_ic_ua", "tj_rise_k", "vce_max_v", "ie_max_ma",
+                   "ie_finger_max_ma", "mp_gox_max_v", "fire_ns", "rail_at_fire_v", "drive_at_fire_v")
 
 # power-up: 10 ns step, then a 0.1 ms ramp in a second run
 STEP_FROM = 1e-6
@@ -81,6 +81,7 @@ def _discharge(plot, start):
         "drive_v": figures.value_at(time, plot["v(xdut.drive)"], SNAPSHOT),
         "vce_max_v": figures.window_max(time, plot["vcemax"], *stress),
         "ie_max_ma": 1e3 * figures.window_max(time, plot["iemax"], *stress),
+        "ie_finger_max_ma": 1e3 * figures.window_max(time, plot["iefinger"], *stress),
         "mp_gox_max_v": figures.gate_oxide_max(time, plot["v(xdut.gate)"], plot["v(vdd)"],
                                                plot["v(xdut.drive)"], *stress),
     }
@@ -205,9 +206,14 @@ def main(argv):
         print(f"usage: post.py {{{'|'.join(BENCHES)}}} [RUN_FOLDER]", file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
+    # the deck as run, whose device lists must name every unit of the array that it simulated; a
+    # signoff run always leaves it, a folder given by hand may hold only raw files
+    deck = os.path.join(folder, "run.sp")
     try:
+        if len(argv) == 2 or os.path.exists(deck):
+            devices.check_deck(deck)
         values = BENCHES[argv[1]](folder)
-    except (OSError, raw.RawError, figures.MeasureError) as error:
+    except (OSError, raw.RawError, figures.MeasureError, devices.DeviceListError) as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():

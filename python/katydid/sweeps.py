@@ -6,10 +6,10 @@ import subprocess
 
 import numpy as np
 
-from . import raw
+from . import devices, raw
 
-# the array's devices, whose collector currents add up to the clamp current
-DEVICES = ["q.xdut.xarray.xdrive.xq1.qnpn13g2"] + [f"q.xdut.xarray.xq2_{unit}.xq.qnpn13g2" for unit in range(1, 21)]
+# the array's devices, whose collector currents add up to the clamp current, from the generated list
+DEVICES = devices.array_devices()
 
 # detector sweeps
 DETECTOR_TEMPS = [-40, -15, 10, 27, 50, 75, 100, 125]

@@ -112,6 +112,8 @@ def write_all(folder):
 # figures must leave out
 STRESS_VCE_V = 2.42
 STRESS_IE_A = 31e-3
+# emitters of a unit, by which the deck divides its largest emitter current
+STRESS_FINGERS = 10
 STRESS_GOX_V = 2.0
 
 # powered condition: 3 us on the supply, a 5 V spike while it settles that the figures must leave
@@ -149,14 +151,15 @@ def discharge_curves():
     # the drain falls below the gate after the pulse, which the window leaves out
     drive = drive - 3.0 * np.exp(-(((time - 300e-9) / 5e-9) ** 2))
     level = np.full_like(time, PULSE_A)
-    return time, [rail, gate, drive, iclamp, tjrise, vcemax, iemax, level]
+    return time, [rail, gate, drive, iclamp, tjrise, vcemax, iemax, level, iemax / STRESS_FINGERS]
 
 
 def powered_curves():
     time, columns = discharge_curves()
     settle = np.linspace(0, POWERED_SETTLE, 301)[:-1]
     rail = 1.32 + (5.0 - 1.32) * np.exp(-(((settle - 1e-6) / 5e-9) ** 2))
-    resting = [rail, rail - 0.014, rail - 0.02] + [np.zeros_like(settle)] * 4 + [np.full_like(settle, PULSE_A)]
+    resting = ([rail, rail - 0.014, rail - 0.02] + [np.zeros_like(settle)] * 4 + [np.full_like(settle, PULSE_A)]
+               + [np.zeros_like(settle)])
     pulse_rail = np.maximum(columns[0], POWERED_PEAK_V * np.exp(-(((time - 1.5e-9) / 0.2e-9) ** 2)))
     columns = [pulse_rail] + columns[1:]
     return [np.concatenate((settle, time + POWERED_SETTLE))] + [
@@ -196,8 +199,9 @@ def holding_curves():
 
 def write_stress(folder):
     time, columns = discharge_curves()
-    names = ["time", "v(vdd)", "v(xdut.gate)", "v(xdut.drive)", "i(iclamp)", "tjrise", "vcemax", "i(iemax)", "v(level)"]
-    kinds = ["time", "voltage", "voltage", "voltage", "current", "voltage", "voltage", "current", "voltage"]
+    names = ["time", "v(vdd)", "v(xdut.gate)", "v(xdut.drive)", "i(iclamp)", "tjrise", "vcemax", "i(iemax)", "v(level)",
+             "i(iefinger)"]
+    kinds = ["time", "voltage", "voltage", "voltage", "current", "voltage", "voltage", "current", "voltage", "current"]
     write_ascii(f"{folder}/discharge_stress/discharge_0.raw", "Transient Analysis", names, kinds, [time] + columns)
     write_ascii(f"{folder}/discharge_stress/discharge_1.raw", "Transient Analysis", names, kinds, powered_curves())
     write_ascii(f"{folder}/discharge_no_vce/discharge_0.raw", "Transient Analysis", names[:6] + names[7:],
@@ -207,7 +211,7 @@ def write_stress(folder):
     lines = text.split("\n")
     values = lines.index("Values:")
     # the sixth value after the time of point 20 is vcemax
-    lines[values + 1 + 20 * 9 + 6] = "\t2.4#00000000000000e+00"
+    lines[values + 1 + 20 * 10 + 6] = "\t2.4#00000000000000e+00"
     os.makedirs(f"{folder}/discharge_garbled", exist_ok=True)
     with open(f"{folder}/discharge_garbled/discharge_0.raw", "w") as stream:
         stream.write("\n".join(lines))
