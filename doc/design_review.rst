@@ -205,8 +205,8 @@ Before design work the plan was checked against the requirements alone, later on
    * - 39
      - The keeper MN is an sg13_lv_nmos of 0.15/20 um, over the kit's 10 um length.
      - serious
-     - Two 0.15/10 um devices in series on TAP, which sink 81 against 84 nA at V_GS = 0.35 V and 392 against 394 nA at 1 V (ff, 125 C, scratch operating points). Not built yet, with the in-range array.
-     - not built yet
+     - Two 0.15/10 um devices in series on TAP, which sink 81 against 84 nA at V_GS = 0.35 V and 392 against 394 nA at 1 V (ff, 125 C, scratch operating points). Built ahead of the in-range array: on the extracted leaves the 1 mA threshold is 1.862 V (fast, 125 C) and 2.429 V (slow, 27 C), and the standby current 59.5 nA (fast, 125 C, signoff sim of each bench).
+     - the range check in ``make rules``; threshold and standby rows
    * - 40
      - No circuit fault is caught through the model any more. Since the detector was drawn, the R_det slip is caught by the detector's LVS and the model's own fault by its temperature rows.
      - moderate

@@ -175,10 +175,9 @@ def check_sizes(expected):
             lines = [line.split() for line in stream if line.split()[:1] == [device]]
         if len(lines) != 1:
             raise RuntimeError(f"netlist/{name}.spice has no single {device}")
-        given = {key.lower(): float(value.rstrip("u")) for key, value in
-                 (word.split("=") for word in lines[0] if "=" in word)}
+        given = {key.lower(): value for key, value in (word.split("=") for word in lines[0] if "=" in word)}
         for key, value in sizes.items():
-            if abs(given.get(key, math.nan) - value) > 1e-6:
+            if abs(float(given.get(key, "nan").rstrip("u")) - value) > 1e-6:
                 raise RuntimeError(f"{device} in netlist/{name}.spice has {key}={given.get(key)}, drawn {value}")
 
 

@@ -14,7 +14,8 @@ MP_W = "1.3u"
 MP_L = "0.2u"
 MP_COUNT = 11
 MN_W = "0.15u"
-MN_L = "20u"
+MN_L = "10u"
+MN_COUNT = 2
 
 GATPOLY = (5, 0)
 NWELL = (31, 0)
@@ -126,19 +127,23 @@ def draw_trigger():
     cell = layout.create_cell("katydid_trigger")
     pins = {}
 
-    # keeper over a substrate tie of its own length
+    # keeper: its two devices in a row on one diffusion, over a substrate tie of the row's length
     keeper = pcell("nmos", {"model": "sg13_lv_nmos", "w": MN_W, "l": MN_L, "ng": "1"})
-    length = shapes_of(keeper, ACTIV)[0].bbox().width()
+    keeper_ends = sorted((end.bbox() for end in shapes_of(keeper, METAL[1])), key=lambda end: end.left)
+    keeper_pitch = keeper_ends[1].left - keeper_ends[0].left
+    active = shapes_of(keeper, ACTIV)[0].bbox()
+    length = active.width() + (MN_COUNT - 1) * keeper_pitch
     tie = pcell("ptap1", {"w": f"{length:.2f}u", "l": "0.5u"})
     tie_place = pya.DTrans(0.6, 0.4)
     cell.insert(pya.DCellInstArray(tie.cell_index(), tie_place))
     tie_metal = tie_place * shapes_of(tie, METAL[1])[0].bbox()
-    keeper_place = pya.DTrans(snap(tie_place.disp.x - keeper.dbbox().left),
-                              snap(tie_metal.top + 0.8 - keeper.dbbox().bottom))
-    cell.insert(pya.DCellInstArray(keeper.cell_index(), keeper_place))
-    source, drain = sorted((keeper_place * end.bbox() for end in shapes_of(keeper, METAL[1])),
-                           key=lambda end: end.left)
-    gate = keeper_place * shapes_of(keeper, GATPOLY)[0].bbox()
+    keeper_x = snap(tie_place.disp.x - keeper.dbbox().left)
+    keeper_y = snap(tie_metal.top + 0.8 - keeper.dbbox().bottom)
+    keeper_places = [pya.DTrans(keeper_x + index * keeper_pitch, keeper_y) for index in range(MN_COUNT)]
+    for place in keeper_places:
+        cell.insert(pya.DCellInstArray(keeper.cell_index(), place))
+    source, drain = keeper_places[0] * keeper_ends[0], keeper_places[-1] * keeper_ends[1]
+    gates = [place * shapes_of(keeper, GATPOLY)[0].bbox() for place in keeper_places]
     width = drain.right + 1.6
 
     # source and tie; ptap1's Metal1 is too narrow for Via1, so a wider foot takes it
@@ -146,15 +151,24 @@ def draw_trigger():
     foot = landing(cell, box(tie_metal.left, tie_metal.bottom - 0.1, tie_metal.left + 1.2, tie_metal.top + 0.1))
     left_pin(cell, pins, "VSS", foot.center().y, foot.right)
 
+    # The PCell's Metal1 over a shared contact is under Metal1's least area (M1.d), so it gets a pad.
+    for place in keeper_places[1:]:
+        middle = (place * keeper_ends[0]).center()
+        rect(cell, METAL[1], box(middle.x - 0.15, middle.y - 0.2, middle.x + 0.15, middle.y + 0.2))
+
     # drain
     pad = landing(cell, box(drain.left - 0.05, drain.bottom - 0.1, drain.right + 0.35, drain.top + 0.3))
     right_pin(cell, pins, "BASE", pad.center().y, pad.left, width)
 
-    # keeper gate, through a poly tab up from its right end
-    tab = rect(cell, GATPOLY, box(gate.right - 1.2, gate.top - 0.05, gate.right - 0.4, gate.top + 0.55))
-    grid(cell, CONT, box(tab.left, tab.top - 0.3, tab.right, tab.top).enlarged(-0.07, -0.07), CONT_SIZE, CONT_SPACE)
-    gate_metal = rect(cell, METAL[1], box(tab.left, tab.top - 0.4, tab.right, tab.top + 0.35))
-    top_end = box(gate_metal.left, gate_metal.top - 0.45, gate_metal.right, gate_metal.top)
+    # keeper gates, each through a poly tab up from its right end, joined on Metal1
+    tabs = []
+    for gate in gates:
+        tab = rect(cell, GATPOLY, box(gate.right - 1.2, gate.top - 0.05, gate.right - 0.4, gate.top + 0.55))
+        grid(cell, CONT, box(tab.left, tab.top - 0.3, tab.right, tab.top).enlarged(-0.07, -0.07), CONT_SIZE,
+             CONT_SPACE)
+        tabs.append(rect(cell, METAL[1], box(tab.left, tab.top - 0.4, tab.right, tab.top + 0.35)))
+    top_end = box(tabs[-1].left, tabs[-1].top - 0.45, tabs[-1].right, tabs[-1].top)
+    rect(cell, METAL[1], box(tabs[0].left, top_end.bottom, top_end.right, top_end.top))
     vias(cell, 1, top_end)
     level = pins["BASE"].top + PIN_GAP + PIN_SIZE / 2
     rect(cell, METAL[2], box(top_end.left, top_end.bottom, top_end.right, level))
@@ -252,8 +266,10 @@ def draw_reverse():
 
 
 def check_schematics():
+    keeper = {"w": float(MN_W.rstrip("u")), "l": float(MN_L.rstrip("u"))}
     check_sizes({("katydid_detector", "XRDET"): {"w": RDET_W, "l": rdet_segment(), "b": RDET_BENDS,
-                                                  "ps": RDET_SPACE}})
+                                                  "ps": RDET_SPACE},
+                 **{("katydid_trigger", f"XMN{index + 1}"): keeper for index in range(MN_COUNT)}})
 
 
 def draw():

@@ -22,8 +22,12 @@ XMP11 STACK10 GATE VDD VDD sg13_lv_pmos w=1.3u l=0.2u ng=1 as=0.442p ad=0.247p p
 
 * keeper
 * long and narrow: under 4 uA at VGS = 2.3 V, so the 27 C threshold stays under 2.6 V.
-* Its gate sits on TAP, one junction above VSS, because from GATE its thin oxide leaked
+* Two 0.15/10 um devices in series stand in for one of 0.15/20 um, which is over the kit's 10 um
+* length, and sink within 5 % of it. KEEP is their shared diffusion, 0.44 um between the gates as
+* drawn, and each device takes half of it.
+* The gates sit on TAP, one junction above VSS, because from GATE the thin oxide leaked
 * about 19 nA at 125 C; one V_BE still holds BASE in standby
-XMN BASE TAP VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMN1 BASE TAP KEEP VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.033p ad=0.051p ps=0.59u pd=0.98u
+XMN2 KEEP TAP VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.033p ps=0.98u pd=0.59u
 
 .ends katydid_trigger

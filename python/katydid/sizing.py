@@ -450,13 +450,14 @@ def netlist_sizes():
     diodes = [(nodes[0], nodes[2]) for _, nodes, model, _ in detector
               if model == "npn13g2" and nodes[0] == nodes[1]]
     drivers = [params for name, params in trigger.items() if name.startswith("XMP")]
+    keepers = [params for name, params in trigger.items() if name.startswith("XMN")]
     # the array as its drawn units, each one npn13G2
     unit_nx = [params.get("nx", "1") for _, _, model, params in instances(os.path.join(NETLIST, "katydid_unit.spice"))
                if model == "npn13g2"]
     units = [name for name, _, model, _ in instances(os.path.join(NETLIST, "katydid_array.spice"))
              if model == "katydid_unit"]
     array = [{"nx": unit_nx[0]} for _ in units] if len(unit_nx) == 1 else []
-    if list(resistors) != [("VDD", "GATE")] or not drivers or "XMN" not in trigger or not array:
+    if list(resistors) != [("VDD", "GATE")] or not drivers or not keepers or not array:
         raise SizingError("the netlists lack R_det, MP, MN or the array devices")
 
     def size(params):
@@ -471,12 +472,15 @@ def netlist_sizes():
     bend = 2 / RHIGH_KAPPA * (r_width - RHIGH_NARROWING_UM) + space
     r_length = round((bends + 1) * r_length + bends * bend, 3)
 
-    # the driver as equal devices in series
-    if len({size(params) for params in drivers}) != 1:
-        raise SizingError("the driver's devices in series differ in size")
+    # the driver and the keeper as equal devices in series; the keeper's pair sinks within a few
+    # percent of one device of their summed length, which is how the tables take it
+    for part, devices in (("driver", drivers), ("keeper", keepers)):
+        if len({size(params) for params in devices}) != 1:
+            raise SizingError(f"the {part}'s devices in series differ in size")
+    keeper_w, keeper_l = size(keepers[0])
     return {"n": series_junctions(diodes), "r_det": r_length,
-            "mp": size(drivers[0]), "mp_stack": len(drivers), "mn": size(trigger["XMN"]),
-            "keeper_tap": keeper_nodes["XMN"][1] == "TAP",
+            "mp": size(drivers[0]), "mp_stack": len(drivers), "mn": (keeper_w, keeper_l * len(keepers)),
+            "keeper_tap": all(nodes[1] == "TAP" for name, nodes in keeper_nodes.items() if name.startswith("XMN")),
             "array_nx": [int(spice_number(params.get("nx", "1"))) for params in array]}
 
 

@@ -228,3 +228,7 @@ The kept stack was also drawn and extracted with a drive cell that did not yet c
 ## Stability scan at the slow corner on the drawn fast path
 
 The first sign-off run with the drawn capacitor and the eleven-device driver gave the stability bench no figure at the slow corner (spec stage of a clean-clone CI run, 2026-12-25). The operating point at 22.05 V of source, on the holding branch at -40 C, failed in gmin and source stepping and then in the transient operating point, and every later level of the scan failed with it. It failed the same way when the scan was started at that level alone. The typical and fast corners ran, and the twelve-device stack had stopped at a level nearby (see the scans without a figure above). The stability deck now sets rshunt to 1 TOhm, a few picoamperes at any node, and the slow corner's scan converges at all 50 levels. The typical and fast corners give the same margins to the fourth digit (127.44 and 104.17 degrees at BASE, 58.46 and 62.17 degrees at B2), and the slow corner 122.3 and 71.8 degrees (signoff sim of the stability bench, 2026-12-25). A gmin of 10 pS also let the failing level converge, but it puts ten times the default conductance across every junction, so the shunt was kept.
+
+## Metal1 area of the keeper's shared contact
+
+The keeper became two 0.15/10 um devices drawn on one diffusion, each PCell placed so that the second one's source contact lies on the first one's drain. Where the two meet, the PCell's own Metal1 over the contact is 0.16 x 0.26 um, and nothing else lands on it, so the leaf failed the kit's Metal1 area rule (M1.d, 0.09 um2) at the shared node (signoff run of katydid_array, DRC of katydid_trigger). The layout script now draws a 0.3 x 0.4 um Metal1 pad over each shared contact, and the leaf is DRC and LVS clean.
