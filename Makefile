@@ -94,9 +94,12 @@ compare: build/requirements.stamp layout model
 	done
 	$(PYTHON) python/compare.py build/compare/schematic build/compare/extracted
 
-# the latch-up tie distance and wide-metal spacing, measured on the whole macro
+# the latch-up tie distance and wide-metal spacing, measured on the whole macro, and every kit
+# device of the hand-written and generated netlists against the kit's qualified ranges
+RANGE_NETLISTS := $(wildcard netlist/*.spice netlist/extracted/*.spice)
 rules: build/requirements.stamp layout
 	$(PYTHON) layout/rules.py build/gds/katydid.gds
+	$(PYTHON) python/ranges.py $(RANGE_NETLISTS)
 
 # the kit's DRC deck with its density rules on the whole macro, outside CI. The deck exits 1
 # whenever the global minimum densities are missed, which the chip's fill makes up, so

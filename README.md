@@ -99,7 +99,7 @@ The project needs ngspice 45, OpenVAF, KLayout 0.30 with the kit's PCell library
 | `make layout` | draws every leaf, the array and the top cell `katydid` into `build/gds/`, and types out the generated netlists, the LEF and the Verilog module under `build/generated/` |
 | `make views` | copies the generated views over the committed ones after a change to the layout (CI checks that they are equal) |
 | `make macro-netlist` | extracts the leaves that Magic reads (`signoff extract`) and puts the macro's own extraction together in `build/extracted/katydid.spice` |
-| `make rules` | measures LU.b and the wide-metal spacing on the whole macro |
+| `make rules` | measures LU.b and the wide-metal spacing on the whole macro, and holds every kit device of the committed netlists to the range that the kit qualifies |
 | `make density` | runs the kit's DRC deck with its density rules on the whole macro and prints the densities, outside CI |
 | `make compare` | runs the threshold, discharge and power-up benches at every corner on the leaves' schematics and on their extractions and prints what extraction moves, outside CI |
 | `make layout-plots` | redraws `doc/array.png` and `doc/macro.png` from the drawn layout |
@@ -121,8 +121,8 @@ CI runs `.ci/run`, which checks for the tools above and runs `make test`.
 | `layout/` | `build.py`, which draws the macro with the helpers of `drawing.py` and `wiring.py` (the metal's capacitance) and one module a part (`katydid_array.py` for the clamp array, `katydid_sense.py` for the sense leaves, `katydid_top.py` for the top cell, its routes, LEF and Verilog), the plot script, the rule check and the density report |
 | `benches/` | ngspice decks: threshold, leakage, discharge (unpowered and powered), negative discharge, human-body model, fast edge, power-up, supply steps (glitch), stability scan, held source, holding branch, the array alone, and the drawn macro's own row |
 | `model/` | the Verilog-A model of the macro |
-| `python/katydid/` | raw-file reader, the bench figures, the loop-gain scan, sizing, the model bench and its fit, the TLP ladder |
-| `python/` | the benches' entry points, the model records and the extraction comparison |
+| `python/katydid/` | raw-file reader, the bench figures, the loop-gain scan, sizing, the model bench and its fit, the TLP ladder, the device range check |
+| `python/` | the benches' entry points, the range check's entry point, the model records and the extraction comparison |
 | `signoff/` | the three configurations (`katydid` for the rows, `katydid_array` for the drawn leaves and the array, `katydid_macro` for the whole drawn macro), the locked limits, the pending list, and under `crossings/` the macro's configuration with the crossings of the corners, for `make crossings` |
 | `tests/` | pytest tests, `cases/` with the generators of synthetic inputs, `faults/` with the planted faults |
 | `doc/` | datasheet, design review, design failures, plots |

@@ -26,7 +26,7 @@ katydid-guard is a power-rail ESD clamp for the always-on 1.2 V domain of an IHP
 | Detector | R_det, rhigh 0.5 x 1700 um | 5.5 MOhm typical, high enough that the string draws little at 125 C, short enough that GATE releases MP within 0.9 us of a power-up step |
 | | three npn13G2, Nx = 1, collector tied to base | the rail level at which the string conducts sets the threshold; TAP is the top of the lowest junction |
 | Trigger | MP, eleven sg13_lv_pmos 1.3/0.2 um in series | the fast path sets the powered peak, so MP gives up drive for off current; the drive left keeps the BASE loop's gain above unity in the stability scan |
-| | MN keeper, sg13_lv_nmos 0.15/20 um, gate on TAP | holds BASE low in standby, weak enough that MP overrides it; one junction's drop on its gate costs almost no tunnelling |
+| | MN keeper, two sg13_lv_nmos of 0.15/10 um in series, gates on TAP | holds BASE low in standby, weak enough that MP overrides it; one junction's drop on its gate costs almost no tunnelling |
 | Output diode | one npn13G2, Nx = 1, as a diode from DRIVE to BASE | blocks BASE from pulling DRIVE |
 | Drive cell | Q1, npn13G2 Nx = 8 | pre-driver into the array's bases (B2); its collector-base path from the rail into BASE holds the margin at B2 |
 | | Rb1, rhigh 1 MOhm, folded | BASE bleed |
@@ -384,7 +384,7 @@ The macro is 124.24 x 163.66 um (20,333 um2) inside its substrate-tie ring (`mak
 | Leaf | Size | Drawn |
 |---|---|---|
 | `katydid_detector` | 30.1 x 48.9 um | R_det folded with 43 bends of 37.975 um, which the kit's model adds up to 1700 um, over the three string junctions in a row |
-| `katydid_trigger` | 22.9 x 8.2 um | the eleven driver devices on one diffusion in an NWell tied to VDD, the keeper over a ptap |
+| `katydid_trigger` | 23.3 x 8.2 um | the eleven driver devices on one diffusion in an NWell tied to VDD, the keeper's two devices on one diffusion over a ptap |
 | `katydid_outdiode` | 6.7 x 7.1 um | one npn13G2 in its tied ring |
 | `katydid_reverse` | 13.1 x 37.1 um | the kit's `esd` PCell (`diodevss_2kv`) with PAD joined to its VDD ring |
 | `katydid_unit`, `katydid_drive` | 36.5 x 9.9 um, 73.6 x 34.7 um | the array's unit and drive cell, described below |
@@ -403,10 +403,22 @@ The kit's DRC deck with its density rules, run on the whole macro outside CI (`m
 | TopMetal1 | 49.4 % | 25 to 70 % |
 | TopMetal2 | 49.0 % | 25 to 70 % |
 
+The kit qualifies its devices over ranges that its PCells declare but that neither DRC nor LVS enforces. `make rules` therefore also reads every committed netlist, hand-written and generated (`python/ranges.py`), and fails on a kit device outside these ranges or on a device line that it cannot read:
+
+| Device | Qualified range |
+|---|---|
+| npn13G2 | Nx of 1 to 10 |
+| sg13_lv_nmos, sg13_lv_pmos | finger width (w over ng) and length of 0.13 to 10 um |
+| rhigh | at least 0.5 um wide and 0.96 um long |
+| rppd | at least 0.5 um wide and long |
+| cap_cmim | at least 1.14 um on each side, 1.3 to 5625 um2 |
+
+The check counts each device line once, so the array's units show as the one npn13G2 line of `katydid_unit`. The kit's ESD diode has a fixed geometry and the project's own subcircuits carry no sizes, so both are recognised and not held to a range. The keeper is two 0.15/10 um devices in series rather than one of 0.15/20 um for this reason.
+
 ![The drawn clamp array](array.png)
 
 The array is two mirrored columns of ten units on either side of the Metal2 B2 spine, with the drive cell (Q1, Rb1 folded, Rb2 and CF) across the middle, in 76.3 x 140.8 um including its own substrate-tie ring. The drive row is 34.7 um high. Q1, Rb1, Rb2 and the BASE line fill its lower 24 um, and CF's 45.4 x 29.4 um cmim is centred on the spine over the whole row. Its upper plate rises by TopVia2 to both columns' TopMetal2 VDDC plates, and its lower plate drops by a Via4 to Via2 stack onto the spine above Q1. The TopMetal1 VSSC plates narrow to 5.95 um strips beside the capacitor, which raises the strap resistance from the drive row to the next row of units from 15 to 99 mOhm, and the spine's segment to that row from 1.25 to 2.04 Ohm. Together they lift the rail from 10 ns by about 6 mV (slow corner, signoff sim of the discharge bench with the old driver, 2026-12-25). Collectors rise to a TopMetal2 plate over each column and a header along the top, and emitters run through their ballast to a TopMetal1 plate and a header along the bottom. The array's own metal now carries its capacitance too (98 fF between the plates, 9.3 fF on the B2 spine), in `netlist/katydid_array.spice`.
 
 ## Open items
 
-The array overheats in a 4 kV HBM event, so the macro is rated 1 kV (see Human-body model). The 125 C leakage misses the 20 nA stretch goal, and it meets the project's 65 nA bound with 5.5 nA to spare at the fast corner. The array's 20 units are npn13G2 of Nx = 14 and the keeper is 20 um long, both outside the ranges that the kit qualifies (Nx up to 10, MOS lengths up to 10 um), so the figures that rest on them extrapolate the kit's geometry scaling. The discharge bench's VCE figure is derived from each device's power and can read above the rail on the edge, and it is not mended. The model's one card a corner meets its rows at -40, 27 and 125 C, but its branch rms error is 42 to 62 mV, its beta sits on the fit's lower bound, and its standby current at 125 C is about a third low at the slow and typical corners. The driver's BASE loop gain peaks at only 3.4 to 3.8 dB at the typical and fast corners, so a weaker driver would leave the stability scan with no unity crossing to read. The drawn macro leaves the global minimum densities to the chip's fill, and its sense column has room to spare, so a later layout could be smaller. Under 200 ps edges the array conducts by its own avalanche and the fast path long before the level trigger acts (see Fast edges), but the rail still reaches 4.9 to 5.9 V at 2 A, so the macro has no CDM rating.
+The array overheats in a 4 kV HBM event, so the macro is rated 1 kV (see Human-body model). The 125 C leakage misses the 20 nA stretch goal, and it meets the project's 65 nA bound with 5.5 nA to spare at the fast corner. The array's 20 units are npn13G2 of Nx = 14, outside the range that the kit qualifies (Nx up to 10), so the figures that rest on them extrapolate the kit's geometry scaling. `make rules` reports them and fails until they come back into range. The discharge bench's VCE figure is derived from each device's power and can read above the rail on the edge, and it is not mended. The model's one card a corner meets its rows at -40, 27 and 125 C, but its branch rms error is 42 to 62 mV, its beta sits on the fit's lower bound, and its standby current at 125 C is about a third low at the slow and typical corners. The driver's BASE loop gain peaks at only 3.4 to 3.8 dB at the typical and fast corners, so a weaker driver would leave the stability scan with no unity crossing to read. The drawn macro leaves the global minimum densities to the chip's fill, and its sense column has room to spare, so a later layout could be smaller. Under 200 ps edges the array conducts by its own avalanche and the fast path long before the level trigger acts (see Fast edges), but the rail still reaches 4.9 to 5.9 V at 2 A, so the macro has no CDM rating.
