@@ -191,13 +191,14 @@ EDGE_TOP = 100e-9
 
 def _edge_rate(plot, start):
     time = plot["time"] - start
-    edge = 1e-9 * figures.value_at(time, plot["v(edge)"], 0)
-    if not edge > 0:
-        raise figures.MeasureError(f"the deck's edge is {1e9 * edge:g} ns")
+    edge_ns = figures.value_at(time, plot["v(edge)"], 0)
+    if not edge_ns > 0:
+        raise figures.MeasureError(f"the deck's edge is {edge_ns:g} ns")
+    edge = 1e-9 * edge_ns
     fall_end = 2 * edge + EDGE_TOP
     level = figures.value_at(time, plot["v(level)"], 0)
     return {
-        "edge_ns": 1e9 * edge,
+        "edge_ns": edge_ns,
         "rail_peak_v": figures.window_max(time, plot["v(vdd)"], 0, fall_end),
         "fire_ns": 1e9 * figures.first_reach(time, plot["iclamp"], level / 2, 0),
         "recovery_ic_ua": 1e6 * figures.window_max(time, plot["iclamp"], fall_end + 1e-6, fall_end + 2e-6),
@@ -207,7 +208,7 @@ def _edge_rate(plot, start):
 def edge_rate(folder):
     values = _edge_rate(raw.last_plot(folder, "edge_rate_0.raw"), 0)
     powered = _edge_rate(raw.last_plot(folder, "edge_rate_1.raw"), POWERED_SETTLE)
-    if powered["edge_ns"] != values["edge_ns"]:
+    if abs(powered["edge_ns"] - values["edge_ns"]) > 1e-6:
         raise figures.MeasureError(f"the conditions ran with edges of {values['edge_ns']:g} and {powered['edge_ns']:g} ns")
     values.update({f"powered_{name}": value for name, value in powered.items() if name != "edge_ns"})
     return values
