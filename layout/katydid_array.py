@@ -11,9 +11,10 @@ from drawing import (ACTIV, ARRAY_SPACE, CONT, CUT_NAMES, EDGE, GENERATED, METAL
 from wiring import Wiring, capacitances
 
 # device sizes
-Q2_NX = 14
+# Nx = 10 is the largest npn13G2 that the kit qualifies
+Q2_NX = 10
 Q1_NX = 8
-RE_W = 14.0
+RE_W = 10.0
 RE_L = 0.8
 RB1_W = 0.5
 RB1_L = 340.0
@@ -21,12 +22,17 @@ RB1_BENDS = 33
 RB1_SPACE = 0.18
 RB2_W = 2.0
 RB2_L = 2.3
-CAP_W = 45.4
-CAP_L = 29.4
+# 2 pF drawn narrow and tall, so that the VSSC plates keep about 7.5 um strips beside it
+CAP_W = 31.0
+CAP_L = 43.06
 
 # floor plan
-UNITS_PER_COLUMN = 10
-UNITS = 2 * UNITS_PER_COLUMN
+# 28 units keep the 280 emitters of the earlier array of 20 at Nx = 14. The self-heating rows
+# are the ones with the least room, and fewer units run hotter, so we spend the extra standby
+# current of the substrate junctions instead (about 1 nA at 125 C)
+UNITS = 28
+# two mirrored columns, with the drive row across the middle of both
+UNITS_PER_COLUMN = UNITS // 2
 BUS = 5.0
 BALLAST_STRIP = 2.9  # below each unit's npn13G2, for its emitter ballast
 BALLAST_LEFT = 3.0   # from the npn13G2's left edge, which leaves room for the ring's tie to E
@@ -36,7 +42,7 @@ SPINE_W = 1.2
 # Q1 stands upright in the drive row's lower 24 um, 19.65 um long at Nx = 8, clear of the VSSC strap
 # below it; the fast-path capacitor sets the row's height
 DEVICE_ROW = 24.0
-DRIVE_H = 34.7
+DRIVE_H = 48.45
 # the capacitor's lower edge keeps a TopMetal1 space above the drive's own VSSC plate
 CAP_BOTTOM = 3.4
 # TopMetal1 space around the capacitor's upper plate (TM1.b is 1.64 um)
@@ -319,6 +325,9 @@ def draw_array(unit, unit_found, drive, drive_found):
     for plate in (vssc_plate, box(width - vssc_plate.left, 0, width - vssc_plate.right, top)):
         wire(6, pya.Region(plate.to_itype(layout.dbu)) - hole, "VSSC")
     strip = keepout.left - vssc_plate.left
+    if strip < 1.64:
+        raise RuntimeError(f"the fast-path capacitor leaves the VSSC plates {strip:.2f} um beside it, which cuts "
+                           "the upper units off from the header")
     vddc_header = wire(7, box(vddc_plate.left, top, width - vddc_plate.left, top + HEADER), "VDDC")
     vssc_header = wire(6, box(vssc_plate.left, -HEADER, width - vssc_plate.left, 0), "VSSC")
 
@@ -484,6 +493,8 @@ def write_netlists(unit_found, drive_found, array_found):
 def draw():
     """Draws the array and types out its netlists; returns the three cells and what the top cell needs."""
     check_schematics()
+    if UNITS % 2:
+        raise RuntimeError(f"{UNITS} units do not fill two mirrored columns")
     unit, unit_found = draw_unit()
     width = 2 * unit_found["width"] + SPINE_GAP
     drive, drive_found = draw_drive(width, width / 2)

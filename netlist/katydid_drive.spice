@@ -24,7 +24,8 @@ XRB2 B2 VSSC VSSC rppd w=2u l=2.3u
 * DRIVE up. The whole-pulse peak levels out at 3.16 V from 1.5 pF up (slow, 27 C), and 1 pF leaves
 * 3.31 V on a powered rail; the last 0.5 pF buys a little on the fast edges and at -40 C. Rb2 needs
 * 2.7 mA, so at 2 pF the array turns on only where the rail rises faster than 1.35 V/ns, and a larger
-* capacitor would bring that closer to the supply's own steps
-XCF VDDC B2 cap_cmim w=45.4u l=29.4u
+* capacitor would bring that closer to the supply's own steps. It is drawn narrow and tall
+* (1335 um2 as before), so the array of Nx = 10 units keeps its VSSC plates beside it
+XCF VDDC B2 cap_cmim w=31u l=43.06u
 
 .ends katydid_drive

@@ -228,3 +228,7 @@ The kept stack was also drawn and extracted with a drive cell that did not yet c
 ## Stability scan at the slow corner on the drawn fast path
 
 The first sign-off run with the drawn capacitor and the eleven-device driver gave the stability bench no figure at the slow corner (spec stage of a clean-clone CI run, 2026-12-25). The operating point at 22.05 V of source, on the holding branch at -40 C, failed in gmin and source stepping and then in the transient operating point, and every later level of the scan failed with it. It failed the same way when the scan was started at that level alone. The typical and fast corners ran, and the twelve-device stack had stopped at a level nearby (see the scans without a figure above). The stability deck now sets rshunt to 1 TOhm, a few picoamperes at any node, and the slow corner's scan converges at all 50 levels. The typical and fast corners give the same margins to the fourth digit (127.44 and 104.17 degrees at BASE, 58.46 and 62.17 degrees at B2), and the slow corner 122.3 and 71.8 degrees (signoff sim of the stability bench, 2026-12-25). A gmin of 10 pS also let the failing level converge, but it puts ten times the default conductance across every junction, so the shunt was kept.
+
+## VSSC plates cut by the fast-path capacitor in the array of 28 units
+
+With units of Nx = 10 the array is 61.5 um wide instead of 76.3 um, and the first drawing kept the 45.4 x 29.4 um capacitor. Its TopMetal1 keepout then reached past the VSSC plates' inner edge, so the strips beside the capacitor vanished and the upper 14 units reached the VSSC header only through the substrate. The array's own sign-off passed and the macro's netgen comparison matched, because the substrate joins the nets, but the macro's LVS refused two ballast resistors fed only through the substrate, and the generated array netlist gave the plate across the drive row -0.44 Ohm (signoff run of katydid_macro, 2026-12-25). The capacitor is now drawn 31 x 43.06 um, the same area and 2.008 pF, with a drive row 48.45 um high. That leaves 7.5 um strips like the earlier ones, and the layout script stops when a strip would be narrower than TopMetal1's 1.64 um.
