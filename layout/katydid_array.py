@@ -22,14 +22,15 @@ RB1_BENDS = 33
 RB1_SPACE = 0.18
 RB2_W = 2.0
 RB2_L = 2.3
-# 2 pF drawn narrow and tall, so that the VSSC plates keep about 7.5 um strips beside it
+# 2 pF drawn narrow and tall, so that the VSSC plates keep 6.2 um strips beside it
 CAP_W = 31.0
 CAP_L = 43.06
 
 # floor plan
-# 28 units keep the 280 emitters of the earlier array of 20 at Nx = 14. The self-heating rows
-# are the ones with the least room, and fewer units run hotter, so we spend the extra standby
-# current of the substrate junctions instead (about 1 nA at 125 C)
+# 28 units keep the 280 emitters of the earlier 20 at Nx = 14. With 26 the hottest unit rose
+# 69 K instead of 64 K and the rail at 1 A reached 3.95 V against the 4 V stretch row, for only
+# 0.9 nA less standby current at 125 C (signoff sim on extracted leaves, slow corner and 27 C,
+# leakage at the fast corner), so we keep the emitters
 UNITS = 28
 # two mirrored columns, with the drive row across the middle of both
 UNITS_PER_COLUMN = UNITS // 2

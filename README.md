@@ -7,7 +7,7 @@ katydid-guard is a power-rail ESD clamp hard macro for the always-on 1.2 V domai
           │              │ source                               │
         R_det        MP pMOS driver                     ┌───────┴───────┐
           │              │ drain                        │ Q1 pre-driver │
- GATE ────┼──── gate ────┘ DRIVE ──►|── BASE ─────────► │ Q2 array x20  │
+ GATE ────┼──── gate ────┘ DRIVE ──►|── BASE ─────────► │ Q2 array x28  │
           │                  D_out      │               │ Rb1 Rb2 RE CF │
    3 npn13G2 junctions           MN keeper, gate TAP    └───────┬───────┘
           │                             │                       │ VSSC
@@ -19,7 +19,7 @@ katydid-guard is a power-rail ESD clamp hard macro for the always-on 1.2 V domai
 | VDD | inout | TopMetal2, along the top edge | protected always-on rail, 1.08 to 1.32 V |
 | VSS | inout | TopMetal1, along the bottom edge | ground and substrate |
 
-The drawn macro is 124.24 x 163.66 um (20,333 um2). Its abstract is `lef/katydid.lef` and its black-box module `verilog/katydid.v`, and `make layout` writes the GDS to `build/gds/katydid.gds`.
+The drawn macro is 109.44 x 217.45 um (23,798 um2). Its abstract is `lef/katydid.lef` and its black-box module `verilog/katydid.v`, and `make layout` writes the GDS to `build/gds/katydid.gds`.
 
 ```
 make         # every bench at every corner, then the table of rows

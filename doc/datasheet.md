@@ -14,7 +14,7 @@ katydid-guard is a power-rail ESD clamp for the always-on 1.2 V domain of an IHP
           │              │ source                               │
         R_det        MP pMOS driver                     ┌───────┴───────┐
           │              │ drain                        │ Q1 pre-driver │
- GATE ────┼──── gate ────┘ DRIVE ──►|── BASE ─────────► │ Q2 array x20  │
+ GATE ────┼──── gate ────┘ DRIVE ──►|── BASE ─────────► │ Q2 array x28  │
           │                  D_out      │               │ Rb1 Rb2 RE CF │
    3 npn13G2 junctions           MN keeper, gate TAP    └───────┬───────┘
           │                             │                       │ VSSC
@@ -31,10 +31,10 @@ katydid-guard is a power-rail ESD clamp for the always-on 1.2 V domain of an IHP
 | Drive cell | Q1, npn13G2 Nx = 8 | pre-driver into the array's bases (B2); its collector-base path from the rail into BASE holds the margin at B2 |
 | | Rb1, rhigh 1 MOhm, folded | BASE bleed |
 | | Rb2, rppd 330 Ohm | B2 bleed, stiff enough to keep the trigger in control up to about 120 mA |
-| | CF, cmim 45.4 x 29.4 um, 2 pF, VDDC to B2 | the fast path: drives the array from the edge of a discharge, and fires it only where the rail rises faster than about 1.35 V/ns, because Rb2 needs 2.7 mA |
-| Array | 20 units of npn13G2 Nx = 14, each with 20 Ohm of rppd in its emitter | 25 mA a unit at 0.5 A, 1.8 mA an emitter; the ballast shares the current and steadies the fold |
+| | CF, cmim 31 x 43.06 um, 2 pF, VDDC to B2 | the fast path: drives the array from the edge of a discharge, and fires it only where the rail rises faster than about 1.35 V/ns, because Rb2 needs 2.7 mA |
+| Array | 28 units of npn13G2 Nx = 10, each with 28 Ohm of rppd (10/0.8 um) in its emitter | 18 mA a unit at 0.5 A, 1.8 mA an emitter; the ballast shares the current and steadies the fold |
 | Reverse diode | the kit's `diodevss_2kv`, VDD and PAD on VDD | carries a negative discharge from VSS to VDD, about 3.5 nA at 125 C |
-| Metal | Rrail 0.040 Ohm, Rgnd 0.048 Ohm, the reverse diode's cuts 0.10 Ohm, the sense routes 0.4 to 13 Ohm | computed by the layout script from the drawn widths and cuts, with the capacitance of the top cell's and the array's own metal |
+| Metal | Rrail 0.029 Ohm, Rgnd 0.037 Ohm, the reverse diode's cuts 0.10 Ohm, the sense routes 0.3 to 14.5 Ohm | computed by the layout script from the drawn widths and cuts, with the capacitance of the top cell's and the array's own metal |
 
 The detector follows V_T = n·V_BE(I_T, T) + |V_TP| with I_T = |V_TP|/R_det. Below the threshold GATE sits within about 0.12 V of VDD, so MP is off, and MN, gated from the string's lowest junction, holds BASE at VSS. Once the string conducts, the drop across R_det reaches MP's threshold, MP feeds BASE through the output diode, and Q1 drives the array. During a discharge the edge reaches the array before the level path does, through CF, which puts C·dV/dt into B2 and turns the array on while DRIVE is still rising. In standby and during slow supply changes CF carries nothing, and the level path alone decides.
 
@@ -153,7 +153,7 @@ The discharge rows use 2 ns edges, while a charged-device event is over in about
 
 | Time | The moment at which |
 |---|---|
-| Half the line current | the array's collectors (Q1 and the 20 units) first carry half the current in the 50 Ohm line |
+| Half the line current | the array's collectors (Q1 and every unit) first carry half the current in the 50 Ohm line |
 | Trigger | Q1's emitter current into B2 first reaches half its mean over the pulse's last nanosecond (4 to 5 ns), where Q1 holds the array on |
 
 The figures below come from the fast-edge bench of the CI run named under Results, extracted leaves, each corner at its own temperature, with the figures of the CI run on 094f8f9, before the fast path and the weaker driver, in parentheses. The line current is the mean from 4 to 5 ns.
@@ -372,12 +372,12 @@ At 125 C the slow and typical cards draw about a third less than the transistors
 
 ![The drawn macro](macro.png)
 
-The macro is 124.24 x 163.66 um (20,333 um2) inside its substrate-tie ring (`make layout`, plotted by `make layout-plots`). The clamp array takes the right-hand 76 um. The sense leaves stand in a column on its left, with the trigger level with the array's BASE pin, the detector above it and the output diode below it, so that BASE runs about 15 um. The reverse diode lies on its side under the array. The chip connects to two pins:
+The macro is 109.44 x 217.45 um (23,798 um2) inside its substrate-tie ring (`make layout`, plotted by `make layout-plots`). The clamp array takes the right-hand 61.5 um. The sense leaves stand in a column on its left, with the trigger level with the array's BASE pin, the detector above it and the output diode below it, so that BASE runs about 15 um. The reverse diode lies on its side under the array. The chip connects to two pins:
 
 | Pin | Layer | Shape |
 |---|---|---|
-| VDD | TopMetal2 | the array's collector header along the top edge, carried over the sense column, 120.7 x 3.0 um |
-| VSS | TopMetal1 | a band along the bottom edge over the reverse diode, joined to the array's emitter header, 114.6 x 10.9 um and 60.9 x 3.0 um |
+| VDD | TopMetal2 | the array's collector header along the top edge, carried over the sense column, 105.9 x 3.0 um |
+| VSS | TopMetal1 | a band along the bottom edge over the reverse diode, joined to the array's emitter header, 99.8 x 10.9 um and 46.1 x 3.0 um |
 
 `lef/katydid.lef` gives the outline, the two pins and every other shape on Metal1 to TopMetal2 as an obstruction, and `verilog/katydid.v` is the black box with the two inout ports. Both are typed out by the layout script, and CI checks that the committed copies equal what it draws.
 
@@ -387,7 +387,7 @@ The macro is 124.24 x 163.66 um (20,333 um2) inside its substrate-tie ring (`mak
 | `katydid_trigger` | 22.9 x 8.2 um | the eleven driver devices on one diffusion in an NWell tied to VDD, the keeper over a ptap |
 | `katydid_outdiode` | 6.7 x 7.1 um | one npn13G2 in its tied ring |
 | `katydid_reverse` | 13.1 x 37.1 um | the kit's `esd` PCell (`diodevss_2kv`) with PAD joined to its VDD ring |
-| `katydid_unit`, `katydid_drive` | 36.5 x 9.9 um, 73.6 x 34.7 um | the array's unit and drive cell, described below |
+| `katydid_unit`, `katydid_drive` | 29.1 x 9.9 um, 58.8 x 48.5 um | the array's unit and drive cell, described below |
 
 GATE, TAP, DRIVE and BASE run on Metal3 tracks between the sense leaves and the array, with Metal2 stubs to the pins. VDD and VSS reach the sense leaves on Metal4 trunks at the column's left edge. The negative discharge's 0.5 A runs from the VSS band through Via2 to TopVia1 stacks that fill the reverse diode's Metal2 combs, and from the diode through a TopMetal1 island and a TopMetal2 foot to the bottom of the array's two VDDC plates. The layout script gives each new route a resistor from its drawn width and cuts and a capacitance from the kit's nominal area, fringe and overlap values (`netlist/katydid_metal.spice`). The diode's path comes to 0.10 Ohm of cuts, and the model bench measures 150 to 157 mOhm between the pins and the diode in all.
 
@@ -405,8 +405,8 @@ The kit's DRC deck with its density rules, run on the whole macro outside CI (`m
 
 ![The drawn clamp array](array.png)
 
-The array is two mirrored columns of ten units on either side of the Metal2 B2 spine, with the drive cell (Q1, Rb1 folded, Rb2 and CF) across the middle, in 76.3 x 140.8 um including its own substrate-tie ring. The drive row is 34.7 um high. Q1, Rb1, Rb2 and the BASE line fill its lower 24 um, and CF's 45.4 x 29.4 um cmim is centred on the spine over the whole row. Its upper plate rises by TopVia2 to both columns' TopMetal2 VDDC plates, and its lower plate drops by a Via4 to Via2 stack onto the spine above Q1. The TopMetal1 VSSC plates narrow to 5.95 um strips beside the capacitor, which raises the strap resistance from the drive row to the next row of units from 15 to 99 mOhm, and the spine's segment to that row from 1.25 to 2.04 Ohm. Together they lift the rail from 10 ns by about 6 mV (slow corner, signoff sim of the discharge bench with the old driver, 2026-12-25). Collectors rise to a TopMetal2 plate over each column and a header along the top, and emitters run through their ballast to a TopMetal1 plate and a header along the bottom. The array's own metal now carries its capacitance too (98 fF between the plates, 9.3 fF on the B2 spine), in `netlist/katydid_array.spice`.
+The array is two mirrored columns of 14 units on either side of the Metal2 B2 spine, with the drive cell (Q1, Rb1 folded, Rb2 and CF) across the middle, in 61.5 x 194.6 um including its own substrate-tie ring. The layout script draws it from its unit count (`UNITS` in `layout/katydid_array.py`), with half of each column above the drive row and half below. The drive row is 48.45 um high. Q1, Rb1, Rb2 and the BASE line fill its lower 24 um, and CF's 31 x 43.06 um cmim is centred on the spine over the whole row. It is drawn narrow and tall because the array of Nx = 10 units is 15 um narrower than the earlier one, and the TopMetal1 VSSC plates must still pass beside it. Its upper plate rises by TopVia2 to both columns' TopMetal2 VDDC plates, and its lower plate drops by a Via4 to Via2 stack onto the spine above Q1. The VSSC plates narrow to 6.2 um strips beside the capacitor, which puts 136 mOhm of strap between the drive row and the next row of units above it, and the spine's segment to that row is 3.05 Ohm. Collectors rise to a TopMetal2 plate over each column and a header along the top, and emitters run through their ballast to a TopMetal1 plate and a header along the bottom. The array's own metal carries its capacitance too (121 fF between the plates, 13 fF on the B2 spine), in `netlist/katydid_array.spice`.
 
 ## Open items
 
-The array overheats in a 4 kV HBM event, so the macro is rated 1 kV (see Human-body model). The 125 C leakage misses the 20 nA stretch goal, and it meets the project's 65 nA bound with 5.5 nA to spare at the fast corner. The array's 20 units are npn13G2 of Nx = 14 and the keeper is 20 um long, both outside the ranges that the kit qualifies (Nx up to 10, MOS lengths up to 10 um), so the figures that rest on them extrapolate the kit's geometry scaling. The discharge bench's VCE figure is derived from each device's power and can read above the rail on the edge, and it is not mended. The model's one card a corner meets its rows at -40, 27 and 125 C, but its branch rms error is 42 to 62 mV, its beta sits on the fit's lower bound, and its standby current at 125 C is about a third low at the slow and typical corners. The driver's BASE loop gain peaks at only 3.4 to 3.8 dB at the typical and fast corners, so a weaker driver would leave the stability scan with no unity crossing to read. The drawn macro leaves the global minimum densities to the chip's fill, and its sense column has room to spare, so a later layout could be smaller. Under 200 ps edges the array conducts by its own avalanche and the fast path long before the level trigger acts (see Fast edges), but the rail still reaches 4.9 to 5.9 V at 2 A, so the macro has no CDM rating.
+The array overheats in a 4 kV HBM event, so the macro is rated 1 kV (see Human-body model). The 125 C leakage misses the 20 nA stretch goal, and it meets the project's 65 nA bound with 5.5 nA to spare at the fast corner. The array's units are npn13G2 of Nx = 10, inside the kit's range, but the keeper is 20 um long, outside the 10 um that the kit qualifies, so the figures that rest on it extrapolate the kit's geometry scaling. The discharge bench's VCE figure is derived from each device's power and can read above the rail on the edge, and it is not mended. The model's one card a corner meets its rows at -40, 27 and 125 C, but its branch rms error is 42 to 62 mV, its beta sits on the fit's lower bound, and its standby current at 125 C is about a third low at the slow and typical corners. The driver's BASE loop gain peaks at only 3.4 to 3.8 dB at the typical and fast corners, so a weaker driver would leave the stability scan with no unity crossing to read. The drawn macro leaves the global minimum densities to the chip's fill, and its sense column has room to spare, so a later layout could be smaller. Under 200 ps edges the array conducts by its own avalanche and the fast path long before the level trigger acts (see Fast edges), but the rail still reaches 4.9 to 5.9 V at 2 A, so the macro has no CDM rating.
