@@ -232,3 +232,7 @@ The first sign-off run with the drawn capacitor and the eleven-device driver gav
 ## Metal1 area of the keeper's shared contact
 
 The keeper became two 0.15/10 um devices drawn on one diffusion, each PCell placed so that the second one's source contact lies on the first one's drain. Where the two meet, the PCell's own Metal1 over the contact is 0.16 x 0.26 um, and nothing else lands on it, so the leaf failed the kit's Metal1 area rule (M1.d, 0.09 um2) at the shared node (signoff run of katydid_array, DRC of katydid_trigger). The layout script now draws a 0.3 x 0.4 um Metal1 pad over each shared contact, and the leaf is DRC and LVS clean.
+
+## VSSC plates cut by the fast-path capacitor in the array of 28 units
+
+With units of Nx = 10 the array is 61.5 um wide instead of 76.3 um, and the first drawing kept the 45.4 x 29.4 um capacitor. Its TopMetal1 keepout then reached past the VSSC plates' inner edge, so the strips beside the capacitor vanished and the upper 14 units reached the VSSC header only through the substrate. The array's own sign-off passed and the macro's netgen comparison matched, because the substrate joins the nets, but the macro's LVS refused two ballast resistors fed only through the substrate, and the generated array netlist gave the plate across the drive row -0.44 Ohm (signoff run of katydid_macro, 2026-12-25). The capacitor is now drawn 31 x 43.06 um, the same area and 2.008 pF, with a drive row 48.45 um high. That leaves 6.2 um strips, against 5.95 um in the earlier array, and the layout script stops when a strip would be narrower than TopMetal1's 1.64 um.
