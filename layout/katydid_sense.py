@@ -2,8 +2,8 @@
 # layout/build.py beside the array, each into a GDS of its own.
 
 import pya
-from drawing import (ACTIV, CONT, CONT_SIZE, CONT_SPACE, METAL, PIN, VIA, bent_segment, box, check_sizes, grid, layout,
-                     npn_parts, pcell, port, rect, ring_ties, shapes_of, snap, vias)
+from drawing import (ACTIV, CONT, CONT_SIZE, CONT_SPACE, METAL, PIN, VIA, VIA_SIZE, VIA_SPACE, bent_segment, box,
+                     check_sizes, grid, layout, npn_parts, pcell, port, rect, ring_ties, shapes_of, snap, vias)
 
 # device sizes
 RDET_W = 0.5
@@ -16,6 +16,8 @@ MP_COUNT = 11
 MN_W = "0.15u"
 MN_L = "10u"
 MN_COUNT = 2
+BOOST_W = 14.1
+BOOST_L = 14.1
 
 GATPOLY = (5, 0)
 NWELL = (31, 0)
@@ -211,7 +213,47 @@ def draw_trigger():
     level = max(pins["DRIVE"].top + PIN_GAP + PIN_SIZE / 2, gate_metal.center().y)
     rect(cell, METAL[2], box(gate_metal.left, gate_metal.bottom, gate_metal.right, level + PIN_SIZE / 2))
     right_pin(cell, pins, "GATE", level, gate_metal.left, width)
+
+    draw_boost(cell, pins, width)
     return cell, {"pins": pins}
+
+
+def draw_boost(cell, pins, width):
+    """The rail-to-BASE capacitor above the driver: its lower plate down to BASE on Metal4 along the
+    right side, its upper plate out to a Metal5 island on the left and down to VDD on Metal3."""
+    cap = pcell("cmim", {"w": f"{BOOST_W}u", "l": f"{BOOST_L}u"})
+    frame = cap.dbbox()
+    lower_y = cell.dbbox().top + 1.0
+    place = pya.DTrans(snap(width - 0.1 - frame.right), snap(lower_y - frame.bottom))
+    cell.insert(pya.DCellInstArray(cap.cell_index(), place))
+    lower = place * shapes_of(cap, METAL[5])[0].bbox()
+    upper = place * shapes_of(cap, METAL[6])[0].bbox()
+
+    # lower plate to BASE: Via4 in the plate's right margin, Metal4 down to the BASE line
+    drop = box(lower.right - 1.2, pins["BASE"].bottom, lower.right - 0.2, lower.top - 0.2)
+    rect(cell, METAL[4], drop)
+    vias(cell, 4, box(drop.left, lower.bottom + 0.2, drop.right, drop.top))
+    foot = box(drop.left, pins["BASE"].bottom, drop.right, pins["BASE"].top)
+    for level in (2, 3):
+        rect(cell, METAL[level + 1], foot)
+        vias(cell, level, foot)
+
+    # upper plate to VDD: TopMetal1 over a Metal5 island left of the lower plate, then down the left side
+    island = box(0.3, lower.bottom + 2.0, lower.left - 0.6, lower.bottom + 6.0)
+    if island.width() < 1.3:
+        raise RuntimeError("no room for the capacitor's VDD island")
+    rect(cell, METAL[5], island)
+    rect(cell, METAL[6], box(island.left, island.bottom, upper.left + 2.0, island.top))
+    grid(cell, VIA[5], island.enlarged(-0.42, -0.42), VIA_SIZE[5], VIA_SPACE[5])
+    riser = box(island.left, pins["VDD"].bottom, island.left + 1.0, island.top)
+    for level in (3, 4):
+        rect(cell, METAL[level], box(riser.left, island.bottom if level == 4 else riser.bottom, riser.right,
+                                     riser.top))
+    vias(cell, 4, box(riser.left, island.bottom, riser.right, island.top))
+    vias(cell, 3, box(riser.left, island.bottom, riser.right, island.top))
+    vias(cell, 2, box(riser.left, pins["VDD"].bottom, riser.right, pins["VDD"].top))
+    if pins["VDD"].right < riser.right:
+        rect(cell, METAL[2], box(pins["VDD"].left, pins["VDD"].bottom, riser.right, pins["VDD"].top))
 
 
 def draw_outdiode():
@@ -269,7 +311,8 @@ def check_schematics():
     keeper = {"w": float(MN_W.rstrip("u")), "l": float(MN_L.rstrip("u"))}
     check_sizes({("katydid_detector", "XRDET"): {"w": RDET_W, "l": rdet_segment(), "b": RDET_BENDS,
                                                   "ps": RDET_SPACE},
-                 **{("katydid_trigger", f"XMN{index + 1}"): keeper for index in range(MN_COUNT)}})
+                 **{("katydid_trigger", f"XMN{index + 1}"): keeper for index in range(MN_COUNT)},
+                 ("katydid_trigger", "XCB"): {"w": BOOST_W, "l": BOOST_L}})
 
 
 def draw():

@@ -30,4 +30,11 @@ XMP11 STACK10 GATE VDD VDD sg13_lv_pmos w=1.3u l=0.2u ng=1 as=0.442p ad=0.247p p
 XMN1 BASE TAP KEEP VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.033p ad=0.051p ps=0.59u pd=0.98u
 XMN2 KEEP TAP VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.033p ps=0.98u pd=0.59u
 
+* edge path into BASE
+* 0.3 pF from the rail turns Q1 on during edges too slow for the 2 pF fast path into B2, where a
+* powered rail leaves MP without overdrive (4.2 V at a 20 ns edge without it, slow corner, -40 C).
+* Rb1 holds BASE with 1 MOhm, so even a slow edge lifts it. 0.5 pF brought the power-up step at the
+* hot crossing to 0.57 uA at 1 us, against 1 uA, and 0.3 pF leaves it at 0.06 uA
+XCB VDD BASE cap_cmim w=14.1u l=14.1u
+
 .ends katydid_trigger

@@ -232,6 +232,9 @@ def test_powerup_figures_of_known_curves(tmp_path):
     assert values["step_wcs_ic_ua"] == pytest.approx(2e3 * np.exp(-1e-6 / RELEASE_TAU), rel=1e-3)
     assert values["ramp_ic_ua"] == pytest.approx(1.0, rel=1e-9)
     assert values["step_ic_ua"] < values["step_wcs_ic_ua"]
+    # the peak during the step is the decay's start, 1 mA scaled
+    assert values["step_peak_ma"] == pytest.approx(1.0, rel=1e-9)
+    assert values["step_wcs_peak_ma"] == pytest.approx(2.0, rel=1e-9)
 
 
 def test_powerup_without_the_worst_case_step_fails(tmp_path, capsys):

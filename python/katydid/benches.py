@@ -134,6 +134,7 @@ def powerup(folder):
         time, current = plot["time"], plot["iclamp"]
         values[f"{prefix}_ic_ua"] = 1e6 * figures.window_max(time, current, STEP_FROM, STEP_TO)
         values[f"{prefix}_release_ns"] = 1e9 * figures.release_time(time, current, RELEASE_LEVEL, 0)
+        values[f"{prefix}_peak_ma"] = 1e3 * figures.window_max(time, current, 0, STEP_FROM)
     values["ramp_ic_ua"] = 1e6 * figures.window_max(ramp["time"], ramp["iclamp"], 0, RAMP_TO)
     return values
 
