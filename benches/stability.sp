@@ -13,7 +13,8 @@ katydid stability: loop gain at BASE and B2 over the operating points of a 50 Oh
 
 * bench load
 * the discharge bench's 50 Ohm source, held at DC levels from below the threshold to 0.5 A
-VSRC SRC 0 0
+* The PWL ramps the source to a scan level for the held transients below; DC and AC runs use its DC value
+VSRC SRC 0 DC 0 PWL(0 0 100n 0)
 RSRC SRC VDD 50
 CDEC VDD 0 100p
 
@@ -41,7 +42,7 @@ XMETAL VDD 0 VDDC VSSC VDDC VDDC VDD_DET VSS_DET VDD_TRIG VSS_TRIG VSS_OUT VDD_R
 + GATE_DET GATE TAP_DET TAP DRIVE DRIVE_OUT BASE_TRIG BASE_OUT BACK katydid_metal
 
 .control
-save v(vdd) i(vsrc) v(fwd) v(back) i(vinj) v(b2fwd) v(b2back) i(vinjb2)
+save v(vdd) v(src) i(vsrc) v(fwd) v(back) i(vinj) v(b2fwd) v(b2back) i(vinjb2)
 set appendwrite
 
 * start of the scan
@@ -69,27 +70,66 @@ dowhile $last = 0
   let isrc = -i(vsrc)
   write stability.raw v(vdd) isrc
 
+  * each loop's return ratio at the sweep's lowest frequency, from Tian's two runs, carried from
+  * plot to plot as strings
+  set held = 0
   alter @vinj[acmag] = 1
   ac dec 20 100k 10g
   write stability.raw v(fwd) v(back)
+  let voltage_gain = -v(back)[0] / v(fwd)[0]
+  let gain_re = real(voltage_gain)
+  let gain_im = imag(voltage_gain)
+  set voltage_re = "$&gain_re"
+  set voltage_im = "$&gain_im"
   alter @vinj[acmag] = 0
   alter @iinj[acmag] = 1
   ac dec 20 100k 10g
   let ifwd = -i(vinj)
   let iback = 1 + i(vinj)
   write stability.raw ifwd iback
+  let voltage_gain = $voltage_re + j($voltage_im)
+  let current_gain = iback[0] / ifwd[0]
+  let ratio = (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
+  if real(ratio) < -1
+    if abs(imag(ratio)) < abs(real(ratio))
+      set held = 1
+    end
+  end
   alter @iinj[acmag] = 0
 
   alter @vinjb2[acmag] = 1
   ac dec 20 100k 10g
   write stability.raw v(b2fwd) v(b2back)
+  let voltage_gain = -v(b2back)[0] / v(b2fwd)[0]
+  let gain_re = real(voltage_gain)
+  let gain_im = imag(voltage_gain)
+  set voltage_re = "$&gain_re"
+  set voltage_im = "$&gain_im"
   alter @vinjb2[acmag] = 0
   alter @iinjb2[acmag] = 1
   ac dec 20 100k 10g
   let ifwd = -i(vinjb2)
   let iback = 1 + i(vinjb2)
   write stability.raw ifwd iback
+  let voltage_gain = $voltage_re + j($voltage_im)
+  let current_gain = iback[0] / ifwd[0]
+  let ratio = (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
+  if real(ratio) < -1
+    if abs(imag(ratio)) < abs(real(ratio))
+      set held = 1
+    end
+  end
   alter @iinjb2[acmag] = 0
+
+  * held source where either loop shows positive feedback, which no margin can judge: the source
+  * ramped to the level in 100 ns and held, trapezoidal with 10 ps steps as in the hold bench
+  if $held = 1
+    alter @vsrc[pwl] = [ 0 0 100n $level ]
+    option method=trap
+    tran 10p 400n 0 10p
+    option method=gear
+    write stability_hold.raw v(vdd) v(src)
+  end
 
   let count = $points + 1
   set points = "$&count"

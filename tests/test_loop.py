@@ -150,3 +150,52 @@ def test_hold_shorter_than_the_window_fails():
     time = np.linspace(0, 300e-9, 3001)
     with pytest.raises(figures.MeasureError):
         loop.hold_swing(time, np.ones_like(time))
+
+
+# held sources at the points left out of a margin
+
+class Hold(dict):
+    """A held transient's plot: a tone of known swing on the rail, at a given source level."""
+
+    def __init__(self, level, swing):
+        time = np.linspace(0, 400e-9, 40001)
+        super().__init__({"time": time, "v(vdd)": 2.4 + swing / 2 * np.sin(2 * np.pi * 77e6 * time),
+                          "v(src)": np.interp(time, [0, 100e-9, 400e-9], [0, level, level])})
+
+
+def scan_with_held_points():
+    """A negative-feedback point, one held for BASE and one held for B2, each at its own source level."""
+    steady = three_poles(10, (1e6, 30e6, 300e6))
+    flipped = three_poles(-3, (1e6,))
+    return [point(2.40, 1e-3, steady), point(2.45, 2e-3, flipped, steady), point(2.50, 4e-3, steady, flipped)]
+
+
+def test_held_swing_is_the_largest_of_the_held_points_in_either_order():
+    points = scan_with_held_points()
+    levels = [p.rail_v + 50 * p.current_a for p in points[1:]]
+    for swings in ((0.02, 0.09), (0.09, 0.02)):
+        holds = [Hold(level, swing) for level, swing in zip(levels, swings)]
+        values = loop.held_figures(points, holds)
+        assert values["held_points"] == 2
+        assert values["held_swing_v"] == pytest.approx(0.09, rel=1e-3)
+
+
+def test_scan_without_held_points_has_no_swing():
+    steady = three_poles(10, (1e6, 30e6, 300e6))
+    assert loop.held_figures([point(2.4, 1e-3, steady)], []) == {"held_points": 0, "held_swing_v": 0.0}
+
+
+def test_missing_or_extra_held_transient_fails():
+    points = scan_with_held_points()
+    level = points[1].rail_v + 50 * points[1].current_a
+    with pytest.raises(figures.MeasureError, match="held the source at 1"):
+        loop.held_figures(points, [Hold(level, 0.01)])
+    with pytest.raises(figures.MeasureError, match="held the source at 0"):
+        loop.held_figures(points, [])
+
+
+def test_held_transient_at_another_level_fails():
+    points = scan_with_held_points()
+    levels = [p.rail_v + 50 * p.current_a for p in points[1:]]
+    with pytest.raises(figures.MeasureError, match="ran at"):
+        loop.held_figures(points, [Hold(levels[1], 0.01), Hold(levels[0], 0.01)])

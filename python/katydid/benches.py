@@ -216,8 +216,13 @@ def edge_rate(folder):
 
 
 def stability(folder):
-    plots = raw.read(os.path.join(folder, "stability.raw"))
-    return loop.scan_figures(loop.read_scan(plots))
+    points = loop.read_scan(raw.read(os.path.join(folder, "stability.raw")))
+    values = loop.scan_figures(points)
+    # the deck writes held transients only where it found a point to hold
+    path = os.path.join(folder, "stability_hold.raw")
+    holds = raw.read(path) if os.path.exists(path) else []
+    values.update(loop.held_figures(points, holds))
+    return values
 
 
 def hold(folder):

@@ -11,6 +11,11 @@ HOLD_FROM = 200e-9
 HOLD_TO = 400e-9
 HOLD_PIECE = 20e-9
 
+# the scan's source resistance, from which each point's source level follows
+SOURCE_OHMS = 50.0
+# a held transient must run at its point's source level to within this
+LEVEL_TOLERANCE = 1e-3
+
 # plots written for each operating point, in this order
 POINT_PLOTS = ("operating point", "base voltage run", "base current run", "b2 voltage run", "b2 current run")
 
@@ -125,3 +130,29 @@ def hold_swing(time, rail):
         stop = start + HOLD_PIECE
         swing = max(swing, window_max(time, rail, start, stop) + window_max(time, -rail, start, stop))
     return swing
+
+
+def held_points(points):
+    """Points whose BASE or B2 return ratio shows positive feedback, where the bench holds the source."""
+    return [point for point in points
+            if positive_feedback_above_unity(point.base_gain) or positive_feedback_above_unity(point.b2_gain)]
+
+
+def held_figures(points, holds):
+    """Swing of the held-source transients that the bench ran at the points left out of a margin.
+
+    holds are the transients' plots in the scan's order, one for each such point; a missing, extra
+    or misplaced transient is an error. Where no point is left out there is nothing to hold, and
+    the swing is zero.
+    """
+    expected = held_points(points)
+    if len(holds) != len(expected):
+        raise MeasureError(f"the scan left out {len(expected)} points but held the source at {len(holds)}")
+    swing = 0.0
+    for point, plot in zip(expected, holds):
+        level = point.rail_v + SOURCE_OHMS * point.current_a
+        held = float(plot["v(src)"][-1].real)
+        if abs(held - level) > LEVEL_TOLERANCE:
+            raise MeasureError(f"a held transient ran at {held:.4g} V of source, the point it holds at {level:.4g} V")
+        swing = max(swing, hold_swing(plot["time"].real, plot["v(vdd)"].real))
+    return {"held_points": len(expected), "held_swing_v": swing}
