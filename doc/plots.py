@@ -3,8 +3,9 @@
 `make leakage-temp` and `make records`.
 
 Writes doc/iv.png, doc/model_temp.png (from `make records`), doc/discharge.png, doc/loop.png,
-doc/leakage.png and doc/tlp.png, which are generated and committed beside this script. Names on the
-command line (iv, model_temp, discharge, loop, leakage, tlp) draw only those plots.
+doc/leakage.png, doc/tlp.png and doc/edge_rate.png, which are generated and committed beside this
+script. Names on the command line (iv, model_temp, discharge, loop, leakage, tlp, edge_rate) draw only
+those plots.
 """
 
 import os
@@ -273,8 +274,43 @@ def tlp_plot():
     save(figure, "tlp.png")
 
 
+def edge_rate_plot():
+    """Whole-pulse peak against the rise time, the worst of -40, 27 and 125 C at each corner, from the
+    values that the sign-off run wrote for the edge-rate rows."""
+    peaks = {}
+    with open(os.path.join(RUNS, "values.csv")) as stream:
+        for line in stream.read().splitlines()[1:]:
+            row, where, value = line.split(",")[:3]
+            if row not in ("edge_rate_peak", "edge_rate_peak_powered"):
+                continue
+            words = where.split()
+            settings = dict(word.split("=") for word in words[1:])
+            key = (row, words[0], float(settings["edge"]))
+            peaks[key] = max(peaks.get(key, -np.inf), float(value))
+    if not peaks:
+        raise FileNotFoundError("the last sign-off run wrote no edge-rate rows")
+    figure, axes = plt.subplots(figsize=(5.5, 3.8))
+    for (corner, label), colour in zip(CORNERS, ["C0", "C1", "C2"]):
+        for row, style, condition in (("edge_rate_peak", "o--", "unpowered"), ("edge_rate_peak_powered", "s-",
+                                                                                "powered at 1.32 V")):
+            edges = sorted(edge for name, where, edge in peaks if name == row and where == corner)
+            axes.plot(edges, [peaks[(row, corner, edge)] for edge in edges], style, color=colour, markersize=3.5,
+                      linewidth=1, label=f"{label}, {condition}")
+    axes.axhline(3.6, color="grey", linestyle="--", linewidth=0.8)
+    axes.axhline(4.5, color="grey", linestyle=":", linewidth=0.8)
+    axes.set_xscale("log")
+    axes.set_xlabel("rise and fall time (ns)")
+    axes.set_ylabel("whole-pulse peak of VDD (V)")
+    axes.set_ylim(2.5, 4.7)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=6, ncol=2, loc="lower center")
+    figure.suptitle("0.5 A for 100 ns from 50 Ohm into the domain's 100 pF, worst of -40, 27 and 125 C,\n"
+                    f"{VIEW}", fontsize=7)
+    save(figure, "edge_rate.png")
+
+
 PLOTS = {"iv": iv_plot, "model_temp": model_temp_plot, "discharge": discharge_plot, "loop": loop_plot,
-         "leakage": leakage_plot, "tlp": tlp_plot}
+         "leakage": leakage_plot, "tlp": tlp_plot, "edge_rate": edge_rate_plot}
 
 if __name__ == "__main__":
     for name in sys.argv[1:] or PLOTS:
