@@ -1,5 +1,5 @@
 // katydid-guard power-rail clamp between VDD and VSS: detector law, trigger, snap, holding branch
-// leakage and the reverse diode. Parameters come from python/katydid/fit.py, one card for each corner.
+// standby laws and the reverse diode. Parameters come from python/katydid/fit.py, one card for each corner.
 
 `include "disciplines.vams"
 `include "constants.vams"
@@ -7,10 +7,10 @@
 module katydid(vdd, vss);
     inout vdd, vss;
     electrical vdd, vss;
-    electrical gate, base, collector, anode;
+    electrical gate, tap, base, collector, anode;
 
-    // detector: R_det from VDD to GATE, n junctions and the tunnelling of MP's and MN's gates from
-    // GATE to VSS
+    // detector: R_det from VDD to GATE, n junctions from GATE to VSS with TAP above the lowest, and
+    // the loads on GATE and TAP
     parameter real r_det = 3e6 from (0:inf);           // Ohm at 27 C
     parameter real tc1_det = -2.3e-3;                  // 1/K
     parameter real tc2_det = 2.1e-6;                   // 1/K^2
@@ -18,10 +18,16 @@ module katydid(vdd, vss);
     parameter real nf_str = 1.04 from (0:inf);
     parameter real eg_str = 1.01 from (0:inf);         // eV
     parameter real xti_str = 3.0;
-    parameter integer n_str = 3 from [1:inf);
+    parameter integer n_str = 3 from [2:inf);
     parameter real c_gate = 80e-15 from [0:inf);       // F
-    parameter real i_gox = 0 from [0:inf);             // A at 1.2 V, gate tunnelling of MP and MN
+    parameter real i_gox = 0 from [0:inf);             // A at 1.2 V, gate tunnelling of MP
     parameter real v_gox = 0.1 from (0:inf);           // V for each factor of e
+    parameter real g_gate = 0 from [0:inf);            // S, ngspice's gmin across the junctions on GATE
+    parameter real i_cs_str = 0 from [0:inf);          // A at 27 C, the string's collector-substrate junctions
+    parameter real ea_cs_str = 0.9;                    // eV
+    parameter real i_gtap = 0 from [0:inf);            // A at 0.4 V and 27 C, the keeper's gate on TAP
+    parameter real ea_gtap = 0;                        // eV
+    parameter real p_gtap = 3 from [1:inf);
 
     // trigger: MP's overdrive sets the current that the Darlington puts into the array's base, and
     // MN, gated by GATE, sinks part of it
@@ -56,10 +62,18 @@ module katydid(vdd, vss);
     parameter real tc_ron = 0;                         // 1/K
     parameter real i_heat = 3.0 from (0:inf);          // A
 
-    // standby leakage besides the string, activated in temperature
-    parameter real i_leak = 1e-9 from [0:inf);         // A at 1.2 V and 27 C
-    parameter real ea_leak = 0.5;                      // eV
     parameter real t_fit = 27;                         // C, temperature of the clamp fit
+
+    // standby: MP's off current and the array's collector-substrate junctions, each activated in
+    // temperature. The g_ terms carry ngspice's gmin across the transistors' junctions, which is
+    // nearly all of their standby current at -40 C
+    parameter real i_mp = 0 from [0:inf);              // A at 27 C with GATE at VDD
+    parameter real ea_mp = 0.5;                        // eV
+    parameter real n_mp = 1.5 from (0:inf);
+    parameter real i_mp_max = 1e-6 from (0:inf);       // A, where the off law leaves MP to the trigger law
+    parameter real i_cs = 0 from [0:inf);              // A at 27 C, the whole array
+    parameter real ea_cs = 0.9;                        // eV
+    parameter real g_cs = 0 from [0:inf);              // S
 
     // reverse diode: the kit's ESD diode from VSS to VDD behind its series resistance
     parameter real is_rev = 3.8e-14 from (0:inf);      // A at 27 C
@@ -67,9 +81,10 @@ module katydid(vdd, vss);
     parameter real r_rev = 0.05 from (0:inf);          // Ohm
     parameter real eg_rev = 1.11 from (0:inf);         // eV
     parameter real xti_rev = 3.0;
+    parameter real g_rev = 0 from [0:inf);             // S
 
     real vt, celsius, ratio, resistance, is_string, is_array, is_reverse;
-    real overdrive, width, drive, square_law, ic, multiplication, drop, series, on_resistance, leak_scale;
+    real overdrive, width, drive, square_law, ic, multiplication, drop, series, on_resistance, off;
 
     analog begin
         vt = $vt;
@@ -80,8 +95,15 @@ module katydid(vdd, vss);
         resistance = r_det * (1 + tc1_det * (celsius - 27) + tc2_det * (celsius - 27) * (celsius - 27));
         is_string = is_str * pow(ratio, xti_str / nf_str) * exp((ratio - 1) * eg_str / (nf_str * vt));
         I(vdd, gate) <+ V(vdd, gate) / resistance;
-        I(gate, vss) <+ is_string * (limexp(V(gate, vss) / (n_str * nf_str * vt)) - 1);
+        I(gate, tap) <+ is_string * (limexp(V(gate, tap) / ((n_str - 1) * nf_str * vt)) - 1);
+        I(tap, vss) <+ is_string * (limexp(V(tap, vss) / (nf_str * vt)) - 1);
         I(gate, vss) <+ i_gox * V(gate, vss) / 1.2 * limexp((V(gate, vss) - 1.2) / v_gox);
+        I(gate, vss) <+ g_gate * V(gate, vss);
+        I(gate, vss) <+ i_cs_str * exp(ea_cs_str / vt * (ratio - 1)) * tanh(V(gate, vss) / vt);
+
+        // keeper's gate on TAP; the 1 mV under the power keeps its slope finite at 0 V
+        I(tap, vss) <+ i_gtap * exp(ea_gtap / vt * (ratio - 1)) * V(tap, vss)
+            * pow((V(tap, vss) * V(tap, vss) + 1e-6) / 0.16, (p_gtap - 1) / 2);
         I(gate, vss) <+ c_gate * ddt(V(gate, vss));
 
         // trigger branch
@@ -121,13 +143,18 @@ module katydid(vdd, vss);
             series = drop / on_resistance;
         I(vdd, collector) <+ series;
 
-        // leakage
-        leak_scale = exp(ea_leak / vt * (ratio - 1));
-        I(vdd, vss) <+ i_leak * leak_scale * V(vdd, vss) / 1.2;
+        // MP's off current
+        off = i_mp * exp(ea_mp / vt * (ratio - 1)) * limexp(V(vdd, gate) / (n_mp * vt));
+        I(vdd, vss) <+ off / (1 + off / i_mp_max) * tanh(V(vdd, vss) / vt);
+
+        // collector-substrate junctions; tanh keeps them bounded when the rail goes below VSS
+        I(collector, vss) <+ i_cs * exp(ea_cs / vt * (ratio - 1)) * tanh(V(collector, vss) / vt);
+        I(collector, vss) <+ g_cs * V(collector, vss);
 
         // reverse diode
         is_reverse = is_rev * pow(ratio, xti_rev / n_rev) * exp((ratio - 1) * eg_rev / (n_rev * vt));
         I(vss, anode) <+ V(vss, anode) / r_rev;
         I(anode, vdd) <+ is_reverse * (limexp(V(anode, vdd) / (n_rev * vt)) - 1);
+        I(anode, vdd) <+ g_rev * V(anode, vdd);
     end
 endmodule

@@ -19,6 +19,11 @@ STANDBY_FROM = 0.8
 STANDBY_GAP = 0.2
 STANDBY_POINTS = 16
 
+# the standby laws are fitted to the split from STANDBY_FROM to the leakage rows' 1.32 V, and the
+# compiled model is held against the transistors at each supply of the operating range
+STANDBY_RAILS = (1.08, 1.2, 1.32)
+SPLIT_VECTORS = {"string": "idetector", "driver": "itrigger", "array": "iarray", "reverse": "ireverse"}
+
 # points of the fitted equations' branch when the compiled model is held against them; the fit's
 # 241 are up to 15 mV off near 1 A, where the self-heating term bends the rail
 FINE_POINTS = 2001
@@ -67,12 +72,33 @@ def standby_points(plot, threshold):
     return grid, np.interp(grid, rail, supply)
 
 
-def supply_at(plot, level):
+def supply_at(plot, level, name="isupply"):
     rail = plot["v(vdd)"]
     index = int(np.argmin(np.abs(rail - level)))
     if abs(rail[index] - level) > 0.005:
         raise fit.FitError(f"the supply sweep has no point near {level} V")
-    return plot["isupply"][index]
+    return plot[name][index]
+
+
+def standby_error(model, transistors, rails=STANDBY_RAILS):
+    """The largest error of the model's supply current against the transistors' at rails, in percent."""
+    return max(error_pct(supply_at(model, rail), supply_at(transistors, rail)) for rail in rails)
+
+
+def split_points(plots):
+    """Temperatures, rails and each part's current of the standby split, from STANDBY_FROM to 1.32 V."""
+    if len(plots) != len(sweeps.FIT_TEMPS):
+        raise fit.FitError(f"the standby split has {len(plots)} sweeps for {len(sweeps.FIT_TEMPS)} temperatures")
+    temps, rails, parts = [], [], {name: [] for name in SPLIT_VECTORS}
+    for temp, plot in zip(sweeps.FIT_TEMPS, plots):
+        rail = plot["v(vdd)"]
+        used = (rail >= STANDBY_FROM - 1e-3) & (rail <= sweeps.LEAKAGE_V + 1e-3)
+        temps.append(np.full(used.sum(), float(temp)))
+        rails.append(rail[used])
+        for name, vector in SPLIT_VECTORS.items():
+            parts[name].append(plot[vector][used])
+    return (np.concatenate(temps), np.concatenate(rails),
+            {name: np.concatenate(vectors) for name, vectors in parts.items()})
 
 
 def rail_peak(plot):
@@ -211,10 +237,14 @@ def main():
     reverse_plots = sweeps.reverse(run)
     negative = sweeps.negative_pulse(run)
     c_fast = sweeps.coupling(run)
+    split = sweeps.standby(run)
 
     # detector law and reverse diode
     detector, string_rms = detector_fit(detector_plots)
     reverse, reverse_rms, reverse_leakage, reverse_metal, series_rms = reverse_fit(reverse_plots, sweeps.TNOM)
+
+    # standby laws, each from its own part of the split
+    detector, leakage, reverse, law_rms = fit.fit_standby_laws(detector, reverse, *split_points(split))
 
     # clamp branches
     rails = {t: joined(pair, "v(vdd)") for t, pair in zip(temps, iv_plots)}
@@ -229,7 +259,8 @@ def main():
     standby = {t: standby_points(plot, thresholds[t]) for t, plot in zip(temps, trigger_plots)}
     trigger_peak = max(figures.window_max(pulses[t].scale, pulses[t]["itrigger"], 0.0, sweeps.PULSE_END)
                        for t in temps)
-    model, _ = fit.fit_clamp(detector, branches, driven, thresholds, standby, junction, trigger_peak, reverse)
+    model, _ = fit.fit_clamp(detector, branches, driven, thresholds, standby, junction, trigger_peak, reverse,
+                             leakage)
     branch_error = np.concatenate([model.rail(current, t, fit.gate_table(detector, t)) - rail
                                    for t, (current, rail) in branches.items()])
 
@@ -245,6 +276,13 @@ def main():
     print(f"reverse_series_rms_mv = {1000 * series_rms:.4g}")
     print(f"reverse_leak_model_na = {1e9 * reverse.leakage(sweeps.LEAKAGE_V, sweeps.LEAKAGE_TEMP):.4g}")
     print(f"reverse_leak_transistor_na = {1e9 * reverse_leakage:.4g}")
+    for name, rms in law_rms.items():
+        print(f"standby_{name}_rms_pct = {100 * rms:.4g}")
+    for t, plot in zip(temps, split):
+        parts = model.standby_parts(sweeps.LEAKAGE_V, t)
+        for name, vector in SPLIT_VECTORS.items():
+            print(f"standby_{name}_{label(t)}_na = {1e9 * parts[name]:.4g}")
+            print(f"standby_{name}_transistors_{label(t)}_na = {1e9 * supply_at(plot, sweeps.LEAKAGE_V, vector):.4g}")
     sys.stdout.flush()
 
     # compiled model
@@ -280,6 +318,14 @@ def main():
         show(f"rail_model_{name}_v", lambda: rail_peak(pulse))
         print(f"rail_transistors_{name}_v = {rail_peak(pulses[t]):.5g}")
         show(f"rail_error_{name}_pct", lambda: error_pct(rail_peak(pulse), rail_peak(pulses[t])), 4)
+
+    # standby current at 1.32 V, and the largest error over the operating range's supplies
+    for t, sweep in zip(temps, model_threshold):
+        name = label(t)
+        plot = split[temps.index(t)]
+        show(f"standby_model_{name}_na", lambda: 1e9 * supply_at(sweep, sweeps.LEAKAGE_V), 4)
+        print(f"standby_transistors_{name}_na = {1e9 * supply_at(plot, sweeps.LEAKAGE_V):.4g}")
+        show(f"standby_error_{name}_pct", lambda: standby_error(sweep, plot), 4)
 
     # the model against the transistors at the run's own temperature
     pulse = model_pulse[run_temps.index(temp)]

@@ -236,6 +236,48 @@ save v(vdd) i(vsup)
     return plots
 
 
+# standby split: the supply swept directly up to STANDBY_TOP, the current of each part on its own
+STANDBY_TOP = 1.4
+STANDBY_STEP = 0.01
+REVERSE_DEVICES = ["d.xdut.xrev.xdr.diodevss_2kv", "d.xdut.xrev.xdr.dsub_2kv"]
+
+
+def standby(run):
+    """The macro's standby current split as the leakage bench splits it, at each of FIT_TEMPS.
+
+    The detector and the trigger are taken whole from the currents in their supply routes, because
+    Magic renumbers a drawn leaf's MOS and resistors. The card's [ic] leaves out the collector-substrate
+    junction, so each array collector is taken from its other three terminals.
+    """
+    array = ["let iarray = 0"] + [f"let iarray = iarray + @{device}[is] - @{device}[ib] - @{device}[ie]"
+                                  for device in DEVICES]
+    reverse = ["let ireverse = 0"] + [f"let ireverse = ireverse - @{device}[id]" for device in REVERSE_DEVICES]
+    loops = "\n".join(f"""option temp={temp}
+dc VSUP 0 {STANDBY_TOP} {STANDBY_STEP}
+let isupply = -i(vsup)
+let idetector = @r.xdut.xmetal.rvdd_det[i]
+let itrigger = @r.xdut.xmetal.rvdd_trig[i]
+{chr(10).join(array)}
+{chr(10).join(reverse)}
+write standby.raw v(vdd) isupply idetector itrigger iarray ireverse""" for temp in FIT_TEMPS)
+    saved = "\n".join(f"save @{device}[is] @{device}[ib] @{device}[ie]" for device in DEVICES)
+    body = f"""
+VSUP VDD 0 0
+XDUT VDD 0 katydid
+.control
+set appendwrite
+save v(vdd) i(vsup) @r.xdut.xmetal.rvdd_det[i] @r.xdut.xmetal.rvdd_trig[i]
+save {" ".join(f"@{device}[id]" for device in REVERSE_DEVICES)}
+{saved}
+{loops}
+.endc
+"""
+    plots = run.simulate("standby", "standby split at three temperatures", body)
+    if len(plots) != len(FIT_TEMPS):
+        raise SimulationError(f"standby: {len(plots)} sweeps written, {len(FIT_TEMPS)} expected")
+    return plots
+
+
 def pulse_stimulus():
     return f"""
 VPULSE PULSE 0 PULSE(0 {PULSE_AMPS * 50 + 3.5} 0 2n 2n 100n 10u)

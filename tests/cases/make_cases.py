@@ -254,3 +254,23 @@ def write_detector(path, detector, temps, resistor_drop, falling=False):
             text.append(stream.read())
     os.remove(path + ".part")
     write_text(path, "".join(text))
+
+
+# standby split of the model bench: each part's current at each temperature
+
+def write_standby(path, model, temps, falling=False):
+    """One plot a temperature, as the model bench's standby deck writes them, from a model's laws."""
+    sweep = np.round(np.arange(0.0, 1.4001, 0.01), 6)
+    if falling:
+        sweep = sweep[::-1]
+    text = []
+    for temp in temps:
+        parts = model.standby_parts(sweep, temp)
+        columns = [parts["string"], parts["driver"], parts["array"], parts["reverse"]]
+        write_ascii(path + ".part", "DC transfer characteristic",
+                    ["v-sweep", "v(vdd)", "isupply", "idetector", "itrigger", "iarray", "ireverse"],
+                    ["voltage", "voltage"] + ["current"] * 5, [sweep, sweep, sum(columns)] + columns)
+        with open(path + ".part") as stream:
+            text.append(stream.read())
+    os.remove(path + ".part")
+    write_text(path, "".join(text))

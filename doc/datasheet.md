@@ -299,13 +299,14 @@ The self-heating is the rise of each device's own thermal node. Heat spreads abo
 
 `model/katydid.va` is a Verilog-A model of the macro between VDD and VSS for OpenVAF and ngspice. `make model` compiles it into `build/model/katydid.osdi`. The model bench fits one card for each corner from the leaves of the sign-off run and writes it as `katydid_card.spice` in its run folder, and `make records` leaves the three cards in `build/records/model_<corner>/spec/model/<corner>/`. A card is placed with `NCLAMP VDD VSS katydid_card` after `pre_osdi build/model/katydid.osdi`.
 
-The model has four inner nodes, GATE, the array's lumped base B, its collector CI behind the series resistance, and the reverse diode's anode A behind its own. Its currents are these, with V_t the thermal voltage, T the temperature, T_0 = 300.15 K and ΔT = T - 27 C. Every parameter is given at 27 C.
+The model has five inner nodes, GATE, TAP above the string's lowest junction, the array's lumped base B, its collector CI behind the series resistance, and the reverse diode's anode A behind its own. Its currents are these, with V_t the thermal voltage, T the temperature, T_0 = 300.15 K and ΔT = T - 27 C. Every parameter is given at 27 C.
 
 | Branch | Law | Fitted from |
 |---|---|---|
 | R_det, VDD to GATE | V(VDD, GATE)/R(T), R(T) = r_det (1 + tc1_det ΔT + tc2_det ΔT²) | R_det alone at 0.5 V, eight temperatures |
-| String, GATE to VSS | is_str(T) (exp(V_G/(n_str nf_str V_t)) - 1) | the string alone, 1 nA to 0.1 mA, eight temperatures |
-| Gate tunnelling, GATE to VSS | i_gox (V_G/1.2) exp((V_G - 1.2)/v_gox) | standby current at least 0.4 V below each threshold, at -40, 27 and 125 C |
+| String, GATE to TAP to VSS | is_str(T) (exp(V(GATE, TAP)/((n_str - 1) nf_str V_t)) - 1) and is_str(T) (exp(V_TAP/(nf_str V_t)) - 1) | the string alone, 1 nA to 0.1 mA, eight temperatures |
+| Keeper's gate, TAP to VSS | i_gtap A(ea_gtap) V_TAP ((V_TAP² + 1 mV²)/0.16)^((p_gtap - 1)/2) | the detector's standby current, 0.8 to 1.32 V at -40, 27 and 125 C |
+| Gate tunnelling, string substrate and floor, GATE to VSS | i_gox (V_G/1.2) exp((V_G - 1.2)/v_gox) + i_cs_str A(ea_cs_str) tanh(V_G/V_t) + g_gate V_G | the same |
 | Trigger, VDD to B | I = k_trig s², s = w ln(1 + exp(x/w)), x = V(VDD, GATE) - vtp - tc_vtp ΔT - tc2_vtp ΔT², w = s_trig T/T_0, limited as I/(1 + I/i_trig_max) | the macro's I-V and its thresholds |
 | Keeper, B to VSS | i_keep (V_G/1.2)² tanh(V_B/v_keep) | the same |
 | Array, CI to VSS | I_C = is_arr(T) (exp(V_B/(nf_arr V_t)) - 1), is_arr(T) with eg_arr and xti_arr | B2 against the clamp current, 0.1 to 20 mA, at -40, 27 and 125 C together |
@@ -313,14 +314,17 @@ The model has four inner nodes, GATE, the array's lumped base B, its collector C
 | Fast path, VDD to B | c_fast dV(VDD, B)/dt | set, not fitted: the drive cell's own capacitance from VDDC to B2 under a 1 V/us ramp at the corner, CF with its plates' parasitics (1.83, 2.03 and 2.23 pF at the fast, typical and slow corners) |
 | Avalanche feed, CI to B | a_av exp(-b_av (1 + tc_bav ΔT)/V_CI) I_C, for I_C > 0 only | the same |
 | Series drop, VDD to CI | r_on (1 + tc_ron ΔT) I (1 + I/i_heat), the last term standing for self-heating | the same |
-| Leakage, VDD to VSS | i_leak (V/1.2) exp(ea_leak (T/T_0 - 1)/V_t) | standby current with the gate tunnelling |
-| Reverse diode, VSS to A to VDD | V(VSS, A)/r_rev and is_rev(T) (exp(V(A, VDD)/(n_rev V_t)) - 1), is_rev(T) with eg_rev = 1.11 eV and xti_rev = 3 | `katydid_reverse` alone, forward to about 1 A, and its leakage at 1.32 V and 125 C; r_rev then takes the top cell's metal from the whole macro's forward sweep above 50 mA |
+| MP's off current, VDD to VSS | I/(1 + I/i_mp_max) tanh(V/V_t), I = i_mp A(ea_mp) exp(V(VDD, GATE)/(n_mp V_t)), i_mp_max = 1 uA | the trigger's standby current, 0.8 to 1.32 V at -40, 27 and 125 C |
+| Collector-substrate junctions, CI to VSS | i_cs A(ea_cs) tanh(V_CI/V_t) + g_cs V_CI | the array's collector current in standby, the same points |
+| Reverse diode, VSS to A to VDD | V(VSS, A)/r_rev, is_rev(T) (exp(V(A, VDD)/(n_rev V_t)) - 1) with xti_rev = 3, and g_rev V(A, VDD) | `katydid_reverse` alone, forward to about 1 A at 27 C, and eg_rev and g_rev from the diode's standby current at the same points as MP's; r_rev then takes the top cell's metal from the whole macro's forward sweep above 50 mA |
 
-MN's gate sits on TAP, the string's lowest junction, which carries a third of GATE while the string conducts. The keeper's law still reads GATE, and the fitted i_keep takes up the factor, while the tunnelling term now stands for MP's stack alone, because from TAP the keeper's gate draws almost nothing. No single function of the rail gives both the trigger branch and the holding branch, so the snap comes from the base node, its bleed and the avalanche feed. The model uses continuous constructs only.
+A(e) stands for exp(e (T/T_0 - 1)/V_t), which is 1 at 27 C. MN's gate sits on TAP, the string's lowest junction, which carries a third of GATE while the string conducts. The keeper's law still reads GATE, and the fitted i_keep takes up the factor. The keeper's gate current on TAP is only tens of picoamperes, but at 27 C it is a third of the detector's standby current, and it starves the lowest junction, so TAP sits well under a third of GATE at low rails. The model therefore carries TAP as a node of its own.
+
+The standby current has four laws, one for each part of the leakage bench's split: the string through R_det with the loads on GATE and TAP, MP's off current, the array's collector-substrate junctions and the reverse diode. The model bench sweeps the supply directly from 0 to 1.4 V at -40, 27 and 125 C, reads each part as the leakage bench does, and fits each law to its own part from 0.8 to 1.32 V in ln(I + 1 pA), because ngspice resolves currents no better than its 1 pA absolute tolerance. The array's law comes from the sweep of the whole drawn array, so it follows the array's unit count. The g terms stand for ngspice's default gmin across the transistors' reverse-biased junctions, which is nearly all of the transistors' standby current at -40 C (about 0.09 nA at 1.32 V, of which the array's collectors are 0.08 nA) and still a third of it at 27 C. No single function of the rail gives both the trigger branch and the holding branch, so the snap comes from the base node, its bleed and the avalanche feed. The model uses continuous constructs only.
 
 The fit runs in the model bench, one corner at a time, with scipy's least squares, and gives one card for the corner at every temperature. Whatever temperature signoff sets for the run, it reads sweeps at -40, 27 and 125 C at the corner's process: the macro's DC characteristic through 50 Ohm from below the threshold to 1 A, the clamp's characteristic with GATE held at VSS (as in a discharge, when GATE lags), direct supply sweeps for the thresholds and the standby current, and the transistors' 0.5 A pulse. The array's junction law (is_arr, nf_arr, eg_arr, xti_arr) comes first, from B2 against the clamp current at the three temperatures in one linear least-squares fit, and the clamp's other parameters, the temperature coefficients tc_vtp, tc2_vtp, tc_bav and tc_ron among them, are then fitted to all three temperatures together. The DC curves fix only the trigger's current less the bleed's, so the largest current that Q1 put into B2 during the three pulses is the floor of i_trig_max. The clamp's parameters are lumped and effective. They need not match any single device: r_b comes out between 0.9 and 4.5 kOhm, and beta sits on its lower bound of 5, so the keeper and the base current carry what a larger beta would leave to the collectors. The fitted tc_ron is 1.5e-3 to 2.0e-3 per kelvin and tc_bav -1.0e-3 to -1.2e-3 per kelvin. The remaining parameters are set, not fitted: c_fast comes from the drive cell as above, c_gate 80 fF, c_b 2 pF and tf 1 ps are estimates, and n_str = 3, xti_str = 3, ne = 2 and v_keep = 0.1 V are fixed by the circuit's form.
 
-The bench then runs the compiled model in the discharge bench's conditions and in direct supply sweeps at -40, 27 and 125 C and compares its rail and threshold with the transistors' at each, and does the same for a -0.5 A pulse at the corner's own temperature, where the rail is set by the reverse diode. The diode is fitted at 27 C and carries its own gap law, and its leakage is fitted at 125 C only, because at 27 C the transistors' 2.7 pA is mostly ngspice's default gmin across the two junctions. It also holds the compiled model against its own fitted equations, the rail along the conducting branch, the threshold and the standby current, at each of the three temperatures. The bench prints every figure before it judges any, so a slip in the model file still leaves the figures to read. The figures below come from the model bench of the CI run named under Results, one card a corner.
+The bench then runs the compiled model in the discharge bench's conditions and in direct supply sweeps at -40, 27 and 125 C and compares its rail, threshold and standby current with the transistors' at each, the standby current at 1.08, 1.2 and 1.32 V, and does the same for a -0.5 A pulse at the corner's own temperature, where the rail is set by the reverse diode. It also holds the compiled model against its own fitted equations, the rail along the conducting branch, the threshold and the standby current, at each of the three temperatures. The bench prints every figure before it judges any, so a slip in the model file still leaves the figures to read. The figures below come from the model bench of the CI run named under Results, one card a corner.
 
 ![The model's threshold and rail from -40 to 125 C against the transistors](model_temp.png)
 

@@ -228,3 +228,19 @@ The kept stack was also drawn and extracted with a drive cell that did not yet c
 ## Stability scan at the slow corner on the drawn fast path
 
 The first sign-off run with the drawn capacitor and the eleven-device driver gave the stability bench no figure at the slow corner (spec stage of a clean-clone CI run, 2026-12-25). The operating point at 22.05 V of source, on the holding branch at -40 C, failed in gmin and source stepping and then in the transient operating point, and every later level of the scan failed with it. It failed the same way when the scan was started at that level alone. The typical and fast corners ran, and the twelve-device stack had stopped at a level nearby (see the scans without a figure above). The stability deck now sets rshunt to 1 TOhm, a few picoamperes at any node, and the slow corner's scan converges at all 50 levels. The typical and fast corners give the same margins to the fourth digit (127.44 and 104.17 degrees at BASE, 58.46 and 62.17 degrees at B2), and the slow corner 122.3 and 71.8 degrees (signoff sim of the stability bench, 2026-12-25). A gmin of 10 pS also let the failing level converge, but it puts ten times the default conductance across every junction, so the shunt was kept.
+
+## Model standby with one law for GATE's loads (attempt 1)
+
+The first cut of the separate standby laws kept the detector as it was, R_det and three lumped junctions, and fitted MP's gate tunnelling and a gmin floor on GATE to the detector's part of the split. MP's off current, the array's collector-substrate junctions and the reverse diode each fitted their own part to about 2 % or better, and at 1.32 V the model met every corner within 7 %. Across the operating range it did not: at the fast corner and 27 C the model's standby was 18.9 % high at 1.08 V and 15.2 % at 1.2 V, because its detector part was up to 30 % off between 0.9 and 1.2 V (signoff sim of the model bench, fast corner, extracted leaves, 2026-12-25). Giving the tunnelling an activation energy, or adding an activated collector-substrate term on GATE, still left that part 10 to 19 % off at 27 C (fits on the same run's split).
+
+## The keeper's gate on TAP (attempt 2)
+
+Scratch operating points of the detector and the trigger at the fast corner, with ammeters in GATE and TAP, showed where the detector's extra current goes. MP's gates draw 0.6 to 2.9 pA from GATE, while MN's gate draws 4.5 to 106 pA from TAP at 27 C as the rail goes from 0.8 to 1.28 V (0.3 to 10.8 pA at -40 C, 58 to 181 pA at 125 C). Drawn from TAP, that current starves the string's lowest junction, so TAP sits at 0.13 V at 0.8 V of rail instead of a third of it. The model now has TAP as a node, the keeper's gate current as a power of V(TAP) with a small activation energy, and the string's own collector-substrate junctions on GATE. The detector's part then fits to 1.9 % rms at the fast corner, and the largest standby error over 1.08 to 1.32 V is 0.4 to 7.0 % at every corner and temperature.
+
+## Clamp fit on its grid's lowest point (attempt 3)
+
+With TAP in the model, the clamp fit at the fast corner ended with the branch starting at 2.727 V at its lowest collector current of 1 pA, its highest rail, which is the transistors' threshold at -40 C. The fitted equations took that point as their threshold, while the compiled model's own DC sweep fired at 3.04 V, so the compiled threshold was 315 mV off its equations and 11.6 % off the transistors at -40 C (r_b had gone to 3.7 MOhm and s_trig to its lower bound). The fit now adds a residual that holds the branch's first point at least 0.1 V under each threshold, zero for the fits that were sound (their first points lie 0.23 to 0.27 V under), and the fast corner's compiled threshold is again within 0.33 mV of its equations.
+
+## A threshold row does not see the shorted junction
+
+The model's 1 mA threshold at 125 C was meant to catch string_two_junctions through the model. With one junction shorted, the fast corner's threshold at 125 C is 1.672 V on the transistors and 1.672 V on the model fitted to them (signoff sim of the model bench on a patched copy, 2026-12-25), above the 1.45 V bound, because the trigger then needs more overdrive at the lower GATE. The model's own standby current at 1.32 V and 125 C moves from 58.9 to 846 nA, so the model's entry for the fault is aimed at a row holding that current under the specification's 100 nA. The threshold row stays.
