@@ -236,3 +236,18 @@ The keeper became two 0.15/10 um devices drawn on one diffusion, each PCell plac
 ## VSSC plates cut by the fast-path capacitor in the array of 28 units
 
 With units of Nx = 10 the array is 61.5 um wide instead of 76.3 um, and the first drawing kept the 45.4 x 29.4 um capacitor. Its TopMetal1 keepout then reached past the VSSC plates' inner edge, so the strips beside the capacitor vanished and the upper 14 units reached the VSSC header only through the substrate. The array's own sign-off passed and the macro's netgen comparison matched, because the substrate joins the nets, but the macro's LVS refused two ballast resistors fed only through the substrate, and the generated array netlist gave the plate across the drive row -0.44 Ohm (signoff run of katydid_macro, 2026-12-25). The capacitor is now drawn 31 x 43.06 um, the same area and 2.008 pF, with a drive row 48.45 um high. That leaves 6.2 um strips, against 5.95 um in the earlier array, and the layout script stops when a strip would be narrower than TopMetal1's 1.64 um.
+## Model standby with one law for GATE's loads (attempt 1)
+
+The first cut of the separate standby laws kept the detector as it was, R_det and three lumped junctions, and fitted MP's gate tunnelling and a gmin floor on GATE to the detector's part of the split. MP's off current, the array's collector-substrate junctions and the reverse diode each fitted their own part to about 2 % or better, and at 1.32 V the model met every corner within 7 %. Across the operating range it did not: at the fast corner and 27 C the model's standby was 18.9 % high at 1.08 V and 15.2 % at 1.2 V, because its detector part was up to 30 % off between 0.9 and 1.2 V (signoff sim of the model bench, fast corner, extracted leaves, 2026-12-25). Giving the tunnelling an activation energy, or adding an activated collector-substrate term on GATE, still left that part 10 to 19 % off at 27 C (fits on the same run's split).
+
+## The keeper's gate on TAP (attempt 2)
+
+Scratch operating points of the detector and the trigger at the fast corner, with ammeters in GATE and TAP, showed where the detector's extra current goes. MP's gates draw 0.6 to 2.9 pA from GATE, while MN's gate draws 4.5 to 106 pA from TAP at 27 C as the rail goes from 0.8 to 1.28 V (0.3 to 10.8 pA at -40 C, 58 to 181 pA at 125 C). Drawn from TAP, that current starves the string's lowest junction, so TAP sits at 0.13 V at 0.8 V of rail instead of a third of it. The model now has TAP as a node, the keeper's gate current as a power of V(TAP) with a small activation energy, and the string's own collector-substrate junctions on GATE. The detector's part then fits to 1.9 % rms at the fast corner, and the largest standby error over 1.08 to 1.32 V is 0.4 to 7.0 % at every corner and temperature.
+
+## Clamp fit on its grid's lowest point (attempt 3)
+
+With TAP in the model, the clamp fit at the fast corner ended with the branch starting at 2.727 V at its lowest collector current of 1 pA, its highest rail, which is the transistors' threshold at -40 C. The fitted equations took that point as their threshold, while the compiled model's own DC sweep fired at 3.04 V, so the compiled threshold was 315 mV off its equations and 11.6 % off the transistors at -40 C (r_b had gone to 3.7 MOhm and s_trig to its lower bound). The fit now adds a residual that holds the branch's first point at least 0.1 V under each threshold, zero for the fits that were sound (their first points lie 0.23 to 0.27 V under), and the fast corner's compiled threshold is again within 0.33 mV of its equations.
+
+## A threshold row does not see the shorted junction
+
+The model's 1 mA threshold at 125 C was meant to catch string_two_junctions through the model. With one junction shorted, the fast corner's threshold at 125 C is 1.672 V on the transistors and 1.672 V on the model fitted to them (signoff sim of the model bench on a patched copy, 2026-12-25), above the 1.45 V bound, because the trigger then needs more overdrive at the lower GATE. The model's own standby current at 1.32 V and 125 C moves from 58.9 to 846 nA, so the model's entry for the fault is aimed at a row holding that current under the specification's 100 nA. The threshold row stays.
