@@ -236,6 +236,7 @@ The keeper became two 0.15/10 um devices drawn on one diffusion, each PCell plac
 ## VSSC plates cut by the fast-path capacitor in the array of 28 units
 
 With units of Nx = 10 the array is 61.5 um wide instead of 76.3 um, and the first drawing kept the 45.4 x 29.4 um capacitor. Its TopMetal1 keepout then reached past the VSSC plates' inner edge, so the strips beside the capacitor vanished and the upper 14 units reached the VSSC header only through the substrate. The array's own sign-off passed and the macro's netgen comparison matched, because the substrate joins the nets, but the macro's LVS refused two ballast resistors fed only through the substrate, and the generated array netlist gave the plate across the drive row -0.44 Ohm (signoff run of katydid_macro, 2026-12-25). The capacitor is now drawn 31 x 43.06 um, the same area and 2.008 pF, with a drive row 48.45 um high. That leaves 6.2 um strips, against 5.95 um in the earlier array, and the layout script stops when a strip would be narrower than TopMetal1's 1.64 um.
+
 ## Model standby with one law for GATE's loads (attempt 1)
 
 The first cut of the separate standby laws kept the detector as it was, R_det and three lumped junctions, and fitted MP's gate tunnelling and a gmin floor on GATE to the detector's part of the split. MP's off current, the array's collector-substrate junctions and the reverse diode each fitted their own part to about 2 % or better, and at 1.32 V the model met every corner within 7 %. Across the operating range it did not: at the fast corner and 27 C the model's standby was 18.9 % high at 1.08 V and 15.2 % at 1.2 V, because its detector part was up to 30 % off between 0.9 and 1.2 V (signoff sim of the model bench, fast corner, extracted leaves, 2026-12-25). Giving the tunnelling an activation energy, or adding an activated collector-substrate term on GATE, still left that part 10 to 19 % off at 27 C (fits on the same run's split).
