@@ -27,6 +27,7 @@ SPLIT_VECTORS = {"string": "idetector", "driver": "itrigger", "array": "iarray",
 # points of the fitted equations' branch when the compiled model is held against them; the fit's
 # 241 are up to 15 mV off near 1 A, where the self-heating term bends the rail
 FINE_POINTS = 2001
+FINE_GATE_POINTS = 12001
 
 
 def detector_fit(plots):
@@ -341,14 +342,22 @@ def main():
 
     # the compiled model against the fitted equations, the largest gap over the fit's temperatures,
     # with the equations on a grid fine enough that its own error stays under a millivolt
+    # GATE from a 1 mV table of its exact solution: solving it afresh inside every step of the branch's
+    # bisection took minutes once TAP had a law of its own
+    gates = {t: fit.gate_table(detector, t, points=FINE_GATE_POINTS) for t in temps}
+    risings = {}
+
     def rail_gap(t, pair):
         current, _ = branches[t]
         check = (current > 5e-3) & (current < 0.9)
         compiled = np.interp(current[check], *_rising(joined(pair, "isupply"), joined(pair, "v(vdd)")))
-        return np.max(np.abs(compiled - model.rail(current[check], t, curve=model.curve(t, points=FINE_POINTS))))
+        curve = model.curve(t, gates[t], points=FINE_POINTS)
+        return np.max(np.abs(compiled - model.rail(current[check], t, curve=curve)))
 
     def rising(t):
-        return model.rising(t, curve=model.curve(t, high=1e-3, points=FINE_POINTS))
+        if t not in risings:
+            risings[t] = model.rising(t, curve=model.curve(t, gates[t], high=1e-3, points=FINE_POINTS))
+        return risings[t]
 
     def threshold_gap(t, sweep):
         return abs(compiled_threshold(sweep) - model.threshold(t, rising=rising(t)))
