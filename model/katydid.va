@@ -55,7 +55,7 @@ module katydid(vdd, vss);
     parameter real tc_bav = 0;                         // 1/K
     parameter real c_b = 2e-12 from [0:inf);           // F
     parameter real tf = 1e-12 from [0:inf);            // s
-    parameter real c_fast = 0 from [0:inf);            // F, fast path from VDD to the base
+    parameter real c_fast = 0 from [0:inf);            // F, fast paths from VDD into BASE and B2
 
     // series path: array straps and buses, the drop grows as the array heats
     parameter real r_on = 2.0 from (0:inf);            // Ohm at 27 C

@@ -237,7 +237,9 @@ def main():
     pulses = dict(zip(run_temps, sweeps.pulse(run, run_temps)))
     reverse_plots = sweeps.reverse(run)
     negative = sweeps.negative_pulse(run)
-    c_fast = sweeps.coupling(run)
+    c_b2, c_base = sweeps.coupling(run)
+    # the model has one base node, so the trigger's capacitance into BASE joins the fast path as drawn
+    c_fast = c_b2 + c_base
     split = sweeps.standby(run)
 
     # detector law and reverse diode
@@ -268,6 +270,8 @@ def main():
     # the fit's figures, out before any simulation of the compiled model
     print(f"trigger_peak_ma = {1000 * trigger_peak:.4g}")
     print(f"c_fast_pf = {1e12 * c_fast:.4g}")
+    print(f"c_b2_pf = {1e12 * c_b2:.4g}")
+    print(f"c_base_pf = {1e12 * c_base:.4g}")
     print(f"branch_rms_mv = {1000 * np.sqrt(np.mean(branch_error ** 2)):.4g}")
     print(f"junction_rms_mv = {1000 * junction_rms:.4g}")
     print(f"string_rms_mv = {1000 * string_rms:.4g}")
@@ -287,7 +291,7 @@ def main():
     sys.stdout.flush()
 
     # compiled model
-    # the fast path is set from the drive cell's capacitance, not fitted
+    # the fast path is set from the drawn capacitances, not fitted
     card = fit.card(model, extra={"c_fast": c_fast})
     with open(os.path.join(folder, "katydid_card.spice"), "w") as stream:
         stream.write("* fitted by python/katydid/model_bench.py; generated\n" + card)

@@ -378,24 +378,32 @@ COUPLING_AT = 0.5e-6
 
 
 def coupling(run):
-    """Capacitance from VDDC to B2 in the drive cell: the fast path's capacitor with the cell's own
-    parasitics, from the charging current into B2 held at VSS under a slow ramp on VDDC."""
+    """Capacitances from the rail into the clamp's bases: the drive cell's from VDDC to B2, the fast
+    path's capacitor with the cell's own parasitics, and the trigger's from VDD to BASE, its edge
+    capacitor with MN's drain. Each comes from the charging current into its node held at VSS under a
+    slow ramp on the rail, with MP held off and the keeper's gate and DRIVE at VSS."""
     body = f"""
 VRAMP VDDC 0 PWL(0 0 {1 / COUPLING_SLOPE:g} 1)
 VB2 B2 0 0
+VBASE BASE 0 0
 XDRV VDDC 0 B2 0 katydid_drive
+XTRG VDDC VDDC 0 0 BASE 0 katydid_trigger
 .control
-save i(vb2)
+save i(vb2) i(vbase)
 tran 10n {1 / COUPLING_SLOPE:g} 0 10n
 let icouple = i(vb2)
-write coupling.raw icouple
+let ibase = i(vbase)
+write coupling.raw icouple ibase
 .endc
 """
-    plot = run.simulate("coupling", "fast-path coupling from VDDC to B2", body, macro=False)[-1]
-    time, current = plot["time"], plot["icouple"]
+    plot = run.simulate("coupling", "couplings from the rail into B2 and BASE", body, macro=False)[-1]
+    time = plot["time"]
     if time[-1] < COUPLING_AT:
         raise SimulationError(f"coupling: the ramp ends at {time[-1]:g} s, before {COUPLING_AT:g} s")
-    capacitance = float(np.interp(COUPLING_AT, time, current)) / COUPLING_SLOPE
-    if not capacitance > 0:
-        raise SimulationError(f"coupling: {capacitance:g} F from VDDC to B2")
-    return capacitance
+    capacitances = []
+    for vector, node in (("icouple", "B2"), ("ibase", "BASE")):
+        capacitance = float(np.interp(COUPLING_AT, time, plot[vector])) / COUPLING_SLOPE
+        if not capacitance > 0:
+            raise SimulationError(f"coupling: {capacitance:g} F from the rail to {node}")
+        capacitances.append(capacitance)
+    return tuple(capacitances)
