@@ -239,7 +239,8 @@ def draw_boost(cell, pins, width):
         vias(cell, level, foot)
 
     # upper plate to VDD: TopMetal1 over a Metal5 island left of the lower plate, then down the left side
-    island = box(0.3, lower.bottom + 2.0, lower.left - 0.6, lower.bottom + 6.0)
+    # clear of the pin, where the top cell's own Via2 land
+    island = box(PIN_DEPTH + 0.5, lower.bottom + 2.0, lower.left - 0.6, lower.bottom + 6.0)
     if island.width() < 1.3:
         raise RuntimeError("no room for the capacitor's VDD island")
     rect(cell, METAL[5], island)
