@@ -147,7 +147,7 @@ def stack(cell, area, low, high):
 
 def interconnect():
     """Typical sheet resistance of each metal and resistance of each cut, from the kit's ITF."""
-    with open(ITF) as stream:
+    with open(ITF, encoding="utf-8") as stream:
         text = stream.read()
     sheets = dict(re.findall(r"CONDUCTOR\s+(\w+)\s*\{[^}]*RPSQ=([0-9.eE+-]+)", text))
     cuts = dict(re.findall(r"VIA\s+(\w+)\s*\{[^}]*RPV=([0-9.eE+-]+)", text))

@@ -39,7 +39,7 @@ def coefficients():
     """Nominal area, perimeter and overlap capacitance of each metal, in aF/um2 and aF/um.
 
     The kit's Magic extraction file gives them per plane; we read its nominal section only."""
-    with open(EXTRACT_TECH) as stream:
+    with open(EXTRACT_TECH, encoding="utf-8") as stream:
         text = stream.read()
     start = text.index("variants ()\n# Nominal capacitances")
     section = text[start:text.index("\nvariants", start + 1)]

@@ -252,3 +252,21 @@ With TAP in the model, the clamp fit at the fast corner ended with the branch st
 ## A threshold row does not see the shorted junction
 
 The model's 1 mA threshold at 125 C was meant to catch string_two_junctions through the model. With one junction shorted, the fast corner's threshold at 125 C is 1.672 V on the transistors and 1.672 V on the model fitted to them (signoff sim of the model bench on a patched copy, 2026-12-25), above the 1.45 V bound, because the trigger then needs more overdrive at the lower GATE. The model's own standby current at 1.32 V and 125 C moves from 58.9 to 846 nA, so the model's entry for the fault is aimed at a row holding that current under the specification's 100 nA. The threshold row stays.
+
+## The powered peak at slow edges
+
+The edge-rate bench, run on the array of 28 units before any change for it, put the powered whole-pulse peak over the 3.6 V row at 20 and 35 ns at the slow corner: 3.39, 4.15, 3.79, 3.59 and 3.43 V at rise times of 10, 20, 35, 50 and 70 ns, -40 C (3.39, 4.15, 3.80, 3.59 and 3.42 V at 27 C), while the unpowered peak stayed at or under 3.37 V (signoff sim of the edge-rate bench, slow corner, extracted leaves). These edges rise just under the 2 pF fast path's 1.35 V/ns, and on a powered rail GATE starts near VDD, so MP's eleven-device stack charges DRIVE too slowly. Each route below was tried with the new capacitor added to the top-level netlist as a kit cmim, every leaf extracted, the powered rail at the slow corner and -40 C.
+
+| Capacitor | Worst powered peak, 20 to 100 ns edges | Power-up step at the hot crossing, current at 1 us and release | Kept |
+|---|---|---|---|
+| 4 pF more from VDDC to B2, 6 pF in all | 3.58 V at 70 ns | not run | no: 3.54 to 3.58 V at 50 and 70 ns leaves 20 mV, and 2,660 um2 more cmim |
+| 6 pF more to B2, 8 pF in all | 3.48 V at 70 ns | not run | no: 4,000 um2 more cmim takes the macro past its 25,000 um2 |
+| 0.5 pF from VDDC to BASE | 3.23 V at 20 ns | 0.57 uA, 972 ns | no: the power-up row keeps only 0.43 uA |
+| 0.4 pF to BASE | 3.25 V at 20 ns | 0.21 uA, 930 ns | no: 0.3 pF gives nearly the same peak |
+| 0.3 pF to BASE | 3.29 V at 20 ns | 0.055 uA, 886 ns | yes |
+
+A capacitor into BASE works on slow edges because Rb1 holds BASE with 1 MOhm, so a fraction of a microampere lifts it, and Q1 multiplies what it gets into B2. The same path is what the power-up step sees, which bounds it. The 0.3 pF cmim was drawn in the trigger leaf from VDD to BASE, and the edge-rate bench then held every edge, corner and temperature under 3.35 V in both conditions.
+
+## Via2 space where the edge capacitor meets the trigger's VDD pin
+
+The first drawing of the edge capacitor took its VDD riser down onto the trigger's VDD pin, where the top cell lands its own Via2 from the supply stub. The leaf alone was clean, but the macro's DRC found ten Via2 spaces under 0.22 um at that pin (signoff run of katydid_macro, 2026-12-25). The riser now lands 0.5 um right of the pin, and the macro is DRC clean.
