@@ -32,9 +32,11 @@ DHOLD HOLD VDD hold_diode temp=27
 XDUT VDD 0 katydid
 
 * time grid through the rise
-* Breakpoints every 10 ps from the pulse's start to 5 ns past the end of its rise, wherever on the
-* edge the array snaps on. A 5 ns grid stopped a 20 ns edge with a time step too small.
-VGRID GRID 0 PULSE(0 1 {settle} 10p 10p 10p 40p {ceil((rise + 5n) / 40p)})
+* A group of breakpoints every 1 ns from the pulse's start to 5 ns past the end of its rise, wherever
+* on the edge the array snaps on. A grid that ends 5 ns into the pulse, as the discharge bench's does,
+* stopped a 20 ns edge with a time step too small. The discharge bench's 40 ps spacing took up to three
+* times as long at 100 ns and moved the peaks by 11 mV at most
+VGRID GRID 0 PULSE(0 1 {settle} 10p 10p 10p 1n {ceil((rise + 5n) / 1n)})
 RGRID GRID 0 1k
 
 .control

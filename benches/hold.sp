@@ -32,9 +32,11 @@ alter vlevel dc = $&level
 alter @vshape[pwl] = [ 0 0 100n 1 ]
 echo "source_v = $&level"
 
-* trapezoidal integration and 10 ps steps: gear with coarse steps damps the relaxation
+* trapezoidal integration and 20 ps steps: gear with coarse steps damps the relaxation, and the
+* clamp's 77 and 200 MHz relaxations showed with steps of up to 20 ps. Half the steps of the 10 ps
+* used before, for swings that moved in the third digit
 option method=trap
-tran 10p 400n 0 10p
+tran 20p 400n 0 20p
 write hold.raw v(vdd)
 .endc
 

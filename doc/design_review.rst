@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked against the requirements alone, later once more from the plan and the specification, then the landed first cut was read as a designer would and the revised plan checked again, then the landed clamp was run through events that the specification does not name and the plan for them checked once more, and last the drawn and characterised macro was read against the kit's device rules and the plan for the fast path and the kit's ranges checked again. Each case below was found by working a concrete example through the plan or the first cut. The last column names the bench, row or run that covers it, and says where that is not built yet. Its figures come from the sign-off run of the CI run on commit 800de52 (2026-12-24) with the array cells extracted and the other leaves schematic, unless it names another run. The CI run on commit 558b870, with every leaf drawn, meets the same rows. The figures of rows 38 to 49 come from the review's scratch runs on copies of the CI run folders of commit 92fa4a8, and those in their last column from the CI run on commit e9a0937 that the README names.
+Before design work the plan was checked against the requirements alone, later once more from the plan and the specification, then the landed first cut was read as a designer would and the revised plan checked again, then the landed clamp was run through events that the specification does not name and the plan for them checked once more, and last the drawn and characterised macro was read against the kit's device rules and the plan for the fast path and the kit's ranges checked again. Each case below was found by working a concrete example through the plan or the first cut. The last column names the bench, row or run that covers it, and says where that is not built yet. Its figures come from the sign-off run of the CI run on commit 800de52 (2026-12-24) with the array cells extracted and the other leaves schematic, unless it names another run. The CI run on commit 558b870, with every leaf drawn, meets the same rows. The figures of rows 38 to 49 in the failing-case column come from the review's scratch runs on copies of the CI run folders of commit 92fa4a8, and rows 50 to 61 from the reviews of the integration and the edge rates. The figures in the fix and last columns of rows 38 to 61 come from the CI run that the README names, unless they name another run.
 
 .. list-table::
    :header-rows: 1
@@ -200,53 +200,53 @@ Before design work the plan was checked against the requirements alone, later on
    * - 38
      - Every array unit is an npn13G2 of Nx = 14, while the kit qualifies Nx = 1 to 10 (the PCell's range and the hbt check of its xschem rules). KLayout, Magic, LVS and DRC all pass it, so every array figure extrapolates the card's geometry scaling.
      - serious
-     - Units of Nx = 10, about 28 of them, with the ballast settled for the new unit, and a range check of the project's own on every netlist. Not built yet: this is the step after the fast path, which it needs for the current in each unit during the edge and for the standby margin.
-     - not built yet
+     - 28 units of Nx = 10, each with 28 Ohm of rppd (10/0.8 um) in its emitter, so the 280 emitters and the array's 1 Ohm of ballast stay. The layout script draws the array from its unit count, 14 units in each column with the drive cell in the middle, and a range check of the project's own reads every committed netlist. 26 units saved 0.9 nA but rose 69.0 K against 64.0 K (slow, 27 C), so the count stayed at 28.
+     - the range check in ``make rules`` (27 devices, none out of range) and its cases; ``leakage_standby`` (60.7 nA, fast), ``tj_rise`` (64.0 K, slow), ``sharing_tj_rise`` (83.9 K over mismatch)
    * - 39
      - The keeper MN is an sg13_lv_nmos of 0.15/20 um, over the kit's 10 um length.
      - serious
-     - Two 0.15/10 um devices in series on TAP, which sink 81 against 84 nA at V_GS = 0.35 V and 392 against 394 nA at 1 V (ff, 125 C, scratch operating points). Built ahead of the in-range array: on the extracted leaves the 1 mA threshold is 1.862 V (fast, 125 C) and 2.429 V (slow, 27 C), and the standby current 59.5 nA (fast, 125 C, signoff sim of each bench).
-     - the range check in ``make rules``; threshold and standby rows
+     - Two 0.15/10 um devices in series on TAP, drawn on one diffusion in the trigger leaf. Operating points at the fast corner and 125 C give 85.2 against 89.1 nA at V_GS = 0.35 V and V_DS = 1.32 V, and the thresholds stay at 1.862 and 2.429 V.
+     - the range check; ``threshold_hot``, ``threshold_cold``, ``threshold_cold_mismatch``, ``leakage_standby``
    * - 40
      - No circuit fault is caught through the model any more. Since the detector was drawn, the R_det slip is caught by the detector's LVS and the model's own fault by its temperature rows.
      - moderate
-     - A project row on the fitted model's 1 mA threshold at 125 C and the fast corner, at least 1.45 V, and a second entry for ``string_two_junctions`` aimed at it. Not built yet, with the in-range array.
-     - not built yet
+     - The model's own 1 mA threshold at 125 C and the fast corner is a row at 1.45 V (1.880 V), but a shorted string junction leaves it at 1.672 V on the transistors and on the model alike, so that row cannot see it. The second entry for ``string_two_junctions`` is aimed at a row that holds the model's own standby current at 1.32 V and 125 C under the specification's 100 nA, which the fault moves from 60 to 846 nA.
+     - rows ``model_threshold_hot`` and ``model_standby_hot``; fault ``string_two_junctions_model``
    * - 41
      - The discharge bench's largest collector-emitter voltage reads above the rail in most runs, because it is derived from each device's power, which charge and avalanche currents upset on the edge.
      - minor
-     - Take it from the terminal node voltages. Not built yet. The datasheet gives the rail's peak in its place, which bounds every VCE.
-     - discharge bench figure ``vce_max_v``, not mended yet
+     - Taken from each device's own collector and emitter nodes, which the generated device list names (a unit's npn13G2 emits into EI, above its ballast, and Q1 into B2).
+     - discharge bench figures ``vce_max_v`` and ``powered_vce_max_v``
    * - 42
      - The model's standby current at 125 C is a third low at the slow and typical corners (26.7 against 39.8 nA and 33.4 against 49.0 nA), because one lumped law carries the string, MP, the array's substrate junctions and the diode.
      - moderate
-     - One law each, fitted from the leakage bench's split, and a project row within 10 % at -40, 27 and 125 C. Not built yet.
-     - not built yet
+     - One law each, fitted by the model bench from its own split at -40, 27 and 125 C, with TAP as a node of the model, because the keeper's gate current on TAP is a third of the detector's standby current at 27 C.
+     - rows ``model_standby_m40``, ``model_standby_27`` and ``model_standby_125`` (at most 0.76, 5.8 and 0.96 % against 10 %)
    * - 43
      - The powered whole-pulse peak held with 36 mV to spare (4.46 V, slow corner, 27 C), set by DRIVE's slew through MP, so MP could not give up drive for standby current and the in-range array could not be paid for.
      - serious
-     - A 2 pF cmim (45.4 x 29.4 um) from VDDC to B2 over the drive row drives the array from the edge. Rb2 needs 2.7 mA, so it fires the array only above about 1.35 V/ns, and the glitch bench holds the clamp current after supply steps inside the range. MP then became eleven 1.3/0.2 um devices in series, about half the off current.
-     - rows ``rail_peak_fast_path`` and ``rail_peak_fast_path_powered`` (3.26 V worst, slow corner, -40 C), ``glitch_step_1ns`` and ``glitch_step_10ns`` (0.22 nA worst, fast corner, 125 C), ``leakage_standby`` (59.5 nA, fast corner)
+     - A 2 pF cmim from VDDC to B2 over the drive row drives the array from the edge. Rb2 needs 2.7 mA, so it fires the array only above about 1.35 V/ns, and the glitch bench holds the clamp current after supply steps inside the range. MP then became eleven 1.3/0.2 um devices in series, about half the off current.
+     - rows ``rail_peak_fast_path`` and ``rail_peak_fast_path_powered`` (3.26 V worst, slow corner, -40 C), ``glitch_step_1ns`` and ``glitch_step_10ns``, ``leakage_standby``
    * - 44
      - The benches do not follow the array's unit count. Seven decks list the 20 units by name, the model's sweeps and the TLP ladder count them in Python, and the stability bench wires its own array, so with 28 units the recovery, step and ramp currents would read 71 % of the truth and the mismatch rows would skip 8 devices without failing.
      - serious
-     - Device lists generated from the unit count with the netlists, and a bench that fails when its list and the netlist disagree. Not built yet, with the in-range array. The glitch deck lists the 20 units in the same way as the others.
-     - not built yet
+     - The layout script types the device lists, the terminal and thermal nodes and a ``katydid_units`` subcircuit into ``netlist/katydid_devices.spice`` from the unit count. Every deck includes it, the model's sweeps and the TLP ladder read it, and the stability bench wires its array from it. Each deck bench's figures fail when a list in the deck as run disagrees with the ``katydid_array`` that it simulated, and the command benches fail when the committed list disagrees with the committed array.
+     - every bench that reads array devices; ``tests/test_devices.py``; the ``[[rebuilt]]`` entry of the list
    * - 45
      - The fast path's slip is not caught by the 4.5 V rows. With the capacitor's upper plate on VSS the powered peak is 4.35 V, below the 4.46 V that the clamp gave without any capacitor.
      - serious
      - A project row holds the whole-pulse peak at most 3.6 V in both conditions at every corner and at -40, 27 and 125 C, and the planted fault ``fast_path_on_vss`` puts the upper plate on VSSC in the layout script and the schematic alike.
-     - ``rail_peak_fast_path_powered`` catches ``fast_path_on_vss`` (4.53 to 5.20 V powered in the faults stage)
+     - ``rail_peak_fast_path_powered`` catches ``fast_path_on_vss``
    * - 46
      - Units of Nx = 10 would run past the card's 3 mA a finger at the edge (29.8 mA unpowered and 46.5 mA powered, 26 units, slow, 27 C), and the landed Nx = 14 units already carried 53.8 mA powered, while the sharing row reads only the unpowered condition.
      - moderate
-     - The fast path lands first. With it the largest emitter current of an Nx = 14 unit on an unpowered rail is at most 26.3 mA (1.9 mA a finger). The bench does not print it for the powered condition yet. A row at 3 mA a finger in both conditions comes with the in-range array, and the 42 mA row stays.
-     - ``sharing_ie`` (26.5 mA over mismatch); the 3 mA a finger row is not built yet
+     - The fast path landed first. The discharge bench prints the largest emitter current of a unit over its emitters in both conditions, and rows hold it at 3 mA a finger at every corner and temperature and over the mismatch samples. The 42 mA row stays.
+     - rows ``finger_current``, ``finger_current_powered`` and their mismatch twins (1.94 mA a finger at most, typical, 27 C, over mismatch); ``sharing_ie`` (19.4 mA)
    * - 47
      - Neither unit count clears both rows with margin. 26 units cost 0.21 nA but rise 68.3 K against 64.7 K (slow, 27 C), about 98 K over mismatch, and 28 units rise 63.3 K but cost 1.1 nA, 65.8 nA in all.
      - moderate
-     - 28 units, paid for by MP's trade. The macro now draws 59.5 nA at 1.32 V, 125 C and the fast corner, which leaves room for the 1.1 nA under the 65 nA row.
-     - ``leakage_standby`` (59.5 nA); the count itself is not built yet
+     - 28 units, paid for by MP's trade. The macro draws 60.7 nA at 1.32 V, 125 C and the fast corner, and the hottest unit rises 64.0 K (slow, 27 C) and 83.9 K over mismatch.
+     - ``leakage_standby``, ``tj_rise``, ``sharing_tj_rise``
    * - 48
      - The held-out 2 kV HBM event on the drawn macro puts the negative rail at -1.035 V at every corner, past the -1.0 V at which the domain's own junctions would start to share the current, because the top cell's metal adds about 0.15 Ohm to the diode's path. The positive event rises 147 to 163 K.
      - checked
@@ -256,7 +256,67 @@ Before design work the plan was checked against the requirements alone, later on
      - The stretch row of 20 nA at 125 C is out of reach for this detector. The string alone draws 38.7 nA at the fast corner, its current falls only with a longer R_det, and GATE's time constant grows with the square of R_det's length, which already takes most of the power-up row's 1 us at the hot crossing.
      - checked
      - None: the row stays printed as missed with its best figure.
-     - ``leakage_hot_stretch`` (59.5 nA, missed)
+     - ``leakage_hot_stretch`` (60.7 nA, missed)
+   * - 50
+     - The macro is never powered in the kit's OpenROAD flow: with the platform's PDN the grid routes over it and leaves both pins unconnected, and with a macro grid the floorplan stops, because one VSS rectangle on TopMetal1 lies under the TopMetal2 obstruction.
+     - serious
+     - Pins that a TopMetal1 and TopMetal2 stripe grid reaches along their whole length. Not built yet.
+     - not built yet
+   * - 51
+     - The flow's density fill enters the gaps of the shape-by-shape obstructions, and the kit's DRC finds fill too close to the npn13G2's TRANS marker inside the macro.
+     - serious
+     - Obstructions of a few rectangles per layer and the kit's no-fill markers over the macro. Not built yet.
+     - not built yet
+   * - 52
+     - The macro has no Liberty view, so the flow warns and a chip's power analysis has no leakage for it.
+     - minor
+     - A Liberty view per corner with the two pins as pg_pin and the leakage power from the leakage bench. Not built yet.
+     - not built yet
+   * - 53
+     - The 3.6 V whole-pulse peak held only at the 2 ns edge. With slower edges the powered peak rose to 4.15 V at a 20 ns rise (slow corner, -40 C, 28 units), because the rail then rises just under the fast path's 1.35 V/ns and GATE starts near VDD, so MP's stack charges DRIVE too slowly.
+     - serious
+     - An edge-rate bench of the same pulse at rise and fall times of 10, 20, 35, 50, 70 and 100 ns in both conditions, and a 0.3 pF cmim from the rail to BASE in the trigger leaf. Rb1 holds BASE with 1 MOhm, so a fraction of a microampere lifts it and Q1 multiplies it into B2, which covers the edges that the fast path leaves.
+     - rows ``edge_rate_peak``, ``edge_rate_peak_powered``, ``edge_rate_peak_fast_path`` and ``edge_rate_peak_fast_path_powered`` (3.37 V worst, slow, 10 ns, -40 C)
+   * - 54
+     - The driver's strength was set by the stability scan's need for a unity crossing at BASE, not by a design figure.
+     - minor
+     - No change: the scan still finds its crossing, and with the edge capacitor the margins at BASE and B2 are at least 82.4 and 85.5 degrees.
+     - ``stability``, ``b2_margin``
+   * - 55
+     - The glitch deck listed the 20 units by hand, an eighth place where the unit count was typed.
+     - minor
+     - It includes the generated device list, as every other deck does (finding 44).
+     - the device-list check of the glitch bench's runs
+   * - 56
+     - Edges of 10, 20 and 50 ns alone do not find the worst edge once a fix moves it, because the worst edge is where the rail's slope falls just under the fast path's threshold, which a larger capacitor moves to slower edges.
+     - serious
+     - Six edges, from the fast path's threshold out to where the level path alone holds 3.6 V: 10, 20, 35, 50, 70 and 100 ns. With the capacitor into BASE the powered peak falls with the edge's length, and the worst is the 10 ns edge.
+     - the edge-rate rows
+   * - 57
+     - A larger capacitor to B2 lowers the peak at the worst edge, and a small one into BASE does too, each with its own bound.
+     - serious
+     - Measured in the design failures: 6 and 8 pF to B2 left 3.58 and 3.48 V at 70 ns and cost 2,660 and 4,000 um2 of cmim, and 0.5, 0.4 and 0.3 pF into BASE gave 3.23, 3.25 and 3.29 V, bounded by the power-up step at the hot crossing. The 0.3 pF was drawn.
+     - the edge-rate rows; ``powerup_step_hot_crossing``
+   * - 58
+     - The glitch rows cannot bound a capacitor, because a 0.24 V step lifts a node by at most 0.24 V through any capacitor. What binds a capacitor into BASE is the power-up step at the hot crossing.
+     - moderate
+     - The power-up bench prints the release time and the peak clamp current during the step, and both are reported rows at the hot crossing.
+     - ``powerup_release_hot_crossing`` (902 ns), ``powerup_peak_hot_crossing`` (1.18 mA), ``powerup_step_hot_crossing`` (0.089 nA)
+   * - 59
+     - The macro was over the plan's area budget, and 8 pF to B2 would add about 4,000 um2.
+     - moderate
+     - The budget is 25,000 um2. The macro is 109.44 x 217.45 um (23,798 um2), and the 0.3 pF into BASE sits above the driver in the trigger leaf, inside the sense column.
+     - the macro's area figure ``katydid.area_um2``
+   * - 60
+     - The discharge post-processing fixes its windows for 2 ns edges, and the deck's hold supply steps up inside a slow edge's pulse.
+     - minor
+     - The edge-rate bench takes its windows and the hold supply's step from its edge: the peak from the pulse's start to the end of its fall, the hold supply 2 ns after the fall, the recovery from 1 to 2 us after it. Its breakpoint grid runs from the pulse's start to 5 ns past the end of the rise.
+     - ``tests/test_edge_rate.py``; the edge-rate rows
+   * - 61
+     - The stability scan leaves out points whose return ratio shows positive feedback at low frequency, where no margin can be read, and the held-source bench's fixed levels only bracket them.
+     - moderate
+     - The stability bench computes each loop's return ratio at the sweep's lowest frequency as it scans, and where either shows positive feedback it ramps the source to that point's level and holds it in time. The post-processing checks that each held transient belongs to a point that it leaves out.
+     - ``held_swing`` (2.2 mV at 4 points, slow corner, against 50 mV), ``held_points`` reported
 
 Crossing runs
 -------------

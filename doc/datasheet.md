@@ -27,6 +27,7 @@ katydid-guard is a power-rail ESD clamp for the always-on 1.2 V domain of an IHP
 | | three npn13G2, Nx = 1, collector tied to base | the rail level at which the string conducts sets the threshold; TAP is the top of the lowest junction |
 | Trigger | MP, eleven sg13_lv_pmos 1.3/0.2 um in series | the fast path sets the powered peak, so MP gives up drive for off current; the drive left keeps the BASE loop's gain above unity in the stability scan |
 | | MN keeper, two sg13_lv_nmos of 0.15/10 um in series, gates on TAP | holds BASE low in standby, weak enough that MP overrides it; one junction's drop on its gate costs almost no tunnelling |
+| | CB, cmim 14.1 x 14.1 um, 0.3 pF, VDD to BASE | fires Q1 on discharge edges too slow for CF, where a powered rail leaves MP without overdrive; its size is bounded by the power-up step at the hot crossing |
 | Output diode | one npn13G2, Nx = 1, as a diode from DRIVE to BASE | blocks BASE from pulling DRIVE |
 | Drive cell | Q1, npn13G2 Nx = 8 | pre-driver into the array's bases (B2); its collector-base path from the rail into BASE holds the margin at B2 |
 | | Rb1, rhigh 1 MOhm, folded | BASE bleed |
@@ -105,6 +106,18 @@ The powered peak now lies within 0.13 V of the unpowered one, and both stay at m
 The capacitor's size was read from the schematic at the slow corner. The peak stops falling at about 1.5 pF (3.160 V unpowered and 3.159 V powered at 27 C, 3.254 and 3.280 V at -40 C), while 1 pF still left 3.31 V on the powered rail. 2 pF gives a little more on the fast edges and at -40 C (3.249 and 3.256 V), and a larger one would bring the slew at which it fires the array closer to that of the supply's own steps. The capacitor adds a Miller path from the rail around the array, which raised the margin at B2 from 50.9 to 53.1 degrees with the old driver (typical corner). A capacitor at BASE, by contrast, makes the powered peak much worse (0.8 pF gave 11.7 V), and a MIM capacitor from GATE to VSS slows GATE after a power-up step (see the design failures).
 
 With the edge taken by CF, MP became eleven 1.3/0.2 um devices in series in place of four 1.3/0.3 um devices, and its share of the standby current at 125 C fell from 10.1 to 5.0 nA (fast corner). The drive that is left is set by the BASE loop, whose gain at the fast corner must still reach unity in the stability scan. Longer devices lose channel conductance faster than off current, and several stacks of 1 um devices never reached unity there (see the design failures).
+
+### Discharge over edge rates
+
+CF fires the array only where the rail rises faster than about 1.35 V/ns. The specification's 2 ns edge is well past that, but a discharge with a slower edge can rise just under it, and on a powered rail the level path then has to fire the array with GATE starting near VDD. Before the trigger had its own edge capacitor, the powered peak at the slow corner and -40 C was 3.39, 4.15, 3.79, 3.59 and 3.43 V at rise times of 10, 20, 35, 50 and 70 ns, against 3.26 V at 2 ns (signoff sim of the edge-rate bench on the array of 28 units, extracted leaves). The trigger therefore has CB, 0.3 pF of cmim from VDD to BASE. Rb1 holds BASE with 1 MOhm, so even a slow edge lifts it, and Q1 multiplies what it gets into B2. The choice between this and a larger CF is in the design failures.
+
+The edge-rate bench (`benches/edge_rate.sp`) fires the discharge bench's pulse, 0.5 A from 50 Ohm with a 100 ns flat top into the domain's 100 pF, with rise and fall times of 10, 20, 35, 50, 70 and 100 ns, unpowered and on a rail powered at 1.32 V, at every corner and at -40, 27 and 125 C. Its windows follow the edge: the peak is taken from the pulse's start to the end of its fall, the hold supply steps up 2 ns after the fall, and the clamp current is read from 1 to 2 us after it. The figures below are the worst over the three corners and temperatures, from the edge-rate bench of the CI run named under Results, extracted leaves.
+
+EDGE_TABLE
+
+Project rows hold both peaks at most 3.6 V and at most 4.5 V, and the clamp current at most 1 uA, at every edge, corner and temperature. With CB the powered peak falls as the edge slows, and the worst edge is now the 10 ns one. CB is what the power-up step at the hot crossing sees first, so the power-up bench also reports its release time and the peak clamp current during the step (see Power-up).
+
+![Whole-pulse peak against the edge, both conditions at the three corners](edge_rate.png)
 
 ### Supply steps
 

@@ -265,7 +265,7 @@ The edge-rate bench, run on the array of 28 units before any change for it, put 
 | 0.4 pF to BASE | 3.25 V at 20 ns | 0.21 uA, 930 ns | no: 0.3 pF gives nearly the same peak |
 | 0.3 pF to BASE | 3.29 V at 20 ns | 0.055 uA, 886 ns | yes |
 
-A capacitor into BASE works on slow edges because Rb1 holds BASE with 1 MOhm, so a fraction of a microampere lifts it, and Q1 multiplies what it gets into B2. The same path is what the power-up step sees, which bounds it. The 0.3 pF cmim was drawn in the trigger leaf from VDD to BASE, and the edge-rate bench then held every edge, corner and temperature under 3.35 V in both conditions.
+A capacitor into BASE works on slow edges because Rb1 holds BASE with 1 MOhm, so a fraction of a microampere lifts it, and Q1 multiplies what it gets into B2. The same path is what the power-up step sees, which bounds it. The 0.3 pF cmim was drawn in the trigger leaf from VDD to BASE. With it drawn and extracted, the edge-rate bench holds the powered peak at most 3.37 V and the unpowered peak at most 3.15 V over every edge, corner and temperature (CI run named in the README), and the worst edge is now the 10 ns one, at the slow corner and -40 C.
 
 ## Via2 space where the edge capacitor meets the trigger's VDD pin
 
