@@ -210,7 +210,7 @@ Before design work the plan was checked against the requirements alone, later on
    * - 40
      - No circuit fault is caught through the model any more. Since the detector was drawn, the R_det slip is caught by the detector's LVS and the model's own fault by its temperature rows.
      - moderate
-     - The model's own 1 mA threshold at 125 C and the fast corner is a row at 1.45 V (1.880 V), but a shorted string junction leaves it at 1.672 V on the transistors and on the model alike, so that row cannot see it. The second entry for ``string_two_junctions`` is aimed at a row that holds the model's own standby current at 1.32 V and 125 C under the specification's 100 nA, which the fault moves from 60 to 846 nA.
+     - The model's own 1 mA threshold at 125 C and the fast corner is a row at 1.45 V (1.880 V), but a shorted string junction leaves it at 1.672 V on the transistors and on the model alike (``signoff sim`` of the model bench on a patched copy), so that row cannot see it. The second entry for ``string_two_junctions`` is aimed at a row that holds the model's own standby current at 1.32 V and 125 C under the specification's 100 nA, which the fault moves from 60 to 820 nA at the fast corner.
      - rows ``model_threshold_hot`` and ``model_standby_hot``; fault ``string_two_junctions_model``
    * - 41
      - The discharge bench's largest collector-emitter voltage reads above the rail in most runs, because it is derived from each device's power, which charge and avalanche currents upset on the edge.

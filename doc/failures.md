@@ -270,3 +270,9 @@ A capacitor into BASE works on slow edges because Rb1 holds BASE with 1 MOhm, so
 ## Via2 space where the edge capacitor meets the trigger's VDD pin
 
 The first drawing of the edge capacitor took its VDD riser down onto the trigger's VDD pin, where the top cell lands its own Via2 from the supply stub. The leaf alone was clean, but the macro's DRC found ten Via2 spaces under 0.22 um at that pin (signoff run of katydid_macro, 2026-12-25). The riser now lands 0.5 um right of the pin, and the macro is DRC clean.
+
+## The fast path's planted slip after CB
+
+The first clean-clone CI run with the array of 28 units and CB failed in the faults stage (commit c010069, 2026-12-25). The patch of `fast_path_on_vss` no longer applied, because the capacitor had been redrawn 31 x 43.06 um. Patched again by hand on a copy, the slip left the powered peak at 3.54 V and the unpowered one unchanged (slow corner, -40 C, `signoff sim` of the discharge bench), under the 3.6 V rows, and at a 10 ns edge it even gave 3.33 V against 3.37 V with CF in place, because CB now fires Q1 on every edge that the discharge rows run. CF is still what holds the 2 ns peak at 3.26 V, so the design was left as it is. The patch was regenerated for the new capacitor, and the fault is aimed at a row on the drive cell's own coupling from the rail into B2, at least 1.5 pF, which the model bench measures for its fast path: 1.82 to 2.22 pF as drawn and 0.011 pF with the slip (fast corner, `signoff sim` of the model bench on the patched copy).
+
+The same run's spec stage took 24 min 16 s on eight cores, against 8 min 56 s before. The edge-rate bench took the largest share, most of it in its 100 ns edges under a 40 ps breakpoint grid, and the held-source bench the next. The edge-rate grid is now 1 ns, which ran every edge, corner and temperature and moved the peaks by 11 mV at most, and the held-source bench steps at 20 ps, half its steps (`signoff sim` runs, 2026-12-25).
