@@ -454,3 +454,43 @@ The fast path and the weaker driver changed the drive cell and the trigger again
      - 383 ns
 
 The cold threshold is worst at the cold crossing, 2.519 V against 2.6 V, with 81 mV to spare, and it is the row with the least margin at any crossing. The powered peak stays under the fast path's 3.6 V at every crossing, 3.34 V at the cold one.
+
+The array of 28 units, the keeper pair and CB changed every block again, so ``make crossings`` was run once more on the clone of the CI run on commit e73128d after that run (2026-12-25, every leaf extracted). No row misses at any crossing but the leakage stretch row, so no row was added. The power-up step at the hot crossing is the row closest to its bound, and its figure moved most, because CB couples the step into BASE.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Leakage at 1.32 V, 125 C
+     - 1 mA threshold, 27 / 125 C
+     - Margin at BASE and at B2
+     - Rail at 0.5 A, 27 C
+     - Unpowered and powered peak, worst of -40, 27 and 125 C
+     - Negative rail
+     - Power-up step: current at 1 us and release
+   * - hot
+     - 55.1 nA
+     - 2.285 / 1.833 V
+     - 87.9 and 91.4 degrees
+     - 2.91 V
+     - 3.01 and 3.14 V
+     - -0.75 V
+     - 0.21 uA, 932 ns
+   * - cold
+     - 47.2 nA
+     - 2.517 / 2.056 V
+     - 81.6 and 85.0 degrees
+     - 3.00 V
+     - 3.10 and 3.33 V
+     - -0.96 V
+     - 0.75 nA, 120 ns
+   * - fast at 1.08 V
+     - 60.7 nA
+     - 2.368 / 1.862 V
+     - 88.9 and 90.4 degrees
+     - 2.86 V
+     - 2.97 and 3.24 V
+     - -0.75 V
+     - 0.74 nA, 487 ns
+
+The cold threshold is worst at the cold crossing, 2.517 V against 2.6 V. The power-up step at the hot crossing draws 0.21 uA at 1 us against 1 uA and lets go at 932 ns, where it let go at 730 ns before CB, so the step is what bounds a larger capacitor into BASE. At the cold crossing the scan holds the source at the points that it leaves out of the margins, and the rail swings 7.6 mV at most.
