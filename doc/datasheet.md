@@ -424,17 +424,17 @@ The macro is 109.44 x 217.45 um (23,798 um2) inside its substrate-tie ring (`mak
 
 GATE, TAP, DRIVE and BASE run on Metal3 tracks between the sense leaves and the array, with Metal2 stubs to the pins. VDD and VSS reach the sense leaves on Metal4 trunks at the column's left edge. The negative discharge's 0.5 A runs from the VSS band through Via2 to TopVia1 stacks that fill the reverse diode's Metal2 combs, and from the diode through a TopMetal1 island and a TopMetal2 foot to the bottom of the array's two VDDC plates. The layout script gives each new route a resistor from its drawn width and cuts and a capacitance from the kit's nominal area, fringe and overlap values (`netlist/katydid_metal.spice`). The diode's path comes to 0.10 Ohm of cuts, and the model bench measures 150 to 157 mOhm between the pins and the diode in all.
 
-Every leaf passes the kit's DRC and matches its schematic in LVS on its own (`signoff run signoff/katydid_array.toml`), and so does the whole macro against the hand-written leaves with the array as its plain connectivity (`signoff run signoff/katydid_macro.toml`). Both runs are part of CI, and the project's own rule check on the whole macro counts no LU.b and no wide-metal spacing violation. Magic cannot read the kit's ESD diode, so the reverse diode leaf signs off on the layout script's netlist of it (the device and 23 fF of its metal), and the macro on its own extraction, put together by `make macro-netlist` from Magic's extractions of the other leaves, that netlist, and the generated array and top-cell metal. signoff holds both against their schematics and against half of Magic's capacitance, and the macro's comes to 1137 fF (CI run named under Results).
+Every leaf passes the kit's DRC and matches its schematic in LVS on its own (`signoff run signoff/katydid_array.toml`), and so does the whole macro against the hand-written leaves with the array as its plain connectivity (`signoff run signoff/katydid_macro.toml`). Both runs are part of CI, and the project's own rule check on the whole macro counts no LU.b and no wide-metal spacing violation. Magic cannot read the kit's ESD diode, so the reverse diode leaf signs off on the layout script's netlist of it (the device and 23 fF of its metal), and the macro on its own extraction, put together by `make macro-netlist` from Magic's extractions of the other leaves, that netlist, and the generated array and top-cell metal. signoff holds both against their schematics and against half of Magic's capacitance, and the macro's comes to 1230 fF (CI run named under Results).
 
 The kit's DRC deck with its density rules, run on the whole macro outside CI (`make density` on the clone of the CI run named under Results, 2026-12-25, one part and one thread), found no violation but the global minimum densities, which the chip's fill must make up:
 
 | Layer | Density | Kit's bounds |
 |---|---|---|
-| Activ | 12.6 % | 35 to 55 % |
-| GatPoly | 1.3 % | at least 15 % |
-| Metal1 to Metal5 | 12.9, 15.1, 20.5, 19.3, 24.9 % | 35 to 60 % |
-| TopMetal1 | 49.4 % | 25 to 70 % |
-| TopMetal2 | 49.0 % | 25 to 70 % |
+| Activ | 11.4 % | 35 to 55 % |
+| GatPoly | 1.1 % | at least 15 % |
+| Metal1 to Metal5 | 11.7, 13.1, 19.2, 19.3, 24.3 % | 35 to 60 % |
+| TopMetal1 | 45.5 % | 25 to 70 % |
+| TopMetal2 | 48.3 % | 25 to 70 % |
 
 The kit qualifies its devices over ranges that its PCells declare but that neither DRC nor LVS enforces. `make rules` therefore also reads every committed netlist, hand-written and generated (`python/ranges.py`), and fails on a kit device outside these ranges or on a device line that it cannot read:
 
