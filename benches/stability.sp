@@ -122,7 +122,7 @@ dowhile $last = 0
   alter @iinjb2[acmag] = 0
 
   * held source where either loop shows positive feedback, which no margin can judge: the source
-  * ramped to the level in 100 ns and held, trapezoidal with 10 ps steps as in the hold bench
+  * ramped to the level in 100 ns and held, trapezoidal with 10 ps steps
   if $held = 1
     alter @vsrc[pwl] = [ 0 0 100n $level ]
     option method=trap

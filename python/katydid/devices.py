@@ -88,7 +88,7 @@ def check(text):
     if not array:
         raise DeviceListError("the deck lists array devices but holds no katydid_array with its units")
     drawn = sorted(array)
-    if len(set(drawn)) != len(drawn) or not all(UNIT_NAME.match(name) for name in drawn):
+    if not all(UNIT_NAME.match(name) for name in drawn):
         raise DeviceListError(f"katydid_array's units are not named xq2_1 to xq2_N: {', '.join(drawn)}")
 
     for words in counts:
@@ -100,10 +100,11 @@ def check(text):
     # a unit's collector is the first node that katydid_array gives it
     nodes = {f"v(xdut.xarray.{ports[0]})": name for name, ports in array.items()}
     for words in collectors:
-        unknown = [word for word in _after_driver(words, "collectors") if word not in nodes]
+        listed = _after_driver(words, "collectors")
+        unknown = [word for word in listed if word not in nodes]
         if unknown:
             raise DeviceListError(f"the collector list names {', '.join(unknown)}, no unit's collector in katydid_array")
-        lists.append(sorted(nodes[word] for word in _after_driver(words, "collectors")))
+        lists.append(sorted(nodes[word] for word in listed))
     if wired is not None:
         lists.append(sorted(wired))
     for listed in lists:
