@@ -1,3 +1,6 @@
+import os
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -241,3 +244,26 @@ def test_powerup_without_the_worst_case_step_fails(tmp_path, capsys):
     _powerup_case(tmp_path, {"powerup_step": 1.0, "powerup_ramp": 1e-3})
     assert benches.main(["post.py", "powerup", str(tmp_path)]) == 1
     assert "powerup" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("current", [np.array([1e-9] + [0.0] * 10), np.full(11, 1e-9)])
+def test_waveform_fails_on_one_value(current):
+    with pytest.raises(figures.MeasureError, match="not a waveform"):
+        figures.waveform(np.linspace(0, 1e-6, 11), current, "iclamp")
+
+
+def test_waveform_of_a_moving_current():
+    time, current = _decay(scale=1.0)
+    assert np.array_equal(figures.waveform(time, current, "iclamp")[1], current)
+
+
+def test_powerup_fails_on_a_ramp_read_after_a_reset_without_save(tmp_path):
+    # ngspice runs the bench's sequence on two diodes; both steps are saved, the ramp is not
+    deck = os.path.join(os.path.dirname(make_cases.__file__), "powerup_unsaved_ramp.sp")
+    result = subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    for name in ("powerup_step.raw", "powerup_step_wcs.raw"):
+        plot = raw.last_plot(str(tmp_path), name)
+        figures.waveform(plot["time"], plot["iclamp"], name)
+    with pytest.raises(figures.MeasureError, match="powerup_ramp.raw"):
+        benches.powerup(str(tmp_path))

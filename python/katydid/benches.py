@@ -125,17 +125,20 @@ def holding(folder):
 
 
 def powerup(folder):
-    step = raw.last_plot(folder, "powerup_step.raw")
-    ramp = raw.last_plot(folder, "powerup_ramp.raw")
-    # the same step with the resistors at their worst-case sheet
-    step_wcs = raw.last_plot(folder, "powerup_step_wcs.raw")
+    # step_wcs is the same step with the resistors at their worst-case sheet
+    currents = {}
+    for run in ("step", "step_wcs", "ramp"):
+        name = f"powerup_{run}.raw"
+        plot = raw.last_plot(folder, name)
+        currents[run] = figures.waveform(plot["time"], plot["iclamp"], f"iclamp of {name}")
+
     values = {}
-    for prefix, plot in (("step", step), ("step_wcs", step_wcs)):
-        time, current = plot["time"], plot["iclamp"]
-        values[f"{prefix}_ic_ua"] = 1e6 * figures.window_max(time, current, STEP_FROM, STEP_TO)
-        values[f"{prefix}_release_ns"] = 1e9 * figures.release_time(time, current, RELEASE_LEVEL, 0)
-        values[f"{prefix}_peak_ma"] = 1e3 * figures.window_max(time, current, 0, STEP_FROM)
-    values["ramp_ic_ua"] = 1e6 * figures.window_max(ramp["time"], ramp["iclamp"], 0, RAMP_TO)
+    for run in ("step", "step_wcs"):
+        time, current = currents[run]
+        values[f"{run}_ic_ua"] = 1e6 * figures.window_max(time, current, STEP_FROM, STEP_TO)
+        values[f"{run}_release_ns"] = 1e9 * figures.release_time(time, current, RELEASE_LEVEL, 0)
+        values[f"{run}_peak_ma"] = 1e3 * figures.window_max(time, current, 0, STEP_FROM)
+    values["ramp_ic_ua"] = 1e6 * figures.window_max(*currents["ramp"], 0, RAMP_TO)
     return values
 
 

@@ -18,6 +18,20 @@ def curve(x, y):
     return x, y
 
 
+def waveform(time, value, name):
+    """A transient that moves over its run, as float arrays.
+
+    A let that sums device currents after a reset has dropped the save list takes their
+    present values, one number, and ngspice writes it into the plot followed by zeros.
+    Such a vector, or any other that holds one value from its second point on, fails.
+    """
+    time, value = curve(time, value)
+    if np.all(value[1:] == value[1]):
+        raise MeasureError(f"{name} holds one value from its second point on ({value[1]:.3g} over "
+                           f"{len(value)} points), not a waveform")
+    return time, value
+
+
 def threshold(sweep, supply, current, level=1e-3):
     """Supply at which the current first reaches level as the sweep rises.
 
