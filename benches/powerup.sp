@@ -26,8 +26,12 @@ foreach device $driver $units
 end
 write powerup_step.raw iclamp
 
+* a reset drops the save list, so each run after one gives it again
 reset
 alter @vshape[pwl] = [ 0 0 100u 1 ]
+foreach device $driver $units
+  save @{$device}[ic]
+end
 tran 0.2u 0.2m
 let iclamp = 0
 foreach device $driver $units
@@ -37,7 +41,7 @@ write powerup_ramp.raw iclamp
 
 * step again with the resistors at the kit's worst-case sheet (cornerRES.lib, res_wcs). At the fast
 * corner this is the hot crossing, where R_det is highest and GATE's time constant longest, so GATE
-* releases MP last. The reset re-reads the deck, which restores the step shape and drops the save list.
+* releases MP last. The reset re-reads the deck, which restores the step shape.
 alterparam rsh_rhigh = 1700
 alterparam rsh_rppd = 286
 alterparam rsh_rsil = 7.98
