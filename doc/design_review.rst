@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked against the requirements alone, later once more from the plan and the specification, then the landed first cut was read as a designer would and the revised plan checked again, then the landed clamp was run through events that the specification does not name and the plan for them checked once more, and last the drawn and characterised macro was read against the kit's device rules and the plan for the fast path and the kit's ranges checked again. Each case below was found by working a concrete example through the plan or the first cut. The last column names the bench, row or run that covers it, and says where that is not built yet. Its figures come from the sign-off run of the CI run on commit 800de52 (2026-12-24) with the array cells extracted and the other leaves schematic, unless it names another run. The CI run on commit 558b870, with every leaf drawn, meets the same rows. The figures of rows 38 to 49 in the failing-case column come from the review's scratch runs on copies of the CI run folders of commit 92fa4a8, and rows 50 to 61 from the reviews of the integration and the edge rates. The figures in the fix and last columns of rows 38 to 61 come from the CI run that the README names, unless they name another run.
+Before design work the plan was checked against the requirements alone, later once more from the plan and the specification, then the landed first cut was read as a designer would and the revised plan checked again, then the landed clamp was run through events that the specification does not name and the plan for them checked once more, and last the drawn and characterised macro was read against the kit's device rules and the plan for the fast path and the kit's ranges checked again. Each case below was found by working a concrete example through the plan or the first cut. The last column names the bench, row or run that covers it, and says where that is not built yet. Its figures come from the sign-off run of the CI run on commit 800de52 (2026-12-24) with the array cells extracted and the other leaves schematic, unless it names another run. The CI run on commit 558b870, with every leaf drawn, meets the same rows. The figures of rows 38 to 49 in the failing-case column come from the review's scratch runs on copies of the CI run folders of commit 92fa4a8, and rows 50 to 61 from the reviews of the integration and the edge rates. The figures in the fix and last columns of rows 38 to 61 come from the CI run that the README names, unless they name another run, and row 62's from the power-up run that the README names.
 
 .. list-table::
    :header-rows: 1
@@ -317,6 +317,11 @@ Before design work the plan was checked against the requirements alone, later on
      - moderate
      - The stability bench computes each loop's return ratio at the sweep's lowest frequency as it scans, and where either shows positive feedback it ramps the source to that point's level and holds it in time. The post-processing checks that each held transient belongs to a point that it leaves out.
      - ``held_swing`` (2.2 mV at 4 points, slow corner, against 50 mV), ``held_points`` reported
+   * - 62
+     - After a reset dropped the save list, the ramp's peak was the devices' standby current at the run's end.
+     - minor
+     - The save list is given again, and the power-up figures fail a one-value vector.
+     - ``powerup_ramp`` (1.59 nA, slow)
 
 Crossing runs
 -------------

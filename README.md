@@ -30,7 +30,7 @@ make test    # pytest, the layout rule check, then signoff run of each configura
 
 ## Results
 
-All figures below come from `signoff run signoff/katydid.toml` in the last whole CI run, `.ci/run` on a clean clone of commit e73128d (2026-12-25, signoff 1.6c). Every leaf of the macro is drawn, so every transistor row runs on extracted leaves, and signoff marks those rows "(extracted)". In the column "View", "extracted" means Magic's extractions of the detector, trigger, output diode and the array's unit and drive cells (capacitance only), the layout script's own netlist of the reverse diode leaf, whose ESD device Magic cannot read, and the array's and top cell's metal as resistors and capacitors computed from the drawn shapes. "Model" means the Verilog-A model, one card for each corner fitted from the same netlists at -40, 27 and 125 C.
+All figures below come from `signoff run signoff/katydid.toml` in the last whole CI run, `.ci/run` on a clean clone of commit e73128d (2026-12-25, signoff 1.6c), except the power-up ramp's row, which comes from `signoff sim` of the power-up bench at the three corners on commit 6dfb180 (2026-12-25, no mismatch samples). Every leaf of the macro is drawn, so every transistor row runs on extracted leaves, and signoff marks those rows "(extracted)". In the column "View", "extracted" means Magic's extractions of the detector, trigger, output diode and the array's unit and drive cells (capacitance only), the layout script's own netlist of the reverse diode leaf, whose ESD device Magic cannot read, and the array's and top cell's metal as resistors and capacitors computed from the drawn shapes. "Model" means the Verilog-A model, one card for each corner fitted from the same netlists at -40, 27 and 125 C.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
@@ -47,7 +47,7 @@ All figures below come from `signoff run signoff/katydid.toml` in the last whole
 | Clamp current 1 us after the pulse, rail at 1.32 V | at most 1 uA | 1.23 nA | slow, 125 C | extracted |
 | Clamp current 1 us after a 10 ns power-up step | at most 1 uA | 1.49 nA | slow | extracted |
 | The same with worst-case resistors, the hot crossing (project row) | at most 1 uA | 89 nA | fast | extracted |
-| Peak clamp current during a 0.1 ms power-up ramp | at most 1 uA | 0.23 nA | fast | extracted |
+| Peak clamp current during a 0.1 ms power-up ramp | at most 1 uA | 1.59 nA | slow | extracted |
 | Phase margin at BASE over the scan from below the threshold to 0.5 A | at least 45 deg | 82.4 deg | slow | extracted |
 | Phase margin at B2 over the same scan (project row) | at least 45 deg | 85.5 deg | slow | extracted |
 | Rail swing with the source held at each scan point left out of a margin (project row) | at most 50 mV | 2.2 mV | slow | extracted |

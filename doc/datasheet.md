@@ -79,7 +79,7 @@ A discharge lifts VDD within 2 ns. CF puts the edge's C·dV/dt into B2 and the a
 
 ### Power-up
 
-A power-up step looks to the detector like the start of a discharge. GATE lags the rail behind R_det, so a 10 ns step from 0 to 1.32 V lets the clamp conduct for a few hundred nanoseconds. The power-up bench prints when the clamp current last falls below 1 uA: 406 ns at the typical corner, 487 ns at the fast corner and 220 ns at the slow corner, which runs at -40 C (CI run named under Results, extracted leaves). A 10 ns step rises at 0.13 V/ns, a tenth of the slew at which CF fires the array, but CB lifts BASE through Rb1's 1 MOhm at any slew, so the clamp draws up to 0.8 to 1.3 mA during the step. GATE's time constant grows with the square of R_det's length, so the bench runs the step a second time with the resistors at the kit's worst-case sheet, which at the fast corner is the hot crossing (ff MOS, bcs HBT, wcs resistors, 125 C). There the clamp lets go at 902 ns and draws 89 nA at 1 us, against the 1 uA that the specification allows from 1 us, and this is a row of the project's own. The release time and the peak current during the step (1.18 mA) are reported rows as well, because they are what bounds CB: without it the clamp let go at 730 ns, and 0.5 pF left 0.57 uA at 1 us (see the design failures). During a 0.1 ms ramp the clamp current stays at 0.23 nA.
+A power-up step looks to the detector like the start of a discharge. GATE lags the rail behind R_det, so a 10 ns step from 0 to 1.32 V lets the clamp conduct for a few hundred nanoseconds. The power-up bench prints when the clamp current last falls below 1 uA: 406 ns at the typical corner, 487 ns at the fast corner and 220 ns at the slow corner, which runs at -40 C (CI run named under Results, extracted leaves). A 10 ns step rises at 0.13 V/ns, a tenth of the slew at which CF fires the array, but CB lifts BASE through Rb1's 1 MOhm at any slew, so the clamp draws up to 0.8 to 1.3 mA during the step. GATE's time constant grows with the square of R_det's length, so the bench runs the step a second time with the resistors at the kit's worst-case sheet, which at the fast corner is the hot crossing (ff MOS, bcs HBT, wcs resistors, 125 C). There the clamp lets go at 902 ns and draws 89 nA at 1 us, against the 1 uA that the specification allows from 1 us, and this is a row of the project's own. The release time and the peak current during the step (1.18 mA) are reported rows as well, because they are what bounds CB: without it the clamp let go at 730 ns, and 0.5 pF left 0.57 uA at 1 us (see the design failures). During a 0.1 ms ramp the clamp current peaks at 1.59 nA at the slow corner (-40 C), and at 1.45 and 1.47 nA at the typical and fast corners, the junctions' charging current at 13.2 V/ms (`signoff sim` of the power-up bench at the three corners on commit 6dfb180 (2026-12-25, no mismatch samples), extracted leaves).
 
 ### Discharge on a powered rail
 
@@ -222,7 +222,7 @@ These figures come from the TLP bench of the CI run named under Results, extract
 
 ## Results
 
-All figures in this table come from `signoff run signoff/katydid.toml` in the last CI run, `.ci/run` on a clean clone of commit e73128d (2026-12-25). Every leaf is drawn, so "extracted" in the column "View" means Magic's extractions of the detector, trigger, output diode, unit and drive cells, the layout script's own netlist of the reverse diode leaf, and the array's and the top cell's metal as the resistors and capacitors that the layout script computes from the drawn shapes with the kit's typical sheet and via resistances and nominal capacitances. Magic's extraction gives capacitance only. "Model" means the Verilog-A model, one card for each corner fitted from the same netlists at -40, 27 and 125 C. The records and the plots come from `make records`, `make leakage-temp` and `make plots`, run on the clone of the same CI run after it, except for the layout plots, which `make layout-plots` draws from the layout alone.
+All figures in this table come from `signoff run signoff/katydid.toml` in the last CI run, `.ci/run` on a clean clone of commit e73128d (2026-12-25), except the power-up ramp's row, which comes from `signoff sim` of the power-up bench at the three corners on commit 6dfb180 (2026-12-25, no mismatch samples). Every leaf is drawn, so "extracted" in the column "View" means Magic's extractions of the detector, trigger, output diode, unit and drive cells, the layout script's own netlist of the reverse diode leaf, and the array's and the top cell's metal as the resistors and capacitors that the layout script computes from the drawn shapes with the kit's typical sheet and via resistances and nominal capacitances. Magic's extraction gives capacitance only. "Model" means the Verilog-A model, one card for each corner fitted from the same netlists at -40, 27 and 125 C. The records and the plots come from `make records`, `make leakage-temp` and `make plots`, run on the clone of the same CI run after it, except for the layout plots, which `make layout-plots` draws from the layout alone.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
@@ -239,7 +239,7 @@ All figures in this table come from `signoff run signoff/katydid.toml` in the la
 | Clamp current 1 us after the pulse, rail at 1.32 V | at most 1 uA | 1.23 nA | slow, 125 C | extracted |
 | Clamp current 1 us after a 10 ns power-up step | at most 1 uA | 1.49 nA | slow | extracted |
 | The same with worst-case resistors, the hot crossing (project row) | at most 1 uA | 89 nA | fast | extracted |
-| Peak clamp current during a 0.1 ms power-up ramp | at most 1 uA | 0.23 nA | fast | extracted |
+| Peak clamp current during a 0.1 ms power-up ramp | at most 1 uA | 1.59 nA | slow | extracted |
 | Phase margin at BASE over the scan from below the threshold to 0.5 A | at least 45 deg | 82.4 deg | slow | extracted |
 | Phase margin at B2 over the same scan (project row) | at least 45 deg | 85.5 deg | slow | extracted |
 | Rail swing with the source held at each scan point left out of a margin (project row) | at most 50 mV | 2.2 mV | slow | extracted |

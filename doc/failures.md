@@ -276,3 +276,7 @@ The first drawing of the edge capacitor took its VDD riser down onto the trigger
 The first clean-clone CI run with the array of 28 units and CB failed in the faults stage (commit c010069, 2026-12-25). The patch of `fast_path_on_vss` no longer applied, because the capacitor had been redrawn 31 x 43.06 um. Patched again by hand on a copy, the slip left the powered peak at 3.54 V and the unpowered one unchanged (slow corner, -40 C, `signoff sim` of the discharge bench), under the 3.6 V rows, and at a 10 ns edge it even gave 3.33 V against 3.37 V with CF in place, because CB now fires Q1 on every edge that the discharge rows run. CF is still what holds the 2 ns peak at 3.26 V, so the design was left as it is. The patch was regenerated for the new capacitor, and the fault is aimed at a row on the drive cell's own coupling from the rail into B2, at least 1.5 pF, which the model bench measures for its fast path: 1.82 to 2.22 pF as drawn and 0.011 pF with the slip (fast corner, `signoff sim` of the model bench on the patched copy).
 
 The same run's spec stage took 24 min 16 s on eight cores, against 8 min 56 s before. The edge-rate bench took the largest share, most of it in its 100 ns edges under a 40 ps breakpoint grid, and the held-source bench the next. The edge-rate grid is now 1 ns, which ran every edge, corner and temperature and moved the peaks by 11 mV at most, and the held-source bench steps at 20 ps, half its steps (`signoff sim` runs, 2026-12-25).
+
+## The power-up ramp read at its end
+
+The power-up bench's ramp run followed a reset and gave no save list, so the `let` that sums the devices' ic took their present values, one number at the run's end, and ngspice wrote it into the ramp's file followed by zeros. The ramp row therefore printed the standby collector current at 1.32 V as its peak, 0.23 nA (fast, 125 C) in the CI run on e73128d, and the ramp figures in the notes above are that same end value. Nothing checked that the ramp's iclamp was a waveform, and the end value passed the 1 uA row as a peak would. The power-up figures now fail a vector that holds one value from its second point on, which `signoff sim` of the power-up bench at the fast corner showed on the unchanged deck, and the deck gives the save list again after that reset. The ramp then peaks at 1.59 nA (slow, -40 C), 1.45 nA (typical) and 1.47 nA (fast) (`signoff sim` of the power-up bench at the three corners on commit 6dfb180, extracted leaves).
