@@ -101,7 +101,7 @@ The bench prints when the array first carries half the pulse current, counted fr
 | fast, 27 C | 1.45 ns | 2.23 V, 1.21 V | 2.86 V | 1.24 ns | 3.05 V, 0.91 V | 3.06 V |
 | fast, 125 C | 1.41 ns | 2.03 V, 0.94 V | 2.66 V | 1.15 ns | 2.78 V, 0.82 V | 2.79 V |
 
-The powered peak now lies within 0.13 V of the unpowered one, and both stay at most 3.26 V (slow, -40 C). With the array of 28 units and CB the unpowered rail fires 0.03 to 0.1 ns sooner than in the CI run on e9a0937. The unpowered rail reaches its peak after the firing moment, near the end of the edge. The whole-pulse peak, edge included, is held below 4.5 V in both conditions at every corner and at -40, 27 and 125 C, and below 3.6 V by a second pair of rows that the fast path sets. The 4.5 V bound protects the domain's thin gate oxide. The kit gives no transient breakdown for it. Altolaguirre and Ker measured about 5 V under 100 ns pulses for the comparable thin oxide of their 40 nm process (section IV), and the kit's lv MOS cards give an oxide of 2.24 nm, so we keep 10 % below that. The 3.6 V rows hold what the capacitor buys, and they catch a capacitor whose upper plate has slipped onto VSS (planted fault `fast_path_on_vss`). With the old four-device driver that slip gave 4.37 V powered and 3.65 V unpowered at the slow corner and 27 C, both under 4.5 V (signoff sim of the discharge bench on the patched layout, 2026-12-25), and with the eleven-device driver it gave 4.53 to 5.20 V powered (faults stage of the CI run on e9a0937). CB now covers most of that slip: it gives 3.54 V powered (slow corner, -40 C, `signoff sim` of the discharge bench on the patched copy), so the planted fault is caught by a row on the drive cell's own coupling from the rail into B2, at least 1.5 pF, which the model bench measures for its fast path (1.82 to 2.22 pF, and 0.011 pF with the slip).
+The powered peak now lies within 0.27 V of the unpowered one (fast corner, -40 C), and both stay at most 3.26 V (slow, -40 C). With the array of 28 units and CB the unpowered rail fires 0.03 to 0.1 ns sooner than in the CI run on e9a0937. The unpowered rail reaches its peak after the firing moment, near the end of the edge. The whole-pulse peak, edge included, is held below 4.5 V in both conditions at every corner and at -40, 27 and 125 C, and below 3.6 V by a second pair of rows that the fast path sets. The 4.5 V bound protects the domain's thin gate oxide. The kit gives no transient breakdown for it. Altolaguirre and Ker measured about 5 V under 100 ns pulses for the comparable thin oxide of their 40 nm process (section IV), and the kit's lv MOS cards give an oxide of 2.24 nm, so we keep 10 % below that. The 3.6 V rows hold what the capacitor buys, and they catch a capacitor whose upper plate has slipped onto VSS (planted fault `fast_path_on_vss`). With the old four-device driver that slip gave 4.37 V powered and 3.65 V unpowered at the slow corner and 27 C, both under 4.5 V (signoff sim of the discharge bench on the patched layout, 2026-12-25), and with the eleven-device driver it gave 4.53 to 5.20 V powered (faults stage of the CI run on e9a0937). CB now covers most of that slip: it gives 3.54 V powered (slow corner, -40 C, `signoff sim` of the discharge bench on the patched copy), so the planted fault is caught by a row on the drive cell's own coupling from the rail into B2, at least 1.5 pF, which the model bench measures for its fast path (1.82 to 2.22 pF, and 0.011 pF with the slip).
 
 The capacitor's size was read from the schematic at the slow corner. The peak stops falling at about 1.5 pF (3.160 V unpowered and 3.159 V powered at 27 C, 3.254 and 3.280 V at -40 C), while 1 pF still left 3.31 V on the powered rail. 2 pF gives a little more on the fast edges and at -40 C (3.249 and 3.256 V), and a larger one would bring the slew at which it fires the array closer to that of the supply's own steps. The capacitor adds a Miller path from the rail around the array, which raised the margin at B2 from 50.9 to 53.1 degrees with the old driver (typical corner). A capacitor at BASE, by contrast, makes the powered peak much worse (0.8 pF gave 11.7 V), and a MIM capacitor from GATE to VSS slows GATE after a power-up step (see the design failures).
 
@@ -163,7 +163,7 @@ If the supply itself rises past the threshold, the clamp works as a shunt regula
 
 ![DC characteristic through 50 Ohm at the three corners](iv.png)
 
-The threshold falls by about 5 mV per kelvin from -40 to 27 C and by about 3.5 mV per kelvin above. The 1 mA point is 1.862 V at 125 C and the fast corner, and 2.429 V at 27 C and the slow corner. The plot under Behavioural model gives it from -40 to 125 C.
+The threshold falls by about 5 mV per kelvin from -40 to 27 C and by 3.7 to 5.2 mV per kelvin above, most at the fast corner. The 1 mA point is 1.862 V at 125 C and the fast corner, and 2.429 V at 27 C and the slow corner. The plot under Behavioural model gives it from -40 to 125 C.
 
 ![Leakage over temperature](leakage.png)
 
