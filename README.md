@@ -30,7 +30,7 @@ make test    # pytest, the layout rule check, then signoff run of each configura
 
 ## Results
 
-All figures below come from `signoff run signoff/katydid.toml` in the last whole CI run, `.ci/run` on a clean clone of commit e73128d (2026-12-25, signoff 1.6c), except the power-up ramp's row, which comes from `signoff sim` of the power-up bench at the three corners on commit 6dfb180 (2026-12-25, no mismatch samples). Every leaf of the macro is drawn, so every transistor row runs on extracted leaves, and signoff marks those rows "(extracted)". In the column "View", "extracted" means Magic's extractions of the detector, trigger, output diode and the array's unit and drive cells (capacitance only), the layout script's own netlist of the reverse diode leaf, whose ESD device Magic cannot read, and the array's and top cell's metal as resistors and capacitors computed from the drawn shapes. "Model" means the Verilog-A model, one card for each corner fitted from the same netlists at -40, 27 and 125 C.
+All figures below come from `signoff run signoff/katydid.toml` in the whole CI run, `.ci/run` on a clean clone of commit e73128d (2026-12-25, signoff 1.6c), except the power-up ramp's row, which comes from `signoff sim` of the power-up bench at the three corners on commit 6dfb180 (2026-12-25, no mismatch samples). Every leaf of the macro is drawn, so every transistor row runs on extracted leaves, and signoff marks those rows "(extracted)". In the column "View", "extracted" means Magic's extractions of the detector, trigger, output diode and the array's unit and drive cells (capacitance only), the layout script's own netlist of the reverse diode leaf, whose ESD device Magic cannot read, and the array's and top cell's metal as resistors and capacitors computed from the drawn shapes. "Model" means the Verilog-A model, one card for each corner fitted from the same netlists at -40, 27 and 125 C.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
@@ -98,7 +98,7 @@ The planted faults are caught in the same run: `string_two_junctions`, a shorted
 
 One project row is open in `signoff/pending`: the 4 kV HBM event heats the array far past the 100 K bound, so the macro is rated 1 kV. The datasheet, `doc/datasheet.md`, explains the operation, the layout, the behavioural model and its records, and shows the main curves, and `doc/failures.md` records every design failure met on the way.
 
-That CI run ended in `SIGNOFF OPEN` for `katydid`, with that row as the only open one, and in `SIGNOFF PASS` for `katydid_array` and `katydid_macro`. From the clone to the last verdict it took 22 minutes 33 seconds of wall time on eight cores, 14 minutes 46 seconds of it in the spec stage of `katydid` and 5 minutes 4 seconds in its faults stage. That is inside the 30 minutes that CI aims at but over 20, and most of the spec stage's CPU time goes to the edge-rate bench's 54 runs and the held-source bench's 60. The run before it, on commit c010069, took 31 minutes and failed in the faults stage, which the design failures describe, and both benches were made cheaper after it.
+That CI run ended in `SIGNOFF OPEN` for `katydid`, with that row as the only open one, and in `SIGNOFF PASS` for `katydid_array` and `katydid_macro`. From the clone to the last verdict it took 22 minutes 33 seconds of wall time on eight cores, 14 minutes 46 seconds of it in the spec stage of `katydid` and 5 minutes 4 seconds in its faults stage. That is inside the 30 minutes that CI aims at but over 20, and most of the spec stage's CPU time goes to the edge-rate bench's 54 runs and the held-source bench's 60. The run before it, on commit c010069, took 31 minutes and failed in the faults stage, which the design failures describe, and both benches were made cheaper after it. The CI run on commit 3735c23 (2026-12-25), after the power-up bench's fix, ended with the same three verdicts and the same open row in 27 minutes 10 seconds, 17 minutes 51 seconds of it in the spec stage and 6 minutes 22 seconds in the faults stage.
 
 ## Tools and commands
 

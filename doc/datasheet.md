@@ -83,7 +83,7 @@ A power-up step looks to the detector like the start of a discharge. GATE lags t
 
 ### Discharge on a powered rail
 
-The specification's discharge starts from an unpowered rail, where GATE sits at 0 V and MP gets the whole rail as overdrive at once. On a powered rail GATE has settled next to VDD (at 27 C R_det carries well under 1 nA), so during the pulse's edge MP's overdrive is about 1.3 V smaller and DRIVE rises later. The discharge bench therefore runs a second condition in the same run: the supply at 1.32 V behind a diode that sources but cannot sink, 3 us for GATE to settle, then the same 0.5 A pulse. From 10 ns on both conditions give the same rail to within 20 mV.
+The specification's discharge starts from an unpowered rail, where GATE sits at 0 V and MP gets the whole rail as overdrive at once. On a powered rail GATE has settled next to VDD (at 27 C R_det carries well under 1 nA), so during the pulse's edge MP's overdrive is about 1.3 V smaller and DRIVE rises later. The discharge bench therefore runs a second condition in the same run: the supply at 1.32 V behind a diode that sources but cannot sink, 3 us for GATE to settle, then the same 0.5 A pulse. From 10 ns the powered rail starts higher, and its peak from 10 ns to the pulse's end lies 29 to 79 mV above the unpowered one, most at 125 C and the fast corner, and reaches at most 3.17 V (slow corner, -40 C). These two figures come from the discharge bench of the CI run on commit 3735c23 (2026-12-25, extracted leaves).
 
 Without the fast path the level path alone fired the array, about 1.6 to 1.7 ns into the edge once DRIVE had climbed through MP's stack, and by then the pulse had lifted a powered rail 1.32 V further. The powered peak was 4.46 V at the slow corner against 3.67 V unpowered (CI run on 094f8f9), 36 mV under the 4.5 V bound, and MP could not give up drive. CF now puts C·dV/dt into B2. Rb2 holds B2 with 330 Ohm, so the capacitor turns the array on only where its current passes about 2.7 mA, which for 2 pF is a rail rising at 1.35 V/ns. The 0.5 A pulse lifts the rail about twice as fast through the domain's 100 pF, and the array then starts to conduct within the edge, whatever MP is doing. On the powered rail DRIVE is still at 0.73 to 1.10 V when the array carries half the pulse current.
 
@@ -222,7 +222,7 @@ These figures come from the TLP bench of the CI run named under Results, extract
 
 ## Results
 
-All figures in this table come from `signoff run signoff/katydid.toml` in the last CI run, `.ci/run` on a clean clone of commit e73128d (2026-12-25), except the power-up ramp's row, which comes from `signoff sim` of the power-up bench at the three corners on commit 6dfb180 (2026-12-25, no mismatch samples). Every leaf is drawn, so "extracted" in the column "View" means Magic's extractions of the detector, trigger, output diode, unit and drive cells, the layout script's own netlist of the reverse diode leaf, and the array's and the top cell's metal as the resistors and capacitors that the layout script computes from the drawn shapes with the kit's typical sheet and via resistances and nominal capacitances. Magic's extraction gives capacitance only. "Model" means the Verilog-A model, one card for each corner fitted from the same netlists at -40, 27 and 125 C. The records and the plots come from `make records`, `make leakage-temp` and `make plots`, run on the clone of the same CI run after it, except for the layout plots, which `make layout-plots` draws from the layout alone.
+All figures in this table come from `signoff run signoff/katydid.toml` in the CI run, `.ci/run` on a clean clone of commit e73128d (2026-12-25), except the power-up ramp's row, which comes from `signoff sim` of the power-up bench at the three corners on commit 6dfb180 (2026-12-25, no mismatch samples). Every leaf is drawn, so "extracted" in the column "View" means Magic's extractions of the detector, trigger, output diode, unit and drive cells, the layout script's own netlist of the reverse diode leaf, and the array's and the top cell's metal as the resistors and capacitors that the layout script computes from the drawn shapes with the kit's typical sheet and via resistances and nominal capacitances. Magic's extraction gives capacitance only. "Model" means the Verilog-A model, one card for each corner fitted from the same netlists at -40, 27 and 125 C. The records and the plots come from `make records`, `make leakage-temp` and `make plots`, run on the clone of the same CI run after it, except for the layout plots, which `make layout-plots` draws from the layout alone.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
